@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases through it and reported the faults they could show. A second reading of
+the plan added six cases on the logic, the detector and the model comparison. The table keeps each
+failing case, how serious it was, what we changed, and the bench, run or pending item that covers it.
+Where a part is not built yet, its entry in ``signoff/pending`` carries the rule from this table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The simple ratio 1/sqrt(1 - k^2) ignores Cc, the secondary's and the open switch's capacitance,
+       the winding sense and the shift of the zero-phase point at low Q. With the first values the
+       clamped mode fell anywhere from 6.6 to 7.3 GHz (or 10.6 to 11.4 GHz with the other sense).
+     - blocker
+     - The tank is designed from its full four-node admittance in ``model/tank.py`` with dots at
+       p_p and s_p, at Q 10 and 12, MIM capacitance 10 % up and down and two loss splits.
+     - ``make tank``; ``make fit``; the range rows of the ``blocks`` bench at every corner.
+   * - 2
+     - In the clamped mode the largest |Z| within 10 % of 4.8 GHz is only 4 to 7 dB under the wanted
+       peak, because it tracks the clamped Q of about 2.5, so a window metric fails or passes by tenths of a dB.
+     - serious
+     - Mode selection is taken at resonances (falling zero crossings of the impedance phase). The window
+       ratio is printed beside it with no limit. Start-up runs kicked towards the unwanted mode at
+       codes 0 and 31 are the physical check.
+     - ``blocks``: ``lo_mode_sel_db``, ``hi_mode_sel_db``, ``lo_window_db``, ``hi_window_db``,
+       ``lo_startup_ok``, ``hi_startup_ok``.
+   * - 3
+     - Varactors DC-coupled to the tank see its common mode (0.40 V low, 0.65 V high). Low-mode Kvco fell to
+       7 to 11 MHz/V from 0.6 to 0.9 V and the bands stopped overlapping.
+     - blocker
+     - Varactors AC-coupled through cap_cmim with a fixed gate bias that is the same in both modes.
+       Divider A is AC-coupled with its own input bias.
+     - Kvco against vtune per mode in ``make fit``; the overlap rows.
+   * - 4
+     - Up and down pulses overlap for the whole reset path, 0.4 to 0.7 ns with the flip-flops'
+       reset-to-output time. Current mismatch of 6 to 14 % at the ends of the tune range then gives
+       42 to 60 ps of static phase error at the slow corner.
+     - serious
+     - Budget with the real overlap, a replica loop that equalises up and down current at vtune, and the
+       pump checked at vtune 0.35, 0.6 and 0.85 V.
+     - ``pfd_cp`` with 20 mismatch samples at every corner.
+   * - 5
+     - A count within one of 64 passes any error under 1.6 %, so a railed loop reads locked and the
+       lock-time figure measures only the detector's schedule.
+     - serious
+     - Lock by phase: 256 cycles with no wide pulse and no slip in the running count of reference
+       minus feedback edges. Loss of lock on any slip or on vtune leaving its window.
+     - Not built yet: ``logic`` in ``signoff/pending`` (bench cases for a railed loop, a slip and a
+       frozen reference). The transistor lock runs already judge lock by phase and slips.
+   * - 6
+     - A phase step settles to 1 % in about 1 us, so the whole transistor loop takes about 35 minutes a
+       corner in the high mode, over the time a corner may take in CI.
+     - serious
+     - Two runs: a settling run with the oscillator and dividers behavioural and fitted at the corner,
+       and ten reference cycles on transistors started in lock. The full transistor settle is a make target.
+     - ``loop`` bench; ``make loop FULL=1`` runs recorded in the README.
+   * - 7
+     - The calibration measured Kvco Iunit (R + Rhold) with Rhold 18 to 100 % of R, and a 5-bit pump code
+       stepped 17 to 20 %.
+     - serious
+     - vint held by the ``vmid`` follower (Rhold under 2 % of R), 6-bit pump code with a 7 uA unit, pump
+       current a fraction of vdd across an rppd matched to R, counts of 16384 cycles.
+     - The blocks exist (``vmid``, ``cp``, ``bias``). The calibration is ``logic`` and the bandwidth rows
+       are ``model`` in ``signoff/pending``.
+   * - 8
+     - After calibration at one temperature the loop drifts with it: Icp R moves 0.77 to 1.46 times, and
+       the oscillator moves 1.2 to 2.4 % from -40 to 125 C with nothing to recover it.
+     - serious
+     - vdd/R pump reference, ``vtmon`` comparators that let the logic step the band while locked, and
+       a re-search on loss of lock. The datasheet will state the temperature change stored codes tolerate.
+     - Not built yet: ``logic`` and ``model`` in ``signoff/pending`` (temperature-crossing model run).
+   * - 9
+     - One count in a 256-cycle window is 0.39 %, so the search could stop up to 0.94 % off, out of
+       reach at the slow corner in about one case in nine.
+     - serious
+     - After the successive approximation, codes c and c+1 are compared over 2048 cycles and the
+       nearer is kept, plus the track step of fix 8.
+     - Not built yet: ``logic`` in ``signoff/pending`` (search over a spread of target positions).
+   * - 10
+     - No mode input reached the dividers, the buffer or the bias, so the low mode drew 0.69 of the
+       high mode's power.
+     - minor
+     - Per-mode current codes for the tail, dividers and buffer.
+     - ``loop``: ``lo_power_mw``, ``hi_power_mw`` and ``lo_hi_power_ratio``; ``blocks``: ``out_swing_mvppd``.
+   * - 11
+     - Several tank figures disagreed with the plan's own equations.
+     - minor
+     - Recomputed from the four-node model.
+     - ``make tank`` against the oscillator bench in ``make fit``.
+   * - 12
+     - With the open switch's terminals pulled to vdd its drain peaks about 1.63 V above its grounded gate
+       at the fast corner.
+     - minor
+     - Pull-up chosen so no gate sees more than 1.32 V at the largest swing.
+     - Not built yet as a bench: ``bank_stress`` in ``signoff/pending``.
+
+A second analysis of the tank ratio gave 1.37 to 1.53 for the winding sense we use, against 1.57 to 1.64
+from the four-node model. The difference is the open secondary's capacitance, so the tank is designed
+over that capacitance's spread (fix 1) rather than taking either number.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In lock the feedback edge coincides with the reference edge that also clocks the logic, so the
+       synchroniser samples the Gray counter as it changes and a false slip takes down a healthy clock.
+     - serious
+     - The Gray counter is to change on the feedback clock's falling edge, with the skew bounded and
+       swept in the logic bench.
+     - Not built yet: ``logic`` in ``signoff/pending``.
+   * - S2
+     - With the reset path's overlap at 0.6 ns, a ``wide`` flag on any pulse over 0.5 ns is raised in
+       perfect lock at the slow corner, so lock is never reported.
+     - serious
+     - ``wide`` is derived from the part of the up and down pulses that does not overlap.
+     - ``pfd`` block; the flag in lock is printed by the ``pfd_cp`` deck.
+   * - S3
+     - A mode change can load a band code that went stale while the other mode ran, and Acquire has no
+       timeout, so the loop stays unlocked with no failure reported.
+     - serious
+     - Track writes its band steps back to the band register, and Acquire times out into a search.
+     - Not built yet: ``logic`` in ``signoff/pending``.
+   * - S4
+     - A band step on a live link shifts the transmit clock by several bits while ``locked`` stays set.
+     - serious
+     - Each band step is authorised by the host through a CTRL bit, with the vtune flags as a warning,
+       and ``locked`` is cleared during the step.
+     - Not built yet: ``logic`` in ``signoff/pending``.
+   * - S5
+     - Static phase error is budgeted at the nominal pump code, but calibration can choose 0.45 times
+       that current, where the same switch charge costs proportionally more phase.
+     - serious
+     - ``pfd_cp`` runs at the nominal code 28 and at code 13, and prints the worse.
+     - ``pfd_cp``: ``static_phase_error_ps``.
+   * - S6
+     - Ten reference cycles after a step end long before the filter's 330 ns time constant, so a model
+       with the wrong C1 still agrees within 5 %.
+     - serious
+     - The model is also compared with the settling run over its full 3 us, and the larger deviation
+       is printed.
+     - Not built yet: ``model`` in ``signoff/pending``.

@@ -1,0 +1,178 @@
+"""Run ngspice benches at a corner, inside or outside signoff."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+OSDI = KIT / "libs.tech/ngspice/osdi"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LIMITS = ROOT / "signoff/pll.limits.toml"
+CONFIG = ROOT / "signoff/pll.toml"
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+
+
+def corner():
+    """The corner as signoff sets it, or as the locked limits give it."""
+    name = corner_name()
+    table = corners()
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; the limits define {sorted(table)}")
+    entry = dict(table[name])
+    if os.environ.get("SIGNOFF_VDD"):
+        entry["vdd"] = float(os.environ["SIGNOFF_VDD"])
+        entry["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    return entry
+
+
+def header_text():
+    """Model header: signoff's own where it hands one over, else the same lines."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        text = Path(given).read_text()
+    else:
+        c = corner()
+        process = c["process"]
+        res, cap, hbt = c.get("res", "typ"), c.get("cap", "typ"), c.get("hbt", "typ")
+        lines = [
+            f"* {c['name']}",
+            f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+            f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+            f".lib {MODELS}/cornerRES.lib res_{res}",
+            f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+            f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+            f".lib {MODELS}/cornerDIO.lib dio_{process}",
+            f".include {MODELS}/sg13g2_bondpad.lib",
+            ".option seed=1",
+            f".temp {c['temp']}",
+            f".param vdd={c['vdd']}",
+        ]
+        lines += [f".param {key}={value}" for key, value in c.get("params", {}).items()]
+        text = "\n".join(lines) + "\n"
+    return text + f".include {STDCELLS}\n"
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def netlist_text():
+    """Leaf subcircuits: signoff's netlist where given, else the schematics.
+
+    A schematic not written yet is left out, so a deck that uses it fails in ngspice."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    files = [ROOT / "analog" / f"{cell}.spice" for cell in leaf_cells()]
+    return "".join(path.read_text() + "\n" for path in files if path.exists())
+
+
+def spiceinit_text():
+    return "".join(f"osdi '{OSDI / name}'\n" for name in
+                   ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+
+
+def workdir():
+    """Run folder of this bench: signoff's, or build/CORNER outside it."""
+    base = os.environ.get("SIGNOFF_DIR")
+    path = Path(base) if base else ROOT / "build" / "runs" / corner_name()
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def prepare(folder, params=None, levels=()):
+    """Write header.spice, cells.spice, params.spice and .spiceinit into a run folder.
+
+    levels names files of analog/ (vco, pll) that include leaf cells by name."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    (folder / "header.spice").write_text(header_text())
+    cells = netlist_text()
+    for level in levels:
+        cells += (ROOT / "analog" / f"{level}.spice").read_text() + "\n"
+    (folder / "cells.spice").write_text(cells)
+    lines = [f".param {key}={value}" for key, value in (params or {}).items()]
+    (folder / "params.spice").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def run(deck, folder, params=None, levels=(), may_fail=(), timeout=1800):
+    """Run one bench deck in its own folder and return the figures it printed.
+
+    The deck is a file of benches/ (or a path), copied beside the header it includes."""
+    folder = prepare(folder, params, levels)
+    source = Path(deck)
+    if not source.is_absolute():
+        source = ROOT / "benches" / deck
+    target = folder / source.name
+    shutil.copy(source, target)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{target}: timed out after {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"\berror\b|failed|no such vector|singular|timestep too small",
+                             line, re.IGNORECASE)
+                and not any(name in line.lower() for name in may_fail)]
+    if done.returncode != 0 or problems:
+        shown = "\n".join(problems[:8]) or log[-2000:]
+        raise SimulationError(f"{target} (exit {done.returncode}):\n{shown}")
+    return parse_figures(done.stdout)
+
+
+def workers():
+    return max(1, (os.cpu_count() or 3) // 3)
+
+
+def parallel(function, jobs, count=None):
+    """Map a picklable function over jobs on nproc/3 processes, in order."""
+    with ProcessPoolExecutor(max_workers=count or workers()) as pool:
+        return list(pool.map(function, jobs))
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file as a list of numpy arrays (x, y pairs dropped)."""
+    import numpy
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path}: no data")
+    time = data[:, 0]
+    return time, [data[:, index] for index in range(1, data.shape[1], 2)]
