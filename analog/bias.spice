@@ -1,0 +1,65 @@
+* beta-multiplier bias with start-up, and the vdd/R pump reference
+.subckt bias en mode ib_core ib_diva ib_divb ib_c2c ib_buf iref vdd vss
+
+* enable inverter
+XMI1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMI2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* beta multiplier, 10 uA a branch
+XMN1 gn gn vss vss sg13_lv_nmos w=2u l=1u
+XMN2 gp gn src vss sg13_lv_nmos w=2u l=1u m=4
+XRS src vss vss rppd w=1u l=38u b=0
+XMP1 gn gp vdd vdd sg13_lv_pmos w=4u l=1u
+XMP2 gp gp vdd vdd sg13_lv_pmos w=4u l=1u
+XCN gn vss cparasitic c=10f
+XCP gp vss cparasitic c=10f
+
+* disable and start-up
+* The weak pull-up keeps the kick on until the multiplier's own gate voltage pulls it down.
+XMEP gp en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMEN gn enb vss vss sg13_lv_nmos w=1u l=0.13u
+XMS1 kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMS2 kick gn vss vss sg13_lv_nmos w=2u l=0.5u
+XMS3 kick enb vss vss sg13_lv_nmos w=1u l=0.13u
+XMS4 gp kick gn vss sg13_lv_nmos w=1u l=0.5u
+
+* core tail reference, sinks 50 uA
+XMNC ib_core gn vss vss sg13_lv_nmos w=2u l=1u m=5
+
+* divider, converter and buffer references, source 50 uA each
+* mode is reserved for per-mode divider and buffer currents; both modes run 50 uA now.
+XMPA ib_diva gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
+XMPB ib_divb gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
+XMPC ib_c2c gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
+XMPD ib_buf gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
+
+* vdd/2 tap
+XRL1 vdd vq vss rppd w=0.5u l=190u b=0
+XRL2 vq lbot vss rppd w=0.5u l=190u b=0
+XMLS lbot en vss vss sg13_lv_nmos w=2u l=0.13u
+
+* OTA forcing vdd/2 across the reference resistor
+XMT ot gn vss vss sg13_lv_nmos w=2u l=1u
+XMA oa vs ot vss sg13_lv_nmos w=4u l=1u
+XMB pr vq ot vss sg13_lv_nmos w=4u l=1u
+XMLA oa oa vdd vdd sg13_lv_pmos w=4u l=2u
+XMLB pr oa vdd vdd sg13_lv_pmos w=4u l=2u
+XCC pr vdd cap_cmim w=10u l=10u
+
+* reference resistor, ten quarters of the filter resistor
+XMX vs pr vdd vdd sg13_lv_pmos w=8u l=1u
+XRR1 vs rr1 vss rppd w=1u l=7.86u b=0
+XRR2 rr1 rr2 vss rppd w=1u l=7.86u b=0
+XRR3 rr2 rr3 vss rppd w=1u l=7.86u b=0
+XRR4 rr3 rr4 vss rppd w=1u l=7.86u b=0
+XRR5 rr4 rr5 vss rppd w=1u l=7.86u b=0
+XRR6 rr5 rr6 vss rppd w=1u l=7.86u b=0
+XRR7 rr6 rr7 vss rppd w=1u l=7.86u b=0
+XRR8 rr7 rr8 vss rppd w=1u l=7.86u b=0
+XRR9 rr8 rr9 vss rppd w=1u l=7.86u b=0
+XRR10 rr9 vss vss rppd w=1u l=7.86u b=0
+
+* pump reference out, sources about 29 uA
+XMPO iref pr vdd vdd sg13_lv_pmos w=8u l=1u
+XMPEN pr en vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends bias

@@ -1,0 +1,69 @@
+mobius-duplex settling run: detector, pump, filter and bias in transistors, behavioural oscillator and dividers
+.include header.spice
+.include cells.spice
+.include params.spice
+
+.option method=trap
+
+* supply and static codes
+Vsupply vdd 0 {vdd}
+Vmode mode_src 0 {vdd*mode}
+Rmode mode_src mode 1k
+Vc0 c0_src 0 {vdd*c0}
+Vc1 c1_src 0 {vdd*c1}
+Vc2 c2_src 0 {vdd*c2}
+Vc3 c3_src 0 {vdd*c3}
+Vc4 c4_src 0 {vdd*c4}
+Vc5 c5_src 0 {vdd*c5}
+Rc0 c0_src c0 1k
+Rc1 c1_src c1 1k
+Rc2 c2_src c2 1k
+Rc3 c3_src c3 1k
+Rc4 c4_src c4 1k
+Rc5 c5_src c5 1k
+Vhold hold_src 0 0
+Rhold hold_src hold 1k
+Vbiasen en_src 0 {vdd}
+Rbiasen en_src bias_en 1k
+
+* detector enabled a few ns before the first compared edge, 50 ps edge
+Vpfden pfden_src 0 pulse(0 {vdd} {tenable} 50p 50p 1 2)
+Rpfden pfden_src pfd_en 1k
+
+* reference, 240 MHz through a 50 ohm source with 30 ps edges
+Vref ref_src 0 pulse(0 {vdd} {tref} 30p 30p {0.5/fref-30p} {1/fref})
+Rref ref_src ref_in 50
+
+* loop
+Xrefbuf ref_in ref vdd 0 refbuf
+Xpfd ref fb pfd_en 0 0 up dn wide vdd 0 pfd
+Xcp up dn c0 c1 c2 c3 c4 c5 iref vtune vdd 0 cp
+Xlpf vtune vint hold vmid 0 lpf
+Xvmid bias_en vmid vdd 0 vmid
+Xvtmon vtune vt_lo vt_hi vdd 0 vtmon
+Xbias bias_en mode ib_core ib_diva ib_divb ib_c2c ib_buf iref vdd 0 bias
+Xosc vtune fb vdd 0 vco_fb f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} ratio={ratio} fref={fref} offset={offset}
+
+* bias loads, the next stages' diode devices
+XMcore ib_core ib_core vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+XMdiva ib_diva ib_diva 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XMdivb ib_divb ib_divb 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XMc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+
+* wire loads between blocks
+XCPvt vtune 0 cparasitic c=20f
+XCPfb fb 0 cparasitic c=5f
+XCPref ref 0 cparasitic c=5f
+
+.ic v(vint)={vstart} v(vtune)={vstart}
+.tran 10p {tstop} 0 80p
+
+.control
+set num_threads=1
+run
+let supply = -i(vsupply)
+wrdata settle.dat v(ref) v(fb) v(vtune) v(vint) supply v(up) v(dn)
+rusage totiter traniter tranpoints
+.endc
+.end

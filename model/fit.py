@@ -1,0 +1,115 @@
+"""Oscillator gain per band and mode frequencies at one corner, written to build/fit/<corner>.json.
+
+Keys: corner, levels, modes.<lo|hi>.{target_hz, bands.<code>.{vtune, f_hz, f0_hz, kvco_hz_v}, code, vtune_at_target, f0_hz, kvco_hz_v}."""
+
+import json
+import sys
+
+import numpy as np
+
+from model import osc, spice
+
+FINE_TUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
+TARGET = {"lo": 4.8e9, "hi": 7.68e9}
+NEIGHBOURS = 2
+
+
+def nearest_codes(table, target):
+    """Codes around the one whose centre frequency, interpolated over code, is the target."""
+    codes = np.array(sorted(table))
+    centres = np.array([osc.band_fit(table[c])[0] for c in codes])
+    guess = float(np.interp(target, centres[::-1], codes[::-1]))
+    middle = int(round(guess))
+    return [c for c in range(middle - NEIGHBOURS, middle + NEIGHBOURS + 1) if 0 <= c <= 31]
+
+
+def vtune_at(samples, target):
+    """vtune where a band's f(vtune) crosses the target, or None outside 0.3 to 0.9 V."""
+    tunes = np.array([s[0] for s in samples])
+    frequency = np.array([s[1] for s in samples])
+    if not frequency.min() <= target <= frequency.max():
+        return None
+    order = np.argsort(frequency)
+    return float(np.interp(target, frequency[order], tunes[order]))
+
+
+def choose_band(bands, target):
+    """The band whose range holds the target nearest vtune 0.6, with the vtune there."""
+    best = None
+    for code, samples in bands.items():
+        vtune = vtune_at(samples, target)
+        if vtune is not None and (best is None or abs(vtune - 0.6) < abs(best[1] - 0.6)):
+            best = (code, vtune)
+    if best is None:
+        raise spice.SimulationError(f"no measured band reaches {target / 1e9:.3f} GHz")
+    return best
+
+
+def fit(workdir):
+    coarse = osc.measure(workdir / "coarse", [osc.osc_job(m, c, v) for m in osc.MODES
+                                               for c in osc.BAND_CODES for v in osc.TUNE])
+    fine_jobs, chosen = [], {}
+    for mode in osc.MODES:
+        table = osc.band_table(coarse, mode)
+        chosen[mode] = nearest_codes(table, TARGET[mode])
+        fine_jobs += [osc.osc_job(mode, c, v) for c in chosen[mode] for v in FINE_TUNE]
+    fine = osc.measure(workdir / "fine", fine_jobs)
+
+    modes = {}
+    for mode in osc.MODES:
+        table = osc.band_table(coarse, mode)
+        table.update(osc.band_table(fine, mode, chosen[mode], FINE_TUNE))
+        bands = {}
+        for code in sorted(table):
+            samples = table[code]
+            centre, slope = osc.band_fit(samples)
+            bands[str(code)] = {"vtune": [s[0] for s in samples], "f_hz": [s[1] for s in samples],
+                                "f0_hz": centre, "kvco_hz_v": slope}
+        code, vtune = choose_band({c: table[c] for c in chosen[mode]}, TARGET[mode])
+        modes[mode] = {"target_hz": TARGET[mode], "bands": bands, "code": code,
+                       "vtune_at_target": vtune, "f0_hz": bands[str(code)]["f0_hz"],
+                       "kvco_hz_v": bands[str(code)]["kvco_hz_v"]}
+    return {"corner": spice.corner_name(), "levels": "schematic", "modes": modes}
+
+
+def plot(result, mode, path):
+    """Frequency against vtune for every measured band of one mode."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    entry = result["modes"][mode]
+    figure, axes = pyplot.subplots(figsize=(5, 3.6), dpi=90)
+    for code, band in sorted(entry["bands"].items(), key=lambda item: int(item[0])):
+        axes.plot(band["vtune"], np.array(band["f_hz"]) / 1e9, marker=".", linewidth=1,
+                  label=code)
+    axes.axhline(entry["target_hz"] / 1e9, color="black", linestyle=":", linewidth=1)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"{mode} mode bands, osc.sp, schematic, {result['corner']}", fontsize=9)
+    axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
+                bbox_to_anchor=(1, 0.5))
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main():
+    name = spice.corner_name()
+    result = fit(spice.workdir() / "fit")
+    path = spice.ROOT / "build" / "fit" / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    if "--plot" in sys.argv:
+        for mode in result["modes"]:
+            plot(result, mode, spice.ROOT / "doc" / "plots" / f"tuning_{mode}.png")
+    for mode, entry in result["modes"].items():
+        print(f"{mode}_code = {entry['code']}")
+        print(f"{mode}_vtune = {entry['vtune_at_target']:.4g}")
+        print(f"{mode}_kvco_hz_v = {entry['kvco_hz_v']:.4g}")
+    print(f"written {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

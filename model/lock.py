@@ -1,0 +1,206 @@
+"""Lock measurements on simulated loop waveforms."""
+
+import numpy
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _series(time, signal, name="signal"):
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise MeasurementError(f"{name}: {signal.shape} samples against {time.shape} time points")
+    if time.size < 3:
+        raise MeasurementError(f"{name}: only {time.size} samples")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
+        raise MeasurementError(f"{name}: not a number in the waveform")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasurementError(f"{name}: time runs backwards")
+    return time, signal
+
+
+def crossings(time, signal, level, rising=True):
+    """Times where the signal crosses level, linearly interpolated."""
+    time, signal = _series(time, signal)
+    above = signal >= level
+    if rising:
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def logic_edges(time, signal, vdd, rising=True):
+    """Edges of a logic signal at vdd/2. The signal must swing across most of the rail."""
+    time, signal = _series(time, signal)
+    if vdd <= 0:
+        raise MeasurementError(f"supply {vdd} V")
+    if signal.max() < 0.8 * vdd or signal.min() > 0.2 * vdd:
+        raise MeasurementError(
+            f"logic signal spans {signal.min():.3f} to {signal.max():.3f} V, not a {vdd} V swing")
+    return crossings(time, signal, vdd / 2, rising)
+
+
+def reference_period(ref_edges):
+    ref_edges = numpy.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 3:
+        raise MeasurementError(f"{ref_edges.size} reference edges, need at least 3")
+    periods = numpy.diff(ref_edges)
+    period = numpy.median(periods)
+    if period <= 0 or numpy.max(numpy.abs(periods - period)) > 0.05 * period:
+        raise MeasurementError("reference edges are not periodic")
+    return period
+
+
+def windows(ref_edges, start, stop):
+    """One window a reference cycle, centred on its edge and inside [start, stop]."""
+    ref_edges = numpy.asarray(ref_edges, dtype=float)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+    half = reference_period(ref_edges) / 2
+    inside = (ref_edges - half >= start) & (ref_edges + half <= stop)
+    centres = ref_edges[inside]
+    if centres.size == 0:
+        raise MeasurementError("no whole reference cycle in the run")
+    return numpy.column_stack([centres - half, centres + half]), centres
+
+
+def cycle_table(ref_edges, fb_edges, start, stop):
+    """Per reference cycle: feedback edges, phase error (fb minus ref, s) and running slip count.
+
+    The phase error is nan in a cycle without exactly one feedback edge."""
+    bounds, centres = windows(ref_edges, start, stop)
+    fb_edges = numpy.sort(numpy.asarray(fb_edges, dtype=float))
+    low = numpy.searchsorted(fb_edges, bounds[:, 0], side="left")
+    high = numpy.searchsorted(fb_edges, bounds[:, 1], side="left")
+    counts = high - low
+    error = numpy.full(centres.size, numpy.nan)
+    single = counts == 1
+    error[single] = fb_edges[low[single]] - centres[single]
+
+    # running count of reference minus feedback edges
+    difference = numpy.cumsum(1 - counts)
+    return {"fb_per_ref": counts, "phase_error": error, "ref_minus_fb": difference,
+            "ref_edges": centres, "bounds": bounds}
+
+
+def slips(table):
+    """Cycles where the running count of reference minus feedback edges moves."""
+    return int(numpy.count_nonzero(table["fb_per_ref"] != 1))
+
+
+def cycles_between(edges, marks):
+    """Oscillator edges in each interval between consecutive marks (feedback edges)."""
+    edges = numpy.sort(numpy.asarray(edges, dtype=float))
+    marks = numpy.asarray(marks, dtype=float)
+    if marks.size < 2:
+        raise MeasurementError(f"{marks.size} marks, need at least 2")
+    if edges.size == 0:
+        raise MeasurementError("no oscillator edges")
+    if edges[0] > marks[0] or edges[-1] < marks[-1]:
+        raise MeasurementError("oscillator waveform does not cover the feedback edges")
+    index = numpy.searchsorted(edges, marks, side="left")
+    return numpy.diff(index)
+
+
+def oscillator_edges(time, positive, negative, minimum_swing=0.05):
+    """Rising zero crossings of the differential oscillator output."""
+    time, positive = _series(time, positive, "oscillator p")
+    _, negative = _series(time, negative, "oscillator n")
+    difference = positive - negative
+    if numpy.ptp(difference) < 2 * minimum_swing:
+        raise MeasurementError(f"oscillator swing {numpy.ptp(difference):.3f} V differential")
+    return crossings(time, difference, 0.0)
+
+
+def _value_at(time, signal, points):
+    if numpy.any(points < time[0]) or numpy.any(points > time[-1]):
+        raise MeasurementError("window outside the waveform")
+    return numpy.interp(points, time, signal)
+
+
+def filter_charge(time, vtune, vint, c1, c2, bounds):
+    """Net charge into the loop filter over each window: C1 dV(vint) + C2 dV(vtune)."""
+    time, vtune = _series(time, vtune, "vtune")
+    _, vint = _series(time, vint, "vint")
+    if not (c1 > 0 and c2 > 0):
+        raise MeasurementError(f"filter capacitors {c1}, {c2}")
+    bounds = numpy.asarray(bounds, dtype=float)
+    step_int = numpy.diff(_value_at(time, vint, bounds), axis=1)[:, 0]
+    step_tune = numpy.diff(_value_at(time, vtune, bounds), axis=1)[:, 0]
+    return c1 * step_int + c2 * step_tune
+
+
+def current_charge(time, current, bounds):
+    """Charge of a current over each window (trapezoidal)."""
+    time, current = _series(time, current, "current")
+    cumulative = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)])
+    bounds = numpy.asarray(bounds, dtype=float)
+    return numpy.diff(_value_at(time, cumulative, bounds), axis=1)[:, 0]
+
+
+def average_power(time, supply_current, vdd, start, stop):
+    """Mean of vdd times the current drawn from the supply over [start, stop]."""
+    time, supply_current = _series(time, supply_current, "supply current")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"power window {start} to {stop} outside the run")
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate([[start], time[inside], [stop]])
+    values = numpy.interp(points, time, supply_current)
+    mean = numpy.sum(numpy.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start)
+    if mean <= 0:
+        raise MeasurementError(f"mean supply current {mean:.3e} A flows into the supply")
+    return vdd * mean
+
+
+def settled(table, tail=0.25, tolerance=5e-12):
+    """Settling run verdict: no slip, and the phase error steady within tolerance over the tail."""
+    error = table["phase_error"]
+    count = error.size
+    last = error[int(numpy.floor(count * (1 - tail))):]
+    if last.size < 8:
+        raise MeasurementError(f"only {last.size} cycles in the settled part")
+    spread = numpy.nan if numpy.any(numpy.isnan(last)) else float(numpy.ptp(last))
+    result = {
+        "slips": slips(table),
+        "final_phase_error": float(numpy.mean(last)) if not numpy.isnan(spread) else numpy.nan,
+        "spread": spread,
+    }
+    result["locked"] = result["slips"] == 0 and not numpy.isnan(spread) and spread <= tolerance
+    return result
+
+
+def step_verdict(table, osc_per_fb, charge, ratio, gain_sign=1, lock_error=0.0):
+    """Ten-cycle verdict: one fb edge per ref cycle, N oscillator cycles per fb cycle,
+    and pump charge of the sign that shrinks the step in every cycle.
+
+    The step is the phase error less lock_error, the static error of the locked loop. A late
+    feedback edge needs the oscillator faster, so positive charge for a positive gain."""
+    fb_per_ref = numpy.asarray(table["fb_per_ref"])
+    error = numpy.asarray(table["phase_error"])
+    osc_per_fb = numpy.asarray(osc_per_fb)
+    charge = numpy.asarray(charge, dtype=float)
+    if charge.shape != error.shape:
+        raise MeasurementError(f"{charge.size} charges for {error.size} cycles")
+    if osc_per_fb.size == 0 or fb_per_ref.size == 0:
+        raise MeasurementError("no cycles to judge")
+    if gain_sign not in (1, -1):
+        raise MeasurementError(f"gain sign {gain_sign}")
+    single = fb_per_ref == 1
+    wanted = numpy.sign(error[single] - lock_error) * gain_sign
+    right = numpy.sign(charge[single]) == wanted
+    result = {
+        "fb_per_ref_min": int(fb_per_ref.min()),
+        "fb_per_ref_max": int(fb_per_ref.max()),
+        "osc_per_fb_min": int(osc_per_fb.min()),
+        "osc_per_fb_max": int(osc_per_fb.max()),
+        "charge_right_cycles": int(numpy.count_nonzero(right)),
+        "cycles": int(error.size),
+    }
+    result["charge_sign"] = 1 if bool(numpy.all(right)) and right.size == error.size else -1
+    result["locked"] = (bool(numpy.all(single)) and bool(numpy.all(osc_per_fb == ratio))
+                        and result["charge_sign"] == 1)
+    return result

@@ -1,0 +1,396 @@
+"""Lock of the closed loop: the settling run and the ten-cycle transistor run of one mode."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from model import lock, spice
+
+REFERENCE = 240e6
+PUMP_CODE = 28
+SETTLE_STEP = 100e-12
+TEN_CYCLE_STEP = 50e-12
+SETTLE_TIME = 3e-6
+SETTLE_TAIL = 0.2
+BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vmid", "vtmon", "bias")
+BEHAVIOURAL = "../benches/behav/"
+QUIET = ("gmin stepping failed",)
+
+# Plan values, used until the oscillator fit of the corner exists
+MODES = {
+    "lo": {"mode": 0, "ratio": 20, "kvco": 150e6, "band_step": 0.0065, "band": 16, "tail": 3,
+           "max_step": 4e-12, "kick": 0.2},
+    "hi": {"mode": 1, "ratio": 32, "kvco": 250e6, "band_step": 0.009, "band": 16, "tail": 15,
+           "max_step": 2.5e-12, "kick": 0.2},
+}
+
+
+class LockError(RuntimeError):
+    pass
+
+
+def bits(value, count, prefix):
+    if not 0 <= value < 2 ** count:
+        raise LockError(f"code {value} does not fit {count} bits")
+    return {f"{prefix}{index}": (value >> index) & 1 for index in range(count)}
+
+
+# oscillator model
+
+def fit_path():
+    return spice.ROOT / "build" / "fit" / f"{spice.corner_name()}.json"
+
+
+def oscillator(mode):
+    """f(vtune) polynomial about v0, band and tail codes and band step for one mode.
+
+    From the corner's oscillator fit (model.fit) where it exists, else the plan's first cut."""
+    plan = MODES[mode]
+    path = fit_path()
+    if not path.exists():
+        return {"f0": plan["ratio"] * REFERENCE, "v0": 0.6, "k1": plan["kvco"], "k2": 0.0, "k3": 0.0,
+                "band": plan["band"], "tail": plan["tail"],
+                "band_step_hz": plan["band_step"] * plan["ratio"] * REFERENCE, "source": "plan"}
+    try:
+        entry = json.loads(path.read_text())["modes"][mode]
+        code = int(entry["code"])
+        band = entry["bands"][str(code)]
+        tunes = numpy.asarray(band["vtune"], dtype=float) - 0.6
+        values = numpy.asarray(band["f_hz"], dtype=float)
+        steps = [abs(float(entry["bands"][str(other)]["f0_hz"]) - float(band["f0_hz"]))
+                 for other in (code - 1, code + 1) if str(other) in entry["bands"]]
+    except (KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
+        raise LockError(f"{path}: no usable {mode} entry ({error})") from error
+    if tunes.size < 3 or not steps or not numpy.all(numpy.isfinite(values)):
+        raise LockError(f"{path}: band {code} of the {mode} mode has too few samples or neighbours")
+    curve = numpy.polyfit(tunes, values, min(3, tunes.size - 1))[::-1]
+    curve = numpy.concatenate([curve, numpy.zeros(4 - curve.size)])
+    return {"f0": curve[0], "v0": 0.6, "k1": curve[1], "k2": curve[2], "k3": curve[3],
+            "band": code, "tail": plan["tail"], "band_step_hz": float(numpy.mean(steps)), "source": "fit"}
+
+
+def frequency(model, vtune):
+    x = vtune - model["v0"]
+    return model["f0"] + model["k1"] * x + model["k2"] * x ** 2 + model["k3"] * x ** 3
+
+
+def gain(model, vtune):
+    x = vtune - model["v0"]
+    return model["k1"] + 2 * model["k2"] * x + 3 * model["k3"] * x ** 2
+
+
+def lock_voltage(model, target):
+    """Tune voltage where the model meets target, inside 0.2 to 1.0 V."""
+    grid = numpy.linspace(0.2, 1.0, 801)
+    error = frequency(model, grid) - target
+    sign = numpy.nonzero(numpy.diff(numpy.sign(error)))[0]
+    if sign.size == 0:
+        raise LockError(f"the fitted band does not reach {target / 1e9:.4f} GHz "
+                        f"({frequency(model, 0.2) / 1e9:.4f} to {frequency(model, 1.0) / 1e9:.4f} GHz)")
+    low, high = grid[sign[0]], grid[sign[0] + 1]
+    for _ in range(40):
+        middle = (low + high) / 2
+        if (frequency(model, low) - target) * (frequency(model, middle) - target) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def start_voltage(model, vlock):
+    """One band step of frequency above lock, or below where that leaves the tune range."""
+    slope = gain(model, vlock)
+    if slope == 0:
+        raise LockError("zero oscillator gain at lock")
+    shift = model["band_step_hz"] / abs(slope)
+    return vlock + shift if vlock + shift <= 0.9 else vlock - shift
+
+
+# filter
+
+def filter_capacitors():
+    """C1 (vint) and C2 (vtune) of the filter schematic at the corner, from its cap_cmim."""
+    text = (spice.ROOT / "analog" / "lpf.spice").read_text()
+    scale = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[spice.corner().get("cap", "typ")]
+    total = {"vint": 0.0, "vtune": 0.0}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
+            continue
+        size = dict(re.findall(r"(\w+)=([\d.eE+-]+)u", line))
+        width, length = float(size["w"]), float(size["l"])
+        value = width * length * 1.5e-15 * scale + 2 * (width + length) * 40e-18
+        nodes = {fields[1], fields[2]}
+        for name in total:
+            if nodes == {name, "vss"}:
+                total[name] += value
+    if not (total["vint"] > 0 and total["vtune"] > 0):
+        raise LockError(f"filter capacitors not found in the lpf schematic: {total}")
+    return total["vint"], total["vtune"]
+
+
+# runs
+
+def stand_ins():
+    """Behavioural stand-ins for blocks whose schematic does not exist yet."""
+    return [name for name in BLOCKS if not (spice.ROOT / "analog" / f"{name}.spice").exists()]
+
+
+def transistor_levels():
+    return tuple(BEHAVIOURAL + name for name in stand_ins()) + ("vco", "pll")
+
+
+def codes(mode, model):
+    values = {"mode": MODES[mode]["mode"], "fref": REFERENCE}
+    values.update(bits(PUMP_CODE, 6, "c"))
+    values.update(bits(model["band"], 5, "b"))
+    values.update(bits(model["tail"], 4, "t"))
+    return values
+
+
+def settle_params(mode, model, offset, stop):
+    vlock = lock_voltage(model, MODES[mode]["ratio"] * REFERENCE)
+    values = codes(mode, model)
+    values.update(f0=model["f0"], v0=model["v0"], k1=model["k1"], k2=model["k2"], k3=model["k3"],
+                  ratio=MODES[mode]["ratio"], offset=offset, vstart=start_voltage(model, vlock),
+                  tstop=stop, tref=1e-9, tenable=1e-9 + 3.5 / REFERENCE)
+    return values, vlock
+
+
+def settle_table(folder, vdd, start):
+    run_time, (ref, fb, vtune, vint, supply, _, _) = spice.read_wrdata(folder / "settle.dat")
+    table = lock.cycle_table(lock.logic_edges(run_time, ref, vdd), lock.logic_edges(run_time, fb, vdd),
+                             start, run_time[-1])
+    return table, run_time, vtune
+
+
+def settle(folder, mode, stop=SETTLE_TIME):
+    """Settling run from one band step off and a 100 ps phase error."""
+    folder = Path(folder)
+    model = oscillator(mode)
+    vdd = spice.corner()["vdd"]
+    levels = tuple(BEHAVIOURAL + name for name in ["vco_fb"] + stand_ins())
+
+    # A short first run places the first compared edges, so the phase error can be set.
+    guess = (-REFERENCE * (1e-9 + SETTLE_STEP)) % 1.0
+    params, vlock = settle_params(mode, model, guess, 1e-9 + 6.5 / REFERENCE)
+    spice.run("settle.sp", folder / "place", params, levels=levels, may_fail=QUIET)
+    table, _, _ = settle_table(folder / "place", vdd, params["tenable"])
+    first = table["phase_error"][0]
+    if numpy.isnan(first):
+        raise LockError("no feedback edge in the first compared cycle of the placing run")
+    offset = (guess + (first - SETTLE_STEP) * REFERENCE) % 1.0
+
+    params, vlock = settle_params(mode, model, offset, stop)
+    began = time.time()
+    spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET, timeout=3600)
+    seconds = time.time() - began
+    table, run_time, vtune = settle_table(folder / "run", vdd, params["tenable"])
+    verdict = lock.settled(table, tail=SETTLE_TAIL)
+    return {
+        "settle_locked": int(verdict["locked"]),
+        "settle_phase_err_ps": verdict["final_phase_error"] * 1e12,
+        "settle_spread_ps": verdict["spread"] * 1e12,
+        "settle_slips": verdict["slips"],
+        "settle_initial_err_ps": table["phase_error"][0] * 1e12,
+        "settle_peak_err_ps": float(numpy.nanmax(numpy.abs(table["phase_error"]))) * 1e12,
+        "settle_vtune_start": params["vstart"],
+        "settle_vtune_lock_model": vlock,
+        "settle_vtune_end": float(vtune[-1]),
+        "settle_cycles": int(table["phase_error"].size),
+        "settle_fitted": int(model["source"] == "fit"),
+        "settle_seconds": seconds,
+    }
+
+
+def ten_cycle_params(mode, model, step):
+    plan = MODES[mode]
+    values = codes(mode, model)
+    vlock = lock_voltage(model, plan["ratio"] * REFERENCE)
+    values.update(vstart=vlock, step=step, topen=25e-9, tmax=plan["max_step"],
+                  vcm=0.55, vkick=plan["kick"], follow=1)
+    values["tstop"] = values["topen"] + 6e-9 + 11.8 / REFERENCE
+    return values
+
+
+def ten_cycle(folder, mode, lock_error):
+    """Every block in transistors, started in lock with a 50 ps phase step, ten reference cycles.
+
+    Lock is the settling run's static phase error (lock_error), so the step is added to it."""
+    folder = Path(folder)
+    model = oscillator(mode)
+    ratio = MODES[mode]["ratio"]
+    vdd = spice.corner()["vdd"]
+    params = ten_cycle_params(mode, model, lock_error + TEN_CYCLE_STEP)
+    began = time.time()
+    printed = spice.run("tencycle.sp", folder, params, levels=transistor_levels(), may_fail=QUIET,
+                        timeout=3600)
+    seconds = time.time() - began
+    run_time, (ref, fb, p_p, p_n, vtune, vint, supply, enable) = spice.read_wrdata(folder / "tencycle.dat")
+
+    enabled = lock.logic_edges(run_time, enable, vdd)
+    if enabled.size != 1:
+        raise LockError(f"detector enabled {enabled.size} times")
+    table = lock.cycle_table(lock.logic_edges(run_time, ref, vdd), lock.logic_edges(run_time, fb, vdd),
+                             enabled[0], run_time[-1])
+    fb_edges = lock.logic_edges(run_time, fb, vdd)
+    fb_edges = fb_edges[(fb_edges > table["bounds"][0, 0]) & (fb_edges < table["bounds"][-1, 1])]
+    osc_per_fb = lock.cycles_between(lock.oscillator_edges(run_time, p_p, p_n), fb_edges)
+    c1, c2 = filter_capacitors()
+    charge = lock.filter_charge(run_time, vtune, vint, c1, c2, table["bounds"])
+    sign = 1 if gain(model, params["vstart"]) > 0 else -1
+    verdict = lock.step_verdict(table, osc_per_fb, charge, ratio, gain_sign=sign, lock_error=lock_error)
+    power = lock.average_power(run_time, supply, vdd, table["bounds"][0, 0], table["bounds"][-1, 1])
+    error = table["phase_error"]
+    return {
+        "tc_locked": int(verdict["locked"]),
+        "tc_fb_per_ref": verdict["fb_per_ref_min"] if verdict["fb_per_ref_min"] != 1 else verdict["fb_per_ref_max"],
+        "tc_osc_per_ref": verdict["osc_per_fb_min"] if verdict["osc_per_fb_min"] != ratio else verdict["osc_per_fb_max"],
+        "tc_charge_sign": verdict["charge_sign"],
+        "tc_charge_right_cycles": verdict["charge_right_cycles"],
+        "tc_cycles": verdict["cycles"],
+        "tc_step_ps": float(error[0] - lock_error) * 1e12,
+        "tc_lock_err_ps": lock_error * 1e12,
+        "tc_last_err_ps": float(error[-1]) * 1e12,
+        "tc_charge_fc": float(numpy.sum(charge)) * 1e15,
+        "tc_ref_mhz": 1e-6 / printed["ref_period"],
+        "power_mw": power * 1e3,
+        "tc_seconds": seconds,
+    }
+
+
+def _settle_job(job):
+    folder, mode = job
+    return settle(folder, mode)
+
+
+def _ten_cycle_job(job):
+    folder, mode, lock_error = job
+    return ten_cycle(folder, mode, lock_error)
+
+
+_done = {}
+
+
+def both_modes(workdir):
+    """Settling runs of both modes side by side, then both ten-cycle runs.
+
+    The ten-cycle run starts from the static phase error that its settling run ended with."""
+    workdir = Path(workdir)
+    modes = list(MODES)
+    settled = spice.parallel(_settle_job, [(workdir / f"settle_{mode}", mode) for mode in modes],
+                             count=2)
+    steps = spice.parallel(
+        _ten_cycle_job,
+        [(workdir / f"tencycle_{mode}", mode, found["settle_phase_err_ps"] * 1e-12)
+         for mode, found in zip(modes, settled)], count=2)
+    results = {}
+    for mode, settling, stepped in zip(modes, settled, steps):
+        found = {**settling, **stepped}
+        found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
+        results[mode] = {f"{mode}_{key}": value for key, value in found.items()}
+    return results
+
+
+def figures(workdir, mode):
+    """Lock figures of one mode. The first call runs both modes at once, in its own folder,
+    and keeps the other mode's figures for the call from the folder beside it."""
+    if mode not in MODES:
+        raise LockError(f"mode {mode!r}")
+    key = (str(Path(workdir).resolve().parent), spice.corner_name())
+    if key not in _done:
+        _done[key] = both_modes(workdir)
+    return _done[key][mode]
+
+
+def one_mode(workdir, mode):
+    """Settling run, then the ten-cycle run, of one mode."""
+    workdir = Path(workdir)
+    settling = settle(workdir / f"settle_{mode}", mode)
+    stepped = ten_cycle(workdir / f"tencycle_{mode}", mode, settling["settle_phase_err_ps"] * 1e-12)
+    found = {**settling, **stepped}
+    found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
+    return {f"{mode}_{key}": value for key, value in found.items()}
+
+
+# whole loop in transistors
+
+def full(folder, mode):
+    """Whole loop in transistors from the settling run's start, to settled lock."""
+    folder = Path(folder)
+    model = oscillator(mode)
+    vdd = spice.corner()["vdd"]
+    params = ten_cycle_params(mode, model, SETTLE_STEP)
+    vlock = params["vstart"]
+    params.update(vstart=start_voltage(model, vlock), follow=0)
+    params["tstop"] = params["topen"] + 4e-9 + SETTLE_TIME
+    began = time.time()
+    spice.run("full.sp", folder, params, levels=transistor_levels(), may_fail=QUIET, timeout=6 * 3600)
+    seconds = time.time() - began
+    run_time, (ref, fb, vtune, vint, supply, enable) = spice.read_wrdata(folder / "full.dat")
+    enabled = lock.logic_edges(run_time, enable, vdd)
+    table = lock.cycle_table(lock.logic_edges(run_time, ref, vdd), lock.logic_edges(run_time, fb, vdd),
+                             enabled[0], run_time[-1])
+    verdict = lock.settled(table, tail=SETTLE_TAIL)
+    found = {
+        "full_locked": int(verdict["locked"]),
+        "full_phase_err_ps": verdict["final_phase_error"] * 1e12,
+        "full_spread_ps": verdict["spread"] * 1e12,
+        "full_slips": verdict["slips"],
+        "full_initial_err_ps": table["phase_error"][0] * 1e12,
+        "full_vtune_start": params["vstart"],
+        "full_vtune_end": float(vtune[-1]),
+        "full_seconds": seconds,
+    }
+    plot(table, run_time, vtune, mode, spice.ROOT / "doc" / "plots" / f"lock_{mode}.png")
+    return {f"{mode}_{key}": value for key, value in found.items()}
+
+
+def plot(table, run_time, vtune, mode, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=90)
+    upper.plot(table["ref_edges"] * 1e6, table["phase_error"] * 1e12, ".", markersize=2)
+    upper.set_ylabel("fb - ref (ps)")
+    lower.plot(run_time * 1e6, vtune)
+    lower.set_ylabel("vtune (V)")
+    lower.set_xlabel("time (us)")
+    upper.set_title(f"benches/full.sp, {mode} mode, {spice.corner_name()}, schematic")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="lock runs of one mode at the corner in CORNER")
+    parser.add_argument("--mode", choices=sorted(MODES), default=os.environ.get("MODE", "hi"))
+    parser.add_argument("--full", action="store_true", default=os.environ.get("FULL") == "1",
+                        help="whole loop in transistors to settled lock (long)")
+    options = parser.parse_args(argv[1:])
+    mode = options.mode
+    folder = spice.workdir() / "loop"
+    print(f"corner = {spice.corner_name()}")
+    if options.full:
+        found = full(folder / f"full_{mode}", mode)
+        locked = found[f"{mode}_full_locked"]
+    else:
+        found = one_mode(folder, mode)
+        locked = found[f"{mode}_locked"]
+    for key, value in found.items():
+        print(f"{key} = {value:.6g}")
+    print(f"lock {mode}: {'yes' if locked == 1 else 'no'}")
+    return 0 if locked == 1 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

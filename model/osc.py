@@ -1,0 +1,184 @@
+"""Oscillator figures from the transistor benches: band edges, overlap, mode selection, start-up."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import spice, tank
+
+MODES = {"lo": {"mode": 0, "tail": 2}, "hi": {"mode": 1, "tail": 15}}
+TUNE = (0.3, 0.6, 0.9)
+
+# Ends of the bank and both sides of the carries into bits 3 and 4. The varactor span and
+# the nominal step scale alike over the bank, so the overlap is smallest where a binary
+# bank's step is furthest off nominal, at its major carries (15 to 16 is twice the mean step).
+BAND_CODES = (0, 7, 8, 15, 16, 23, 24, 31)
+PAIRS = ((7, 8), (15, 16), (23, 24))
+SELECTION_CODES = (0, 16, 31)
+STARTUP_CODES = (0, 31)
+
+# Kicked to about the settled swing, the frequency is within 0.05 % of its 30 ns value by 3 ns.
+STEADY = {"lo": {"swing": 0.9, "tstop": "4.4n", "tmeas": "3n"},
+          "hi": {"swing": 0.9, "tstop": "4n", "tmeas": "3n"}}
+STARTUP = {"swing": 0.1, "tstop": "7n", "tmeas": "4n"}
+MODE_SPLIT_GHZ = 6.2
+MIN_SWING = 0.2
+
+
+def osc_job(mode, code, vtune, **extra):
+    params = dict(MODES[mode], code=code, vtune=vtune, kick=1, load=1, tstep="2p",
+                  cycles=6, **STEADY[mode])
+    params.update(extra)
+    return {"deck": "osc.sp", "name": f"osc_{mode}_{code}_{vtune:g}", "params": params}
+
+
+def startup_job(mode, code, kick):
+    params = dict(MODES[mode], code=code, vtune=0.6, kick=kick, load=1, tstep="2p",
+                  cycles=10, **STARTUP)
+    return {"deck": "startup.sp", "name": f"startup_{mode}_{code}_{kick}", "params": params}
+
+
+def tank_job(mode, code):
+    params = dict(MODES[mode], code=code, vtune=0.6, load=1)
+    return {"deck": "tank_z.sp", "name": f"tank_{mode}_{code}", "params": params}
+
+
+def run_job(job):
+    """Run one bench in its own folder; a tank run returns its impedance as well."""
+    folder = Path(job["folder"]) / job["name"]
+    figures = spice.run(job["deck"], folder, params=job["params"], levels=("vco",))
+    if job["deck"] == "tank_z.sp":
+        data = np.loadtxt(folder / "tank_z.dat", ndmin=2)
+        if data.shape[0] < 100 or data.shape[1] < 4:
+            raise spice.SimulationError(f"{folder}: tank impedance missing")
+        figures["frequency"] = data[:, 0]
+        figures["impedance"] = data[:, 1] + 1j * data[:, 3]
+    return figures
+
+
+def measure(workdir, jobs):
+    """Run every job on the worker pool and key the results by job name."""
+    for job in jobs:
+        job["folder"] = str(workdir)
+    results = spice.parallel(run_job, jobs)
+    return {job["name"]: result for job, result in zip(jobs, results)}
+
+
+def checked(figures, name, key):
+    if key not in figures or not np.isfinite(figures[key]):
+        raise spice.SimulationError(f"{name}: no {key} printed")
+    return figures[key]
+
+
+def band_table(results, mode, codes=BAND_CODES, tunes=TUNE):
+    """Frequency (Hz) and differential swing (V) of each measured code at each vtune."""
+    table = {}
+    for code in codes:
+        row = []
+        for vtune in tunes:
+            name = osc_job(mode, code, vtune)["name"]
+            figures = results[name]
+            frequency = checked(figures, name, "freq_ghz") * 1e9
+            swing = checked(figures, name, "amp_diff")
+            if swing < MIN_SWING:
+                raise spice.SimulationError(f"{name}: swing {swing:.3f} V, not oscillating")
+            row.append((vtune, frequency, swing))
+        table[code] = row
+    return table
+
+
+def band_fit(samples):
+    """f at vtune 0.6 and the slope df/dvtune there, from a quadratic through the samples."""
+    tunes = np.array([s[0] for s in samples], dtype=float)
+    frequency = np.array([s[1] for s in samples], dtype=float)
+    if tunes.size < 3 or tunes.min() > 0.6 or tunes.max() < 0.6:
+        raise ValueError("a band fit needs three or more samples around vtune 0.6")
+    if not np.all(np.isfinite(frequency)):
+        raise ValueError("a band fit needs finite frequencies")
+    curve = np.polyfit(tunes - 0.6, frequency, 2)
+    return float(curve[2]), float(curve[1])
+
+
+def overlap(table, pairs=PAIRS):
+    """Smallest overlap of adjacent bands in % of their step, and the pair that sets it.
+
+    For bands n and n+1 (n+1 lower), overlap is f_(n+1)(0.9) - f_n(0.3) over the step
+    f_n(0.6) - f_(n+1)(0.6)."""
+    worst = None
+    for low, high in pairs:
+        upper = {v: f for v, f, _ in table[low]}
+        lower = {v: f for v, f, _ in table[high]}
+        step = upper[0.6] - lower[0.6]
+        if step <= 0:
+            raise ValueError(f"bands {low} and {high} do not step down in frequency")
+        share = 100 * (lower[0.9] - upper[0.3]) / step
+        if worst is None or share < worst[0]:
+            worst = (share, low, high)
+    return worst
+
+
+def startup_ok(figures, mode, name):
+    frequency = checked(figures, name, "freq_ghz")
+    swing = checked(figures, name, "amp_diff")
+    wanted = frequency < MODE_SPLIT_GHZ if mode == "lo" else frequency > MODE_SPLIT_GHZ
+    return bool(wanted and swing >= MIN_SWING)
+
+
+def selection(results, mode):
+    worst_selection, worst_window, single = np.inf, np.inf, True
+    for code in SELECTION_CODES:
+        name = tank_job(mode, code)["name"]
+        data = results[name]
+        _, chosen, window, alone = tank.mode_selection(data["frequency"], data["impedance"], mode)
+        worst_selection = min(worst_selection, chosen)
+        worst_window = min(worst_window, window)
+        single = single and alone
+    return worst_selection, worst_window, single
+
+
+def all_jobs():
+    jobs = []
+    for mode in MODES:
+        jobs += [osc_job(mode, code, vtune) for code in BAND_CODES for vtune in TUNE]
+        jobs += [startup_job(mode, code, kick) for code in STARTUP_CODES for kick in (1, 2)]
+        jobs += [tank_job(mode, code) for code in SELECTION_CODES]
+    # longest first, so the pool finishes together
+    return sorted(jobs, key=lambda job: job["deck"] != "startup.sp")
+
+
+def figures(workdir):
+    """Every oscillator figure at the corner in the environment; raises on any failure."""
+    workdir = Path(workdir)
+    results = measure(workdir, all_jobs())
+    found = {}
+    for mode in MODES:
+        table = band_table(results, mode)
+        lowest = min(f for row in table.values() for _, f, _ in row)
+        highest = max(f for row in table.values() for _, f, _ in row)
+        found[f"{mode}_fmin_ghz"] = lowest / 1e9
+        found[f"{mode}_fmax_ghz"] = highest / 1e9
+        found[f"{mode}_overlap_pct"] = overlap(table)[0]
+        chosen, window, single = selection(results, mode)
+        found[f"{mode}_mode_sel_db"] = chosen
+        found[f"{mode}_window_db"] = window
+        found[f"{mode}_single_resonance"] = float(single)
+        runs = [startup_job(mode, code, kick)["name"] for code in STARTUP_CODES for kick in (1, 2)]
+        found[f"{mode}_startup_ok"] = float(all(startup_ok(results[n], mode, n) for n in runs))
+        for code, row in table.items():
+            centre, slope = band_fit(row)
+            found[f"{mode}_b{code}_f0_ghz"] = centre / 1e9
+            found[f"{mode}_b{code}_kvco_hz_v"] = slope
+            found[f"{mode}_b{code}_swing_v"] = row[1][2]
+    return found
+
+
+def main():
+    folder = spice.workdir() / "oscillator"
+    for key, value in figures(folder).items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+"""Charge pump figures: up and down currents at three tune voltages, and the reference spur."""
+
+import math
+from pathlib import Path
+
+import numpy
+
+from model import spice
+
+REFERENCE_HZ = 240e6
+TUNE_MV = (350, 600, 850)
+KVCO_HIGH_HZ_PER_V = 250e6
+SPUR_WINDOW = (9.0e-9, 4)
+# The flip-flops and the self-biased receiver defeat gmin stepping, and ngspice then
+# finds the operating point by source stepping. Only that message is let through.
+STEPPING = ("gmin stepping failed",)
+
+
+def mismatch_pct(up, down):
+    """Up minus down over their mean, in percent; positive when up is larger."""
+    if up <= 0 or down <= 0:
+        raise ValueError(f"pump currents must be positive, got up {up} and down {down}")
+    return 200.0 * (up - down) / (up + down)
+
+
+def worst_mismatch_pct(pairs):
+    """The signed mismatch of largest size over (up, down) pairs."""
+    values = [mismatch_pct(up, down) for up, down in pairs]
+    if not values:
+        raise ValueError("no pump currents given")
+    return max(values, key=abs)
+
+
+def tone_amplitude(time, signal, frequency, start, cycles):
+    """Peak amplitude of one tone over whole cycles from start, after removing a straight line.
+
+    The line takes out the slow drift of an unlocked integrator so it does not leak into the tone."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 8:
+        raise ValueError("time and signal must be equal one-dimensional records")
+    if not numpy.all(numpy.isfinite(signal)) or not numpy.all(numpy.diff(time) > 0):
+        raise ValueError("record has gaps, repeats or non-finite values")
+    stop = start + cycles / frequency
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"record {time[0]:.4g} to {time[-1]:.4g} s does not cover {start:.4g} to {stop:.4g} s")
+    points = 64 * cycles
+    grid = start + (stop - start) * numpy.arange(points) / points
+    values = numpy.interp(grid, time, signal)
+    values = values - numpy.polyval(numpy.polyfit(grid, values, 1), grid)
+    phase = 2 * math.pi * frequency * (grid - start)
+    inphase = 2 * numpy.mean(values * numpy.cos(phase))
+    quadrature = 2 * numpy.mean(values * numpy.sin(phase))
+    return math.hypot(inphase, quadrature)
+
+
+def spur_from_ripple(ripple_v, kvco_hz_per_v, reference_hz=REFERENCE_HZ):
+    """Narrowband FM sideband of a tune ripple, in dBc."""
+    if ripple_v <= 0 or kvco_hz_per_v <= 0:
+        raise ValueError(f"ripple {ripple_v} V and Kvco {kvco_hz_per_v} Hz/V must be positive")
+    return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * reference_hz))
+
+
+def read_ripple(path):
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"{path}: no tune waveform")
+    time, columns = spice.read_wrdata(path)
+    if not columns:
+        raise spice.SimulationError(f"{path}: no tune column")
+    start, cycles = SPUR_WINDOW
+    return tone_amplitude(time, columns[0], REFERENCE_HZ, start, cycles)
+
+
+def ripple_v(workdir):
+    """Tune ripple at the reference frequency, in V, from the spur bench run in workdir."""
+    folder = Path(workdir)
+    spice.run("spur.sp", folder, may_fail=STEPPING)
+    return read_ripple(folder / "spur.txt")
+
+
+def spur_dbc(workdir, kvco_hz_per_v):
+    """Reference spur from the detector, pump and filter bench, run in workdir."""
+    return spur_from_ripple(ripple_v(workdir), kvco_hz_per_v)
+
+
+def currents(workdir):
+    """Up and down currents in uA at each tune voltage, from the pump bench."""
+    found = spice.run("pump_currents.sp", Path(workdir), may_fail=STEPPING)
+    table = {}
+    for tune in TUNE_MV:
+        keys = (f"up_{tune // 10}", f"dn_{tune // 10}")
+        if any(key not in found for key in keys):
+            raise spice.SimulationError(f"pump bench printed no currents at {tune} mV")
+        table[tune] = (1e6 * found[keys[0]], -1e6 * found[keys[1]])
+    return table
+
+
+def figures(workdir, kvco_hz_per_v=KVCO_HIGH_HZ_PER_V):
+    folder = Path(workdir)
+    table = currents(folder / "currents")
+    result = {}
+    for tune, (up, down) in table.items():
+        result[f"pump_up_ua_{tune}mv"] = up
+        result[f"pump_dn_ua_{tune}mv"] = down
+        result[f"pump_mismatch_pct_{tune}mv"] = mismatch_pct(up, down)
+    result["pump_worst_mismatch_pct"] = worst_mismatch_pct(table.values())
+    ripple = ripple_v(folder / "spur")
+    result["ref_ripple_mv"] = 1e3 * ripple
+    result["ref_spur_dbc"] = spur_from_ripple(ripple, kvco_hz_per_v)
+    return result
+

@@ -1,0 +1,187 @@
+import numpy
+import pytest
+
+from model import lock
+
+PERIOD = 1 / 240e6
+VDD = 1.2
+
+
+def square(time, period, delay, rise=30e-12):
+    """Logic clock with linear edges, rising at delay + k period."""
+    phase = numpy.mod(time - delay + rise / 2, period)
+    high = numpy.clip(phase / rise, 0, 1)
+    fall = numpy.clip((phase - period / 2) / rise, 0, 1)
+    return VDD * (high - fall)
+
+
+def clock_pair(cycles=40, lag=80e-12, step=1e-12):
+    time = numpy.arange(0, cycles * PERIOD, step)
+    return time, square(time, PERIOD, 1e-9), square(time, PERIOD, 1e-9 + lag)
+
+
+def test_crossings_interpolate():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    signal = numpy.array([0.0, 1.0, 0.0, 1.0])
+    assert lock.crossings(time, signal, 0.25) == pytest.approx([0.25, 2.25])
+    assert lock.crossings(time, signal, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_phase_error_sign_and_size():
+    time, ref, fb = clock_pair(lag=80e-12)
+    table = lock.cycle_table(lock.logic_edges(time, ref, VDD), lock.logic_edges(time, fb, VDD),
+                             time[0], time[-1])
+    assert numpy.all(table["fb_per_ref"] == 1)
+    assert table["phase_error"] == pytest.approx(80e-12, abs=0.5e-12)
+    assert lock.slips(table) == 0
+
+    # leading feedback gives a negative error
+    table = lock.cycle_table(lock.logic_edges(time, fb, VDD), lock.logic_edges(time, ref, VDD),
+                             time[0], time[-1])
+    assert table["phase_error"] == pytest.approx(-80e-12, abs=0.5e-12)
+
+
+def test_falling_edges_are_not_used():
+    time, ref, _ = clock_pair()
+    edges = lock.logic_edges(time, ref, VDD)
+    assert numpy.diff(edges) == pytest.approx(PERIOD, rel=1e-3)
+    assert edges[0] == pytest.approx(1e-9, abs=1e-12)
+
+
+def test_missing_and_extra_feedback_edges_are_slips():
+    ref = numpy.arange(40) * PERIOD + 1e-9
+    fb = numpy.delete(ref + 50e-12, 10)
+    table = lock.cycle_table(ref, fb, -PERIOD, ref[-1] + PERIOD)
+    assert lock.slips(table) == 1
+    assert table["fb_per_ref"][10] == 0
+    assert numpy.isnan(table["phase_error"][10])
+    assert table["ref_minus_fb"][-1] == 1
+
+    fb = numpy.sort(numpy.append(ref + 50e-12, ref[20] + 1e-9))
+    table = lock.cycle_table(ref, fb, -PERIOD, ref[-1] + PERIOD)
+    assert lock.slips(table) == 1
+    assert table["fb_per_ref"].max() == 2
+    assert table["ref_minus_fb"][-1] == -1
+
+
+def test_oscillator_cycles_per_feedback_cycle():
+    time = numpy.arange(0, 20 * PERIOD, 2e-12)
+    frequency = 20 * 240e6
+    positive = 0.3 * numpy.sin(2 * numpy.pi * frequency * time)
+    edges = lock.oscillator_edges(time, 0.6 + positive, 0.6 - positive)
+    marks = numpy.arange(1, 15) * PERIOD + 0.37e-9
+    counts = lock.cycles_between(edges, marks)
+    assert numpy.all(counts == 20)
+
+    # an oscillator at twice the rate reads 40
+    positive = 0.3 * numpy.sin(4 * numpy.pi * frequency * time)
+    edges = lock.oscillator_edges(time, 0.6 + positive, 0.6 - positive)
+    assert numpy.all(lock.cycles_between(edges, marks) == 40)
+
+
+def test_filter_charge_known_answer():
+    time = numpy.linspace(0, 10e-9, 1001)
+    vint = 0.6 + 1e-3 * time / 10e-9
+    vtune = 0.6 + numpy.where(time > 5e-9, 2e-3, 0.0)
+    charge = lock.filter_charge(time, vtune, vint, 40e-12, 2.5e-12, [[0, 4e-9], [4e-9, 8e-9]])
+    assert charge == pytest.approx([40e-12 * 0.4e-3, 40e-12 * 0.4e-3 + 2.5e-12 * 2e-3])
+
+
+def test_current_charge_and_power():
+    time = numpy.linspace(0, 10e-9, 1001)
+    current = numpy.where(time < 5e-9, 1e-3, 3e-3)
+    assert lock.current_charge(time, current, [[0, 4e-9], [6e-9, 8e-9]]) == pytest.approx(
+        [4e-12, 6e-12], rel=1e-3)
+    assert lock.average_power(time, current, 1.2, 0, 10e-9) == pytest.approx(2.4e-3, rel=1e-3)
+    assert lock.average_power(time, current, 1.2, 6e-9, 10e-9) == pytest.approx(3.6e-3, rel=1e-6)
+    with pytest.raises(lock.MeasurementError):
+        lock.average_power(time, -current, 1.2, 0, 10e-9)
+
+
+def test_settled_verdict():
+    ref = numpy.arange(200) * PERIOD + 1e-9
+    decay = 100e-12 * numpy.exp(-numpy.arange(200) / 20)
+    table = lock.cycle_table(ref, ref + 10e-12 + decay, 0, ref[-1] + PERIOD)
+    verdict = lock.settled(table)
+    assert verdict["locked"]
+    assert verdict["final_phase_error"] == pytest.approx(10e-12, abs=0.1e-12)
+
+    # still ringing at the end
+    ringing = 20e-12 * numpy.sin(numpy.arange(200))
+    verdict = lock.settled(lock.cycle_table(ref, ref + ringing, 0, ref[-1] + PERIOD))
+    assert not verdict["locked"]
+    assert verdict["spread"] > 30e-12
+
+    # a slip early in the run fails even if the end is quiet
+    fb = numpy.delete(ref + 10e-12, 5)
+    verdict = lock.settled(lock.cycle_table(ref, fb, -PERIOD, ref[-1] + PERIOD))
+    assert verdict["slips"] == 1 and not verdict["locked"]
+
+
+def test_step_verdict_charge_sign():
+    ref = numpy.arange(12) * PERIOD + 1e-9
+    table = lock.cycle_table(ref, ref + 50e-12, 0, ref[-1] + PERIOD)
+    counts = numpy.full(10, 32)
+    size = table["phase_error"].size
+    good = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32)
+    assert good["locked"] and good["charge_sign"] == 1
+
+    # charge that grows the step
+    bad = lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32)
+    assert not bad["locked"] and bad["charge_sign"] == -1
+
+    # the same charge is right for a negative gain
+    assert lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32, gain_sign=-1)["locked"]
+
+    # measured from a static error of 80 ps, the same edges are a 30 ps lead
+    shifted = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, lock_error=80e-12)
+    assert not shifted["locked"]
+    assert lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32, lock_error=80e-12)["locked"]
+
+    # one wrong cycle, first or last
+    for index in (0, size - 1):
+        charge = numpy.full(size, 8e-15)
+        charge[index] = -1e-15
+        verdict = lock.step_verdict(table, counts, charge, 32)
+        assert not verdict["locked"] and verdict["charge_right_cycles"] == size - 1
+
+    # wrong division ratio
+    assert not lock.step_verdict(table, numpy.full(10, 20), numpy.full(size, 8e-15), 32)["locked"]
+    counts = numpy.full(10, 32)
+    counts[3] = 33
+    verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32)
+    assert not verdict["locked"] and verdict["osc_per_fb_max"] == 33
+
+    # a short and a long cycle, in both orders
+    for first, last in ((31, 33), (33, 31)):
+        counts = numpy.full(10, 32)
+        counts[0], counts[-1] = first, last
+        verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32)
+        assert not verdict["locked"]
+        assert (verdict["osc_per_fb_min"], verdict["osc_per_fb_max"]) == (31, 33)
+
+
+def test_garbled_inputs_raise():
+    time, ref, fb = clock_pair(cycles=5)
+    with pytest.raises(lock.MeasurementError):
+        lock.logic_edges(time, ref[:-1], VDD)
+    broken = ref.copy()
+    broken[100] = numpy.nan
+    with pytest.raises(lock.MeasurementError):
+        lock.logic_edges(time, broken, VDD)
+    with pytest.raises(lock.MeasurementError):
+        lock.logic_edges(time, 0.3 * ref, VDD)
+    with pytest.raises(lock.MeasurementError):
+        lock.logic_edges(time[::-1], ref, VDD)
+    with pytest.raises(lock.MeasurementError):
+        lock.cycle_table([1e-9], [1e-9], 0, 1e-6)
+    with pytest.raises(lock.MeasurementError):
+        lock.oscillator_edges(time, numpy.full(time.size, 0.6), numpy.full(time.size, 0.6))
+    with pytest.raises(lock.MeasurementError):
+        lock.cycles_between([], [0, 1e-9])
+    with pytest.raises(lock.MeasurementError):
+        lock.filter_charge(time, ref, ref, 40e-12, 2.5e-12, [[0, 1e-6]])
+    ref_edges = numpy.arange(12) * PERIOD
+    table = lock.cycle_table(ref_edges, ref_edges + 5e-12, -PERIOD, 12 * PERIOD)
+    with pytest.raises(lock.MeasurementError):
+        lock.step_verdict(table, numpy.full(10, 32), numpy.ones(3), 32)

@@ -1,0 +1,84 @@
+import pytest
+
+from model import fit, osc
+from model.spice import SimulationError
+
+
+def quadratic(f0, slope, curve, tunes=(0.3, 0.6, 0.9), swing=0.8):
+    return [(v, f0 + slope * (v - 0.6) + curve * (v - 0.6) ** 2, swing) for v in tunes]
+
+
+def test_band_fit_returns_centre_and_slope():
+    centre, slope = osc.band_fit(quadratic(4.8e9, 1.2e8, -4e7))
+    assert centre == pytest.approx(4.8e9)
+    assert slope == pytest.approx(1.2e8)
+    with pytest.raises(ValueError):
+        osc.band_fit(quadratic(4.8e9, 1e8, 0, tunes=(0.3, 0.4)))
+
+
+def table_with(step, spans):
+    """Bands stepping down by step with a linear span each (Hz over 0.3 to 0.9 V)."""
+    return {code: quadratic(5e9 - index * step, span / 0.6, 0)
+            for index, (code, span) in enumerate(spans)}
+
+
+def test_overlap_of_a_known_pair():
+    # span 2 steps: bands overlap by one step, 100 %
+    table = table_with(25e6, [(0, 50e6), (1, 50e6)])
+    share, low, high = osc.overlap(table, ((0, 1),))
+    assert share == pytest.approx(100.0)
+    assert (low, high) == (0, 1)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    table = {0: quadratic(5.0e9, 50e6 / 0.6, 0), 1: quadratic(4.975e9, 50e6 / 0.6, 0),
+             2: quadratic(4.95e9, 30e6 / 0.6, 0), 3: quadratic(4.925e9, 30e6 / 0.6, 0)}
+    for pairs in (((0, 1), (2, 3)), ((2, 3), (0, 1))):
+        share, low, _ = osc.overlap(table, pairs)
+        assert share == pytest.approx(20.0)
+        assert low == 2
+
+
+def test_gap_between_bands_is_negative():
+    table = table_with(50e6, [(0, 25e6), (1, 25e6)])
+    assert osc.overlap(table, ((0, 1),))[0] == pytest.approx(-50.0)
+
+
+def test_bands_in_the_wrong_order_raise():
+    table = table_with(-25e6, [(0, 50e6), (1, 50e6)])
+    with pytest.raises(ValueError):
+        osc.overlap(table, ((0, 1),))
+
+
+def test_startup_judges_the_mode_and_the_swing():
+    assert osc.startup_ok({"freq_ghz": 4.8, "amp_diff": 0.8}, "lo", "run")
+    assert not osc.startup_ok({"freq_ghz": 7.7, "amp_diff": 0.8}, "lo", "run")
+    assert osc.startup_ok({"freq_ghz": 7.7, "amp_diff": 0.8}, "hi", "run")
+    assert not osc.startup_ok({"freq_ghz": 4.8, "amp_diff": 0.8}, "hi", "run")
+    assert not osc.startup_ok({"freq_ghz": 7.7, "amp_diff": 0.05}, "hi", "run")
+    with pytest.raises(SimulationError):
+        osc.startup_ok({"amp_diff": 0.8}, "hi", "run")
+
+
+def test_band_table_raises_on_missing_or_dead_runs():
+    results = {osc.osc_job("lo", 0, v)["name"]: {"freq_ghz": 5.0, "amp_diff": 0.8}
+               for v in osc.TUNE}
+    assert osc.band_table(results, "lo", codes=(0,))[0][1][1] == pytest.approx(5e9)
+    dead = dict(results)
+    dead[osc.osc_job("lo", 0, 0.9)["name"]] = {"freq_ghz": 5.0, "amp_diff": 0.01}
+    with pytest.raises(SimulationError):
+        osc.band_table(dead, "lo", codes=(0,))
+    missing = dict(results)
+    missing[osc.osc_job("lo", 0, 0.3)["name"]] = {"amp_diff": 0.8}
+    with pytest.raises(SimulationError):
+        osc.band_table(missing, "lo", codes=(0,))
+
+
+def test_fit_chooses_the_band_nearest_mid_tune():
+    bands = {4: quadratic(4.86e9, 1e8, 0), 5: quadratic(4.81e9, 1e8, 0),
+             6: quadratic(4.76e9, 1e8, 0)}
+    code, vtune = fit.choose_band(bands, 4.8e9)
+    assert code == 5
+    assert vtune == pytest.approx(0.5)
+    with pytest.raises(SimulationError):
+        fit.choose_band(bands, 6e9)

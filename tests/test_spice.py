@@ -1,0 +1,36 @@
+import pytest
+
+from model import spice
+
+CASES = spice.ROOT / "tests" / "cases"
+
+
+def test_figures_are_read_by_name():
+    text = "tp                  =  2.879974e-11 targ=  4.387997e-10\nvb = 0.25\nnoise line\n"
+    assert spice.parse_figures(text) == {"tp": 2.879974e-11, "vb": 0.25}
+
+
+def test_garbled_value_is_not_a_figure():
+    assert spice.parse_figures("vb = nan\nvb2 = 1.2.3x\n") == {}
+
+
+def test_known_divider(tmp_path):
+    figures = spice.run(CASES / "divider.sp", tmp_path / "run", params={"vin": 2.0})
+    assert figures["vb"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(CASES / "broken.sp", tmp_path / "run")
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.run(CASES / "absent.sp", tmp_path / "run")
+
+
+def test_unknown_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("CORNER", "nokit")
+    with pytest.raises(spice.SimulationError):
+        spice.header_text()
