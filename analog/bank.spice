@@ -2,8 +2,10 @@
 .subckt bank p_p p_n s_p s_n b0 b1 b2 b3 b4 mode vdd vss
 
 * wiring to the primary
-XRWP p_p pb Rparasitic r=0.5
-XRWN p_n nb Rparasitic r=0.5
+* The kit's Rparasitic written out (same value, res_rpara and tc1), because signoff 1.6c does not
+* take Rparasitic for a kit device.
+RWP p_p pb r={0.5*res_rpara} tc1=0.00353
+RWN p_n nb r={0.5*res_rpara} tc1=0.00353
 XCWP pb vss cparasitic c=8f
 XCWN nb vss cparasitic c=8f
 

@@ -6,10 +6,10 @@ XMI1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMI2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * beta multiplier, 10 uA a branch
-XMN1 gn gn vss vss sg13_lv_nmos w=2u l=1u
-XMN2 gp gn src vss sg13_lv_nmos w=2u l=1u m=4
-XRS src vss vss rppd w=1u l=38u b=0
-XMP1 gn gp vdd vdd sg13_lv_pmos w=4u l=1u
+XMN1 gn gn vss vss sg13_lv_nmos w=2u l=1u $ 10 uA in moderate inversion
+XMN2 gp gn src vss sg13_lv_nmos w=2u l=1u m=4 $ four times XMN1
+XRS src vss vss rppd w=1u l=38u b=0 $ about 10 kohm, sets 10 uA
+XMP1 gn gp vdd vdd sg13_lv_pmos w=4u l=1u $ 1:1 mirror
 XMP2 gp gp vdd vdd sg13_lv_pmos w=4u l=1u
 XCN gn vss cparasitic c=10f
 XCP gp vss cparasitic c=10f
@@ -18,37 +18,37 @@ XCP gp vss cparasitic c=10f
 * The weak pull-up keeps the kick on until the multiplier's own gate voltage pulls it down.
 XMEP gp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMEN gn enb vss vss sg13_lv_nmos w=1u l=0.13u
-XMS1 kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u
+XMS1 kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u $ weak pull-up, under 1 uA
 XMS2 kick gn vss vss sg13_lv_nmos w=2u l=0.5u
 XMS3 kick enb vss vss sg13_lv_nmos w=1u l=0.13u
-XMS4 gp kick gn vss sg13_lv_nmos w=1u l=0.5u
+XMS4 gp kick gn vss sg13_lv_nmos w=1u l=0.5u $ kick into the multiplier
 
 * core tail reference, sinks 50 uA
-XMNC ib_core gn vss vss sg13_lv_nmos w=2u l=1u m=5
+XMNC ib_core gn vss vss sg13_lv_nmos w=2u l=1u m=5 $ 5x XMN1, 50 uA sink
 
 * divider, converter and buffer references, source 50 uA each
 * mode is reserved for per-mode divider and buffer currents; both modes run 50 uA now.
-XMPA ib_diva gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
+XMPA ib_diva gp vdd vdd sg13_lv_pmos w=4u l=1u m=5 $ 5x XMP2, 50 uA source
 XMPB ib_divb gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
 XMPC ib_c2c gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
 XMPD ib_buf gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
 
 * vdd/2 tap
-XRL1 vdd vq vss rppd w=0.5u l=190u b=0
+XRL1 vdd vq vss rppd w=0.5u l=190u b=0 $ about 100 kohm, 6 uA ladder
 XRL2 vq lbot vss rppd w=0.5u l=190u b=0
 XMLS lbot en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * OTA forcing vdd/2 across the reference resistor
-XMT ot gn vss vss sg13_lv_nmos w=2u l=1u
-XMA oa vs ot vss sg13_lv_nmos w=4u l=1u
+XMT ot gn vss vss sg13_lv_nmos w=2u l=1u $ 10 uA tail
+XMA oa vs ot vss sg13_lv_nmos w=4u l=1u $ 4u/1u pair
 XMB pr vq ot vss sg13_lv_nmos w=4u l=1u
-XMLA oa oa vdd vdd sg13_lv_pmos w=4u l=2u
+XMLA oa oa vdd vdd sg13_lv_pmos w=4u l=2u $ long load for gain
 XMLB pr oa vdd vdd sg13_lv_pmos w=4u l=2u
-XCC pr vdd cap_cmim w=10u l=10u
+XCC pr vdd cap_cmim w=10u l=10u $ 150 fF dominant pole
 
 * reference resistor, ten quarters of the filter resistor
-XMX vs pr vdd vdd sg13_lv_pmos w=8u l=1u
-XRR1 vs rr1 vss rppd w=1u l=7.86u b=0
+XMX vs pr vdd vdd sg13_lv_pmos w=8u l=1u $ drives the reference resistor
+XRR1 vs rr1 vss rppd w=1u l=7.86u b=0 $ quarter of the filter R, 2.07 kohm
 XRR2 rr1 rr2 vss rppd w=1u l=7.86u b=0
 XRR3 rr2 rr3 vss rppd w=1u l=7.86u b=0
 XRR4 rr3 rr4 vss rppd w=1u l=7.86u b=0
@@ -60,6 +60,6 @@ XRR9 rr8 rr9 vss rppd w=1u l=7.86u b=0
 XRR10 rr9 vss vss rppd w=1u l=7.86u b=0
 
 * pump reference out, sources about 29 uA
-XMPO iref pr vdd vdd sg13_lv_pmos w=8u l=1u
+XMPO iref pr vdd vdd sg13_lv_pmos w=8u l=1u $ copy of XMX, about 29 uA
 XMPEN pr en vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends bias

@@ -2,24 +2,26 @@
 .subckt cp up dn c0 c1 c2 c3 c4 c5 iref vtune vdd vss
 
 * switch drives
-* Each input splits into an inverter and an always-on transmission gate of equal delay, and
-* every switch gate then gets its own strong inverter, so all four gates see sharp, aligned edges.
+* Each dump switch is gated by its own main switch, so the pair makes before it breaks
+* on both edges without slow gate edges.
 XMU1 ub up vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMU2 ub up vss vss sg13_lv_nmos w=1u l=0.13u
-XMU3 up vss ut vdd sg13_lv_pmos w=2u l=0.13u
-XMU4 up vdd ut vss sg13_lv_nmos w=1u l=0.13u
-XMU5 umain ut vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMU6 umain ut vss vss sg13_lv_nmos w=4u l=0.13u
-XMU7 udump ub vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMU8 udump ub vss vss sg13_lv_nmos w=4u l=0.13u
+XMU3 ut ub vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMU4 ut ub vss vss sg13_lv_nmos w=2u l=0.13u
+XMU5 umain ut vdd vdd sg13_lv_pmos w=8u l=0.13u $ strong, sharp gate edge
+XMU6 umain ut vss vss sg13_lv_nmos w=3u l=0.13u $ trimmed against XMD4 for equal up and down charge
+XMU7 un ub vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMU8 udump umain un vdd sg13_lv_pmos w=8u l=0.13u $ NOR of ub and umain
+XMU9 udump ub vss vss sg13_lv_nmos w=2u l=0.13u
+XMU10 udump umain vss vss sg13_lv_nmos w=2u l=0.13u
 XMD1 db dn vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMD2 db dn vss vss sg13_lv_nmos w=1u l=0.13u
-XMD3 dn vss dt vdd sg13_lv_pmos w=2u l=0.13u
-XMD4 dn vdd dt vss sg13_lv_nmos w=1u l=0.13u
-XMD5 dmain db vdd vdd sg13_lv_pmos w=8u l=0.13u
-XMD6 dmain db vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMD7 ddump dt vdd vdd sg13_lv_pmos w=8u l=0.13u
-XMD8 ddump dt vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMD3 dmain db vdd vdd sg13_lv_pmos w=8u l=0.13u $ strong, sharp gate edge
+XMD4 dmain db vss vss sg13_lv_nmos w=4u l=0.13u
+XMD5 ddump dn vdd vdd sg13_lv_pmos w=4u l=0.13u $ NAND of dn and dmain
+XMD6 ddump dmain vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMD7 ddump dn dx vss sg13_lv_nmos w=4u l=0.13u
+XMD8 dx dmain vss vss sg13_lv_nmos w=4u l=0.13u
 
 * code inverters for the PMOS code switches
 XMI0P cb0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -36,16 +38,16 @@ XMI5P cb5 c5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMI5N cb5 c5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * reference diode, four units from iref
-XMREF iref iref vss vss sg13_lv_nmos w=4u l=2u m=4
+XMREF iref iref vss vss sg13_lv_nmos w=2u l=2u m=4 $ iref (about 29 uA) sources into this diode, 7.3 uA a unit
 
 * down sources, binary weighted, code switches at the source
-XMN0 sn iref n0 vss sg13_lv_nmos w=4u l=2u m=1
-XMN1 sn iref n1 vss sg13_lv_nmos w=4u l=2u m=2
-XMN2 sn iref n2 vss sg13_lv_nmos w=4u l=2u m=4
-XMN3 sn iref n3 vss sg13_lv_nmos w=4u l=2u m=8
-XMN4 sn iref n4 vss sg13_lv_nmos w=4u l=2u m=16
-XMN5 sn iref n5 vss sg13_lv_nmos w=4u l=2u m=32
-XMNS0 n0 c0 vss vss sg13_lv_nmos w=2u l=0.13u m=1
+XMN0 sn iref n0 vss sg13_lv_nmos w=2u l=2u m=1 $ 2u/2u unit for matching, 7.3 uA
+XMN1 sn iref n1 vss sg13_lv_nmos w=2u l=2u m=2
+XMN2 sn iref n2 vss sg13_lv_nmos w=2u l=2u m=4
+XMN3 sn iref n3 vss sg13_lv_nmos w=2u l=2u m=8
+XMN4 sn iref n4 vss sg13_lv_nmos w=2u l=2u m=16
+XMN5 sn iref n5 vss sg13_lv_nmos w=2u l=2u m=32
+XMNS0 n0 c0 vss vss sg13_lv_nmos w=2u l=0.13u m=1 $ code switch, 2 um a unit, mV drop
 XMNS1 n1 c1 vss vss sg13_lv_nmos w=2u l=0.13u m=2
 XMNS2 n2 c2 vss vss sg13_lv_nmos w=2u l=0.13u m=4
 XMNS3 n3 c3 vss vss sg13_lv_nmos w=2u l=0.13u m=8
@@ -53,13 +55,13 @@ XMNS4 n4 c4 vss vss sg13_lv_nmos w=2u l=0.13u m=16
 XMNS5 n5 c5 vss vss sg13_lv_nmos w=2u l=0.13u m=32
 
 * up sources
-XMP0 sp vbp p0 vdd sg13_lv_pmos w=8u l=2u m=1
-XMP1 sp vbp p1 vdd sg13_lv_pmos w=8u l=2u m=2
-XMP2 sp vbp p2 vdd sg13_lv_pmos w=8u l=2u m=4
-XMP3 sp vbp p3 vdd sg13_lv_pmos w=8u l=2u m=8
-XMP4 sp vbp p4 vdd sg13_lv_pmos w=8u l=2u m=16
-XMP5 sp vbp p5 vdd sg13_lv_pmos w=8u l=2u m=32
-XMPS0 p0 cb0 vdd vdd sg13_lv_pmos w=4u l=0.13u m=1
+XMP0 sp vbp p0 vdd sg13_lv_pmos w=4u l=2u m=1 $ 4u/2u unit for matching
+XMP1 sp vbp p1 vdd sg13_lv_pmos w=4u l=2u m=2
+XMP2 sp vbp p2 vdd sg13_lv_pmos w=4u l=2u m=4
+XMP3 sp vbp p3 vdd sg13_lv_pmos w=4u l=2u m=8
+XMP4 sp vbp p4 vdd sg13_lv_pmos w=4u l=2u m=16
+XMP5 sp vbp p5 vdd sg13_lv_pmos w=4u l=2u m=32
+XMPS0 p0 cb0 vdd vdd sg13_lv_pmos w=4u l=0.13u m=1 $ code switch, 4 um a unit, mV drop
 XMPS1 p1 cb1 vdd vdd sg13_lv_pmos w=4u l=0.13u m=2
 XMPS2 p2 cb2 vdd vdd sg13_lv_pmos w=4u l=0.13u m=4
 XMPS3 p3 cb3 vdd vdd sg13_lv_pmos w=4u l=0.13u m=8
@@ -68,36 +70,36 @@ XMPS5 p5 cb5 vdd vdd sg13_lv_pmos w=4u l=0.13u m=32
 
 * output and dump switches
 * The PMOS switches sit in their own well tied to sp, to keep the body effect off them at low vtune.
-XMSU vtune umain sp sp sg13_lv_pmos w=24u l=0.13u ng=6
-XMSUD dump udump sp sp sg13_lv_pmos w=24u l=0.13u ng=6
-XMSD vtune dmain sn vss sg13_lv_nmos w=12u l=0.13u ng=3
-XMSDD dump ddump sn vss sg13_lv_nmos w=12u l=0.13u ng=3
+XMSU vtune umain sp sp sg13_lv_pmos w=8u l=0.13u ng=2 $ 8 um in 4 um fingers, small channel charge
+XMSUD dump udump sp sp sg13_lv_pmos w=8u l=0.13u ng=2
+XMSD vtune dmain sn vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 6 um, small channel charge
+XMSDD dump ddump sn vss sg13_lv_nmos w=6u l=0.13u ng=1
 XCSP sp vss cparasitic c=20f
 XCSN sn vss cparasitic c=20f
-XCD dump vss cap_cmim w=18u l=18u
+XCD dump vss cap_cmim w=18u l=18u $ 0.5 pF dump decoupling
 
 * replica leg, a half-size copy of the coded sources and switches (bit 0 full size)
 * Its code follows the output's, so both legs see the same switch drop at every code.
-XMRP0 rp vbp rp0 vdd sg13_lv_pmos w=8u l=2u m=1
-XMRP1 rp vbp rp1 vdd sg13_lv_pmos w=8u l=2u m=1
-XMRP2 rp vbp rp2 vdd sg13_lv_pmos w=8u l=2u m=2
-XMRP3 rp vbp rp3 vdd sg13_lv_pmos w=8u l=2u m=4
-XMRP4 rp vbp rp4 vdd sg13_lv_pmos w=8u l=2u m=8
-XMRP5 rp vbp rp5 vdd sg13_lv_pmos w=8u l=2u m=16
+XMRP0 rp vbp rp0 vdd sg13_lv_pmos w=4u l=2u m=1 $ bit 0 at full size, see the leg comment
+XMRP1 rp vbp rp1 vdd sg13_lv_pmos w=4u l=2u m=1
+XMRP2 rp vbp rp2 vdd sg13_lv_pmos w=4u l=2u m=2
+XMRP3 rp vbp rp3 vdd sg13_lv_pmos w=4u l=2u m=4
+XMRP4 rp vbp rp4 vdd sg13_lv_pmos w=4u l=2u m=8
+XMRP5 rp vbp rp5 vdd sg13_lv_pmos w=4u l=2u m=16
 XMRPS0 rp0 cb0 vdd vdd sg13_lv_pmos w=4u l=0.13u m=1
 XMRPS1 rp1 cb1 vdd vdd sg13_lv_pmos w=4u l=0.13u m=1
 XMRPS2 rp2 cb2 vdd vdd sg13_lv_pmos w=4u l=0.13u m=2
 XMRPS3 rp3 cb3 vdd vdd sg13_lv_pmos w=4u l=0.13u m=4
 XMRPS4 rp4 cb4 vdd vdd sg13_lv_pmos w=4u l=0.13u m=8
 XMRPS5 rp5 cb5 vdd vdd sg13_lv_pmos w=4u l=0.13u m=16
-XMRPW vrep vss rp rp sg13_lv_pmos w=12u l=0.13u ng=3
-XMRNW vrep vdd rn vss sg13_lv_nmos w=6u l=0.13u
-XMRN0 rn iref rn0 vss sg13_lv_nmos w=4u l=2u m=1
-XMRN1 rn iref rn1 vss sg13_lv_nmos w=4u l=2u m=1
-XMRN2 rn iref rn2 vss sg13_lv_nmos w=4u l=2u m=2
-XMRN3 rn iref rn3 vss sg13_lv_nmos w=4u l=2u m=4
-XMRN4 rn iref rn4 vss sg13_lv_nmos w=4u l=2u m=8
-XMRN5 rn iref rn5 vss sg13_lv_nmos w=4u l=2u m=16
+XMRPW vrep vss rp rp sg13_lv_pmos w=4.0u l=0.13u ng=1 $ half the output switch
+XMRNW vrep vdd rn vss sg13_lv_nmos w=3.0u l=0.13u $ half the output switch
+XMRN0 rn iref rn0 vss sg13_lv_nmos w=2u l=2u m=1
+XMRN1 rn iref rn1 vss sg13_lv_nmos w=2u l=2u m=1
+XMRN2 rn iref rn2 vss sg13_lv_nmos w=2u l=2u m=2
+XMRN3 rn iref rn3 vss sg13_lv_nmos w=2u l=2u m=4
+XMRN4 rn iref rn4 vss sg13_lv_nmos w=2u l=2u m=8
+XMRN5 rn iref rn5 vss sg13_lv_nmos w=2u l=2u m=16
 XMRNS0 rn0 c0 vss vss sg13_lv_nmos w=2u l=0.13u m=1
 XMRNS1 rn1 c1 vss vss sg13_lv_nmos w=2u l=0.13u m=1
 XMRNS2 rn2 c2 vss vss sg13_lv_nmos w=2u l=0.13u m=2
@@ -108,34 +110,42 @@ XCRP rp vss cparasitic c=10f
 XCRN rn vss cparasitic c=10f
 
 * OTA tail bias
-XMBN vbo iref vss vss sg13_lv_nmos w=4u l=2u m=1
-XMBP vbo vbo vdd vdd sg13_lv_pmos w=8u l=2u m=1
+XMBN vbo iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit for the PMOS bias
+XMBP vbo vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ PMOS tail reference
+
+* level shifters for the NMOS input pairs, so those pairs keep their headroom at high vtune
+XLF1 vdd vtune lt vss sg13_lv_nmos w=4u l=1u $ about 0.3 V shift, weak inversion
+XLF2 vdd dump ld vss sg13_lv_nmos w=4u l=1u
+XLF3 vdd vrep lr vss sg13_lv_nmos w=4u l=1u
+XLS1 lt iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit
+XLS2 ld iref vss vss sg13_lv_nmos w=2u l=2u m=1
+XLS3 lr iref vss vss sg13_lv_nmos w=2u l=2u m=1
 
 * replica OTA, both input pairs summed, drives the up-source gates
-XMAT1 at1 iref vss vss sg13_lv_nmos w=4u l=2u m=1
-XMA1 aa1 vrep at1 vss sg13_lv_nmos w=4u l=1u
-XMA2 vbp vtune at1 vss sg13_lv_nmos w=4u l=1u
-XMA3 aa1 aa1 vdd vdd sg13_lv_pmos w=4u l=2u
+XMAT1 at1 iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit tail
+XMA1 aa1 lr at1 vss sg13_lv_nmos w=4u l=1u $ 4u/1u pair
+XMA2 vbp lt at1 vss sg13_lv_nmos w=4u l=1u
+XMA3 aa1 aa1 vdd vdd sg13_lv_pmos w=4u l=2u $ long load for gain
 XMA4 vbp aa1 vdd vdd sg13_lv_pmos w=4u l=2u
-XMAT2 at2 vbo vdd vdd sg13_lv_pmos w=8u l=2u m=1
-XMA5 ab1 vrep at2 vdd sg13_lv_pmos w=8u l=1u
+XMAT2 at2 vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ one unit tail
+XMA5 ab1 vrep at2 vdd sg13_lv_pmos w=8u l=1u $ 16u/2u pair
 XMA6 vbp vtune at2 vdd sg13_lv_pmos w=8u l=1u
 XMA7 ab1 ab1 vss vss sg13_lv_nmos w=2u l=2u
 XMA8 vbp ab1 vss vss sg13_lv_nmos w=2u l=2u
 
 * dump buffer, two stages so the pump's own up-down difference cannot pull the dump node off vtune
-XMBT1 bt1 iref vss vss sg13_lv_nmos w=4u l=2u m=1
-XMB1 ba1 dump bt1 vss sg13_lv_nmos w=16u l=1u ng=4
-XMB2 bo1 vtune bt1 vss sg13_lv_nmos w=16u l=1u ng=4
-XMB3 ba1 ba1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XMBT1 bt1 iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit tail
+XMB1 ba1 ld bt1 vss sg13_lv_nmos w=16u l=1u ng=4 $ wide pair, weak inversion
+XMB2 bo1 lt bt1 vss sg13_lv_nmos w=16u l=1u ng=4
+XMB3 ba1 ba1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ wide load keeps ba1 high
 XMB4 bo1 ba1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-XMBT2 bt2 vbo vdd vdd sg13_lv_pmos w=8u l=2u m=1
-XMB5 bb1 dump bt2 vdd sg13_lv_pmos w=16u l=2u ng=4
+XMBT2 bt2 vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ one unit tail
+XMB5 bb1 dump bt2 vdd sg13_lv_pmos w=16u l=2u ng=4 $ 16u/2u pair
 XMB6 bo1 vtune bt2 vdd sg13_lv_pmos w=16u l=2u ng=4
-XMB7 bb1 bb1 vss vss sg13_lv_nmos w=2u l=4u
+XMB7 bb1 bb1 vss vss sg13_lv_nmos w=2u l=4u $ long load for gain
 XMB8 bo1 bb1 vss vss sg13_lv_nmos w=2u l=4u
-XMB9 dump bo1 vdd vdd sg13_lv_pmos w=3u l=0.26u
-XMB10 dump iref vss vss sg13_lv_nmos w=4u l=2u m=1
-XMBC bo1 bz cap_cmim w=20u l=20u
-XMBR bz dump vss rppd w=1u l=7.86u b=0
+XMB9 dump bo1 vdd vdd sg13_lv_pmos w=1.5u l=0.26u $ weak on purpose, holds bo1 near 0.6 V for both input pairs
+XMB10 dump iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit sink
+XMBC bo1 bz cap_cmim w=20u l=20u $ 0.6 pF Miller
+XMBR bz dump vss rppd w=1u l=7.86u b=0 $ 2 kohm zero
 .ends cp

@@ -10,8 +10,8 @@ XP3 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XN2 y x y1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XN3 y1 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XP4 qb y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XN4 qb ck q1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-XN5 q1 y vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN4 qb ck n1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XN5 n1 y vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XI1 q qb vdd vss sg13g2_inv_1
 .ends div58_flop
 
@@ -24,7 +24,7 @@ XG8 ck8 clk sel8 vdd vss sg13g2_nand2_1
 XF1 ck5 d1 q1 qb1 vdd vss div58_flop
 XF2 ck5 q1 q2 qb2 vdd vss div58_flop
 XF3 ck5 q2 q3 qb3 vdd vss div58_flop
-XN5 d1 q2 q3 vdd vss sg13g2_nor2_1
+XNOR d1 q2 q3 vdd vss sg13g2_nor2_1
 
 * divide by 8, three toggle stages
 XT1 ck8 t1b t1 t1b vdd vss div58_flop

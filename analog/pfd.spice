@@ -36,15 +36,18 @@ XWU3 ulong uonly uonly2 vdd vss sg13g2_and2_1
 XWD3 dlong donly donly2 vdd vss sg13g2_and2_1
 XWA long ulong dlong vdd vss sg13g2_or2_1
 
-* flag set by a long pulse, cleared just after each reference edge
+* flag set by a long pulse, sampled and cleared on the falling reference edge
+* The falling edge comes half a cycle after the compared edge, so a long dn pulse that
+* ends at the rising edge has set the flag well before it is sampled.
 XEN enb en vdd vss sg13g2_inv_1
-XCL1 refd refl vdd vss sg13g2_dlygate4sd1_1
+XCL0 refn refl vdd vss sg13g2_inv_1
+XCL1 refd refn vdd vss sg13g2_dlygate4sd1_1
 XCL2 refdn refd vdd vss sg13g2_inv_1
-XCL3 clrb refl refdn enb vdd vss sg13g2_a21oi_1
+XCL3 clrb refn refdn enb vdd vss sg13g2_a21oi_1
 XFL flag flagn long vdd clrb vdd vss sg13g2_dfrbp_1
 
-* flag resampled on the reference and held for two cycles, so the 120 MHz logic cannot miss it
-XS1 seen1 seen1n refl flag en vdd vss sg13g2_dfrbp_1
-XS2 seen2 seen2n refl seen1 en vdd vss sg13g2_dfrbp_1
+* flag resampled and held for two reference cycles, so the 120 MHz logic cannot miss it
+XS1 seen1 seen1n refn flag en vdd vss sg13g2_dfrbp_1
+XS2 seen2 seen2n refn seen1 en vdd vss sg13g2_dfrbp_1
 XWO wide seen1 seen2 vdd vss sg13g2_or2_1
 .ends pfd

@@ -3,7 +3,7 @@
 
 * tail reference, 50 uA sunk by the bias block
 XMD ibias ibias vdd vdd sg13_lv_pmos w=10u l=0.5u $ 5 uA/um keeps the mirror out of triode at 0.2 V
-XCD ibias vdd cap_cmim w=20u l=20u
+XCD ibias vdd cap_cmim w=20u l=20u $ quiet mirror gate
 
 * tail code, inverted for the drain switches
 XT0N t0n t0 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -15,8 +15,8 @@ XT2P t2n t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XT3N t3n t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XT3P t3n t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* Tail of 250 uA per step, (1 + code) steps. The high mode runs at code 15 (4 mA nominal),
-* where the mirror leaves saturation and the core settles near 2.3 mA at tt.
+* Tail of 250 uA per step, (1 + code) steps. The low mode runs at code 2 (750 uA) and the
+* high mode at code 15 (4 mA), where the mirror is just out of saturation at 3.3 mA (tt).
 XMB tail ibias vdd vdd sg13_lv_pmos w=10u l=0.5u m=5
 XM0 d0 ibias vdd vdd sg13_lv_pmos w=10u l=0.5u m=5
 XS0 tail t0n d0 vdd sg13_lv_pmos w=10u l=0.13u m=1
@@ -31,12 +31,14 @@ XCT tail vss cap_cmim w=30u l=30u $ 1.4 pF, shorts the second harmonic at the ta
 * cross-coupled pairs
 XNP p_p n_n vss vss sg13_lv_nmos w=32u l=0.13u ng=16 $ conducts 4 mA peak on 0.5 V of headroom
 XNN p_n n_p vss vss sg13_lv_nmos w=32u l=0.13u ng=16
-XPP p_p gpp tail tail sg13_lv_pmos w=64u l=0.13u ng=32
+XPP p_p gpp tail tail sg13_lv_pmos w=64u l=0.13u ng=32 $ twice the NMOS, close to equal gm
 XPN p_n gpn tail tail sg13_lv_pmos w=64u l=0.13u ng=32
 
 * gate wiring across the core
-XRGP p_p n_p Rparasitic r=2
-XRGN p_n n_n Rparasitic r=2
+* The kit's Rparasitic written out (same value, res_rpara and tc1), because signoff 1.6c does not
+* take Rparasitic for a kit device.
+RGP p_p n_p r={2*res_rpara} tc1=0.00353
+RGN p_n n_n r={2*res_rpara} tc1=0.00353
 
 * PMOS gates AC-coupled and held at 0.18 vdd. Stacked DC-coupled pairs left the tail in
 * triode, and the slow corner's high mode did not start on 0.8 mA. The NMOS pair stays
@@ -58,7 +60,7 @@ XCAP p_p gvp cap_cmim w=10u l=10u $ 150 fF, twice the varactor
 XCAN p_n gvn cap_cmim w=10u l=10u
 XRBP gvp vb vss rppd w=0.5u l=80u b=0 $ 42k, light load on the tank
 XRBN gvn vb vss rppd w=0.5u l=80u b=0
-XVP vtune gvp vtune vss sg13_lv_nmos w=9u l=0.5u ng=9 rfmode=1
+XVP vtune gvp vtune vss sg13_lv_nmos w=9u l=0.5u ng=9 rfmode=1 $ spans 3 to 4 band steps
 XVN vtune gvn vtune vss sg13_lv_nmos w=9u l=0.5u ng=9 rfmode=1
 
 * fixed primary capacitance, centres both modes

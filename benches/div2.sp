@@ -54,7 +54,7 @@ XFF ffq ffqn fb ffqn vdd_l vdd_l 0 sg13g2_dfrbp_1
 XCFB fb 0 cparasitic c=10f
 
 * a simulated divider sits on its balanced point forever, so start it off balance
-.ic v(xa.mp)=1.1 v(xa.mn)=0.9 v(xb.mp)=1.1 v(xb.mn)=0.9
+.ic v(xa.mp)=1.0 v(xa.mn)=0.95 v(xb.mp)=1.0 v(xb.mn)=0.95
 
 .tran {0.2/fin} {tstop} 0 {1/(60*fin)}
 

@@ -1,42 +1,45 @@
 static phase error of the detector and pump, vtune 0.35 0.6 0.85 V, codes 28 and 13
-.param code=28 vset=0.6 tskew=40p period=4.16667n
+.param tskew=40p period=4.16667n tedge=0.5n
 
-* supply and controls
+* supply and controls, code lines set from the control section
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vlo lo 0 0
-Vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vc4 c4 0 0
+Vc5 c5 0 0
 Vfu fus 0 0
 Rfu fus fu 1k
 Vfd fds 0 0
 Rfd fds fd 1k
 
-* detector enabled after the first edges, so the compared edges start clean
-Vpe pes 0 pulse(0 {vdd} 2.5n 50p 50p 1u 2u)
+* detector held in reset through the operating point, enabled before the compared edges
+Vpe pes 0 pulse(0 {vdd} 0.1n 50p 50p 1u 2u)
 Rpe pes pen 1k
 
 * reference through 50 ohm into the receiver, feedback from kit-cell drivers
-Vref rs 0 pulse(0 {vdd} 0.5n 50p 50p {period/2-50p} {period})
+* The reference starts at mid-supply and dips low before its first rising edge, so the
+* receiver's coupling node enters that edge centred on its trip point as in steady state.
+Vref rs 0 pwl(0 {vdd/2} 50p {vdd/2} 100p 0 {tedge} 0 {tedge+50p} {vdd}
++ {tedge+period/2} {vdd} {tedge+period/2+50p} 0 {tedge+period} 0 {tedge+period+50p} {vdd})
 Rref rs ref_in 50
 Xrb ref_in ref vdd 0 refbuf
-Vfb fs 0 pulse(0 {vdd} {0.5n+tskew} 50p 50p {period/2-50p} {period})
+Vfb fs 0 pulse(0 {vdd} {tedge+tskew} 50p 50p {period/2-50p} {period})
 Rfb fs fb_in 50
 Xfd1 fbm fb_in vdd 0 sg13g2_buf_1
 Xfd2 fb fbm vdd 0 sg13g2_buf_2
 
-* detector, pump with its bias, filter held at vset (hold is off, so vmid is a plain source)
+* detector, pump with its bias, filter held at vtune (hold is off, so vmid is a plain source)
 Xbias en lo ib_core ib_diva ib_divb ib_c2c ib_buf iref vdd 0 bias
 Xpfd ref fb pen fu fd up dn wide vdd 0 pfd
 Xcp up dn c0 c1 c2 c3 c4 c5 iref vout vdd 0 cp
 Vam vout vt 0
 Xlpf vt vint lo vmid 0 lpf
 Vmid vmid 0 {vdd/2}
-Vs vs 0 {vset}
+Vs vs 0 0.6
 Rs vs vt 1k
 
 * loads on the bias outputs
@@ -46,38 +49,68 @@ XLB ib_divb ib_divb 0 0 sg13_lv_nmos w=2u l=1u m=5
 XLD ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u m=5
 XLE ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u m=5
 
-.option method=trap reltol=1e-4
+* Source stepping alone finds these operating points in one to two hundred iterations,
+* where plain Newton and gmin stepping take thousands.
+.option method=trap reltol=1e-4 noopiter gminsteps=0
 .control
 set num_threads=1
 set worst = 0
+set wide_seen = 0
 op
 let supply = v(vdd)
 set vsupply = "$&supply"
 foreach cv 28 13
+
+  * code lines
+  let rest = $cv
+  let bits = vector(6)
+  let k = 0
+  while k < 6
+    let bits[k] = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let k = k + 1
+  end
+  let level = bits[0] * $vsupply
+  alter vc0 dc = $&level
+  let level = bits[1] * $vsupply
+  alter vc1 dc = $&level
+  let level = bits[2] * $vsupply
+  alter vc2 dc = $&level
+  let level = bits[3] * $vsupply
+  alter vc3 dc = $&level
+  let level = bits[4] * $vsupply
+  alter vc4 dc = $&level
+  let level = bits[5] * $vsupply
+  alter vc5 dc = $&level
+
   foreach vv 0.35 0.6 0.85
-    alterparam code = $cv
-    alterparam vset = $vv
-    reset
+    alter vs dc = $vv
 
     * pump currents, forced with the detector disabled and vtune held hard
     alter rs = 1
     alter vfu dc = $vsupply
     op
-    let iu = i(vam)
-    set iup = "$&iu"
+    let current = i(vam)
+    set iup = "$&current"
     alter vfu dc = 0
     alter vfd dc = $vsupply
     op
-    let id = -i(vam)
-    set idn = "$&id"
+    let current = -i(vam)
+    set idn = "$&current"
     alter vfd dc = 0
     alter rs = 1k
 
-    * net charge of one locked cycle, and the input skew in that cycle
-    tran 50p 9.2n
-    meas tran qnet integ i(vam) from=4.5n to=8.66667n
-    meas tran tref when v(ref)=0.6 rise=1 td=4.5n
-    meas tran tfb when v(fb)=0.6 rise=1 td=4.5n
+    * net charge of the first locked cycle, and the input skew in that cycle
+    * The charge comes from integ() of the saved points, because meas integ loses
+    * narrow current spikes once the step grows.
+    tran 20p 4.6n 0 100p
+    let charge = integ(i(vam))
+    meas tran qstart find charge at=0.4n
+    meas tran qend find charge at=4.56667n
+    meas tran tref when v(ref)=0.6 rise=1
+    meas tran tfb when v(fb)=0.6 rise=1
+    meas tran widepeak max v(wide) from=0.4n to=4.56667n
+    let qnet = qend - qstart
     let icp = ($iup + $idn) / 2
     let error = 1e12 * (qnet / icp - (tfb - tref))
     let mismatch = 100 * ($iup - $idn) / icp
@@ -86,8 +119,12 @@ foreach cv 28 13
     if magnitude > $worst
       set worst = "$&magnitude"
     end
+    if widepeak > $vsupply / 2
+      set wide_seen = 1
+    end
   end
 end
 echo static_phase_error_ps = $worst
+echo wide_in_lock = $wide_seen
 .endc
 .end

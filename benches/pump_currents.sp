@@ -3,7 +3,9 @@ pump up and down currents at three tune voltages, code 28
 .include cells.spice
 .include params.spice
 .param code=28
-.option method=trap
+* With one side forced, the idle half of the pump rails, and the 1 Tohm shunt on every node
+* keeps the DC sweep's matrix from going singular there.
+.option method=trap rshunt=1e12
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}

@@ -19,13 +19,13 @@ Xpfd ref lo vdd lo lo up dn wide vdd 0 pfd
 set num_threads=1
 tran 10p 60n
 meas tran rise1 when v(ref)=0.6 rise=10
-meas tran fall1 when v(ref)=0.6 fall=10
+meas tran fall1 when v(ref)=0.6 fall=11
 meas tran rise2 when v(ref)=0.6 rise=11
 meas tran src_rise when v(ref_in)=0 rise=10
 meas tran supply avg i(vbuf) from=40n to=56.6667n
 let duty_pct = 100 * (fall1 - rise1) / (rise2 - rise1)
 let delay_ps = 1e12 * (rise1 - src_rise)
-let power_uw = -supply * 1e6 * v(vdd)[0]
+let power_uw = supply * 1e6 * v(vdd)[0]
 echo refbuf_duty_pct = $&duty_pct
 echo refbuf_delay_ps = $&delay_ps
 echo refbuf_power_uw = $&power_uw

@@ -44,12 +44,12 @@ Xvtmon vtune vt_lo vt_hi vdd 0 vtmon
 Xbias bias_en mode ib_core ib_diva ib_divb ib_c2c ib_buf iref vdd 0 bias
 Xosc vtune fb vdd 0 vco_fb f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} ratio={ratio} fref={fref} offset={offset}
 
-* bias loads, the next stages' diode devices
-XMcore ib_core ib_core vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-XMdiva ib_diva ib_diva 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
-XMdivb ib_divb ib_divb 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
-XMc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
-XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+* bias loads, copies of the next stages' diode devices
+XMcore ib_core ib_core vdd vdd sg13_lv_pmos w=10u l=0.5u
+XMdiva ib_diva ib_diva 0 0 sg13_lv_nmos w=1u l=0.13u
+XMdivb ib_divb ib_divb 0 0 sg13_lv_nmos w=1u l=0.13u
+XMc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=0.13u
+XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=0.13u
 
 * wire loads between blocks
 XCPvt vtune 0 cparasitic c=20f

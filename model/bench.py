@@ -1,56 +1,67 @@
-"""Command bench of signoff: `blocks` measures the leaf blocks, `loop` adds both loop runs."""
+"""Command bench of signoff: `blocks` measures the leaf blocks, `loop` the two lock runs of each mode."""
 
+import json
 import sys
 import traceback
 
 from model import spice
 
 
-def block_parts():
-    from model import dividers, osc, pump
-    return [("oscillator", osc.figures), ("dividers", dividers.figures), ("pump", pump.figures)]
+def oscillator_and_pump(folder):
+    """Oscillator figures, then the reference spur with the largest gain of any measured band."""
+    from model import osc, pump
+    found = osc.figures(folder / "oscillator")
+    gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
+    if not gains:
+        raise spice.SimulationError("the oscillator figures hold no band gain")
+    found["spur_kvco_hz_v"] = max(gains)
+    found.update(pump.figures(folder / "pump", kvco_hz_per_v=max(gains)))
+    return found
 
 
-def measure(parts, folder):
-    """Run each part, print its figures as they come, and name every part that failed."""
-    figures, failed = {}, []
-    for name, function in parts:
-        try:
-            found = function(folder / name)
-        except Exception:
-            traceback.print_exc()
-            failed.append(name)
-            continue
-        for key, value in found.items():
-            print(f"{key} = {value:.6g}", flush=True)
-        figures.update(found)
-    return figures, failed
+def dividers(folder):
+    from model import dividers
+    return dividers.figures(folder / "dividers")
 
 
-def loop_parts():
-    from model import loop
+def fitted_loop(folder):
+    """Oscillator fit at this corner, then the settling and ten-cycle runs of both modes."""
+    from model import fit, loop
+    path = loop.fit_path()
+    path.unlink(missing_ok=True)
+    result = fit.fit(folder / "fit")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    found = {}
+    for mode in ("lo", "hi"):
+        if loop.oscillator(mode)["source"] != "fit":
+            raise spice.SimulationError(f"the {mode} oscillator model is not fitted at this corner")
+        found.update(loop.figures(folder / "loop", mode))
+    if found.get("lo_power_mw") and found.get("hi_power_mw"):
+        found["lo_hi_power_ratio"] = found["lo_power_mw"] / found["hi_power_mw"]
+    return found
 
-    def one_mode(mode):
-        return lambda folder: loop.figures(folder, mode)
 
-    return [("loop_lo", one_mode("lo")), ("loop_hi", one_mode("hi"))]
+PARTS = {"blocks": [oscillator_and_pump, dividers], "loop": [fitted_loop]}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
+    if len(argv) != 2 or argv[1] not in PARTS:
         print("usage: python3 -m model.bench blocks|loop", file=sys.stderr)
         return 2
     folder = spice.workdir()
-    print(f"corner = {spice.corner_name()}")
-    figures, failed = measure(block_parts(), folder)
-    if argv[1] == "loop":
-        found, missed = measure(loop_parts(), folder)
-        figures.update(found)
-        failed += missed
-        if "lo_power_mw" in figures and "hi_power_mw" in figures:
-            print(f"lo_hi_power_ratio = {figures['lo_power_mw'] / figures['hi_power_mw']:.4g}")
+    failed = []
+    for part in PARTS[argv[1]]:
+        try:
+            found = part(folder)
+        except Exception:
+            traceback.print_exc()
+            failed.append(part.__name__)
+            continue
+        for key, value in found.items():
+            print(f"{key} = {value:.6g}", flush=True)
     if failed:
-        print(f"failed parts: {' '.join(failed)}", file=sys.stderr)
+        print(f"failed: {' '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,5 +1,7 @@
 """Divider chain and output buffer: division checks, output swing, duty and supply currents."""
 
+from pathlib import Path
+
 import numpy
 
 from model import spice
@@ -7,7 +9,7 @@ from model import spice
 DECK = "div2.sp"
 AMPLITUDE = 0.4
 WORST_INPUT_HZ = 8.5e9
-SETTLE = 2e-9
+SETTLE = 3e-9
 
 # bias currents per mode, as the bias block sources them
 BIAS = {
@@ -184,7 +186,6 @@ def _one_run(job):
 
 
 def figures(workdir):
-    from pathlib import Path
     workdir = Path(workdir)
     jobs = [("chain", workdir / name, mode, input_hz, sel8) for name, mode, input_hz, sel8 in RUNS]
     jobs += [("start", workdir / f"start_{index}", sel8, state)
@@ -248,7 +249,6 @@ def _sense_run(job):
 
 def sensitivity(workdir, frequencies=SENSE_FREQUENCIES, amplitudes=SENSE_AMPLITUDES):
     """Smallest drive per side (V peak) at which A, and A with B, divide, per input frequency."""
-    from pathlib import Path
     workdir = Path(workdir)
     jobs = [(workdir / f"sense_{index}", f, a) for index, (f, a) in
             enumerate((f, a) for f in frequencies for a in amplitudes)]

@@ -1,6 +1,6 @@
 """Oscillator gain per band and mode frequencies at one corner, written to build/fit/<corner>.json.
 
-Keys: corner, levels, modes.<lo|hi>.{target_hz, bands.<code>.{vtune, f_hz, f0_hz, kvco_hz_v}, code, vtune_at_target, f0_hz, kvco_hz_v}."""
+Keys: corner, levels, modes.<lo|hi>.{target_hz, fmin_hz, fmax_hz, bands.<code>.{vtune, f_hz, f0_hz, kvco_hz_v}, code, vtune_at_target, f0_hz, kvco_hz_v}."""
 
 import json
 import sys
@@ -66,7 +66,9 @@ def fit(workdir):
             bands[str(code)] = {"vtune": [s[0] for s in samples], "f_hz": [s[1] for s in samples],
                                 "f0_hz": centre, "kvco_hz_v": slope}
         code, vtune = choose_band({c: table[c] for c in chosen[mode]}, TARGET[mode])
-        modes[mode] = {"target_hz": TARGET[mode], "bands": bands, "code": code,
+        every = [f for samples in table.values() for _, f, _ in samples]
+        modes[mode] = {"target_hz": TARGET[mode], "fmin_hz": min(every), "fmax_hz": max(every),
+                       "bands": bands, "code": code,
                        "vtune_at_target": vtune, "f0_hz": bands[str(code)]["f0_hz"],
                        "kvco_hz_v": bands[str(code)]["kvco_hz_v"]}
     return {"corner": spice.corner_name(), "levels": "schematic", "modes": modes}
@@ -82,11 +84,12 @@ def plot(result, mode, path):
     figure, axes = pyplot.subplots(figsize=(5, 3.6), dpi=90)
     for code, band in sorted(entry["bands"].items(), key=lambda item: int(item[0])):
         axes.plot(band["vtune"], np.array(band["f_hz"]) / 1e9, marker=".", linewidth=1,
-                  label=code)
+                  label=code, color=pyplot.cm.viridis(int(code) / 31))
     axes.axhline(entry["target_hz"] / 1e9, color="black", linestyle=":", linewidth=1)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"{mode} mode bands, osc.sp, schematic, {result['corner']}", fontsize=9)
+    axes.set_title(f"{mode} mode bands, model.fit (osc.sp), schematic, {result['corner']}",
+                   fontsize=9)
     axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1, 0.5))
     figure.tight_layout()

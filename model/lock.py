@@ -71,20 +71,42 @@ def windows(ref_edges, start, stop):
 def cycle_table(ref_edges, fb_edges, start, stop):
     """Per reference cycle: feedback edges, phase error (fb minus ref, s) and running slip count.
 
-    The phase error is nan in a cycle without exactly one feedback edge."""
+    Each cycle looks for its feedback edge within half a period of where the last cycle found
+    one, so an error beyond half a period is followed. A tristate detector slips once the
+    error passes a whole period, which counts as a cycle with no feedback edge (fb late) or
+    two (fb early). The phase error is nan in a slipped cycle."""
     bounds, centres = windows(ref_edges, start, stop)
+    period = bounds[0, 1] - bounds[0, 0]
     fb_edges = numpy.sort(numpy.asarray(fb_edges, dtype=float))
-    low = numpy.searchsorted(fb_edges, bounds[:, 0], side="left")
-    high = numpy.searchsorted(fb_edges, bounds[:, 1], side="left")
-    counts = high - low
-    error = numpy.full(centres.size, numpy.nan)
-    single = counts == 1
-    error[single] = fb_edges[low[single]] - centres[single]
+    counts, error = [], []
+    lead = 0.0
+    for centre in centres:
+        low, high = centre + lead - period / 2, centre + lead + period / 2
+        if low < start or high > stop:
+            break
+        found = fb_edges[(fb_edges >= low) & (fb_edges < high)]
+        if found.size != 1:
+            counts.append(found.size)
+            error.append(numpy.nan)
+            continue
+        value = found[0] - centre
+        if abs(value) >= period:
+            counts.append(0 if value > 0 else 2)
+            error.append(numpy.nan)
+            lead = value - numpy.sign(value) * period
+            continue
+        counts.append(1)
+        error.append(value)
+        lead = value
+    if not counts:
+        raise MeasurementError("no whole reference cycle in the run")
+    counts = numpy.array(counts)
+    size = counts.size
 
     # running count of reference minus feedback edges
     difference = numpy.cumsum(1 - counts)
-    return {"fb_per_ref": counts, "phase_error": error, "ref_minus_fb": difference,
-            "ref_edges": centres, "bounds": bounds}
+    return {"fb_per_ref": counts, "phase_error": numpy.array(error), "ref_minus_fb": difference,
+            "ref_edges": centres[:size], "bounds": bounds[:size]}
 
 
 def slips(table):
@@ -156,20 +178,23 @@ def average_power(time, supply_current, vdd, start, stop):
     return vdd * mean
 
 
-def settled(table, tail=0.25, tolerance=5e-12):
-    """Settling run verdict: no slip, and the phase error steady within tolerance over the tail."""
+def settled(table, tail=0.2, tolerance=5e-12, blocks=4):
+    """Settling run verdict: no slip, and the phase error steady within tolerance over the tail.
+
+    Steady is judged on the means of a few blocks of the tail, not on single cycles, because
+    edges found between coarse time steps scatter by several ps from cycle to cycle."""
     error = table["phase_error"]
     count = error.size
     last = error[int(numpy.floor(count * (1 - tail))):]
-    if last.size < 8:
+    if last.size < 8 * blocks:
         raise MeasurementError(f"only {last.size} cycles in the settled part")
-    spread = numpy.nan if numpy.any(numpy.isnan(last)) else float(numpy.ptp(last))
-    result = {
-        "slips": slips(table),
-        "final_phase_error": float(numpy.mean(last)) if not numpy.isnan(spread) else numpy.nan,
-        "spread": spread,
-    }
-    result["locked"] = result["slips"] == 0 and not numpy.isnan(spread) and spread <= tolerance
+    result = {"slips": slips(table), "final_phase_error": numpy.nan, "drift": numpy.nan,
+              "spread": numpy.nan, "jitter": numpy.nan}
+    if not numpy.any(numpy.isnan(last)):
+        means = [chunk.mean() for chunk in numpy.array_split(last, blocks)]
+        result.update(final_phase_error=float(last.mean()), drift=float(numpy.ptp(means)),
+                      spread=float(numpy.ptp(last)), jitter=float(last.std()))
+    result["locked"] = result["slips"] == 0 and bool(result["drift"] <= tolerance)
     return result
 
 

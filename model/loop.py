@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import sys
@@ -23,7 +22,7 @@ BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vmid", "vtmon", "bias")
 BEHAVIOURAL = "../benches/behav/"
 QUIET = ("gmin stepping failed",)
 
-# Plan values, used until the oscillator fit of the corner exists
+# Mode settings. kvco and band_step are the plan's, used until the corner's oscillator fit exists.
 MODES = {
     "lo": {"mode": 0, "ratio": 20, "kvco": 150e6, "band_step": 0.0065, "band": 16, "tail": 3,
            "max_step": 4e-12, "kick": 0.2},
@@ -147,9 +146,16 @@ def transistor_levels():
     return tuple(BEHAVIOURAL + name for name in stand_ins()) + ("vco", "pll")
 
 
+def pump_code(mode, model):
+    """Pump code that the gain calibration would load: nominal code scaled by the plan's gain
+    over the fitted gain at lock, so Kvco Icp stays at the plan's value."""
+    slope = abs(gain(model, lock_voltage(model, MODES[mode]["ratio"] * REFERENCE)))
+    return int(numpy.clip(round(PUMP_CODE * MODES[mode]["kvco"] / slope), 1, 63))
+
+
 def codes(mode, model):
     values = {"mode": MODES[mode]["mode"], "fref": REFERENCE}
-    values.update(bits(PUMP_CODE, 6, "c"))
+    values.update(bits(pump_code(mode, model), 6, "c"))
     values.update(bits(model["band"], 5, "b"))
     values.update(bits(model["tail"], 4, "t"))
     return values
@@ -190,14 +196,16 @@ def settle(folder, mode, stop=SETTLE_TIME):
 
     params, vlock = settle_params(mode, model, offset, stop)
     began = time.time()
-    spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET, timeout=3600)
+    spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET, timeout=7200)
     seconds = time.time() - began
     table, run_time, vtune = settle_table(folder / "run", vdd, params["tenable"])
     verdict = lock.settled(table, tail=SETTLE_TAIL)
     return {
         "settle_locked": int(verdict["locked"]),
         "settle_phase_err_ps": verdict["final_phase_error"] * 1e12,
+        "settle_drift_ps": verdict["drift"] * 1e12,
         "settle_spread_ps": verdict["spread"] * 1e12,
+        "settle_jitter_ps": verdict["jitter"] * 1e12,
         "settle_slips": verdict["slips"],
         "settle_initial_err_ps": table["phase_error"][0] * 1e12,
         "settle_peak_err_ps": float(numpy.nanmax(numpy.abs(table["phase_error"]))) * 1e12,
@@ -206,6 +214,7 @@ def settle(folder, mode, stop=SETTLE_TIME):
         "settle_vtune_end": float(vtune[-1]),
         "settle_cycles": int(table["phase_error"].size),
         "settle_fitted": int(model["source"] == "fit"),
+        "settle_pump_code": pump_code(mode, model),
         "settle_seconds": seconds,
     }
 
@@ -226,13 +235,20 @@ def ten_cycle(folder, mode, lock_error):
     Lock is the settling run's static phase error (lock_error), so the step is added to it."""
     folder = Path(folder)
     model = oscillator(mode)
-    ratio = MODES[mode]["ratio"]
-    vdd = spice.corner()["vdd"]
     params = ten_cycle_params(mode, model, lock_error + TEN_CYCLE_STEP)
     began = time.time()
     printed = spice.run("tencycle.sp", folder, params, levels=transistor_levels(), may_fail=QUIET,
-                        timeout=3600)
-    seconds = time.time() - began
+                        timeout=7200)
+    found = ten_cycle_figures(folder, mode, lock_error, gain(model, params["vstart"]))
+    found["tc_ref_mhz"] = 1e-6 / printed["ref_period"]
+    found["tc_seconds"] = time.time() - began
+    return found
+
+
+def ten_cycle_figures(folder, mode, lock_error, slope):
+    """Lock figures from the waveforms of a ten-cycle run."""
+    ratio = MODES[mode]["ratio"]
+    vdd = spice.corner()["vdd"]
     run_time, (ref, fb, p_p, p_n, vtune, vint, supply, enable) = spice.read_wrdata(folder / "tencycle.dat")
 
     enabled = lock.logic_edges(run_time, enable, vdd)
@@ -240,15 +256,23 @@ def ten_cycle(folder, mode, lock_error):
         raise LockError(f"detector enabled {enabled.size} times")
     table = lock.cycle_table(lock.logic_edges(run_time, ref, vdd), lock.logic_edges(run_time, fb, vdd),
                              enabled[0], run_time[-1])
+    if table["phase_error"].size < 10:
+        raise LockError(f"only {table['phase_error'].size} whole reference cycles after the step")
     fb_edges = lock.logic_edges(run_time, fb, vdd)
     fb_edges = fb_edges[(fb_edges > table["bounds"][0, 0]) & (fb_edges < table["bounds"][-1, 1])]
     osc_per_fb = lock.cycles_between(lock.oscillator_edges(run_time, p_p, p_n), fb_edges)
     c1, c2 = filter_capacitors()
     charge = lock.filter_charge(run_time, vtune, vint, c1, c2, table["bounds"])
-    sign = 1 if gain(model, params["vstart"]) > 0 else -1
+    sign = 1 if slope > 0 else -1
     verdict = lock.step_verdict(table, osc_per_fb, charge, ratio, gain_sign=sign, lock_error=lock_error)
     power = lock.average_power(run_time, supply, vdd, table["bounds"][0, 0], table["bounds"][-1, 1])
     error = table["phase_error"]
+
+    # per-cycle record for the comparison with the loop model
+    (folder / "cycles.json").write_text(json.dumps({
+        "ref_edge_s": table["ref_edges"].tolist(), "phase_error_s": error.tolist(),
+        "lock_error_s": lock_error, "charge_c": charge.tolist(), "vtune_v": numpy.interp(
+            table["bounds"][:, 1], run_time, vtune).tolist()}, indent=1) + "\n")
     return {
         "tc_locked": int(verdict["locked"]),
         "tc_fb_per_ref": verdict["fb_per_ref_min"] if verdict["fb_per_ref_min"] != 1 else verdict["fb_per_ref_max"],
@@ -260,10 +284,14 @@ def ten_cycle(folder, mode, lock_error):
         "tc_lock_err_ps": lock_error * 1e12,
         "tc_last_err_ps": float(error[-1]) * 1e12,
         "tc_charge_fc": float(numpy.sum(charge)) * 1e15,
-        "tc_ref_mhz": 1e-6 / printed["ref_period"],
-        "power_mw": power * 1e3,
-        "tc_seconds": seconds,
+        "power_mw": float(power) * 1e3,
     }
+
+
+def static_error(settling):
+    """Static phase error that a settling run ended with, or zero where it never settled."""
+    value = settling["settle_phase_err_ps"] * 1e-12
+    return value if numpy.isfinite(value) else 0.0
 
 
 def _settle_job(job):
@@ -289,8 +317,8 @@ def both_modes(workdir):
                              count=2)
     steps = spice.parallel(
         _ten_cycle_job,
-        [(workdir / f"tencycle_{mode}", mode, found["settle_phase_err_ps"] * 1e-12)
-         for mode, found in zip(modes, settled)], count=2)
+        [(workdir / f"tencycle_{mode}", mode, static_error(found)) for mode, found in zip(modes, settled)],
+        count=2)
     results = {}
     for mode, settling, stepped in zip(modes, settled, steps):
         found = {**settling, **stepped}
@@ -314,7 +342,7 @@ def one_mode(workdir, mode):
     """Settling run, then the ten-cycle run, of one mode."""
     workdir = Path(workdir)
     settling = settle(workdir / f"settle_{mode}", mode)
-    stepped = ten_cycle(workdir / f"tencycle_{mode}", mode, settling["settle_phase_err_ps"] * 1e-12)
+    stepped = ten_cycle(workdir / f"tencycle_{mode}", mode, static_error(settling))
     found = {**settling, **stepped}
     found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
     return {f"{mode}_{key}": value for key, value in found.items()}
@@ -342,6 +370,7 @@ def full(folder, mode):
     found = {
         "full_locked": int(verdict["locked"]),
         "full_phase_err_ps": verdict["final_phase_error"] * 1e12,
+        "full_drift_ps": verdict["drift"] * 1e12,
         "full_spread_ps": verdict["spread"] * 1e12,
         "full_slips": verdict["slips"],
         "full_initial_err_ps": table["phase_error"][0] * 1e12,

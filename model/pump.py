@@ -72,11 +72,21 @@ def read_ripple(path):
     return tone_amplitude(time, columns[0], REFERENCE_HZ, start, cycles)
 
 
-def ripple_v(workdir):
-    """Tune ripple at the reference frequency, in V, from the spur bench run in workdir."""
+POWER_FIGURES = ("refbuf_power_uw", "pfd_power_uw", "cp_power_uw", "vmid_power_uw")
+
+
+def locked_run(workdir):
+    """Tune ripple at the reference frequency in V, and block powers, from the spur bench."""
     folder = Path(workdir)
-    spice.run("spur.sp", folder, may_fail=STEPPING)
-    return read_ripple(folder / "spur.txt")
+    found = spice.run("spur.sp", folder, may_fail=STEPPING)
+    missing = [name for name in POWER_FIGURES if name not in found]
+    if missing:
+        raise spice.SimulationError(f"spur bench printed no {', '.join(missing)}")
+    return read_ripple(folder / "spur.txt"), {name: found[name] for name in POWER_FIGURES}
+
+
+def ripple_v(workdir):
+    return locked_run(workdir)[0]
 
 
 def spur_dbc(workdir, kvco_hz_per_v):
@@ -96,16 +106,29 @@ def currents(workdir):
     return table
 
 
+FILTER_FIGURES = ("filter_r_kohm", "filter_c1_pf", "filter_c2_pf", "filter_zero_mhz", "filter_pole_mhz", "hold_ohm")
+
+
+def filter_figures(workdir):
+    """Filter R, C1, C2, zero and third pole, and the hold path resistance."""
+    found = spice.run("pump_filter.sp", Path(workdir), may_fail=STEPPING)
+    missing = [name for name in FILTER_FIGURES if name not in found]
+    if missing:
+        raise spice.SimulationError(f"filter bench printed no {', '.join(missing)}")
+    return {name: found[name] for name in FILTER_FIGURES}
+
+
 def figures(workdir, kvco_hz_per_v=KVCO_HIGH_HZ_PER_V):
     folder = Path(workdir)
+    result = filter_figures(folder / "filter")
     table = currents(folder / "currents")
-    result = {}
     for tune, (up, down) in table.items():
         result[f"pump_up_ua_{tune}mv"] = up
         result[f"pump_dn_ua_{tune}mv"] = down
         result[f"pump_mismatch_pct_{tune}mv"] = mismatch_pct(up, down)
     result["pump_worst_mismatch_pct"] = worst_mismatch_pct(table.values())
-    ripple = ripple_v(folder / "spur")
+    ripple, power = locked_run(folder / "spur")
+    result.update(power)
     result["ref_ripple_mv"] = 1e3 * ripple
     result["ref_spur_dbc"] = spur_from_ripple(ripple, kvco_hz_per_v)
     return result

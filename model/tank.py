@@ -26,25 +26,29 @@ def flat_q_split(q):
 class Tank:
     """Element values of the tank as the core sees it (farads, henries, ohms).
 
-    Capacitances are single-ended per side unless named _diff. mim scales every
-    MIM capacitor, so the corner sweep moves Cc, the bank and the varactor coupling."""
+    Capacitances are per side, to ground or to the other winding. mim scales every MIM
+    capacitor, so the corner sweep moves Cc, the bank and the varactor coupling. The
+    defaults are fitted to the oscillator bench at tt (band edges of both modes)."""
 
     l1: float = 3.2e-9
     l2: float = 2.0e-9
     k: float = 0.78
     q: float = 11.0
     split: str = "flat"
+    # coupling and secondary
     cc: float = 60e-15
     sec: float = 130e-15
     switch_ron: float = 2.5
-    switch_off: float = 121e-15
+    switch_off: float = 120e-15
     switch_on: float = 200e-15
-    pri: float = 373e-15
-    bank_lsb: float = 9.85e-15
+
+    # primary: core devices, divider input and wiring, then the bank and varactor
+    pri: float = 376e-15
+    bank_lsb: float = 9.55e-15
     bank_ron_lsb: float = 160.0
     bank_off_ratio: float = 0.12
-    var_max: float = 80e-15
-    var_min: float = 33e-15
+    var_max: float = 93e-15
+    var_min: float = 20e-15
     var_coupling: float = 150e-15
     var_width: float = 0.25
     mim: float = 1.0
@@ -245,6 +249,7 @@ def print_table(rows):
     overlap = min(r["overlap"] for r in rows)
     print(f"worst target margin = {worst:.4f}")
     print(f"worst overlap = {overlap:.4f}")
+    print(f"tank holds = {int(worst >= TARGET_MARGIN and overlap >= MIN_OVERLAP)}")
 
 
 def main():

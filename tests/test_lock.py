@@ -64,6 +64,23 @@ def test_missing_and_extra_feedback_edges_are_slips():
     assert table["ref_minus_fb"][-1] == -1
 
 
+def test_large_error_is_followed_and_a_whole_period_slips():
+    ref = numpy.arange(60) * PERIOD + 1e-9
+
+    # out to -0.8 period and back: past the half-period window, but no slip
+    excursion = -0.8 * PERIOD * numpy.sin(numpy.pi * numpy.arange(60) / 59)
+    table = lock.cycle_table(ref, ref + excursion, -PERIOD, ref[-1] + PERIOD)
+    assert lock.slips(table) == 0
+    assert numpy.nanmin(table["phase_error"]) == pytest.approx(-0.8 * PERIOD, rel=1e-2)
+
+    # a feedback clock 2 % slow walks past a whole period and slips once
+    fb = 1e-9 + numpy.arange(60) * PERIOD * 1.02
+    table = lock.cycle_table(ref, fb, -PERIOD, ref[-1] + 2 * PERIOD)
+    assert lock.slips(table) == 1
+    assert table["fb_per_ref"][50] == 0
+    assert table["ref_minus_fb"][-1] == 1
+
+
 def test_oscillator_cycles_per_feedback_cycle():
     time = numpy.arange(0, 20 * PERIOD, 2e-12)
     frequency = 20 * 240e6
@@ -101,16 +118,25 @@ def test_current_charge_and_power():
 def test_settled_verdict():
     ref = numpy.arange(200) * PERIOD + 1e-9
     decay = 100e-12 * numpy.exp(-numpy.arange(200) / 20)
-    table = lock.cycle_table(ref, ref + 10e-12 + decay, 0, ref[-1] + PERIOD)
+    table = lock.cycle_table(ref, ref + 10e-12 + decay, -PERIOD, ref[-1] + PERIOD)
     verdict = lock.settled(table)
     assert verdict["locked"]
     assert verdict["final_phase_error"] == pytest.approx(10e-12, abs=0.1e-12)
 
-    # still ringing at the end
-    ringing = 20e-12 * numpy.sin(numpy.arange(200))
-    verdict = lock.settled(lock.cycle_table(ref, ref + ringing, 0, ref[-1] + PERIOD))
+    # cycle-to-cycle scatter about a steady mean still counts as settled
+    scatter = numpy.random.default_rng(1).normal(0, 5e-12, 200)
+    verdict = lock.settled(lock.cycle_table(ref, ref + 20e-12 + scatter, -PERIOD, ref[-1] + PERIOD))
+    assert verdict["locked"] and verdict["jitter"] > 3e-12
+
+    # still decaying at the end: 100 ps with a 100-cycle time constant
+    slow = 100e-12 * numpy.exp(-numpy.arange(200) / 100)
+    verdict = lock.settled(lock.cycle_table(ref, ref + slow, -PERIOD, ref[-1] + PERIOD))
+    assert not verdict["locked"] and verdict["drift"] > 5e-12
+
+    # slow ringing, 20 ps over 120 cycles
+    ringing = 20e-12 * numpy.sin(2 * numpy.pi * numpy.arange(200) / 120)
+    verdict = lock.settled(lock.cycle_table(ref, ref + ringing, -PERIOD, ref[-1] + PERIOD))
     assert not verdict["locked"]
-    assert verdict["spread"] > 30e-12
 
     # a slip early in the run fails even if the end is quiet
     fb = numpy.delete(ref + 10e-12, 5)

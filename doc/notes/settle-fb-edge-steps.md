@@ -19,3 +19,11 @@ The source now gives a plain sine (0.9 of the rail) and three kit inverters squa
 gives a 42 ps edge. A sampled sine crosses mid-rail where the straight segments between steps
 cross it, so the step no longer moves the edge. In the same testbench the period spread dropped
 from 28 ps to 3.2 ps (2.5 ps with `trtol=1`, which costs about 12 % more time points).
+
+## What remains
+With every block in the loop, the edges still scatter by about 6 ps rms from cycle to cycle at
+the end of a settled 3 us run (low and high mode, tt), and the reference edges by about 2 ps,
+although the reference comes from an ideal pulse source. Over the last 0.6 us the block means
+of the phase error agree within 3 to 4 ps while single cycles spread over 25 ps. The settling
+check in `model.lock.settled` therefore compares the means of four blocks of the last 20 % of the
+run against the 5 ps limit, and prints the cycle spread and its rms beside it.
