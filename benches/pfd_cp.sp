@@ -101,8 +101,8 @@ foreach cv 28 13
     alter rs = 1k
 
     * net charge of the first locked cycle, and the input skew in that cycle
-    * The charge comes from integ() of the saved points, because meas integ loses
-    * narrow current spikes once the step grows.
+    * The charge comes from integ() of the saved points, because meas integ was 1.7 fC
+    * off at this maximum step while integ() matched a 50 ps step within 0.01 fC.
     tran 20p 4.6n 0 100p
     let charge = integ(i(vam))
     meas tran qstart find charge at=0.4n

@@ -65,7 +65,8 @@ First review
      - serious
      - Two runs: a settling run with the oscillator and dividers behavioural and fitted at the corner,
        and ten reference cycles on transistors started in lock. The full transistor settle is a make target.
-     - ``loop`` bench; ``make loop FULL=1`` runs recorded in the README.
+     - ``loop`` bench at every corner. ``make loop FULL=1`` has not completed for either mode
+       (``full_loop_runs`` in ``signoff/pending``).
    * - 7
      - The calibration measured Kvco Iunit (R + Rhold) with Rhold 18 to 100 % of R, and a 5-bit pump code
        stepped 17 to 20 %.
