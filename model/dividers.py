@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from model import spice
+from model import lock, spice
 
 DECK = "div2.sp"
 AMPLITUDE = 0.4
@@ -54,15 +54,7 @@ def _checked(time, value):
 
 def crossings(time, value, level=0.0, rising=True, start=0.0):
     """Interpolated times where the signal crosses level upward (or downward) after start."""
-    time, value = _checked(time, value)
-    above = value >= level
-    if rising:
-        index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    found = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    found = lock.crossings(*_checked(time, value), level, rising)
     return found[found >= start]
 
 
