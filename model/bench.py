@@ -1,6 +1,5 @@
 """Command bench of signoff: `blocks` measures the leaf blocks, `loop` the two lock runs of each mode."""
 
-import json
 import sys
 import traceback
 
@@ -27,16 +26,14 @@ def dividers(folder):
 def fitted_loop(folder):
     """Oscillator fit at this corner, then the settling and ten-cycle runs of both modes."""
     from model import fit, loop
-    path = loop.fit_path()
-    path.unlink(missing_ok=True)
-    result = fit.fit(folder / "fit")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1) + "\n")
-    found = {}
-    for mode in ("lo", "hi"):
+    fit.path().unlink(missing_ok=True)
+    fit.save(fit.fit(folder / "fit"))
+    for mode in loop.MODES:
         if loop.oscillator(mode)["source"] != "fit":
             raise spice.SimulationError(f"the {mode} oscillator model is not fitted at this corner")
-        found.update(loop.figures(folder / "loop", mode))
+    found = {}
+    for figures in loop.both_modes(folder / "loop").values():
+        found.update(figures)
     if found.get("lo_power_mw") and found.get("hi_power_mw"):
         found["lo_hi_power_ratio"] = found["lo_power_mw"] / found["hi_power_mw"]
     return found

@@ -97,12 +97,20 @@ def plot(result, mode, path):
     pyplot.close(figure)
 
 
+def path():
+    return spice.ROOT / "build" / "fit" / f"{spice.corner_name()}.json"
+
+
+def save(result):
+    target = path()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(result, indent=1) + "\n")
+    return target
+
+
 def main():
-    name = spice.corner_name()
     result = fit(spice.workdir() / "fit")
-    path = spice.ROOT / "build" / "fit" / f"{name}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1) + "\n")
+    written = save(result)
     if "--plot" in sys.argv:
         for mode in result["modes"]:
             plot(result, mode, spice.ROOT / "doc" / "plots" / f"tuning_{mode}.png")
@@ -110,7 +118,7 @@ def main():
         print(f"{mode}_code = {entry['code']}")
         print(f"{mode}_vtune = {entry['vtune_at_target']:.4g}")
         print(f"{mode}_kvco_hz_v = {entry['kvco_hz_v']:.4g}")
-    print(f"written {path}")
+    print(f"written {written}")
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from model import lock, spice
+from model import fit, lock, spice
 
 REFERENCE = 240e6
 PUMP_CODE = 28
@@ -44,7 +44,7 @@ def bits(value, count, prefix):
 # oscillator model
 
 def fit_path():
-    return spice.ROOT / "build" / "fit" / f"{spice.corner_name()}.json"
+    return fit.path()
 
 
 def oscillator(mode):
@@ -304,9 +304,6 @@ def _ten_cycle_job(job):
     return ten_cycle(folder, mode, lock_error)
 
 
-_done = {}
-
-
 def both_modes(workdir):
     """Settling runs of both modes side by side, then both ten-cycle runs.
 
@@ -325,17 +322,6 @@ def both_modes(workdir):
         found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
         results[mode] = {f"{mode}_{key}": value for key, value in found.items()}
     return results
-
-
-def figures(workdir, mode):
-    """Lock figures of one mode. The first call runs both modes at once, in its own folder,
-    and keeps the other mode's figures for the call from the folder beside it."""
-    if mode not in MODES:
-        raise LockError(f"mode {mode!r}")
-    key = (str(Path(workdir).resolve().parent), spice.corner_name())
-    if key not in _done:
-        _done[key] = both_modes(workdir)
-    return _done[key][mode]
 
 
 def one_mode(workdir, mode):
