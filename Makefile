@@ -8,10 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: loop fit tank model budget bank datasheet test check signoff clean
 
 loop:
-	CORNER=$(CORNER) $(PYTHON) -m model.loop --mode $(MODE) $(if $(filter 1,$(FULL)),--full)
+	CORNER=$(CORNER) $(PYTHON) -m sim.loop --mode $(MODE) $(if $(filter 1,$(FULL)),--full)
 
 fit:
-	CORNER=$(CORNER) $(PYTHON) -m model.fit
+	CORNER=$(CORNER) $(PYTHON) -m sim.fit
 
 tank:
 	$(PYTHON) -m model.tank

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from model import dividers
+from sim import dividers
 
 TIME = numpy.linspace(0, 10e-9, 20001)
 

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from model import lock
+from sim import lock
 
 PERIOD = 1 / 240e6
 VDD = 1.2

@@ -1,7 +1,7 @@
 import pytest
 
-from model import fit, osc
-from model.spice import SimulationError
+from sim import fit, osc
+from sim.spice import SimulationError
 
 
 def quadratic(f0, slope, curve, tunes=(0.3, 0.6, 0.9), swing=0.8):

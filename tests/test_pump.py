@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from model import pump, spice
+from sim import pump, spice
 
 PERIOD = 1 / pump.REFERENCE_HZ
 

@@ -1,6 +1,6 @@
 import pytest
 
-from model import spice
+from sim import spice
 
 CASES = spice.ROOT / "tests" / "cases"
 

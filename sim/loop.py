@@ -10,10 +10,9 @@ from pathlib import Path
 
 import numpy
 
-from model import fit, lock, spice
+from sim import fit, lock, spice
+from sim.modes import MODES, PUMP_NOMINAL, REFERENCE_HZ as REFERENCE, bits
 
-REFERENCE = 240e6
-PUMP_CODE = 28
 SETTLE_STEP = 100e-12
 TEN_CYCLE_STEP = 50e-12
 SETTLE_TIME = 3e-6
@@ -22,23 +21,9 @@ BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vmid", "vtmon", "bias")
 BEHAVIOURAL = "../benches/behav/"
 QUIET = ("gmin stepping failed",)
 
-# Mode settings. kvco and band_step are the plan's, used until the corner's oscillator fit exists.
-MODES = {
-    "lo": {"mode": 0, "ratio": 20, "kvco": 150e6, "band_step": 0.0065, "band": 16, "tail": 3,
-           "max_step": 4e-12, "kick": 0.2},
-    "hi": {"mode": 1, "ratio": 32, "kvco": 250e6, "band_step": 0.009, "band": 16, "tail": 15,
-           "max_step": 2.5e-12, "kick": 0.2},
-}
-
 
 class LockError(RuntimeError):
     pass
-
-
-def bits(value, count, prefix):
-    if not 0 <= value < 2 ** count:
-        raise LockError(f"code {value} does not fit {count} bits")
-    return {f"{prefix}{index}": (value >> index) & 1 for index in range(count)}
 
 
 # oscillator model
@@ -50,13 +35,13 @@ def fit_path():
 def oscillator(mode):
     """f(vtune) polynomial about v0, band and tail codes and band step for one mode.
 
-    From the corner's oscillator fit (model.fit) where it exists, else the plan's first cut."""
+    From the corner's oscillator fit (sim.fit) where it exists, else the plan's first cut."""
     plan = MODES[mode]
     path = fit_path()
     if not path.exists():
-        return {"f0": plan["ratio"] * REFERENCE, "v0": 0.6, "k1": plan["kvco"], "k2": 0.0, "k3": 0.0,
-                "band": plan["band"], "tail": plan["tail"],
-                "band_step_hz": plan["band_step"] * plan["ratio"] * REFERENCE, "source": "plan"}
+        return {"f0": plan.target_hz, "v0": 0.6, "k1": plan.kvco_hz_v, "k2": 0.0, "k3": 0.0,
+                "band": plan.band, "tail": plan.tail,
+                "band_step_hz": plan.band_step * plan.target_hz, "source": "plan"}
     try:
         entry = json.loads(path.read_text())["modes"][mode]
         code = int(entry["code"])
@@ -72,7 +57,7 @@ def oscillator(mode):
     curve = numpy.polyfit(tunes, values, min(3, tunes.size - 1))[::-1]
     curve = numpy.concatenate([curve, numpy.zeros(4 - curve.size)])
     return {"f0": curve[0], "v0": 0.6, "k1": curve[1], "k2": curve[2], "k3": curve[3],
-            "band": code, "tail": plan["tail"], "band_step_hz": float(numpy.mean(steps)), "source": "fit"}
+            "band": code, "tail": plan.tail, "band_step_hz": float(numpy.mean(steps)), "source": "fit"}
 
 
 def frequency(model, vtune):
@@ -149,12 +134,12 @@ def transistor_levels():
 def pump_code(mode, model):
     """Pump code that the gain calibration would load: nominal code scaled by the plan's gain
     over the fitted gain at lock, so Kvco Icp stays at the plan's value."""
-    slope = abs(gain(model, lock_voltage(model, MODES[mode]["ratio"] * REFERENCE)))
-    return int(numpy.clip(round(PUMP_CODE * MODES[mode]["kvco"] / slope), 1, 63))
+    slope = abs(gain(model, lock_voltage(model, MODES[mode].target_hz)))
+    return int(numpy.clip(round(PUMP_NOMINAL * MODES[mode].kvco_hz_v / slope), 1, 63))
 
 
 def codes(mode, model):
-    values = {"mode": MODES[mode]["mode"], "fref": REFERENCE}
+    values = {"mode": MODES[mode].mode, "fref": REFERENCE}
     values.update(bits(pump_code(mode, model), 6, "c"))
     values.update(bits(model["band"], 5, "b"))
     values.update(bits(model["tail"], 4, "t"))
@@ -162,10 +147,10 @@ def codes(mode, model):
 
 
 def settle_params(mode, model, offset, stop):
-    vlock = lock_voltage(model, MODES[mode]["ratio"] * REFERENCE)
+    vlock = lock_voltage(model, MODES[mode].target_hz)
     values = codes(mode, model)
     values.update(f0=model["f0"], v0=model["v0"], k1=model["k1"], k2=model["k2"], k3=model["k3"],
-                  ratio=MODES[mode]["ratio"], offset=offset, vstart=start_voltage(model, vlock),
+                  ratio=MODES[mode].ratio, offset=offset, vstart=start_voltage(model, vlock),
                   tstop=stop, tref=1e-9, tenable=1e-9 + 3.5 / REFERENCE)
     return values, vlock
 
@@ -222,9 +207,9 @@ def settle(folder, mode, stop=SETTLE_TIME):
 def ten_cycle_params(mode, model, step):
     plan = MODES[mode]
     values = codes(mode, model)
-    vlock = lock_voltage(model, plan["ratio"] * REFERENCE)
-    values.update(vstart=vlock, step=step, topen=25e-9, tmax=plan["max_step"],
-                  vcm=0.55, vkick=plan["kick"], follow=1)
+    vlock = lock_voltage(model, plan.target_hz)
+    values.update(vstart=vlock, step=step, topen=25e-9, tmax=plan.max_step_s,
+                  vcm=0.55, vkick=plan.kick_v, follow=1)
     values["tstop"] = values["topen"] + 6e-9 + 11.8 / REFERENCE
     return values
 
@@ -247,7 +232,7 @@ def ten_cycle(folder, mode, lock_error):
 
 def ten_cycle_figures(folder, mode, lock_error, slope):
     """Lock figures from the waveforms of a ten-cycle run."""
-    ratio = MODES[mode]["ratio"]
+    ratio = MODES[mode].ratio
     vdd = spice.corner()["vdd"]
     run_time, (ref, fb, p_p, p_n, vtune, vint, supply, enable) = spice.read_wrdata(folder / "tencycle.dat")
 

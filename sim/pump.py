@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from model import spice
+from sim import spice
 
 REFERENCE_HZ = 240e6
 TUNE_MV = (350, 600, 850)

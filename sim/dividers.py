@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from model import lock, spice
+from sim import lock, spice
 
 DECK = "div2.sp"
 AMPLITUDE = 0.4
@@ -219,7 +219,7 @@ def lowest_passing(rows):
     return lowest
 
 
-# sensitivity of the first divider, run by hand: python3 -m model.dividers sensitivity
+# sensitivity of the first divider, run by hand: python3 -m sim.dividers sensitivity
 
 SENSE_FREQUENCIES = (4.2e9, 6.0e9, 7.68e9, 8.5e9)
 SENSE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
@@ -259,7 +259,7 @@ def sensitivity(workdir, frequencies=SENSE_FREQUENCIES, amplitudes=SENSE_AMPLITU
 if __name__ == "__main__":
     import sys
     if sys.argv[1:] != ["sensitivity"]:
-        sys.exit("usage: python3 -m model.dividers sensitivity")
+        sys.exit("usage: python3 -m sim.dividers sensitivity")
     found, free_hz = sensitivity(spice.workdir() / "dividers_sense")
     print(f"corner = {spice.corner_name()}")
     print(f"free-running output of A with no input: {free_hz / 1e9:.3f} GHz")

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice, tank
+from model import tank
+from sim import spice
+from sim.modes import MODES as TABLE
 
-MODES = {"lo": {"mode": 0, "tail": 2}, "hi": {"mode": 1, "tail": 15}}
+MODES = {name: {"mode": entry.mode, "tail": entry.tail} for name, entry in TABLE.items()}
 TUNE = (0.3, 0.6, 0.9)
 
 # Ends of the bank and both sides of the carries into bits 3 and 4. The varactor span and

@@ -7,10 +7,11 @@ import sys
 
 import numpy as np
 
-from model import osc, spice
+from sim import osc, spice
+from sim.modes import MODES
 
 FINE_TUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
-TARGET = {"lo": 4.8e9, "hi": 7.68e9}
+TARGET = {name: entry.target_hz for name, entry in MODES.items()}
 NEIGHBOURS = 2
 
 
@@ -88,7 +89,7 @@ def plot(result, mode, path):
     axes.axhline(entry["target_hz"] / 1e9, color="black", linestyle=":", linewidth=1)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"{mode} mode bands, model.fit (osc.sp), schematic, {result['corner']}",
+    axes.set_title(f"{mode} mode bands, sim.fit (osc.sp), schematic, {result['corner']}",
                    fontsize=9)
     axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1, 0.5))

@@ -3,12 +3,12 @@
 import sys
 import traceback
 
-from model import spice
+from sim import spice
 
 
 def oscillator_and_pump(folder):
     """Oscillator figures, then the reference spur with the largest gain of any measured band."""
-    from model import osc, pump
+    from sim import osc, pump
     found = osc.figures(folder / "oscillator")
     gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
     if not gains:
@@ -19,13 +19,13 @@ def oscillator_and_pump(folder):
 
 
 def dividers(folder):
-    from model import dividers
+    from sim import dividers
     return dividers.figures(folder / "dividers")
 
 
 def fitted_loop(folder):
     """Oscillator fit at this corner, then the settling and ten-cycle runs of both modes."""
-    from model import fit, loop
+    from sim import fit, loop
     fit.path().unlink(missing_ok=True)
     fit.save(fit.fit(folder / "fit"))
     for mode in loop.MODES:
@@ -44,7 +44,7 @@ PARTS = {"blocks": [oscillator_and_pump, dividers], "loop": [fitted_loop]}
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in PARTS:
-        print("usage: python3 -m model.bench blocks|loop", file=sys.stderr)
+        print("usage: python3 -m sim.bench blocks|loop", file=sys.stderr)
         return 2
     folder = spice.workdir()
     failed = []
