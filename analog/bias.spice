@@ -26,12 +26,28 @@ XMS4 gp kick gn vss sg13_lv_nmos w=1u l=0.5u $ kick into the multiplier
 * core tail reference, sinks 50 uA
 XMNC ib_core gn vss vss sg13_lv_nmos w=2u l=1u m=5 $ 5x XMN1, 50 uA sink
 
-* divider, converter and buffer references, source 50 uA each
-* mode is reserved for per-mode divider and buffer currents; both modes run 50 uA now.
-XMPA ib_diva gp vdd vdd sg13_lv_pmos w=4u l=1u m=5 $ 5x XMP2, 50 uA source
-XMPB ib_divb gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
-XMPC ib_c2c gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
-XMPD ib_buf gp vdd vdd sg13_lv_pmos w=4u l=1u m=5
+* mode inverter
+XMI3 modeb mode vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMI4 modeb mode vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* divider, converter and buffer references, 50 uA each in the high mode, 5 uA units
+* The low mode drops the switched legs. Divider A then keeps 20 uA, divider B and the buffer 25 uA
+* and the converter 30 uA, about the least that keeps divider B dividing at the slow corner and the
+* output swing 10 % above its row.
+XMPA ib_diva gp vdd vdd sg13_lv_pmos w=2u l=1u m=4 $ half-width units of XMP2
+XMPB ib_divb gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
+XMPC ib_c2c gp vdd vdd sg13_lv_pmos w=2u l=1u m=6
+XMPD ib_buf gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
+
+* high-mode legs, switched in the drain so the mirror keeps its source and gate
+XMPA2 leg_a gp vdd vdd sg13_lv_pmos w=2u l=1u m=6
+XMPB2 leg_b gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
+XMPC2 leg_c gp vdd vdd sg13_lv_pmos w=2u l=1u m=4
+XMPD2 leg_d gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
+XMSA ib_diva modeb leg_a vdd sg13_lv_pmos w=2u l=0.13u
+XMSB ib_divb modeb leg_b vdd sg13_lv_pmos w=2u l=0.13u
+XMSC ib_c2c modeb leg_c vdd sg13_lv_pmos w=2u l=0.13u
+XMSD ib_buf modeb leg_d vdd sg13_lv_pmos w=2u l=0.13u
 
 * vdd/2 tap
 XRL1 vdd vq vss rppd w=0.5u l=190u b=0 $ about 100 kohm, 6 uA ladder

@@ -4,12 +4,12 @@ bias start-up from a supply ramp
 .include params.spice
 .option method=trap
 
-* supply ramps in 1 us, enable follows the supply
+* supply ramps in 1 us, enable and a high mode line follow it
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Ren vdd en 1k
-Vlo lo 0 0
+Vmode mode 0 pwl(0 0 1u {mode*vdd})
 
-Xbias en lo core diva divb c2c buf iref vdd 0 bias
+Xbias en mode core diva divb c2c buf iref vdd 0 bias
 
 * loads: the core's PMOS diode, the NMOS diodes of the others, the pump's reference diode
 Vcore vdd core_s 0

@@ -13,12 +13,18 @@ VC vdd_c 0 {vdd}
 VD vdd_d 0 {vdd}
 VL vdd_l 0 {vdd}
 VS sel8 0 {sel8*vdd}
+VM mode 0 {mode*vdd}
 
-* bias currents as the bias block sources them
-IA vdd_l iba {ib_a}
-IB vdd_l ibb {ib_b}
-IO vdd_l ibo {ib_buf}
-IC vdd_l ibc {ib_c2c}
+* bias block in the mode being run, each reference through a probe
+Xbias vdd_l mode core iba_s ibb_s ibc_s ibo_s iref vdd_l 0 bias
+VIA iba_s iba 0
+VIB ibb_s ibb 0
+VIC ibc_s ibc 0
+VIO ibo_s ibo 0
+
+* core and pump reference loads, their diodes as in the oscillator and the pump
+XLC core core vdd_l vdd_l sg13_lv_pmos w=10u l=0.5u
+XLI iref iref 0 0 sg13_lv_nmos w=2u l=2u m=4
 
 * tank-like drive, 100 ohm per side
 VTP tp 0 sin(0.6 {amp} {fin} 0 0 0)
@@ -27,7 +33,7 @@ RTP tp ck_p 100
 RTN tn ck_n 100
 
 * chain
-XA ck_p ck_n qa_p qa_n iba vdd_a 0 div2_cml
+XA ck_p ck_n qa_p qa_n iba vdd_a 0 div2_cml_a
 XB qa_p qa_n qb_p qb_n ibb vdd_b 0 div2_cml
 XO qa_p qa_n o_p o_n ibo vdd_o 0 outbuf
 XC qb_p qb_n c2c ibc vdd_c 0 cml2cmos
@@ -63,6 +69,10 @@ XCFB fb 0 cparasitic c=10f
 .meas tran i_buf avg i(VO) from={tsettle} to={tstop}
 .meas tran i_c2c avg i(VC) from={tsettle} to={tstop}
 .meas tran i_div58 avg i(VD) from={tsettle} to={tstop}
+.meas tran ib_a avg i(VIA) from={tsettle} to={tstop}
+.meas tran ib_b avg i(VIB) from={tsettle} to={tstop}
+.meas tran ib_buf avg i(VIO) from={tsettle} to={tstop}
+.meas tran ib_c2c avg i(VIC) from={tsettle} to={tstop}
 
 .control
 set num_threads=1

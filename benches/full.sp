@@ -55,7 +55,7 @@ Vpfden pfden_src 0 pulse(0 {vdd} 1 50p 50p 1 2)
 Rpfden pfden_src pfd_en 1k
 
 * settings read by the control block
-.csparam topen={topen} phase_step={step} follow={follow} nominal={1/fref}
+.csparam topen={topen} phase_step={step} nominal={1/fref}
 
 * the loop
 Xpll ref_in out_p out_n ref fb wide vt_lo vt_hi b0 b1 b2 b3 b4 mode t0 t1 t2 t3
@@ -105,8 +105,8 @@ let fb_next = fb_third + cycles * period
 let ref_at = fb_next - phase_step
 let source_delay = ref_at - delay - 15p
 let enable_delay = ref_at - 0.55 * period
-* the reference takes the measured feedback period when follow is 1, else its own
-let ref_period = follow * period + (1 - follow) * nominal
+* the reference keeps its own 240 MHz period
+let ref_period = nominal
 let width = ref_period / 2 - 30p
 print period ref_period delay fb_next ref_at
 alter @vref[pulse] = [ 0 $&high $&source_delay 30p 30p $&width $&ref_period ]

@@ -1,61 +1,56 @@
-oscillator frequency and amplitude at one mode, band, tail code and vtune
+oscillator frequency and amplitude at one mode, band, tail code and vtune, loaded as in the loop
 .include header.spice
 .include cells.spice
 .include params.spice
 
-* params: mode code tail vtune kick swing load tstep tstop tmeas cycles
-.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
-.param bit4={floor(code/16)-2*floor(code/32)}
-.param tbit0={floor(tail/1)-2*floor(tail/2)} tbit1={floor(tail/2)-2*floor(tail/4)}
-.param tbit2={floor(tail/4)-2*floor(tail/8)} tbit3={floor(tail/8)-2*floor(tail/16)}
 .option method=trap reltol=1e-4
 .csparam tstep={tstep} tstop={tstop} tmeas={tmeas} cycles={cycles} vsupply={vdd}
 
-* supply and bias
+* supply and codes through a 1k source impedance
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias ibias 0 50u
-
-* controls through a 1k source impedance
-Vb0 b0s 0 {vdd*bit0}
+Vb0 b0s 0 {vdd*b0}
 Rb0 b0s b0 1k
-Vb1 b1s 0 {vdd*bit1}
+Vb1 b1s 0 {vdd*b1}
 Rb1 b1s b1 1k
-Vb2 b2s 0 {vdd*bit2}
+Vb2 b2s 0 {vdd*b2}
 Rb2 b2s b2 1k
-Vb3 b3s 0 {vdd*bit3}
+Vb3 b3s 0 {vdd*b3}
 Rb3 b3s b3 1k
-Vb4 b4s 0 {vdd*bit4}
+Vb4 b4s 0 {vdd*b4}
 Rb4 b4s b4 1k
 Vm ms 0 {vdd*mode}
 Rm ms mode 1k
-Vt0 t0s 0 {vdd*tbit0}
+Vt0 t0s 0 {vdd*t0}
 Rt0 t0s t0 1k
-Vt1 t1s 0 {vdd*tbit1}
+Vt1 t1s 0 {vdd*t1}
 Rt1 t1s t1 1k
-Vt2 t2s 0 {vdd*tbit2}
+Vt2 t2s 0 {vdd*t2}
 Rt2 t2s t2 1k
-Vt3 t3s 0 {vdd*tbit3}
+Vt3 t3s 0 {vdd*t3}
 Rt3 t3s t3 1k
+Ven ens 0 {vdd}
+Ren ens bias_en 1k
+
+* vtune held as the filter holds it in lock, C2 and C1 behind R
 Vtune vts 0 {vtune}
-Rtune vts vtune 1k
-Ctune vtune 0 10p
+Rtune vts vtune 8k
+Ctune vtune 0 2.6p
 
-* oscillator
-Xvco p_p p_n s_p s_n vtune b0 b1 b2 b3 b4 mode t0 t1 t2 t3 ibias vdd vss vco
+* oscillator, bias and dividers as wired in the loop
+Xosc vtune p_p p_n s_p s_n out_p out_n q_p q_n ib_c2c iref b0 b1 b2 b3 b4 mode t0 t1 t2 t3
++ bias_en vdd vss osc_div
 
-* Load: divider A with its own 50 uA bias, its outputs at the next stages' input
-.if (load == 1)
-Vddd vddd 0 {vdd}
-Xdiv p_p p_n q_p q_n ibd vddd vss div2_cml
-Ibd vddd ibd 50u
-Cqp q_p 0 20f
-Cqn q_n 0 20f
-.else
-Cldp p_p 0 25f
-Cldn p_n 0 25f
-.endif
+* loads: serializer behind a 200 um wire, the CMOS converter, the pump's reference diode
+XRPop out_p ser_p Rparasitic r=40
+XRPon out_n ser_n Rparasitic r=40
+XCPwp out_p 0 cparasitic c=30f
+XCPwn out_n 0 cparasitic c=30f
+XCPsp ser_p 0 cparasitic c=150f
+XCPsn ser_n 0 cparasitic c=150f
+XMiref iref iref vss vss sg13_lv_nmos w=2u l=2u m=4
+Xc2c q_p q_n clk4 ib_c2c vdd vss cml2cmos
+XCPclk4 clk4 0 cparasitic c=10f
 
 * Kick: a 60 ps current pulse from the operating point. Every AC-coupled node then starts
 * at its rest level, where an .ic on the tank would offset the varactor bias for 10 ns.
@@ -80,15 +75,15 @@ meas tran spmin min v(s_p) from=$&tmeas
 meas tran spmax max v(s_p) from=$&tmeas
 meas tran ppavg avg v(p_p) from=$&tmeas
 meas tran idd avg i(vdd) from=$&tmeas
-let gate = v(xvco.xb.gsw)
+let gate = v(xosc.xvco.xb.gsw)
 let low_side = (v(s_p) + v(s_n) - abs(vs)) / 2
 let high_side = (v(s_p) + v(s_n) + abs(vs)) / 2
 let gate_source = gate - low_side
 let drain_gate = high_side - gate
 meas tran swvgs max gate_source from=$&tmeas
 meas tran swvdg max drain_gate from=$&tmeas
-meas tran bankmax max v(xvco.xb.xp4) from=$&tmeas
-meas tran bankmin min v(xvco.xb.xp4) from=$&tmeas
+meas tran bankmax max v(xosc.xvco.xb.xp4) from=$&tmeas
+meas tran bankmin min v(xosc.xvco.xb.xp4) from=$&tmeas
 let freq_ghz = ($&cycles - 1) / (tb - ta) / 1e9
 let amp_diff = (vdmax - vdmin) / 2
 let amp_sec = (vsmax - vsmin) / 2

@@ -57,7 +57,7 @@ XCPfb fb 0 cparasitic c=5f
 XCPref ref 0 cparasitic c=5f
 
 .ic v(vint)={vstart} v(vtune)={vstart}
-.tran 10p {tstop} 0 80p
+.tran 10p {tstop} 0 {tmax}
 
 .control
 set num_threads=1

@@ -3,12 +3,7 @@ oscillator start-up from a small kick on the primary or the secondary
 .include cells.spice
 .include params.spice
 
-* params: mode code tail vtune kick swing load tstep tstop tmeas cycles
-.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
-.param bit4={floor(code/16)-2*floor(code/32)}
-.param tbit0={floor(tail/1)-2*floor(tail/2)} tbit1={floor(tail/2)-2*floor(tail/4)}
-.param tbit2={floor(tail/4)-2*floor(tail/8)} tbit3={floor(tail/8)-2*floor(tail/16)}
+* params: mode b0-b4 t0-t3 vtune kick swing load tstep tstop tmeas cycles
 .option method=trap reltol=1e-4
 .csparam tstep={tstep} tstop={tstop} tmeas={tmeas} cycles={cycles} vsupply={vdd}
 
@@ -18,25 +13,25 @@ Vss vss 0 0
 Ibias ibias 0 50u
 
 * controls through a 1k source impedance
-Vb0 b0s 0 {vdd*bit0}
+Vb0 b0s 0 {vdd*b0}
 Rb0 b0s b0 1k
-Vb1 b1s 0 {vdd*bit1}
+Vb1 b1s 0 {vdd*b1}
 Rb1 b1s b1 1k
-Vb2 b2s 0 {vdd*bit2}
+Vb2 b2s 0 {vdd*b2}
 Rb2 b2s b2 1k
-Vb3 b3s 0 {vdd*bit3}
+Vb3 b3s 0 {vdd*b3}
 Rb3 b3s b3 1k
-Vb4 b4s 0 {vdd*bit4}
+Vb4 b4s 0 {vdd*b4}
 Rb4 b4s b4 1k
 Vm ms 0 {vdd*mode}
 Rm ms mode 1k
-Vt0 t0s 0 {vdd*tbit0}
+Vt0 t0s 0 {vdd*t0}
 Rt0 t0s t0 1k
-Vt1 t1s 0 {vdd*tbit1}
+Vt1 t1s 0 {vdd*t1}
 Rt1 t1s t1 1k
-Vt2 t2s 0 {vdd*tbit2}
+Vt2 t2s 0 {vdd*t2}
 Rt2 t2s t2 1k
-Vt3 t3s 0 {vdd*tbit3}
+Vt3 t3s 0 {vdd*t3}
 Rt3 t3s t3 1k
 Vtune vts 0 {vtune}
 Rtune vts vtune 1k
@@ -48,7 +43,7 @@ Xvco p_p p_n s_p s_n vtune b0 b1 b2 b3 b4 mode t0 t1 t2 t3 ibias vdd vss vco
 * Load: divider A with its own 50 uA bias, its outputs at the next stages' input
 .if (load == 1)
 Vddd vddd 0 {vdd}
-Xdiv p_p p_n q_p q_n ibd vddd vss div2_cml
+Xdiv p_p p_n q_p q_n ibd vddd vss div2_cml_a
 Ibd vddd ibd 50u
 Cqp q_p 0 20f
 Cqn q_n 0 20f

@@ -3,12 +3,7 @@ tank impedance at the primary, core devices at their operating point, negative c
 .include cells.spice
 .include params.spice
 
-* params: mode code tail vtune load
-.param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
-.param bit4={floor(code/16)-2*floor(code/32)}
-.param tbit0={floor(tail/1)-2*floor(tail/2)} tbit1={floor(tail/2)-2*floor(tail/4)}
-.param tbit2={floor(tail/4)-2*floor(tail/8)} tbit3={floor(tail/8)-2*floor(tail/16)}
+* params: mode b0-b4 t0-t3 vtune load
 .option method=trap
 
 * supply and bias
@@ -17,16 +12,16 @@ Vss vss 0 0
 Ibias ibias 0 50u
 
 * controls
-Vb0 b0 0 {vdd*bit0}
-Vb1 b1 0 {vdd*bit1}
-Vb2 b2 0 {vdd*bit2}
-Vb3 b3 0 {vdd*bit3}
-Vb4 b4 0 {vdd*bit4}
+Vb0 b0 0 {vdd*b0}
+Vb1 b1 0 {vdd*b1}
+Vb2 b2 0 {vdd*b2}
+Vb3 b3 0 {vdd*b3}
+Vb4 b4 0 {vdd*b4}
 Vm mode 0 {vdd*mode}
-Vt0 t0 0 {vdd*tbit0}
-Vt1 t1 0 {vdd*tbit1}
-Vt2 t2 0 {vdd*tbit2}
-Vt3 t3 0 {vdd*tbit3}
+Vt0 t0 0 {vdd*t0}
+Vt1 t1 0 {vdd*t1}
+Vt2 t2 0 {vdd*t2}
+Vt3 t3 0 {vdd*t3}
 Vtune vtune 0 {vtune}
 
 * tank and core
@@ -37,7 +32,7 @@ XC p_p p_n s_p s_n vtune t0 t1 t2 t3 ibias vdd vss vco_core
 * divider A as the load
 .if (load == 1)
 Vddd vddd 0 {vdd}
-Xdiv p_p p_n q_p q_n ibd vddd vss div2_cml
+Xdiv p_p p_n q_p q_n ibd vddd vss div2_cml_a
 Ibd vddd ibd 50u
 Cqp q_p 0 20f
 Cqn q_n 0 20f

@@ -6,7 +6,7 @@ import traceback
 from sim import spice
 
 
-def oscillator_and_pump(folder):
+def oscillator_and_pump(folder, measured):
     """Oscillator figures, then the reference spur with the largest gain of any measured band."""
     from sim import osc, pump
     found = osc.figures(folder / "oscillator")
@@ -18,21 +18,23 @@ def oscillator_and_pump(folder):
     return found
 
 
-def dividers(folder):
+def dividers(folder, measured):
+    """Divider chain at each mode's target, and at the oscillator's measured top plus 5 %."""
     from sim import dividers
-    return dividers.figures(folder / "dividers")
+    missing = [f"{mode}_fmax_ghz" for mode in ("lo", "hi") if f"{mode}_fmax_ghz" not in measured]
+    if missing:
+        raise spice.SimulationError(f"the dividers need the oscillator's {' and '.join(missing)}")
+    tops = {mode: 1e9 * measured[f"{mode}_fmax_ghz"] for mode in ("lo", "hi")}
+    return dividers.figures(folder / "dividers", tops_hz=tops)
 
 
-def fitted_loop(folder):
+def fitted_loop(folder, measured):
     """Oscillator fit at this corner, then the settling and ten-cycle runs of both modes."""
     from sim import fit, loop
-    fit.path().unlink(missing_ok=True)
-    fit.save(fit.fit(folder / "fit"))
-    for mode in loop.MODES:
-        if loop.oscillator(mode)["source"] != "fit":
-            raise spice.SimulationError(f"the {mode} oscillator model is not fitted at this corner")
+    fitted = fit.fit(folder / "fit")
+    fit.save(fitted, folder / "fit.json")
     found = {}
-    for figures in loop.both_modes(folder / "loop").values():
+    for figures in loop.both_modes(folder / "loop", fitted).values():
         found.update(figures)
     if found.get("lo_power_mw") and found.get("hi_power_mw"):
         found["lo_hi_power_ratio"] = found["lo_power_mw"] / found["hi_power_mw"]
@@ -48,13 +50,15 @@ def main(argv):
         return 2
     folder = spice.workdir()
     failed = []
+    measured = {}
     for part in PARTS[argv[1]]:
         try:
-            found = part(folder)
+            found = part(folder, measured)
         except Exception:
             traceback.print_exc()
             failed.append(part.__name__)
             continue
+        measured.update(found)
         for key, value in found.items():
             print(f"{key} = {value:.6g}", flush=True)
     if failed:

@@ -5,33 +5,25 @@ from pathlib import Path
 import numpy
 
 from sim import lock, spice
+from sim.modes import MODES
 
 DECK = "div2.sp"
 AMPLITUDE = 0.4
-WORST_INPUT_HZ = 8.5e9
 SETTLE = 3e-9
 
-# bias currents per mode, as the bias block sources them
-BIAS = {
-    "lo": {"ib_a": 50e-6, "ib_b": 50e-6, "ib_buf": 50e-6, "ib_c2c": 50e-6},
-    "hi": {"ib_a": 50e-6, "ib_b": 50e-6, "ib_buf": 50e-6, "ib_c2c": 50e-6},
-}
+# The chain is also run at each mode's highest measured oscillator frequency plus this margin.
+TOP_MARGIN = 1.05
 
-# runs of the chain: (name, mode for the bias, input frequency, divide by 8)
-RUNS = [
-    ("lo", "lo", 4.8e9, False),
-    ("hi", "hi", 7.68e9, True),
-    ("worst5", "lo", WORST_INPUT_HZ, False),
-    ("worst8", "hi", WORST_INPUT_HZ, True),
-]
+# An output edge may wander this share of a clock period over the window and still count as locked.
+PHASE_TOLERANCE = 0.25
 
 # divide-by-5 states outside its cycle, given as the flip-flops' inverted outputs, and one by-8 state
 START_DECK = "div58.sp"
 START_STATES = [(False, (1, 0, 1)), (False, (0, 1, 0)), (False, (0, 0, 0)), (True, (1, 0, 1))]
-START_CLOCK_HZ = WORST_INPUT_HZ / 4
 
 SUPPLIES = {"i_a": "div_a", "i_b": "div_b", "i_buf": "outbuf", "i_c2c": "cml2cmos",
             "i_div58": "div58"}
+REFERENCES = {"ib_a": "div_a", "ib_b": "div_b", "ib_buf": "outbuf", "ib_c2c": "cml2cmos"}
 
 
 class MeasurementError(ValueError):
@@ -60,21 +52,22 @@ def crossings(time, value, level=0.0, rising=True, start=0.0):
 
 def division_ok(time, clock, divided, ratio, start=0.0, clock_level=0.0, divided_level=0.0,
                 periods=2):
-    """True when every output period after start spans exactly ratio clock periods.
+    """True when the output edges after start sit ratio clock periods apart at a steady phase.
 
     A dead or wrong output is a False answer; a clock that does not toggle is an error."""
     clock_edges = crossings(time, clock, clock_level, start=start)
     if clock_edges.size < 2:
         raise MeasurementError("the clock does not toggle after start")
     out_edges = crossings(time, divided, divided_level, start=start)
+    out_edges = out_edges[(out_edges >= clock_edges[0]) & (out_edges <= clock_edges[-1])]
     if out_edges.size < periods + 1:
         return False
-    if out_edges[-1] > clock_edges[-1]:
-        out_edges = out_edges[out_edges <= clock_edges[-1]]
-        if out_edges.size < periods + 1:
-            return False
-    counts = numpy.diff(numpy.searchsorted(clock_edges, out_edges))
-    return bool(numpy.all(counts == ratio))
+
+    # An output edge can land on a clock edge, so we place it on the clock's count by
+    # interpolation instead of counting whole edges, which would then differ by one.
+    place = numpy.interp(out_edges, clock_edges, numpy.arange(clock_edges.size))
+    drift = place - ratio * numpy.arange(place.size)
+    return bool(drift.max() - drift.min() <= PHASE_TOLERANCE)
 
 
 def duty_pct(time, value, level=0.0, start=0.0):
@@ -116,17 +109,33 @@ def worst(values, pick):
     return pick(values)
 
 
-def stop_time(input_hz, sel8):
+def stop_time(input_hz, ratio):
     """Long enough for three feedback edges after the settling time."""
-    ratio = 32 if sel8 else 20
     return SETTLE + 3.3 * ratio / input_hz
 
 
-def run_chain(folder, mode, input_hz, sel8):
+def chain_params(mode, input_hz, amplitude=AMPLITUDE, tstop=None):
+    entry = MODES[mode]
+    return dict(fin=input_hz, amp=amplitude, mode=entry.mode, sel8=entry.sel8,
+                tstop=tstop or stop_time(input_hz, entry.ratio), tsettle=SETTLE)
+
+
+def tops_checked(tops_hz):
+    """Each mode's highest oscillator frequency, in Hz, as the oscillator bench measured it."""
+    if not isinstance(tops_hz, dict) or set(tops_hz) != set(MODES):
+        raise MeasurementError(f"tops must be given for exactly the modes {sorted(MODES)}")
+    for mode, top in tops_hz.items():
+        if not (isinstance(top, (int, float)) and numpy.isfinite(top) and top > 0):
+            raise MeasurementError(f"the {mode} top {top!r} is not a positive frequency")
+        if top < 1e9:
+            raise MeasurementError(f"the {mode} top {top!r} is under 1 GHz; give it in Hz")
+    return dict(tops_hz)
+
+
+def run_chain(folder, mode, input_hz):
     vdd = spice.corner()["vdd"]
-    params = dict(BIAS[mode], fin=input_hz, amp=AMPLITUDE, sel8=int(sel8),
-                  tstop=stop_time(input_hz, sel8), tsettle=SETTLE)
-    printed = spice.run(DECK, folder, params=params)
+    ratio = MODES[mode].ratio
+    printed = spice.run(DECK, folder, params=chain_params(mode, input_hz))
     time, (clock, half, quarter, converted, feedback, load) = spice.read_wrdata(folder / "chain.txt")
     start = SETTLE
 
@@ -137,14 +146,18 @@ def run_chain(folder, mode, input_hz, sel8):
                      and division_ok(time, quarter, converted, 1, start, divided_level=vdd / 2)
                      and converted[time > start].min() < 0.1 * vdd
                      and converted[time > start].max() > 0.9 * vdd)
-    checks["div58"] = checks["c2c"] and division_ok(time, converted, feedback, 8 if sel8 else 5,
+    checks["div58"] = checks["c2c"] and division_ok(time, converted, feedback, ratio // 4,
                                                     start, clock_level=vdd / 2,
                                                     divided_level=vdd / 2)
-    result = {"checks": checks}
+    result = {"checks": checks, "input_hz": input_hz}
     for key, name in SUPPLIES.items():
         if key not in printed:
             raise MeasurementError(f"{folder}: supply current {key} not printed")
         result[name] = -printed[key]
+    for key, name in REFERENCES.items():
+        if key not in printed:
+            raise MeasurementError(f"{folder}: bias current {key} not printed")
+        result[f"{name}_bias"] = printed[key]
     try:
         result["swing"] = swing_pp(time, load, start=start)
         result["duty"] = duty_pct(time, load, start=start)
@@ -157,11 +170,11 @@ def run_chain(folder, mode, input_hz, sel8):
     return result
 
 
-def start_ok(folder, sel8, state):
+def start_ok(folder, sel8, state, clock_hz):
     """True when the divider by 5 or 8, forced into a start state, divides from its third period."""
     ratio = 8 if sel8 else 5
-    period = ratio / START_CLOCK_HZ
-    params = dict(fin=START_CLOCK_HZ, sel8=int(sel8), s1=state[0], s2=state[1], s3=state[2],
+    period = ratio / clock_hz
+    params = dict(fin=clock_hz, sel8=int(sel8), s1=state[0], s2=state[1], s3=state[2],
                   tstop=6 * period)
     spice.run(START_DECK, folder, params=params)
     if "non-existent node" in (folder / "ngspice.log").read_text():
@@ -177,35 +190,50 @@ def _one_run(job):
     return run_chain(folder, *rest) if kind == "chain" else start_ok(folder, *rest)
 
 
-def figures(workdir):
+def figures(workdir, tops_hz):
+    """Division, swing, duty and currents of the chain in both modes.
+
+    Each mode runs at its target for the output rows and at its top (tops_hz, the oscillator
+    bench's highest frequency of the same corner) plus TOP_MARGIN for division."""
     workdir = Path(workdir)
-    jobs = [("chain", workdir / name, mode, input_hz, sel8) for name, mode, input_hz, sel8 in RUNS]
-    jobs += [("start", workdir / f"start_{index}", sel8, state)
+    tops = tops_checked(tops_hz)
+    runs = [(mode, mode, MODES[mode].target_hz) for mode in MODES]
+    runs += [(f"{mode}_top", mode, TOP_MARGIN * tops[mode]) for mode in MODES]
+    start_clock_hz = TOP_MARGIN * max(tops.values()) / 4
+
+    jobs = [("chain", workdir / name, mode, input_hz) for name, mode, input_hz in runs]
+    jobs += [("start", workdir / f"start_{index}", sel8, state, start_clock_hz)
              for index, (sel8, state) in enumerate(START_STATES)]
     answers = spice.parallel(_one_run, jobs)
-    results = dict(zip([name for name, *_ in RUNS], answers[:len(RUNS)]))
+    results = dict(zip([name for name, *_ in runs], answers[:len(runs)]))
 
     found = {}
     for block in ("a", "b", "c2c", "div58"):
         ok = all(result["checks"][block] for result in results.values())
         found[f"div_{block}_ok" if block in ("a", "b") else f"{block}_ok"] = int(ok)
-    found["div58_start_ok"] = int(all(answers[len(RUNS):]))
+    found["div58_start_ok"] = int(all(answers[len(runs):]))
 
-    for mode in ("lo", "hi"):
+    for mode in MODES:
+        top = results[f"{mode}_top"]
+        found[f"{mode}_top_input_ghz"] = top["input_hz"] / 1e9
+        found[f"{mode}_top_div_a_ok"] = int(top["checks"]["a"])
+        found[f"{mode}_top_chain_ok"] = int(top["checks"]["div58"])
+
         result = results[mode]
         for name in SUPPLIES.values():
             found[f"{mode}_{name}_ma"] = 1e3 * result[name]
+        for name in REFERENCES.values():
+            found[f"{mode}_{name}_bias_ua"] = 1e6 * result[f"{name}_bias"]
         if "swing" in result:
             found[f"{mode}_out_swing_mvppd"] = 1e3 * result["swing"]
             found[f"{mode}_out_duty_pct"] = result["duty"]
         if "c2c_duty" in result:
             found[f"{mode}_c2c_duty_pct"] = result["c2c_duty"]
 
-    if all(f"{mode}_out_swing_mvppd" in found for mode in ("lo", "hi")):
-        found["out_swing_mvppd"] = worst([found[f"{m}_out_swing_mvppd"] for m in ("lo", "hi")],
-                                         min)
-        found["out_duty_err_pct"] = worst([abs(found[f"{m}_out_duty_pct"] - 50)
-                                           for m in ("lo", "hi")], max)
+    if all(f"{mode}_out_swing_mvppd" in found for mode in MODES):
+        found["out_swing_mvppd"] = worst([found[f"{m}_out_swing_mvppd"] for m in MODES], min)
+        found["out_duty_err_pct"] = worst([abs(found[f"{m}_out_duty_pct"] - 50) for m in MODES],
+                                          max)
     return found
 
 
@@ -219,16 +247,17 @@ def lowest_passing(rows):
     return lowest
 
 
-# sensitivity of the first divider, run by hand: python3 -m sim.dividers sensitivity
+# sensitivity and highest input of the first divider, run by hand:
+# python3 -m sim.dividers sensitivity, or python3 -m sim.dividers highest lo|hi
 
 SENSE_FREQUENCIES = (4.2e9, 6.0e9, 7.68e9, 8.5e9)
 SENSE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4)
+HIGHEST_STEP_HZ = 50e6
 
 
 def _sense_run(job):
     folder, input_hz, amplitude = job
-    stop = SETTLE + 20 / input_hz
-    params = dict(BIAS["hi"], fin=input_hz, amp=amplitude, sel8=1, tstop=stop, tsettle=SETTLE)
+    params = chain_params("hi", input_hz, amplitude, tstop=SETTLE + 20 / input_hz)
     spice.run(DECK, folder, params=params)
     time, (clock, half, quarter, *_) = spice.read_wrdata(folder / "chain.txt")
     if amplitude == 0:
@@ -256,12 +285,43 @@ def sensitivity(workdir, frequencies=SENSE_FREQUENCIES, amplitudes=SENSE_AMPLITU
     return table, answers[-1]
 
 
+def highest_input(workdir, mode, low_hz, high_hz, step_hz=HIGHEST_STEP_HZ):
+    """Highest input, to within step_hz, at which divider A divides in a mode.
+
+    We bisect between low_hz, which must divide, and high_hz, which must not."""
+    workdir = Path(workdir)
+
+    def divides(input_hz):
+        folder = workdir / f"{mode}_{input_hz / 1e6:.0f}mhz"
+        return run_chain(folder, mode, input_hz)["checks"]["a"]
+
+    if not divides(low_hz):
+        raise MeasurementError(f"divider A does not divide at {low_hz / 1e9:.3f} GHz")
+    if divides(high_hz):
+        return high_hz
+    while high_hz - low_hz > step_hz:
+        middle = (low_hz + high_hz) / 2
+        if divides(middle):
+            low_hz = middle
+        else:
+            high_hz = middle
+    return low_hz
+
+
 if __name__ == "__main__":
     import sys
-    if sys.argv[1:] != ["sensitivity"]:
-        sys.exit("usage: python3 -m sim.dividers sensitivity")
-    found, free_hz = sensitivity(spice.workdir() / "dividers_sense")
-    print(f"corner = {spice.corner_name()}")
-    print(f"free-running output of A with no input: {free_hz / 1e9:.3f} GHz")
-    for frequency, entry in found.items():
-        print(f"{frequency / 1e9:5.2f} GHz  A from {entry['a']} V  A and B from {entry['ab']} V")
+    command = sys.argv[1:]
+    if command == ["sensitivity"]:
+        found, free_hz = sensitivity(spice.workdir() / "dividers_sense")
+        print(f"corner = {spice.corner_name()}")
+        print(f"free-running output of A with no input: {free_hz / 1e9:.3f} GHz")
+        for frequency, entry in found.items():
+            print(f"{frequency / 1e9:5.2f} GHz  A from {entry['a']} V  A and B from {entry['ab']} V")
+    elif len(command) == 2 and command[0] == "highest" and command[1] in MODES:
+        mode = command[1]
+        target = MODES[mode].target_hz
+        highest = highest_input(spice.workdir() / "dividers_highest", mode, target, 1.25 * target)
+        print(f"corner = {spice.corner_name()}")
+        print(f"{mode}_div_a_highest_ghz = {highest / 1e9:.3f}")
+    else:
+        sys.exit("usage: python3 -m sim.dividers sensitivity|highest lo|hi")

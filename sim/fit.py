@@ -4,6 +4,7 @@ Keys: corner, levels, modes.<lo|hi>.{target_hz, fmin_hz, fmax_hz, bands.<code>.{
 
 import json
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -46,9 +47,11 @@ def choose_band(bands, target):
     return best
 
 
-def fit(workdir):
-    coarse = osc.measure(workdir / "coarse", [osc.osc_job(m, c, v) for m in osc.MODES
-                                               for c in osc.BAND_CODES for v in osc.TUNE])
+def fit(workdir, coarse=None):
+    """The fit at this corner. coarse holds the oscillator bench's band runs where they exist."""
+    if coarse is None:
+        coarse = osc.measure(workdir / "coarse", [osc.osc_job(m, c, v) for m in osc.MODES
+                                                   for c in osc.BAND_CODES for v in osc.TUNE])
     fine_jobs, chosen = [], {}
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)
@@ -102,11 +105,23 @@ def path():
     return spice.ROOT / "build" / "fit" / f"{spice.corner_name()}.json"
 
 
-def save(result):
-    target = path()
+def save(result, target=None):
+    target = Path(target) if target else path()
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(result, indent=1) + "\n")
     return target
+
+
+def load_or_make(workdir):
+    """The corner's fit from build/fit/, made first where it is missing."""
+    target = path()
+    if target.exists():
+        print(f"oscillator fit from {target}", file=sys.stderr)
+        return json.loads(target.read_text())
+    print(f"no fit at {target}, fitting the oscillator first", file=sys.stderr)
+    result = fit(workdir)
+    save(result)
+    return result
 
 
 def main():

@@ -189,18 +189,35 @@ def settled(table, tail=0.2, tolerance=5e-12, blocks=4):
     if last.size < 8 * blocks:
         raise MeasurementError(f"only {last.size} cycles in the settled part")
     result = {"slips": slips(table), "final_phase_error": numpy.nan, "drift": numpy.nan,
-              "spread": numpy.nan, "jitter": numpy.nan}
+              "spread": numpy.nan, "rms": numpy.nan}
     if not numpy.any(numpy.isnan(last)):
         means = [chunk.mean() for chunk in numpy.array_split(last, blocks)]
         result.update(final_phase_error=float(last.mean()), drift=float(numpy.ptp(means)),
-                      spread=float(numpy.ptp(last)), jitter=float(last.std()))
+                      spread=float(numpy.ptp(last)), rms=float(last.std()))
     result["locked"] = result["slips"] == 0 and bool(result["drift"] <= tolerance)
     return result
 
 
-def step_verdict(table, osc_per_fb, charge, ratio, gain_sign=1, lock_error=0.0):
-    """Ten-cycle verdict: one fb edge per ref cycle, N oscillator cycles per fb cycle,
-    and pump charge of the sign that shrinks the step in every cycle.
+def step_correction(error, lock_error=0.0, drift=0.0):
+    """Phase correction by the loop over the run: the free-running error less the last error.
+
+    Free running, the error grows by drift (feedback period less reference period) a cycle from
+    its first value. The correction is signed so that a step the loop shrinks gives a positive one."""
+    error = numpy.asarray(error, dtype=float)
+    if error.size < 2 or not numpy.all(numpy.isfinite(error[[0, -1]])):
+        raise MeasurementError("a correction needs a first and a last phase error")
+    step = error[0] - lock_error
+    if step == 0:
+        raise MeasurementError("no step to correct")
+    free = error[0] + (error.size - 1) * drift
+    return float(numpy.sign(step) * (free - error[-1]))
+
+
+def step_verdict(table, osc_per_fb, charge, ratio, gain_sign=1, lock_error=0.0, drift=0.0,
+                 predicted=None):
+    """Ten-cycle verdict: one fb edge per ref cycle, N oscillator cycles per fb cycle, pump
+    charge of the sign that shrinks the step in every cycle, and a correction of at least half
+    of what the loop equations predict for the same cycles (predicted, s).
 
     The step is the phase error less lock_error, the static error of the locked loop. A late
     feedback edge needs the oscillator faster, so positive charge for a positive gain."""
@@ -214,6 +231,8 @@ def step_verdict(table, osc_per_fb, charge, ratio, gain_sign=1, lock_error=0.0):
         raise MeasurementError("no cycles to judge")
     if gain_sign not in (1, -1):
         raise MeasurementError(f"gain sign {gain_sign}")
+    if predicted is None or not predicted > 0:
+        raise MeasurementError(f"predicted correction {predicted}")
     single = fb_per_ref == 1
     wanted = numpy.sign(error[single] - lock_error) * gain_sign
     right = numpy.sign(charge[single]) == wanted
@@ -224,8 +243,12 @@ def step_verdict(table, osc_per_fb, charge, ratio, gain_sign=1, lock_error=0.0):
         "osc_per_fb_max": int(osc_per_fb.max()),
         "charge_right_cycles": int(numpy.count_nonzero(right)),
         "cycles": int(error.size),
+        "correction": numpy.nan,
     }
     result["charge_sign"] = 1 if bool(numpy.all(right)) and right.size == error.size else -1
+    if bool(numpy.all(single)):
+        result["correction"] = step_correction(error, lock_error, drift)
+    result["shrinks"] = bool(result["correction"] >= 0.5 * predicted)
     result["locked"] = (bool(numpy.all(single)) and bool(numpy.all(osc_per_fb == ratio))
-                        and result["charge_sign"] == 1)
+                        and result["charge_sign"] == 1 and result["shrinks"])
     return result

@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -13,11 +12,11 @@ import numpy
 from sim import fit, lock, spice
 from sim.modes import MODES, PUMP_NOMINAL, REFERENCE_HZ as REFERENCE, bits
 
-SETTLE_STEP = 100e-12
-TEN_CYCLE_STEP = 50e-12
-SETTLE_TIME = 3e-6
+SETTLE_ERROR = 100e-12
+SETTLE_MAX_STEP = 25e-12
+TEN_CYCLE_STEP = 300e-12
+SETTLE_TIME = 2.2e-6
 SETTLE_TAIL = 0.2
-BLOCKS = ("refbuf", "pfd", "cp", "lpf", "vmid", "vtmon", "bias")
 BEHAVIOURAL = "../benches/behav/"
 QUIET = ("gmin stepping failed",)
 
@@ -28,36 +27,26 @@ class LockError(RuntimeError):
 
 # oscillator model
 
-def fit_path():
-    return fit.path()
-
-
-def oscillator(mode):
-    """f(vtune) polynomial about v0, band and tail codes and band step for one mode.
-
-    From the corner's oscillator fit (sim.fit) where it exists, else the plan's first cut."""
+def oscillator(mode, fitted):
+    """f(vtune) polynomial about v0, band and tail codes and band step for one mode, from the
+    corner's oscillator fit (sim.fit)."""
     plan = MODES[mode]
-    path = fit_path()
-    if not path.exists():
-        return {"f0": plan.target_hz, "v0": 0.6, "k1": plan.kvco_hz_v, "k2": 0.0, "k3": 0.0,
-                "band": plan.band, "tail": plan.tail,
-                "band_step_hz": plan.band_step * plan.target_hz, "source": "plan"}
     try:
-        entry = json.loads(path.read_text())["modes"][mode]
+        entry = fitted["modes"][mode]
         code = int(entry["code"])
         band = entry["bands"][str(code)]
         tunes = numpy.asarray(band["vtune"], dtype=float) - 0.6
         values = numpy.asarray(band["f_hz"], dtype=float)
         steps = [abs(float(entry["bands"][str(other)]["f0_hz"]) - float(band["f0_hz"]))
                  for other in (code - 1, code + 1) if str(other) in entry["bands"]]
-    except (KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
-        raise LockError(f"{path}: no usable {mode} entry ({error})") from error
+    except (KeyError, TypeError, ValueError) as error:
+        raise LockError(f"the fit has no usable {mode} entry ({error})") from error
     if tunes.size < 3 or not steps or not numpy.all(numpy.isfinite(values)):
-        raise LockError(f"{path}: band {code} of the {mode} mode has too few samples or neighbours")
+        raise LockError(f"band {code} of the {mode} mode has too few samples or neighbours")
     curve = numpy.polyfit(tunes, values, min(3, tunes.size - 1))[::-1]
     curve = numpy.concatenate([curve, numpy.zeros(4 - curve.size)])
     return {"f0": curve[0], "v0": 0.6, "k1": curve[1], "k2": curve[2], "k3": curve[3],
-            "band": code, "tail": plan.tail, "band_step_hz": float(numpy.mean(steps)), "source": "fit"}
+            "band": code, "tail": plan.tail, "band_step_hz": float(numpy.mean(steps))}
 
 
 def frequency(model, vtune):
@@ -97,38 +86,22 @@ def start_voltage(model, vlock):
     return vlock + shift if vlock + shift <= 0.9 else vlock - shift
 
 
-# filter
+# filter and pump at the corner
 
-def filter_capacitors():
-    """C1 (vint) and C2 (vtune) of the filter schematic at the corner, from its cap_cmim."""
-    text = (spice.ROOT / "analog" / "lpf.spice").read_text()
-    scale = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[spice.corner().get("cap", "typ")]
-    total = {"vint": 0.0, "vtune": 0.0}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
-            continue
-        size = dict(re.findall(r"(\w+)=([\d.eE+-]+)u", line))
-        width, length = float(size["w"]), float(size["l"])
-        value = width * length * 1.5e-15 * scale + 2 * (width + length) * 40e-18
-        nodes = {fields[1], fields[2]}
-        for name in total:
-            if nodes == {name, "vss"}:
-                total[name] += value
-    if not (total["vint"] > 0 and total["vtune"] > 0):
-        raise LockError(f"filter capacitors not found in the lpf schematic: {total}")
-    return total["vint"], total["vtune"]
+def corner_blocks(folder):
+    """Filter R, C1 and C2 from its AC bench, and the pump's unit current at vtune 0.6 V."""
+    from sim import pump
+    folder = Path(folder)
+    found = pump.filter_figures(folder / "filter")
+    up, down = pump.currents(folder / "currents")[600]
+    return {"r_ohm": found["filter_r_kohm"] * 1e3, "c1_f": found["filter_c1_pf"] * 1e-12,
+            "c2_f": found["filter_c2_pf"] * 1e-12,
+            "unit_a": (up + down) / 2 * 1e-6 / PUMP_NOMINAL}
 
 
 # runs
 
-def stand_ins():
-    """Behavioural stand-ins for blocks whose schematic does not exist yet."""
-    return [name for name in BLOCKS if not (spice.ROOT / "analog" / f"{name}.spice").exists()]
-
-
-def transistor_levels():
-    return tuple(BEHAVIOURAL + name for name in stand_ins()) + ("vco", "pll")
+TRANSISTOR_LEVELS = ("vco", "osc_div", "pll")
 
 
 def pump_code(mode, model):
@@ -146,12 +119,12 @@ def codes(mode, model):
     return values
 
 
-def settle_params(mode, model, offset, stop):
+def settle_params(mode, model, offset, stop, max_step=SETTLE_MAX_STEP):
     vlock = lock_voltage(model, MODES[mode].target_hz)
     values = codes(mode, model)
     values.update(f0=model["f0"], v0=model["v0"], k1=model["k1"], k2=model["k2"], k3=model["k3"],
                   ratio=MODES[mode].ratio, offset=offset, vstart=start_voltage(model, vlock),
-                  tstop=stop, tref=1e-9, tenable=1e-9 + 3.5 / REFERENCE)
+                  tstop=stop, tmax=max_step, tref=1e-9, tenable=1e-9 + 3.5 / REFERENCE)
     return values, vlock
 
 
@@ -162,24 +135,24 @@ def settle_table(folder, vdd, start):
     return table, run_time, vtune
 
 
-def settle(folder, mode, stop=SETTLE_TIME):
+def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
     """Settling run from one band step off and a 100 ps phase error."""
     folder = Path(folder)
-    model = oscillator(mode)
+    model = oscillator(mode, fitted)
     vdd = spice.corner()["vdd"]
-    levels = tuple(BEHAVIOURAL + name for name in ["vco_fb"] + stand_ins())
+    levels = (BEHAVIOURAL + "vco_fb",)
 
     # A short first run places the first compared edges, so the phase error can be set.
-    guess = (-REFERENCE * (1e-9 + SETTLE_STEP)) % 1.0
+    guess = (-REFERENCE * (1e-9 + SETTLE_ERROR)) % 1.0
     params, vlock = settle_params(mode, model, guess, 1e-9 + 6.5 / REFERENCE)
     spice.run("settle.sp", folder / "place", params, levels=levels, may_fail=QUIET)
     table, _, _ = settle_table(folder / "place", vdd, params["tenable"])
     first = table["phase_error"][0]
     if numpy.isnan(first):
         raise LockError("no feedback edge in the first compared cycle of the placing run")
-    offset = (guess + (first - SETTLE_STEP) * REFERENCE) % 1.0
+    offset = (guess + (first - SETTLE_ERROR) * REFERENCE) % 1.0
 
-    params, vlock = settle_params(mode, model, offset, stop)
+    params, vlock = settle_params(mode, model, offset, stop, max_step)
     began = time.time()
     spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET, timeout=7200)
     seconds = time.time() - began
@@ -190,7 +163,7 @@ def settle(folder, mode, stop=SETTLE_TIME):
         "settle_phase_err_ps": verdict["final_phase_error"] * 1e12,
         "settle_drift_ps": verdict["drift"] * 1e12,
         "settle_spread_ps": verdict["spread"] * 1e12,
-        "settle_jitter_ps": verdict["jitter"] * 1e12,
+        "settle_rms_ps": verdict["rms"] * 1e12,
         "settle_slips": verdict["slips"],
         "settle_initial_err_ps": table["phase_error"][0] * 1e12,
         "settle_peak_err_ps": float(numpy.nanmax(numpy.abs(table["phase_error"]))) * 1e12,
@@ -198,7 +171,6 @@ def settle(folder, mode, stop=SETTLE_TIME):
         "settle_vtune_lock_model": vlock,
         "settle_vtune_end": float(vtune[-1]),
         "settle_cycles": int(table["phase_error"].size),
-        "settle_fitted": int(model["source"] == "fit"),
         "settle_pump_code": pump_code(mode, model),
         "settle_seconds": seconds,
     }
@@ -209,29 +181,50 @@ def ten_cycle_params(mode, model, step):
     values = codes(mode, model)
     vlock = lock_voltage(model, plan.target_hz)
     values.update(vstart=vlock, step=step, topen=25e-9, tmax=plan.max_step_s,
-                  vcm=0.55, vkick=plan.kick_v, follow=1)
+                  vcm=0.55, vkick=plan.kick_v)
     values["tstop"] = values["topen"] + 6e-9 + 11.8 / REFERENCE
     return values
 
 
-def ten_cycle(folder, mode, lock_error):
-    """Every block in transistors, started in lock with a 50 ps phase step, ten reference cycles.
+def predicted_correction(mode, model, blocks, vlock, step, cycles):
+    """Correction of a phase step after some reference cycles, by the loop equations."""
+    from model import loop_equations
+    loop = loop_equations.Loop(kvco_hz_v=abs(gain(model, vlock)),
+                               icp_a=pump_code(mode, model) * blocks["unit_a"],
+                               r_ohm=blocks["r_ohm"], c1_f=blocks["c1_f"], c2_f=blocks["c2_f"],
+                               ratio=MODES[mode].ratio, fref_hz=REFERENCE)
+    return loop_equations.predicted_correction(loop, step, cycles)
+
+
+def ten_cycle(folder, mode, lock_error, blocks, fitted):
+    """Every block in transistors, started in lock with a phase step, ten reference cycles of a
+    true 240 MHz reference.
 
     Lock is the settling run's static phase error (lock_error), so the step is added to it."""
     folder = Path(folder)
-    model = oscillator(mode)
+    model = oscillator(mode, fitted)
     params = ten_cycle_params(mode, model, lock_error + TEN_CYCLE_STEP)
     began = time.time()
-    printed = spice.run("tencycle.sp", folder, params, levels=transistor_levels(), may_fail=QUIET,
+    printed = spice.run("tencycle.sp", folder, params, levels=TRANSISTOR_LEVELS, may_fail=QUIET,
                         timeout=7200)
-    found = ten_cycle_figures(folder, mode, lock_error, gain(model, params["vstart"]))
-    found["tc_ref_mhz"] = 1e-6 / printed["ref_period"]
+    if not printed.get("period", 0) > 0:
+        raise LockError("the ten-cycle run printed no free-running feedback period")
+
+    # free-running drift of the feedback edge a reference cycle, from the open-loop part
+    drift = printed["period"] - 1 / REFERENCE
+    found = ten_cycle_figures(folder, mode, lock_error, gain(model, params["vstart"]), drift,
+                              lambda cycles: predicted_correction(mode, model, blocks, params["vstart"],
+                                                                  TEN_CYCLE_STEP, cycles), blocks)
+    found["tc_free_mhz"] = 1e-6 / printed["period"]
+    found["tc_fit_offset_pct"] = 100 * (1 / (printed["period"] * REFERENCE) - 1)
     found["tc_seconds"] = time.time() - began
     return found
 
 
-def ten_cycle_figures(folder, mode, lock_error, slope):
-    """Lock figures from the waveforms of a ten-cycle run."""
+def ten_cycle_figures(folder, mode, lock_error, slope, drift, predict, blocks):
+    """Lock figures from the waveforms of a ten-cycle run.
+
+    predict gives the loop equations' correction after a number of reference cycles."""
     ratio = MODES[mode].ratio
     vdd = spice.corner()["vdd"]
     run_time, (ref, fb, p_p, p_n, vtune, vint, supply, enable) = spice.read_wrdata(folder / "tencycle.dat")
@@ -246,10 +239,11 @@ def ten_cycle_figures(folder, mode, lock_error, slope):
     fb_edges = lock.logic_edges(run_time, fb, vdd)
     fb_edges = fb_edges[(fb_edges > table["bounds"][0, 0]) & (fb_edges < table["bounds"][-1, 1])]
     osc_per_fb = lock.cycles_between(lock.oscillator_edges(run_time, p_p, p_n), fb_edges)
-    c1, c2 = filter_capacitors()
-    charge = lock.filter_charge(run_time, vtune, vint, c1, c2, table["bounds"])
+    charge = lock.filter_charge(run_time, vtune, vint, blocks["c1_f"], blocks["c2_f"], table["bounds"])
     sign = 1 if slope > 0 else -1
-    verdict = lock.step_verdict(table, osc_per_fb, charge, ratio, gain_sign=sign, lock_error=lock_error)
+    predicted = predict(table["phase_error"].size - 1)
+    verdict = lock.step_verdict(table, osc_per_fb, charge, ratio, gain_sign=sign, lock_error=lock_error,
+                                drift=drift, predicted=predicted)
     power = lock.average_power(run_time, supply, vdd, table["bounds"][0, 0], table["bounds"][-1, 1])
     error = table["phase_error"]
 
@@ -269,6 +263,8 @@ def ten_cycle_figures(folder, mode, lock_error, slope):
         "tc_lock_err_ps": lock_error * 1e12,
         "tc_last_err_ps": float(error[-1]) * 1e12,
         "tc_charge_fc": float(numpy.sum(charge)) * 1e15,
+        "tc_correction_ps": verdict["correction"] * 1e12,
+        "tc_predicted_ps": predicted * 1e12,
         "power_mw": float(power) * 1e3,
     }
 
@@ -279,59 +275,55 @@ def static_error(settling):
     return value if numpy.isfinite(value) else 0.0
 
 
-def _settle_job(job):
-    folder, mode = job
-    return settle(folder, mode)
+def report(mode, run, began=None):
+    """A progress line on stderr as a long run starts and ends."""
+    if began is None:
+        print(f"{mode} {run} run started", file=sys.stderr, flush=True)
+        return time.time()
+    print(f"{mode} {run} run ended after {(time.time() - began) / 60:.1f} min", file=sys.stderr,
+          flush=True)
 
 
-def _ten_cycle_job(job):
-    folder, mode, lock_error = job
-    return ten_cycle(folder, mode, lock_error)
-
-
-def both_modes(workdir):
-    """Settling runs of both modes side by side, then both ten-cycle runs.
-
-    The ten-cycle run starts from the static phase error that its settling run ended with."""
+def one_mode(workdir, mode, blocks, fitted):
+    """Settling run, then the ten-cycle run from the static error that it ended with."""
     workdir = Path(workdir)
-    modes = list(MODES)
-    settled = spice.parallel(_settle_job, [(workdir / f"settle_{mode}", mode) for mode in modes],
-                             count=2)
-    steps = spice.parallel(
-        _ten_cycle_job,
-        [(workdir / f"tencycle_{mode}", mode, static_error(found)) for mode, found in zip(modes, settled)],
-        count=2)
-    results = {}
-    for mode, settling, stepped in zip(modes, settled, steps):
-        found = {**settling, **stepped}
-        found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
-        results[mode] = {f"{mode}_{key}": value for key, value in found.items()}
-    return results
-
-
-def one_mode(workdir, mode):
-    """Settling run, then the ten-cycle run, of one mode."""
-    workdir = Path(workdir)
-    settling = settle(workdir / f"settle_{mode}", mode)
-    stepped = ten_cycle(workdir / f"tencycle_{mode}", mode, static_error(settling))
+    began = report(mode, "settling")
+    settling = settle(workdir / f"settle_{mode}", mode, fitted)
+    report(mode, "settling", began)
+    began = report(mode, "ten-cycle")
+    stepped = ten_cycle(workdir / f"tencycle_{mode}", mode, static_error(settling), blocks, fitted)
+    report(mode, "ten-cycle", began)
     found = {**settling, **stepped}
     found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
     return {f"{mode}_{key}": value for key, value in found.items()}
 
 
+def _mode_job(job):
+    return one_mode(*job)
+
+
+def both_modes(workdir, fitted):
+    """Both modes side by side, after the filter and pump benches that the verdict needs."""
+    workdir = Path(workdir)
+    blocks = corner_blocks(workdir / "blocks")
+    found = spice.parallel(_mode_job, [(workdir, mode, blocks, fitted) for mode in MODES],
+                           count=len(MODES))
+    return dict(zip(MODES, found))
+
+
 # whole loop in transistors
 
-def full(folder, mode):
+def full(folder, mode, fitted):
     """Whole loop in transistors from the settling run's start, to settled lock."""
     folder = Path(folder)
-    model = oscillator(mode)
+    model = oscillator(mode, fitted)
     vdd = spice.corner()["vdd"]
-    params = ten_cycle_params(mode, model, SETTLE_STEP)
+    params = ten_cycle_params(mode, model, SETTLE_ERROR)
     vlock = params["vstart"]
-    params.update(vstart=start_voltage(model, vlock), follow=0)
+    params.update(vstart=start_voltage(model, vlock))
     params["tstop"] = params["topen"] + 4e-9 + SETTLE_TIME
     began = time.time()
-    spice.run("full.sp", folder, params, levels=transistor_levels(), may_fail=QUIET, timeout=6 * 3600)
+    spice.run("full.sp", folder, params, levels=TRANSISTOR_LEVELS, may_fail=QUIET, timeout=6 * 3600)
     seconds = time.time() - began
     run_time, (ref, fb, vtune, vint, supply, enable) = spice.read_wrdata(folder / "full.dat")
     enabled = lock.logic_edges(run_time, enable, vdd)
@@ -380,11 +372,12 @@ def main(argv):
     mode = options.mode
     folder = spice.workdir() / "loop"
     print(f"corner = {spice.corner_name()}")
+    fitted = fit.load_or_make(folder / "fit")
     if options.full:
-        found = full(folder / f"full_{mode}", mode)
+        found = full(folder / f"full_{mode}", mode, fitted)
         locked = found[f"{mode}_full_locked"]
     else:
-        found = one_mode(folder, mode)
+        found = one_mode(folder, mode, corner_blocks(folder / "blocks"), fitted)
         locked = found[f"{mode}_locked"]
     for key, value in found.items():
         print(f"{key} = {value:.6g}")

@@ -7,9 +7,9 @@ import numpy as np
 
 from model import tank
 from sim import spice
-from sim.modes import MODES as TABLE
+from sim.modes import MODES as TABLE, bits
 
-MODES = {name: {"mode": entry.mode, "tail": entry.tail} for name, entry in TABLE.items()}
+MODES = list(TABLE)
 TUNE = (0.3, 0.6, 0.9)
 
 # Ends of the bank and both sides of the carries into bits 3 and 4. The varactor span and
@@ -25,31 +25,43 @@ STEADY = {"lo": {"swing": 0.9, "tstop": "4.4n", "tmeas": "3n"},
           "hi": {"swing": 0.9, "tstop": "4n", "tmeas": "3n"}}
 STARTUP = {"swing": 0.1, "tstop": "7n", "tmeas": "4n"}
 MODE_SPLIT_GHZ = 6.2
+
+# The divider's flip-flops defeat gmin stepping, and ngspice then finds the operating point
+# by source stepping. Only that message is let through.
+STEPPING = ("gmin stepping failed",)
 MIN_SWING = 0.2
 
 
+def codes(mode, code):
+    """Code lines of the oscillator: mode, band and the mode's tail code."""
+    entry = TABLE[mode]
+    return {"mode": entry.mode, **bits(code, 5, "b"), **bits(entry.tail, 4, "t")}
+
+
 def osc_job(mode, code, vtune, **extra):
-    params = dict(MODES[mode], code=code, vtune=vtune, kick=1, load=1, tstep="2p",
+    """Oscillator loaded as in the loop, at the loop's maximum time step for the mode."""
+    params = dict(codes(mode, code), vtune=vtune, kick=1, tstep=TABLE[mode].max_step_s,
                   cycles=6, **STEADY[mode])
     params.update(extra)
     return {"deck": "osc.sp", "name": f"osc_{mode}_{code}_{vtune:g}", "params": params}
 
 
 def startup_job(mode, code, kick):
-    params = dict(MODES[mode], code=code, vtune=0.6, kick=kick, load=1, tstep="2p",
+    params = dict(codes(mode, code), vtune=0.6, kick=kick, load=1, tstep="2p",
                   cycles=10, **STARTUP)
     return {"deck": "startup.sp", "name": f"startup_{mode}_{code}_{kick}", "params": params}
 
 
 def tank_job(mode, code):
-    params = dict(MODES[mode], code=code, vtune=0.6, load=1)
+    params = dict(codes(mode, code), vtune=0.6, load=1)
     return {"deck": "tank_z.sp", "name": f"tank_{mode}_{code}", "params": params}
 
 
 def run_job(job):
     """Run one bench in its own folder; a tank run returns its impedance as well."""
     folder = Path(job["folder"]) / job["name"]
-    figures = spice.run(job["deck"], folder, params=job["params"], levels=("vco",))
+    figures = spice.run(job["deck"], folder, params=job["params"], levels=("vco", "osc_div"),
+                         may_fail=STEPPING)
     if job["deck"] == "tank_z.sp":
         data = np.loadtxt(folder / "tank_z.dat", ndmin=2)
         if data.shape[0] < 100 or data.shape[1] < 4:
@@ -149,10 +161,13 @@ def all_jobs():
     return sorted(jobs, key=lambda job: job["deck"] != "startup.sp")
 
 
-def figures(workdir):
-    """Every oscillator figure at the corner in the environment; raises on any failure."""
+def figures(workdir, results=None):
+    """Every oscillator figure at the corner in the environment; raises on any failure.
+
+    results holds the runs of all_jobs() where they were made already."""
     workdir = Path(workdir)
-    results = measure(workdir, all_jobs())
+    if results is None:
+        results = measure(workdir, all_jobs())
     found = {}
     for mode in MODES:
         table = band_table(results, mode)

@@ -15,6 +15,13 @@ def sine(frequency, amplitude=0.3):
     return amplitude * numpy.sin(2 * numpy.pi * frequency * TIME)
 
 
+def pulses(rises, width, low=-0.3, high=0.3):
+    signal = numpy.full_like(TIME, low)
+    for rise in rises:
+        signal[(TIME >= rise) & (TIME < rise + width)] = high
+    return signal
+
+
 # edges
 
 def test_rising_edges_of_a_sine():
@@ -53,6 +60,25 @@ def test_a_missing_output_pulse_fails():
     divided = square(1e9, delay=0.1e-9)
     divided[(TIME > 4.05e-9) & (TIME < 4.6e-9)] = -0.3
     assert not dividers.division_ok(TIME, sine(2e9), divided, 2)
+
+
+@pytest.mark.parametrize("offset", [-1e-12, 1e-12])
+def test_output_edges_on_the_clock_edges_pass(offset):
+    # the clock rises at every whole nanosecond, and the output edges straddle those edges
+    rises = [2e-9 + offset, 5e-9 - offset, 8e-9 + offset]
+    assert dividers.division_ok(TIME, sine(1e9), pulses(rises, 1.5e-9), 3)
+
+
+def test_an_output_off_by_one_clock_period_fails():
+    assert dividers.division_ok(TIME, sine(1e9), pulses([1.5e-9, 4.5e-9, 7.5e-9], 1.5e-9), 3)
+    assert not dividers.division_ok(TIME, sine(1e9), pulses([1.5e-9, 4.5e-9, 8.5e-9], 1.5e-9), 3)
+    assert not dividers.division_ok(TIME, sine(1e9), pulses([1.5e-9, 5.5e-9, 8.5e-9], 1.5e-9), 3)
+
+
+def test_a_free_running_divider_fails():
+    # ratio 2.08, as divider A runs free above its highest input
+    assert not dividers.division_ok(TIME, sine(4e9), square(4e9 / 2.08, delay=0.03e-9), 2)
+    assert dividers.division_ok(TIME, sine(4e9), square(4e9 / 2.0, delay=0.03e-9), 2)
 
 
 def test_dead_output_fails_without_error():
@@ -134,3 +160,56 @@ def test_a_pass_below_a_failure_does_not_count():
     rows = [(0.05, True), (0.1, False), (0.15, True), (0.2, True)]
     assert dividers.lowest_passing(rows) == 0.15
     assert dividers.lowest_passing([(0.1, True), (0.2, False)]) is None
+
+
+# mode runs
+
+def test_chain_params_follow_the_mode_table():
+    low = dividers.chain_params("lo", 4.8e9)
+    high = dividers.chain_params("hi", 7.68e9)
+    assert (low["mode"], low["sel8"]) == (0, 0)
+    assert (high["mode"], high["sel8"]) == (1, 1)
+    assert high["tstop"] == pytest.approx(dividers.SETTLE + 3.3 * 32 / 7.68e9)
+    assert low["tstop"] == pytest.approx(dividers.SETTLE + 3.3 * 20 / 4.8e9)
+
+
+def test_tops_are_taken_in_hertz():
+    tops = {"lo": 5.37e9, "hi": 8.917e9}
+    assert dividers.tops_checked(tops) == tops
+
+
+@pytest.mark.parametrize("tops", [
+    {"lo": 5.37e9},
+    {"lo": 5.37e9, "hi": 8.917e9, "mid": 6e9},
+    {"lo": 5.37, "hi": 8.917},
+    {"lo": 5.37e9, "hi": float("nan")},
+    {"lo": 5.37e9, "hi": -8.9e9},
+    {"lo": "5.37e9", "hi": 8.917e9},
+    None,
+])
+def test_missing_or_garbled_tops_fail(tops, tmp_path):
+    with pytest.raises(dividers.MeasurementError):
+        dividers.figures(tmp_path, tops_hz=tops)
+
+
+# highest input of divider A
+
+def divides_below(limit_hz):
+    return lambda folder, mode, input_hz: {"checks": {"a": input_hz <= limit_hz}}
+
+
+def test_highest_input_is_found_within_a_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(dividers, "run_chain", divides_below(8.91e9))
+    highest = dividers.highest_input(tmp_path, "hi", 7.68e9, 9.6e9, step_hz=50e6)
+    assert 8.86e9 < highest <= 8.91e9
+
+
+def test_highest_input_at_the_upper_bound(monkeypatch, tmp_path):
+    monkeypatch.setattr(dividers, "run_chain", divides_below(10e9))
+    assert dividers.highest_input(tmp_path, "hi", 7.68e9, 9.6e9) == 9.6e9
+
+
+def test_highest_input_fails_when_the_lower_bound_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(dividers, "run_chain", divides_below(7e9))
+    with pytest.raises(dividers.MeasurementError):
+        dividers.highest_input(tmp_path, "hi", 7.68e9, 9.6e9)

@@ -126,7 +126,7 @@ def test_settled_verdict():
     # cycle-to-cycle scatter about a steady mean still counts as settled
     scatter = numpy.random.default_rng(1).normal(0, 5e-12, 200)
     verdict = lock.settled(lock.cycle_table(ref, ref + 20e-12 + scatter, -PERIOD, ref[-1] + PERIOD))
-    assert verdict["locked"] and verdict["jitter"] > 3e-12
+    assert verdict["locked"] and verdict["rms"] > 3e-12
 
     # still decaying at the end: 100 ps with a 100-cycle time constant
     slow = 100e-12 * numpy.exp(-numpy.arange(200) / 100)
@@ -144,47 +144,105 @@ def test_settled_verdict():
     assert verdict["slips"] == 1 and not verdict["locked"]
 
 
+def shrinking_table(step=300e-12, factor=0.9, cycles=12):
+    ref = numpy.arange(cycles) * PERIOD + 1e-9
+    fb = ref + step * factor ** numpy.arange(cycles)
+    return lock.cycle_table(ref, fb, -PERIOD, ref[-1] + PERIOD)
+
+
+PREDICTED = 200e-12
+
+
 def test_step_verdict_charge_sign():
-    ref = numpy.arange(12) * PERIOD + 1e-9
-    table = lock.cycle_table(ref, ref + 50e-12, 0, ref[-1] + PERIOD)
+    table = shrinking_table()
     counts = numpy.full(10, 32)
     size = table["phase_error"].size
-    good = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32)
+    good = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, predicted=PREDICTED)
     assert good["locked"] and good["charge_sign"] == 1
 
     # charge that grows the step
-    bad = lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32)
+    bad = lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32, predicted=PREDICTED)
     assert not bad["locked"] and bad["charge_sign"] == -1
 
     # the same charge is right for a negative gain
-    assert lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32, gain_sign=-1)["locked"]
+    assert lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32, gain_sign=-1,
+                             predicted=PREDICTED)["locked"]
 
-    # measured from a static error of 80 ps, the same edges are a 30 ps lead
-    shifted = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, lock_error=80e-12)
+    # measured from a static error of 400 ps, the same edges are a lead
+    shifted = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, lock_error=400e-12,
+                                predicted=PREDICTED)
     assert not shifted["locked"]
-    assert lock.step_verdict(table, counts, numpy.full(size, -8e-15), 32, lock_error=80e-12)["locked"]
 
     # one wrong cycle, first or last
     for index in (0, size - 1):
         charge = numpy.full(size, 8e-15)
         charge[index] = -1e-15
-        verdict = lock.step_verdict(table, counts, charge, 32)
+        verdict = lock.step_verdict(table, counts, charge, 32, predicted=PREDICTED)
         assert not verdict["locked"] and verdict["charge_right_cycles"] == size - 1
 
     # wrong division ratio
-    assert not lock.step_verdict(table, numpy.full(10, 20), numpy.full(size, 8e-15), 32)["locked"]
+    assert not lock.step_verdict(table, numpy.full(10, 20), numpy.full(size, 8e-15), 32,
+                                 predicted=PREDICTED)["locked"]
     counts = numpy.full(10, 32)
     counts[3] = 33
-    verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32)
+    verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, predicted=PREDICTED)
     assert not verdict["locked"] and verdict["osc_per_fb_max"] == 33
 
     # a short and a long cycle, in both orders
     for first, last in ((31, 33), (33, 31)):
         counts = numpy.full(10, 32)
         counts[0], counts[-1] = first, last
-        verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32)
+        verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, predicted=PREDICTED)
         assert not verdict["locked"]
         assert (verdict["osc_per_fb_min"], verdict["osc_per_fb_max"]) == (31, 33)
+
+
+def test_step_that_does_not_shrink_fails():
+    counts = numpy.full(10, 32)
+
+    # the right charge every cycle, but the step stays where it was
+    table = shrinking_table(factor=1.0)
+    size = table["phase_error"].size
+    verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, predicted=PREDICTED)
+    assert verdict["correction"] == pytest.approx(0, abs=1e-15)
+    assert not verdict["shrinks"] and not verdict["locked"]
+
+    # 300 ps shrinking by 0.9 a cycle corrects 300 (1 - 0.9^11) = 205.2 ps in 11 cycles
+    table = shrinking_table()
+    verdict = lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32, predicted=PREDICTED)
+    assert verdict["correction"] == pytest.approx(300e-12 * (1 - 0.9 ** 11), rel=1e-6)
+
+    # half of the prediction is the bar, whichever side of it
+    assert lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32,
+                             predicted=2 * verdict["correction"] * 0.99)["locked"]
+    assert not lock.step_verdict(table, counts, numpy.full(size, 8e-15), 32,
+                                 predicted=2 * verdict["correction"] * 1.01)["locked"]
+
+
+def test_correction_takes_out_the_free_running_drift():
+    # an oscillator 10 ps a cycle fast shrinks the error by itself; that is not the loop's doing
+    ref = numpy.arange(12) * PERIOD + 1e-9
+    fb = ref + 300e-12 - 10e-12 * numpy.arange(12)
+    table = lock.cycle_table(ref, fb, -PERIOD, ref[-1] + PERIOD)
+    assert lock.step_correction(table["phase_error"], drift=-10e-12) == pytest.approx(0, abs=1e-15)
+    assert lock.step_correction(table["phase_error"]) == pytest.approx(110e-12, rel=1e-6)
+
+    # a negative step corrected upward counts as positive
+    assert lock.step_correction([-300e-12, -250e-12]) == pytest.approx(50e-12)
+    assert lock.step_correction([-300e-12, -350e-12]) == pytest.approx(-50e-12)
+
+
+def test_step_verdict_needs_a_prediction():
+    table = shrinking_table()
+    size = table["phase_error"].size
+    for predicted in (None, 0.0, -1e-12, float("nan")):
+        with pytest.raises(lock.MeasurementError):
+            lock.step_verdict(table, numpy.full(10, 32), numpy.full(size, 8e-15), 32,
+                              predicted=predicted)
+    with pytest.raises(lock.MeasurementError):
+        lock.step_correction([300e-12])
+    with pytest.raises(lock.MeasurementError):
+        lock.step_correction([float("nan"), 1e-12])
 
 
 def test_garbled_inputs_raise():
@@ -210,4 +268,4 @@ def test_garbled_inputs_raise():
     ref_edges = numpy.arange(12) * PERIOD
     table = lock.cycle_table(ref_edges, ref_edges + 5e-12, -PERIOD, 12 * PERIOD)
     with pytest.raises(lock.MeasurementError):
-        lock.step_verdict(table, numpy.full(10, 32), numpy.ones(3), 32)
+        lock.step_verdict(table, numpy.full(10, 32), numpy.ones(3), 32, predicted=PREDICTED)
