@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: loop fit tank model budget bank datasheet test check signoff clean
+.PHONY: loop fit tank model logic modes budget bank datasheet test check signoff clean
 
 loop:
 	CORNER=$(CORNER) $(PYTHON) -m sim.loop --mode $(MODE) $(if $(filter 1,$(FULL)),--full)
@@ -16,8 +16,18 @@ fit:
 tank:
 	$(PYTHON) -m model.tank
 
+model:
+	CORNER=$(CORNER) MODE=$(MODE) $(PYTHON) -m sim.model
+
+logic:
+	$(PYTHON) -m sim.logic
+
+# rtl/pll_modes_pkg.sv from the mode table
+modes:
+	$(PYTHON) -m sim.modes
+
 # Not built yet: each is listed in signoff/pending.
-model budget bank datasheet:
+budget bank datasheet:
 	@echo "make $@: not built yet (signoff/pending)" >&2; exit 1
 
 test:

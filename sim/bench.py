@@ -6,15 +6,23 @@ import traceback
 from sim import spice
 
 
-def oscillator_and_pump(folder, measured):
-    """Oscillator figures, then the reference spur with the largest gain of any measured band."""
-    from sim import osc, pump
-    found = osc.figures(folder / "oscillator")
+def oscillator_pump_and_model(folder, measured):
+    """Oscillator figures, the reference spur with the largest gain of any measured band, then
+    the loop model fitted to these benches: bandwidth, phase margin and lock time."""
+    from sim import fit, model, osc, pump
+    runs = osc.measure(folder / "oscillator", osc.all_jobs())
+    found = osc.figures(folder / "oscillator", runs)
     gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
     if not gains:
         raise spice.SimulationError("the oscillator figures hold no band gain")
     found["spur_kvco_hz_v"] = max(gains)
-    found.update(pump.figures(folder / "pump", kvco_hz_per_v=max(gains)))
+    pumped = pump.figures(folder / "pump", kvco_hz_per_v=max(gains))
+    found.update(pumped)
+
+    fitted = fit.fit(folder / "fit", coarse=runs)
+    fit.save(fitted, folder / "fit.json")
+    params = model.parameters(folder / "model", fitted, pumped)
+    found.update(model.figures(folder / "model", params))
     return found
 
 
@@ -29,19 +37,26 @@ def dividers(folder, measured):
 
 
 def fitted_loop(folder, measured):
-    """Oscillator fit at this corner, then the settling and ten-cycle runs of both modes."""
-    from sim import fit, loop
+    """Oscillator fit at this corner, the settling and ten-cycle runs of both modes, and the
+    model fitted to the same benches against both runs."""
+    from sim import fit, loop, model
     fitted = fit.fit(folder / "fit")
     fit.save(fitted, folder / "fit.json")
+    pumped = model.pump_figures_at(folder / "pump")
+    params = model.parameters(folder / "model", fitted, pumped)
     found = {}
-    for figures in loop.both_modes(folder / "loop", fitted).values():
+    for mode, figures in loop.both_modes(folder / "loop", fitted, loop.corner_blocks(pumped)).items():
         found.update(figures)
+        found[f"{mode}_model_dev_pct"] = max(
+            model.deviation(params, mode, loop.record(folder / "loop", mode, run),
+                            folder / "model" / f"deviation_{mode}_{run}")
+            for run in ("settle", "tencycle"))
     if found.get("lo_power_mw") and found.get("hi_power_mw"):
         found["lo_hi_power_ratio"] = found["lo_power_mw"] / found["hi_power_mw"]
     return found
 
 
-PARTS = {"blocks": [oscillator_and_pump, dividers], "loop": [fitted_loop]}
+PARTS = {"blocks": [oscillator_pump_and_model, dividers], "loop": [fitted_loop]}
 
 
 def main(argv):

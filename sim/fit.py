@@ -13,7 +13,7 @@ from sim.modes import MODES
 
 FINE_TUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
 TARGET = {name: entry.target_hz for name, entry in MODES.items()}
-NEIGHBOURS = 2
+NEIGHBOURS = 1
 
 
 def nearest_codes(table, target):

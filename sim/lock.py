@@ -115,16 +115,27 @@ def slips(table):
 
 
 def cycles_between(edges, marks):
-    """Oscillator edges in each interval between consecutive marks (feedback edges)."""
+    """Oscillator edges in each interval between consecutive marks (feedback edges).
+
+    A feedback edge follows an oscillator edge by the dividers' fixed delay. Where that delay sits
+    near a whole number of oscillator periods, picoseconds of drift would move an edge from one
+    interval to the next, so the marks are first moved to half a period after their oscillator edge."""
     edges = numpy.sort(numpy.asarray(edges, dtype=float))
     marks = numpy.asarray(marks, dtype=float)
     if marks.size < 2:
         raise MeasurementError(f"{marks.size} marks, need at least 2")
-    if edges.size == 0:
+    if edges.size < 3:
         raise MeasurementError("no oscillator edges")
     if edges[0] > marks[0] or edges[-1] < marks[-1]:
         raise MeasurementError("oscillator waveform does not cover the feedback edges")
-    index = numpy.searchsorted(edges, marks, side="left")
+    period = numpy.median(numpy.diff(edges))
+    before = numpy.clip(numpy.searchsorted(edges, marks, side="right") - 1, 0, edges.size - 1)
+    lag = numpy.mod(marks - edges[before], period)
+    centre = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * lag / period))) / (2 * numpy.pi) * period
+    moved = marks - centre + period / 2
+    if edges[0] > moved[0] or edges[-1] < moved[-1]:
+        raise MeasurementError("oscillator waveform does not cover the feedback edges")
+    index = numpy.searchsorted(edges, moved, side="left")
     return numpy.diff(index)
 
 

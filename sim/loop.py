@@ -15,7 +15,7 @@ from sim.modes import MODES, PUMP_NOMINAL, REFERENCE_HZ as REFERENCE, bits
 SETTLE_ERROR = 100e-12
 SETTLE_MAX_STEP = 25e-12
 TEN_CYCLE_STEP = 300e-12
-SETTLE_TIME = 2.2e-6
+SETTLE_TIME = 3e-6
 SETTLE_TAIL = 0.2
 BEHAVIOURAL = "../benches/behav/"
 QUIET = ("gmin stepping failed",)
@@ -88,15 +88,16 @@ def start_voltage(model, vlock):
 
 # filter and pump at the corner
 
-def corner_blocks(folder):
-    """Filter R, C1 and C2 from its AC bench, and the pump's unit current at vtune 0.6 V."""
-    from sim import pump
-    folder = Path(folder)
-    found = pump.filter_figures(folder / "filter")
-    up, down = pump.currents(folder / "currents")[600]
-    return {"r_ohm": found["filter_r_kohm"] * 1e3, "c1_f": found["filter_c1_pf"] * 1e-12,
-            "c2_f": found["filter_c2_pf"] * 1e-12,
-            "unit_a": (up + down) / 2 * 1e-6 / PUMP_NOMINAL}
+def corner_blocks(pumped):
+    """Filter R, C1 and C2 and the pump's unit current at vtune 0.6 V, from the filter's AC bench
+    and the pump bench at the nominal code (sim.model.pump_figures_at)."""
+    try:
+        up, down = pumped["pump_up_ua_600mv"], pumped["pump_dn_ua_600mv"]
+        return {"r_ohm": pumped["filter_r_kohm"] * 1e3, "c1_f": pumped["filter_c1_pf"] * 1e-12,
+                "c2_f": pumped["filter_c2_pf"] * 1e-12,
+                "unit_a": (up + down) / 2 * 1e-6 / PUMP_NOMINAL}
+    except KeyError as error:
+        raise LockError(f"the filter and pump figures lack {error}") from error
 
 
 # runs
@@ -158,6 +159,7 @@ def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
     seconds = time.time() - began
     table, run_time, vtune = settle_table(folder / "run", vdd, params["tenable"])
     verdict = lock.settled(table, tail=SETTLE_TAIL)
+    write_record(folder, table, mode, model, params["vstart"], verdict["final_phase_error"])
     return {
         "settle_locked": int(verdict["locked"]),
         "settle_phase_err_ps": verdict["final_phase_error"] * 1e12,
@@ -212,9 +214,12 @@ def ten_cycle(folder, mode, lock_error, blocks, fitted):
 
     # free-running drift of the feedback edge a reference cycle, from the open-loop part
     drift = printed["period"] - 1 / REFERENCE
-    found = ten_cycle_figures(folder, mode, lock_error, gain(model, params["vstart"]), drift,
-                              lambda cycles: predicted_correction(mode, model, blocks, params["vstart"],
-                                                                  TEN_CYCLE_STEP, cycles), blocks)
+    found, table = ten_cycle_figures(
+        folder, mode, lock_error, gain(model, params["vstart"]), drift,
+        lambda cycles: predicted_correction(mode, model, blocks, params["vstart"], TEN_CYCLE_STEP, cycles),
+        blocks)
+    write_record(folder, table, mode, model, params["vstart"], lock_error,
+                 free_period_s=printed["period"])
     found["tc_free_mhz"] = 1e-6 / printed["period"]
     found["tc_fit_offset_pct"] = 100 * (1 / (printed["period"] * REFERENCE) - 1)
     found["tc_seconds"] = time.time() - began
@@ -247,12 +252,7 @@ def ten_cycle_figures(folder, mode, lock_error, slope, drift, predict, blocks):
     power = lock.average_power(run_time, supply, vdd, table["bounds"][0, 0], table["bounds"][-1, 1])
     error = table["phase_error"]
 
-    # per-cycle record for the comparison with the loop model
-    (folder / "cycles.json").write_text(json.dumps({
-        "ref_edge_s": table["ref_edges"].tolist(), "phase_error_s": error.tolist(),
-        "lock_error_s": lock_error, "charge_c": charge.tolist(), "vtune_v": numpy.interp(
-            table["bounds"][:, 1], run_time, vtune).tolist()}, indent=1) + "\n")
-    return {
+    found = {
         "tc_locked": int(verdict["locked"]),
         "tc_fb_per_ref": verdict["fb_per_ref_min"] if verdict["fb_per_ref_min"] != 1 else verdict["fb_per_ref_max"],
         "tc_osc_per_ref": verdict["osc_per_fb_min"] if verdict["osc_per_fb_min"] != ratio else verdict["osc_per_fb_max"],
@@ -267,6 +267,23 @@ def ten_cycle_figures(folder, mode, lock_error, slope, drift, predict, blocks):
         "tc_predicted_ps": predicted * 1e12,
         "power_mw": float(power) * 1e3,
     }
+    return found, table
+
+
+def write_record(folder, table, mode, model, vtune_start, lock_error, **extra):
+    """Per-cycle record of a run, for the comparison with the loop model (sim.model.deviation)."""
+    record = {"ref_edge_s": table["ref_edges"].tolist(), "phase_error_s": table["phase_error"].tolist(),
+              "vtune_start_v": vtune_start, "band": model["band"], "pump": pump_code(mode, model),
+              "mode": mode, "lock_error_s": lock_error if numpy.isfinite(lock_error) else 0.0, **extra}
+    (Path(folder) / "cycles.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def record(workdir, mode, run):
+    """The record that one_mode's settling (settle) or ten-cycle (tencycle) run wrote."""
+    path = Path(workdir) / f"{run}_{mode}" / "cycles.json"
+    if not path.exists():
+        raise LockError(f"no record at {path}")
+    return json.loads(path.read_text())
 
 
 def static_error(settling):
@@ -302,10 +319,9 @@ def _mode_job(job):
     return one_mode(*job)
 
 
-def both_modes(workdir, fitted):
-    """Both modes side by side, after the filter and pump benches that the verdict needs."""
+def both_modes(workdir, fitted, blocks):
+    """Both modes side by side."""
     workdir = Path(workdir)
-    blocks = corner_blocks(workdir / "blocks")
     found = spice.parallel(_mode_job, [(workdir, mode, blocks, fitted) for mode in MODES],
                            count=len(MODES))
     return dict(zip(MODES, found))
@@ -373,11 +389,13 @@ def main(argv):
     folder = spice.workdir() / "loop"
     print(f"corner = {spice.corner_name()}")
     fitted = fit.load_or_make(folder / "fit")
+    from sim import model
+    blocks = corner_blocks(model.pump_figures_at(folder / "pump"))
     if options.full:
         found = full(folder / f"full_{mode}", mode, fitted)
         locked = found[f"{mode}_full_locked"]
     else:
-        found = one_mode(folder, mode, corner_blocks(folder / "blocks"), fitted)
+        found = one_mode(folder, mode, blocks, fitted)
         locked = found[f"{mode}_locked"]
     for key, value in found.items():
         print(f"{key} = {value:.6g}")

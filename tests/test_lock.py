@@ -96,6 +96,23 @@ def test_oscillator_cycles_per_feedback_cycle():
     assert numpy.all(lock.cycles_between(edges, marks) == 40)
 
 
+def test_feedback_edges_on_an_oscillator_edge_count_steadily():
+    # feedback edges drifting from 1.5 ps after to 0.5 ps before an oscillator edge, as in a
+    # ten-cycle run at tt, must not read 33 and then 31
+    period = 1 / 7.68e9
+    edges = numpy.arange(400) * period
+    marks = 20 * period + numpy.arange(11) * 32 * period + numpy.linspace(1.5e-12, -0.5e-12, 11)
+    assert numpy.all(lock.cycles_between(edges, marks) == 32)
+
+    # a real extra or missing oscillator cycle still shows, in either order
+    for first, second in ((33, 31), (31, 33)):
+        spacing = numpy.full(10, 32)
+        spacing[3], spacing[6] = first, second
+        marks = 20 * period + numpy.concatenate([[0], numpy.cumsum(spacing)]) * period + 1e-12
+        counts = lock.cycles_between(edges, marks)
+        assert counts[3] == first and counts[6] == second and numpy.all(numpy.delete(counts, [3, 6]) == 32)
+
+
 def test_filter_charge_known_answer():
     time = numpy.linspace(0, 10e-9, 1001)
     vint = 0.6 + 1e-3 * time / 10e-9
