@@ -15,7 +15,7 @@ XT2P t2n t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XT3N t3n t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XT3P t3n t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* Tail of 250 uA per step, (1 + code) steps. The low mode runs at code 2 (750 uA) and the
+* Tail of 250 uA per step, (1 + code) steps. The low mode runs at code 3 (1 mA) and the
 * high mode at code 15 (4 mA), where the mirror is just out of saturation at 3.3 mA (tt).
 XMB tail ibias vdd vdd sg13_lv_pmos w=10u l=0.5u m=5
 XM0 d0 ibias vdd vdd sg13_lv_pmos w=10u l=0.5u m=5
@@ -51,17 +51,48 @@ XRP1 vdd vbp vss rppd w=0.5u l=82u b=0
 XRP2 vbp vss vss rppd w=0.5u l=18u b=0
 XCBP vbp vss cap_cmim w=20u l=20u
 
-* Varactors, AC-coupled. The gates rest at 0.83 vdd, so vtune 0.6 V sits mid-slope
-* in either mode whatever the tank's common mode.
-XRV1 vdd vb vss rppd w=0.5u l=20u b=0
-XRV2 vb vss vss rppd w=0.5u l=100u b=0
-XCV vb vss cap_cmim w=20u l=20u
-XCAP p_p gvp cap_cmim w=10u l=10u $ 150 fF, twice the varactor
-XCAN p_n gvn cap_cmim w=10u l=10u
-XRBP gvp vb vss rppd w=0.5u l=80u b=0 $ 42k, light load on the tank
-XRBN gvn vb vss rppd w=0.5u l=80u b=0
-XVP vtune gvp vtune vss sg13_lv_nmos w=9u l=0.5u ng=9 rfmode=1 $ spans 3 to 4 band steps
-XVN vtune gvn vtune vss sg13_lv_nmos w=9u l=0.5u ng=9 rfmode=1
+* Varactor bias ladder, 0.74, 0.49 and 0.26 of vdd
+XRV1 vdd vb2 vss rppd w=0.5u l=62u b=0 $ 128k in all, 9 uA
+XRV2 vb2 vb3 vss rppd w=0.5u l=60u b=0
+XRV3 vb3 vb4 vss rppd w=0.5u l=56u b=0
+XRV4 vb4 vss vss rppd w=0.5u l=62u b=0
+XCV2 vb2 vss cap_cmim w=20u l=20u
+XCV3 vb3 vss cap_cmim w=20u l=20u
+XCV4 vb4 vss cap_cmim w=20u l=20u
+XRV0 vdd vb1 vss rppd w=0.5u l=20u b=0 $ no DC current, so vb1 is vdd filtered
+XCV1 vb1 vss cap_cmim w=20u l=20u
+
+* Varactors in four sections, AC-coupled, gates resting 0.3 V apart at tt.
+* With the tank swing on its gate one section's Kvco is a bell about 0.45 V wide,
+* centred near vtune = vgate - 0.5 V. The top section cannot rest above vdd, so the
+* window ends near 0.6 vdd, and the lower sections hold Kvco flat below it.
+XCA1P p_p gvp1 cap_cmim w=6.8u l=6.8u $ twice the varactor
+XCA1N p_n gvn1 cap_cmim w=6.8u l=6.8u
+XRG1P gvp1 vb1 vss rppd w=0.5u l=80u b=0 $ 42k, light load on the tank
+XRG1N gvn1 vb1 vss rppd w=0.5u l=80u b=0
+XV1P vtune gvp1 vtune vss sg13_lv_nmos w=4.2u l=0.5u ng=4 rfmode=1
+XV1N vtune gvn1 vtune vss sg13_lv_nmos w=4.2u l=0.5u ng=4 rfmode=1
+
+XCA2P p_p gvp2 cap_cmim w=6.3u l=6.3u
+XCA2N p_n gvn2 cap_cmim w=6.3u l=6.3u
+XRG2P gvp2 vb2 vss rppd w=0.5u l=80u b=0
+XRG2N gvn2 vb2 vss rppd w=0.5u l=80u b=0
+XV2P vtune gvp2 vtune vss sg13_lv_nmos w=3.6u l=0.5u ng=4 rfmode=1
+XV2N vtune gvn2 vtune vss sg13_lv_nmos w=3.6u l=0.5u ng=4 rfmode=1
+
+XCA3P p_p gvp3 cap_cmim w=6.5u l=6.5u
+XCA3N p_n gvn3 cap_cmim w=6.5u l=6.5u
+XRG3P gvp3 vb3 vss rppd w=0.5u l=80u b=0
+XRG3N gvn3 vb3 vss rppd w=0.5u l=80u b=0
+XV3P vtune gvp3 vtune vss sg13_lv_nmos w=3.8u l=0.5u ng=4 rfmode=1
+XV3N vtune gvn3 vtune vss sg13_lv_nmos w=3.8u l=0.5u ng=4 rfmode=1
+
+XCA4P p_p gvp4 cap_cmim w=7.45u l=7.45u
+XCA4N p_n gvn4 cap_cmim w=7.45u l=7.45u
+XRG4P gvp4 vb4 vss rppd w=0.5u l=80u b=0
+XRG4N gvn4 vb4 vss rppd w=0.5u l=80u b=0
+XV4P vtune gvp4 vtune vss sg13_lv_nmos w=5u l=0.5u ng=5 rfmode=1 $ works on its subthreshold tail
+XV4N vtune gvn4 vtune vss sg13_lv_nmos w=5u l=0.5u ng=5 rfmode=1
 
 * fixed primary capacitance, centres both modes
 XCF p_p p_n cap_cmim w=2.7u l=2.7u $ 12 fF

@@ -1,9 +1,9 @@
-* vtune window comparators, low under 0.35 V and high over 0.85 V
+* vtune window comparators, low under 0.35 V and high over 0.68 V
 .subckt vtmon vtune lo hi vdd vss
 
-* thresholds from a ladder, 0.29 and 0.71 of vdd
-XR1 vdd th vss rppd w=0.5u l=150u b=0 $ ladder about 270 kohm, 4.4 uA
-XR2 th tl vss rppd w=0.5u l=210u b=0
+* thresholds from a ladder, 0.29 and 0.57 of vdd
+XR1 vdd th vss rppd w=0.5u l=220u b=0 $ ladder about 270 kohm, 4.4 uA
+XR2 th tl vss rppd w=0.5u l=140u b=0
 XR3 tl vss vss rppd w=0.5u l=150u b=0
 
 * bias, about 4 uA
@@ -23,7 +23,7 @@ XML6 lob lb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XML7 lo lob vdd vdd sg13_lv_pmos w=1u l=0.13u
 XML8 lo lob vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* high comparator, NMOS pair for the 0.85 V input
+* high comparator, NMOS pair for the 0.68 V input
 XMHT ht nb vss vss sg13_lv_nmos w=1u l=2u
 XMH1 ha vtune ht vss sg13_lv_nmos w=4u l=1u $ NMOS pair for the high threshold
 XMH2 hb th ht vss sg13_lv_nmos w=4u l=1u

@@ -3,7 +3,7 @@ oscillator frequency and amplitude at one mode, band, tail code and vtune, loade
 .include cells.spice
 .include params.spice
 
-.option method=trap reltol=1e-4
+.option method=trap
 .csparam tstep={tstep} tstop={tstop} tmeas={tmeas} cycles={cycles} vsupply={vdd}
 
 * supply and codes through a 1k source impedance

@@ -12,6 +12,10 @@ from sim import osc, spice
 from sim.modes import MODES
 
 FINE_TUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
+
+# The swing and the AC-coupled bias nodes are still settling 3 ns after the kick, which reads
+# about 0.07 % high in the high mode at tt. The fitted bands are measured later.
+FINE_TIME = {"tmeas": "6n", "tstop": "7.4n"}
 TARGET = {name: entry.target_hz for name, entry in MODES.items()}
 NEIGHBOURS = 1
 
@@ -56,7 +60,7 @@ def fit(workdir, coarse=None):
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)
         chosen[mode] = nearest_codes(table, TARGET[mode])
-        fine_jobs += [osc.osc_job(mode, c, v) for c in chosen[mode] for v in FINE_TUNE]
+        fine_jobs += [osc.osc_job(mode, c, v, **FINE_TIME) for c in chosen[mode] for v in FINE_TUNE]
     fine = osc.measure(workdir / "fine", fine_jobs)
 
     modes = {}

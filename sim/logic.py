@@ -95,8 +95,8 @@ def write_cases(source):
     values, curves = model.read_parameters(source)
     values = {key: value for key, value in values.items() if not key.startswith("osc_")}
     model.write_parameters(PARAMS["params"], values, curves, comment=(
-        "made by `python3 -m sim.logic --cases FILE` from the model's slow-corner parameter file "
-        "(oscillator fit of the slow corner, filter, pump and detector at planned values)"))
+        "made by `python3 -m sim.logic --cases FILE` from the model's parameter file of the slow "
+        "corner (sim.model.parameters: oscillator fit, filter, pump, vtmon and detector benches)"))
     for name, factor in SCALED.items():
         scaled = {side: {code: {"v": curve["v"], "f": curve["f"] * factor, "d": curve["d"] * factor}
                          for code, curve in bands.items()}
