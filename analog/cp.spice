@@ -2,26 +2,31 @@
 .subckt cp up dn c0 c1 c2 c3 c4 c5 iref vtune vdd vss
 
 * switch drives
-* Each dump switch is gated by its own main switch, so the pair makes before it breaks
-* on both edges without slow gate edges.
-XMU1 ub up vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMU2 ub up vss vss sg13_lv_nmos w=1u l=0.13u
-XMU3 ut ub vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMU4 ut ub vss vss sg13_lv_nmos w=2u l=0.13u
-XMU5 umain ut vdd vdd sg13_lv_pmos w=8u l=0.13u $ strong, sharp gate edge
-XMU6 umain ut vss vss sg13_lv_nmos w=3u l=0.13u $ trimmed against XMD4 for equal up and down charge
-XMU7 un ub vdd vdd sg13_lv_pmos w=8u l=0.13u
-XMU8 udump umain un vdd sg13_lv_pmos w=8u l=0.13u $ NOR of ub and umain
-XMU9 udump ub vss vss sg13_lv_nmos w=2u l=0.13u
-XMU10 udump umain vss vss sg13_lv_nmos w=2u l=0.13u
-XMD1 db dn vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMD2 db dn vss vss sg13_lv_nmos w=1u l=0.13u
-XMD3 dmain db vdd vdd sg13_lv_pmos w=8u l=0.13u $ strong, sharp gate edge
-XMD4 dmain db vss vss sg13_lv_nmos w=4u l=0.13u
-XMD5 ddump dn vdd vdd sg13_lv_pmos w=4u l=0.13u $ NAND of dn and dmain
-XMD6 ddump dmain vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMD7 ddump dn dx vss sg13_lv_nmos w=4u l=0.13u
-XMD8 dx dmain vss vss sg13_lv_nmos w=4u l=0.13u
+* The detector hands over up after two of its five inverters and dn after three, so both
+* paths reach the switch gates through the same five stages, numbered here as in both blocks.
+* Each dump switch is gated by its own main switch and the signal two stages earlier, so the
+* pair makes before it breaks.
+XMU3P ub up vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMU3N ub up vss vss sg13_lv_nmos w=2u l=0.13u
+XMU4P ut ub vdd vdd sg13_lv_pmos w=9.5u l=0.13u
+XMU4N ut ub vss vss sg13_lv_nmos w=4u l=0.13u
+XMU5P umain ut vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ large last stage, sharp edges and small spread
+XMU5N umain ut vss vss sg13_lv_nmos w=8u l=0.13u
+XMD4P db dn vdd vdd sg13_lv_pmos w=9.5u l=0.13u
+XMD4N db dn vss vss sg13_lv_nmos w=4u l=0.13u
+XMD5P dmain db vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ large last stage, sharp edges and small spread
+XMD5N dmain db vss vss sg13_lv_nmos w=8u l=0.13u
+XCUB ub vss cparasitic c=5f $ matches the wire on dn
+
+* dump gates, NOR of ub and umain, NAND of dn and dmain
+XMU7 un ub vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMU8 udump umain un vdd sg13_lv_pmos w=4u l=0.13u
+XMU9 udump ub vss vss sg13_lv_nmos w=1u l=0.13u
+XMU10 udump umain vss vss sg13_lv_nmos w=1u l=0.13u
+XMD6 ddump dn vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMD7 ddump dmain vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMD8 ddump dn dx vss sg13_lv_nmos w=2u l=0.13u
+XMD9 dx dmain vss vss sg13_lv_nmos w=2u l=0.13u
 
 * code inverters for the PMOS code switches
 XMI0P cb0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -74,6 +79,8 @@ XMSU vtune umain sp sp sg13_lv_pmos w=8u l=0.13u ng=2 $ 8 um in 4 um fingers, sm
 XMSUD dump udump sp sp sg13_lv_pmos w=8u l=0.13u ng=2
 XMSD vtune dmain sn vss sg13_lv_nmos w=6u l=0.13u ng=1 $ 6 um, small channel charge
 XMSDD dump ddump sn vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMSUX vtune udump vtune sp sg13_lv_pmos w=4u l=0.13u $ half-size dummy, takes back the switch's channel charge
+XMSDX vtune ddump vtune vss sg13_lv_nmos w=3u l=0.13u $ half-size dummy
 XCSP sp vss cparasitic c=20f
 XCSN sn vss cparasitic c=20f
 XCD dump vss cap_cmim w=18u l=18u $ 0.5 pF dump decoupling
@@ -114,12 +121,12 @@ XMBN vbo iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit for the PMOS bias
 XMBP vbo vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ PMOS tail reference
 
 * level shifters for the NMOS input pairs, so those pairs keep their headroom at high vtune
-XLF1 vdd vtune lt vss sg13_lv_nmos w=4u l=1u $ about 0.3 V shift, weak inversion
-XLF2 vdd dump ld vss sg13_lv_nmos w=4u l=1u
-XLF3 vdd vrep lr vss sg13_lv_nmos w=4u l=1u
-XLS1 lt iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit
-XLS2 ld iref vss vss sg13_lv_nmos w=2u l=2u m=1
-XLS3 lr iref vss vss sg13_lv_nmos w=2u l=2u m=1
+XLF1 vdd vtune lt vss sg13_lv_nmos w=16u l=4u ng=4 $ about 0.3 V shift, weak inversion, large for a small offset
+XLF2 vdd dump ld vss sg13_lv_nmos w=16u l=4u ng=4
+XLF3 vdd vrep lr vss sg13_lv_nmos w=16u l=4u ng=4
+XLS1 lt iref vss vss sg13_lv_nmos w=8u l=8u ng=2 $ one unit's current in a large device
+XLS2 ld iref vss vss sg13_lv_nmos w=8u l=8u ng=2
+XLS3 lr iref vss vss sg13_lv_nmos w=8u l=8u ng=2
 
 * replica OTA, both input pairs summed, drives the up-source gates
 XMAT1 at1 iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit tail
@@ -135,15 +142,15 @@ XMA8 vbp ab1 vss vss sg13_lv_nmos w=2u l=2u
 
 * dump buffer, two stages so the pump's own up-down difference cannot pull the dump node off vtune
 XMBT1 bt1 iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit tail
-XMB1 ba1 ld bt1 vss sg13_lv_nmos w=16u l=1u ng=4 $ wide pair, weak inversion
-XMB2 bo1 lt bt1 vss sg13_lv_nmos w=16u l=1u ng=4
-XMB3 ba1 ba1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ wide load keeps ba1 high
-XMB4 bo1 ba1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XMB1 ba1 ld bt1 vss sg13_lv_nmos w=32u l=2u ng=8 $ large pair, weak inversion, small offset
+XMB2 bo1 lt bt1 vss sg13_lv_nmos w=32u l=2u ng=8
+XMB3 ba1 ba1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ long load, ba1 near bo1 for a small offset
+XMB4 bo1 ba1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 XMBT2 bt2 vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ one unit tail
 XMB5 bb1 dump bt2 vdd sg13_lv_pmos w=16u l=2u ng=4 $ 16u/2u pair
 XMB6 bo1 vtune bt2 vdd sg13_lv_pmos w=16u l=2u ng=4
-XMB7 bb1 bb1 vss vss sg13_lv_nmos w=2u l=4u $ long load for gain
-XMB8 bo1 bb1 vss vss sg13_lv_nmos w=2u l=4u
+XMB7 bb1 bb1 vss vss sg13_lv_nmos w=2u l=16u $ long load, bb1 near bo1 for a small offset
+XMB8 bo1 bb1 vss vss sg13_lv_nmos w=2u l=16u
 XMB9 dump bo1 vdd vdd sg13_lv_pmos w=1.5u l=0.26u $ weak on purpose, holds bo1 near 0.6 V for both input pairs
 XMB10 dump iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit sink
 XMBC bo1 bz cap_cmim w=20u l=20u $ 0.6 pF Miller

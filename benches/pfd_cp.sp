@@ -1,15 +1,16 @@
-static phase error of the detector and pump, vtune 0.35 0.6 0.85 V, codes 28 and 13
-.param tskew=40p period=4.16667n tedge=0.5n
+static phase error of the detector and pump, vtune 0.32 0.6 0.72 V, codes 28 and 20
+* fb 88 ps after the reference source puts the detector pins within 1 ps of zero skew at tt
+.param tskew=88p period=4.16667n tedge=0.5n
 
-* supply and controls, code lines set from the control section
+* supply and controls, code 28 here, code 20 from the control section
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vlo lo 0 0
 Vc0 c0 0 0
 Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 0
-Vc4 c4 0 0
+Vc2 c2 0 {vdd}
+Vc3 c3 0 {vdd}
+Vc4 c4 0 {vdd}
 Vc5 c5 0 0
 Vfu fus 0 0
 Rfu fus fu 1k
@@ -59,31 +60,21 @@ set wide_seen = 0
 op
 let supply = v(vdd)
 set vsupply = "$&supply"
-foreach cv 28 13
+let fbpulse = @vfb[pulse]
+let fbvalue = fbpulse[2]
+set fbdelay = "$&fbvalue"
+let fbvalue = fbpulse[5]
+set fbwidth = "$&fbvalue"
+let fbvalue = fbpulse[6]
+set fbperiod = "$&fbvalue"
+foreach code 28 20
 
-  * code lines
-  let rest = $cv
-  let bits = vector(6)
-  let k = 0
-  while k < 6
-    let bits[k] = rest - 2 * floor(rest / 2)
-    let rest = floor(rest / 2)
-    let k = k + 1
+  * code 20 clears bit 3, the lowest code calibration accepts (PUMP_MIN in sim/modes.py)
+  if $code = 20
+    alter vc3 dc = 0
   end
-  let level = bits[0] * $vsupply
-  alter vc0 dc = $&level
-  let level = bits[1] * $vsupply
-  alter vc1 dc = $&level
-  let level = bits[2] * $vsupply
-  alter vc2 dc = $&level
-  let level = bits[3] * $vsupply
-  alter vc3 dc = $&level
-  let level = bits[4] * $vsupply
-  alter vc4 dc = $&level
-  let level = bits[5] * $vsupply
-  alter vc5 dc = $&level
 
-  foreach vv 0.35 0.6 0.85
+  foreach vv 0.32 0.6 0.72
     alter vs dc = $vv
 
     * pump currents, forced with the detector disabled and vtune held hard
@@ -103,24 +94,34 @@ foreach cv 28 13
     * net charge of the first locked cycle, and the input skew in that cycle
     * The charge comes from integ() of the saved points, because meas integ was 1.7 fC
     * off at this maximum step while integ() matched a 50 ps step within 0.01 fC.
-    tran 20p 4.6n 0 100p
-    let charge = integ(i(vam))
-    meas tran qstart find charge at=0.4n
-    meas tran qend find charge at=4.56667n
-    meas tran tref when v(ref)=0.6 rise=1
-    meas tran tfb when v(fb)=0.6 rise=1
-    meas tran widepeak max v(wide) from=0.4n to=4.56667n
-    let qnet = qend - qstart
-    let icp = ($iup + $idn) / 2
-    let error = 1e12 * (qnet / icp - (tfb - tref))
-    let mismatch = 100 * ($iup - $idn) / icp
-    echo code $cv vtune $vv up_a $iup dn_a $idn mismatch_pct $&mismatch qnet $&qnet skew $&tfb $&tref error_ps $&error
+    * The second pass moves fb to the skew that cancels the first pass's charge, because
+    * a one-sided pulse pushes the dump node and the charge is not linear in the skew.
+    foreach pass 1 2
+      tran 20p 4.6n 0 100p
+      let charge = integ(i(vam))
+      meas tran qstart find charge at=0.4n
+      meas tran qend find charge at=4.56667n
+      meas tran tref when v(ref)=0.6 rise=1
+      meas tran tfb when v(fb)=0.6 rise=1
+      meas tran widepeak max v(wide) from=0.4n to=4.56667n
+      let qnet = qend - qstart
+      let icp = ($iup + $idn) / 2
+      let skew = tfb - tref
+      let error = 1e12 * (qnet / icp - skew)
+      let mismatch = 100 * ($iup - $idn) / icp
+      echo code $code vtune $vv pass $pass up_a $iup dn_a $idn mismatch_pct $&mismatch qnet $&qnet skew $&skew error_ps $&error
+      if widepeak > $vsupply / 2
+        set wide_seen = 1
+      end
+      if $pass = 1
+        let delay = $fbdelay - error * 1e-12 - skew
+        alter @vfb[pulse] = [ 0 $vsupply $&delay 50p 50p $fbwidth $fbperiod ]
+      end
+    end
+    alter @vfb[pulse] = [ 0 $vsupply $fbdelay 50p 50p $fbwidth $fbperiod ]
     let magnitude = abs(error)
     if magnitude > $worst
       set worst = "$&magnitude"
-    end
-    if widepeak > $vsupply / 2
-      set wide_seen = 1
     end
   end
 end

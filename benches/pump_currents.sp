@@ -1,8 +1,7 @@
-pump up and down currents at three tune voltages, code 28
+pump up and down currents at three tune voltages, nominal code
 .include header.spice
 .include cells.spice
 .include params.spice
-.param code=28
 * With one side forced, the idle half of the pump rails, and the 1 Tohm shunt on every node
 * keeps the DC sweep's matrix from going singular there.
 .option method=trap rshunt=1e12
@@ -10,12 +9,12 @@ pump up and down currents at three tune voltages, code 28
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vlo lo 0 0
-Vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vc0 c0 0 {vdd*c0}
+Vc1 c1 0 {vdd*c1}
+Vc2 c2 0 {vdd*c2}
+Vc3 c3 0 {vdd*c3}
+Vc4 c4 0 {vdd*c4}
+Vc5 c5 0 {vdd*c5}
 Vup ups 0 0
 Rup ups up 1k
 Vdn dns 0 0

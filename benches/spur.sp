@@ -2,19 +2,19 @@ reference spur, detector and pump into the filter, vtune ripple in steady lock
 .include header.spice
 .include cells.spice
 .include params.spice
-.param code=28 vset=0.6 tskew=40p period=4.16667n
+.param vset=0.6 tskew=40p period=4.16667n
 .option method=trap reltol=1e-4
 
 * supply and controls
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vlo lo 0 0
-Vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc4 c4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vc5 c5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+Vc0 c0 0 {vdd*c0}
+Vc1 c1 0 {vdd*c1}
+Vc2 c2 0 {vdd*c2}
+Vc3 c3 0 {vdd*c3}
+Vc4 c4 0 {vdd*c4}
+Vc5 c5 0 {vdd*c5}
 Vpe pes 0 pulse(0 {vdd} 2.5n 50p 50p 1u 2u)
 Rpe pes pen 1k
 

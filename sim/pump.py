@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy
 
 from sim import spice
+from sim.modes import PUMP_NOMINAL, bits
 
 REFERENCE_HZ = 240e6
 TUNE_MV = (350, 600, 850)
@@ -78,7 +79,7 @@ POWER_FIGURES = ("refbuf_power_uw", "pfd_power_uw", "cp_power_uw", "vmid_power_u
 def locked_run(workdir):
     """Tune ripple at the reference frequency in V, and block powers, from the spur bench."""
     folder = Path(workdir)
-    found = spice.run("spur.sp", folder, may_fail=STEPPING)
+    found = spice.run("spur.sp", folder, params=bits(PUMP_NOMINAL, 6, "c"), may_fail=STEPPING)
     missing = [name for name in POWER_FIGURES if name not in found]
     if missing:
         raise spice.SimulationError(f"spur bench printed no {', '.join(missing)}")
@@ -96,7 +97,8 @@ def spur_dbc(workdir, kvco_hz_per_v):
 
 def currents(workdir):
     """Up and down currents in uA at each tune voltage, from the pump bench."""
-    found = spice.run("pump_currents.sp", Path(workdir), may_fail=STEPPING)
+    found = spice.run("pump_currents.sp", Path(workdir), params=bits(PUMP_NOMINAL, 6, "c"),
+                      may_fail=STEPPING)
     table = {}
     for tune in TUNE_MV:
         keys = (f"up_{tune // 10}", f"dn_{tune // 10}")

@@ -10,3 +10,5 @@ Each of the six cases (two codes, three vtune values) called `alterparam` and `r
 The deck now sets the code lines and vtune with `alter` on the sources, so it never resets. Plain Newton and gmin stepping are switched off (`noopiter gminsteps=0`), and source stepping alone finds every operating point in 110 to 230 iterations with the same solution. The reference starts at mid-supply and dips low 0.4 ns before its first rising edge, which leaves the receiver's coupling node centred on its trip point as in steady state, so the compared edge comes at 0.5 ns and the transient ends after one cycle at 4.6 ns. The maximum step is 100 ps, and the charge comes from `integ()` of the saved points. One sample now takes 49 s of CPU at tt (`signoff sim signoff/pll.toml pfd_cp --corner tt --samples 0`).
 
 The centred start changes the reference edge at the detector. The measured input skew at the detector pins went from +18 ps to -48 ps, and with the same pump the figure went from 33.0 to 41.6 ps at tt. The earlier stimulus started the coupling node at its trip point and gave the compared edge a full-swing kick, which a locked loop never sees. The deck still measures the first locked cycle after the operating point, as before. The second cycle differs by 2 to 4 ps at code 13.
+
+The deck now runs two transients for each case, the second at the skew that cancels the first one's charge (see the note on the pump static phase error, Fix), and the larger detector flip-flops add devices. One sample takes 130 s of CPU at tt without mismatch (`signoff sim signoff/pll.toml pfd_cp --corner tt --samples 0`, run beside other work), and 20 samples at each of three corners take about 2.2 hours of one core.

@@ -8,3 +8,5 @@ The flag flip-flop was sampled and cleared on the rising reference edge. A dn pu
 
 ## Fix
 The flag is now sampled and cleared on the falling reference edge, half a cycle after the compared edge. In the same bench `wide` stays low in lock and with 0.3 ns of skew, and rises for 0.6 ns or more of either sign at tt, and for 1 ns of skew at slow and fast.
+
+The first delay cell of each branch is now a dlygate4sd1 in place of a dlygate4sd3, so the flag marks an unmatched part over about 0.3 ns, as the design review asks. With the reworked detector, `wide` stays low with 0.3 ns of skew of either sign and rises with 0.4 ns (tt, vtune 0.6 V, code 28, the stimulus of `benches/pfd_cp.sp` with fb moved by 0.2 to 0.4 ns, no mismatch).

@@ -1,0 +1,36 @@
+# Settling run: phase error wanders with the time step
+
+## Seen
+In the settling run (`benches/settle.sp`, behavioural oscillator and dividers, every other block in
+transistors, schematic) the phase error kept wandering after lock although nothing in the run is
+noisy. At a maximum step of 80 ps it wandered by 6 to 8 ps rms over the last 20 % of a 3 us run at
+the slow corner and 2 to 4 ps at tt and fast, with a slow component near 0.67 MHz, while
+consecutive cycles differed by only 1.5 ps rms. The lock verdict, which asks the block means of the
+last 20 % to agree within 5 ps, then passed or failed by chance: one clean-clone CI run failed the
+high mode at slow on a 7.5 ps drift.
+
+## Cause
+The charge that the pump delivers in each cycle is integrated with an error that depends on where
+the time points fall, and the loop filters this error of a fraction of a femtocoulomb a cycle into
+a wander near its own natural frequency. The error falls roughly with the square of the maximum step.
+
+## Attempts
+All at the slow corner, high mode, 2.2 us, from one band step off and 100 ps, on the first loop's
+varactor (rms of the phase error about its mean over the last 20 %, drift of the block means):
+
+| Method and maximum step | rms (ps) | drift (ps) |
+|---|---|---|
+| trap, 80 ps (first loop, 3 us) | 6 to 8 | 7.5 |
+| gear, 80 ps | 5.9 | 11.4 |
+| gear, 40 ps | 4.1 | 9.6 |
+| trap, 25 ps | 2.0 | 5.1 |
+
+Gear damps the wander less than trap at the same step and took as long, so we kept trap.
+
+## Fix
+The settling run now takes a maximum step of 25 ps and runs 3 us. The rms over the last 20 % is
+printed beside the lock figures (`lo_settle_rms_ps`, `hi_settle_rms_ps`) and held at 3 ps by a row
+of the project's configuration. The run at 25 ps and 2.2 us shows why the run keeps its 3 us:
+the phase error swung to -1.85 ns while the loop pulled in a band step of frequency, and it was
+still creeping from 5.8 ps at 1.75 us to -1.0 ps at 2.15 us, so the block means of the last 20 %
+drifted by 5.1 ps. The loop equations' settling time of about 1.3 us holds only for a small step.
