@@ -57,43 +57,45 @@ First review
      - serious
      - Lock by phase: 256 cycles with no wide pulse and no slip in the running count of reference
        minus feedback edges. Loss of lock on any slip or on vtune leaving its window.
-     - Not built yet: ``logic`` in ``signoff/pending`` (bench cases for a railed loop, a slip and a
-       frozen reference). The transistor lock runs already judge lock by phase and slips.
+     - ``logic`` bench: cases ``railed_loop``, ``slip`` and ``frozen_reference``. The transistor lock
+       runs judge lock by phase and slips.
    * - 6
      - A phase step settles to 1 % in about 1 us, so the whole transistor loop takes about 35 minutes a
        corner in the high mode, over the time a corner may take in CI.
      - serious
      - Two runs: a settling run with the oscillator and dividers behavioural and fitted at the corner,
        and ten reference cycles on transistors started in lock. The full transistor settle is a make target.
-     - ``loop`` bench at every corner. ``make loop FULL=1`` has not completed for either mode
-       (``full_loop_runs`` in ``signoff/pending``).
+     - ``loop`` bench at every corner. ``make loop FULL=1`` is the whole transistor settle, with its
+       estimated cost in the README.
    * - 7
      - The calibration measured Kvco Iunit (R + Rhold) with Rhold 18 to 100 % of R, and a 5-bit pump code
        stepped 17 to 20 %.
      - serious
      - vint held by the ``vmid`` follower (Rhold under 2 % of R), 6-bit pump code with a 7 uA unit, pump
        current a fraction of vdd across an rppd matched to R, counts of 16384 cycles.
-     - The blocks exist (``vmid``, ``cp``, ``bias``). The calibration is ``logic`` and the bandwidth rows
-       are ``model`` in ``signoff/pending``.
+     - ``vmid``, ``cp`` and ``bias``; the calibration in ``pll_ctrl`` (``logic`` bench); the bandwidth
+       rows from the model in ``blocks``.
    * - 8
      - After calibration at one temperature the loop drifts with it: Icp R moves 0.77 to 1.46 times, and
        the oscillator moves 1.2 to 2.4 % from -40 to 125 C with nothing to recover it.
      - serious
      - vdd/R pump reference, ``vtmon`` comparators that let the logic step the band while locked, and
        a re-search on loss of lock. The datasheet will state the temperature change stored codes tolerate.
-     - Not built yet: ``logic`` and ``model`` in ``signoff/pending`` (temperature-crossing model run).
+     - ``logic`` bench: case ``stale_codes`` (stored codes run on an oscillator 1.8 % off) and the band
+       step while locked. The datasheet's statement is not written yet.
    * - 9
      - One count in a 256-cycle window is 0.39 %, so the search could stop up to 0.94 % off, out of
        reach at the slow corner in about one case in nine.
      - serious
      - After the successive approximation, codes c and c+1 are compared over 2048 cycles and the
        nearer is kept, plus the track step of fix 8.
-     - Not built yet: ``logic`` in ``signoff/pending`` (search over a spread of target positions).
+     - ``logic`` bench: cold starts in both modes and the search after reset in the middle of one.
    * - 10
      - No mode input reached the dividers, the buffer or the bias, so the low mode drew 0.69 of the
        high mode's power.
      - minor
-     - Per-mode current codes for the tail, dividers and buffer.
+     - Per-mode tail code from the mode table, and divider, converter and buffer currents that follow the
+       mode in ``bias``.
      - ``loop``: ``lo_power_mw``, ``hi_power_mw`` and ``lo_hi_power_ratio``; ``blocks``: ``out_swing_mvppd``.
    * - 11
      - Several tank figures disagreed with the plan's own equations.
@@ -129,30 +131,32 @@ Second review
      - serious
      - The Gray counter is to change on the feedback clock's falling edge, with the skew bounded and
        swept in the logic bench.
-     - Not built yet: ``logic`` in ``signoff/pending``.
+     - ``pll_fb_counter`` changes on the falling feedback edge; ``logic`` bench case ``skew_sweep``
+       (-1.6 to +1.6 ns) with no false slip.
    * - S2
      - With the reset path's overlap at 0.6 ns, a ``wide`` flag on any pulse over 0.5 ns is raised in
        perfect lock at the slow corner, so lock is never reported.
      - serious
      - ``wide`` is derived from the part of the up and down pulses that does not overlap.
-     - ``pfd`` block; the flag in lock is printed by the ``pfd_cp`` deck.
+     - ``pfd`` block; the project's row ``wide_in_lock`` on ``pfd_cp`` at every corner.
    * - S3
      - A mode change can load a band code that went stale while the other mode ran, and Acquire has no
        timeout, so the loop stays unlocked with no failure reported.
      - serious
      - Track writes its band steps back to the band register, and Acquire times out into a search.
-     - Not built yet: ``logic`` in ``signoff/pending``.
+     - ``logic`` bench: cases ``stale_codes`` and ``band_step``.
    * - S4
      - A band step on a live link shifts the transmit clock by several bits while ``locked`` stays set.
      - serious
      - Each band step is authorised by the host through a CTRL bit, with the vtune flags as a warning,
        and ``locked`` is cleared during the step.
-     - Not built yet: ``logic`` in ``signoff/pending``.
+     - ``logic`` bench: case ``band_step``.
    * - S5
      - Static phase error is budgeted at the nominal pump code, but calibration can choose 0.45 times
        that current, where the same switch charge costs proportionally more phase.
      - serious
-     - ``pfd_cp`` runs at the nominal code 28 and at code 13, and prints the worse.
+     - ``pfd_cp`` runs at the nominal code 28 and at code 20, the lowest that calibration accepts, and
+       prints the worse.
      - ``pfd_cp``: ``static_phase_error_ps``.
    * - S6
      - Ten reference cycles after a step end long before the filter's 330 ns time constant, so a model
@@ -160,4 +164,91 @@ Second review
      - serious
      - The model is also compared with the settling run over its full 3 us, and the larger deviation
        is printed.
-     - Not built yet: ``model`` in ``signoff/pending``.
+     - ``loop``: ``lo_model_dev_pct`` and ``hi_model_dev_pct``, the larger of both comparisons.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a design review: netlists, benches, the lock measurement and
+the CI figures, with short runs of the oscillator, bias, pump and divider benches. The revised plan
+was then read again against the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - One varactor section gives an S-shaped Kvco, 37 to 298 MHz/V (low) and 76 to 550 MHz/V (high)
+       across vtune 0.3 to 0.9 V at the slow corner, so no pump code holds the bandwidth row across the
+       tracking window.
+     - blocker
+     - Four AC-coupled varactor sections whose gates rest 0.3 V apart, and the vtmon high threshold
+       moved in to 0.57 of vdd. Kvco stays within 0.92 to 1.08 of the calibration's secant between the
+       thresholds.
+     - ``blocks``: the project's rows on ``lo_bw_min_mhz``, ``lo_bw_max_mhz``, ``lo_pm_min_deg`` and the
+       same for the high mode; ``doc/notes/vco-kvco-linearity.md``.
+   * - 14
+     - The ten-cycle run's reference followed the free-running feedback period, so one feedback edge per
+       reference cycle held at any oscillator frequency, and the step was never required to shrink.
+     - serious
+     - A true 240 MHz reference, a 300 ps step, N oscillator cycles in every reference cycle, and a
+       correction of at least half of what the loop equations predict, measured against the free-running
+       drift.
+     - ``loop`` at every corner; ``tests/test_lock.py`` feeds the verdict a step that does not shrink.
+   * - 15
+     - The low mode was characterised at tail code 2 and run at tail code 3.
+     - serious
+     - One mode table (``sim/modes.py``) that every bench, the fit, the loop runs, the model and the
+       logic's reset values read (``rtl/pll_modes_pkg.sv`` is written from it).
+     - ``tests/test_modes.py``.
+   * - 16
+     - Static phase error of 20.5 to 69.9 ps over 20 samples at tt, set by up and down paths of
+       different depth and their mismatch.
+     - serious
+     - Force lines on the flip-flops' set inputs, five equal inverters from each flip-flop to its switch,
+       half-size dummy switches, and codes 28 and 20 checked.
+     - ``pfd_cp`` with 20 samples at every corner. Still open at the slow corner (``signoff/pending``).
+   * - 17
+     - Divider A ran free at 8.8 to 8.9 GHz, the high mode's top at the slow corner.
+     - serious
+     - Divider A has its own subcircuit with smaller hold pairs, and the divider bench runs each mode at
+       the oscillator's measured top plus 5 %.
+     - ``blocks``: ``lo_top_div_a_ok`` and ``hi_top_div_a_ok``.
+   * - 18
+     - The divider and buffer currents did not follow the mode, so the low mode drew 0.86 of the high
+       mode's power.
+     - minor
+     - Mode legs in ``bias`` for divider A, divider B, the converter and the buffer.
+     - ``loop``: ``lo_hi_power_ratio``; ``blocks``: swing and duty in both modes.
+   * - 19
+     - A ``wide`` flag on the raw pulse width is raised on every locked cycle at the slow corner.
+     - serious
+     - The flag takes the unmatched part of up and dn over about 0.3 ns, held two reference cycles.
+     - The project's row ``wide_in_lock`` on ``pfd_cp`` at every corner. The co-simulated check in the
+       settling run is not built yet (``settle_cosim`` in ``signoff/pending``).
+   * - 20
+     - CI took 47 to 70 minutes on 8 cores, because signoff runs every bench and corner at once.
+     - serious
+     - Each bench's CPU time is recorded in the README beside CI's wall time.
+     - ``ci_time`` in ``signoff/pending`` while CI takes over 30 minutes.
+   * - 21
+     - The settling run's phase error wandered by 6 to 8 ps rms at the slow corner with a maximum step of
+       80 ps, so the lock verdict depended on the machine.
+     - blocker
+     - Maximum step of 25 ps (2.0 ps rms at slow), run of 3 us, and the rms printed beside the lock
+       figures.
+     - ``loop``: the project's rows on ``lo_settle_rms_ps`` and ``hi_settle_rms_ps`` (3 ps at most);
+       ``doc/notes/settle-time-step-wander.md``.
+   * - 22
+     - The oscillator in the loop ran 0.4 to 1.3 % below the fit's lock point.
+     - serious
+     - The oscillator bench instantiates the loop's own oscillator level (``osc_div``: bias, core, tank,
+       CML dividers and buffer with their wiring) at the loop's codes, solver tolerance and time step,
+       and the fitted bands are measured 6 ns after the kick.
+     - ``loop``: ``lo_tc_fit_offset_pct`` and ``hi_tc_fit_offset_pct``; ``fit_offset`` in
+       ``signoff/pending`` while over 0.1 %.
