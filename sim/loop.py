@@ -154,9 +154,7 @@ def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
     offset = (guess + (first - SETTLE_ERROR) * REFERENCE) % 1.0
 
     params, vlock = settle_params(mode, model, offset, stop, max_step)
-    began = time.time()
     spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET, timeout=7200)
-    seconds = time.time() - began
     table, run_time, vtune = settle_table(folder / "run", vdd, params["tenable"])
     verdict = lock.settled(table, tail=SETTLE_TAIL)
     write_record(folder, table, mode, model, params["vstart"], verdict["final_phase_error"])
@@ -174,7 +172,6 @@ def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
         "settle_vtune_end": float(vtune[-1]),
         "settle_cycles": int(table["phase_error"].size),
         "settle_pump_code": pump_code(mode, model),
-        "settle_seconds": seconds,
     }
 
 
@@ -198,31 +195,34 @@ def predicted_correction(mode, model, blocks, vlock, step, cycles):
     return loop_equations.predicted_correction(loop, step, cycles)
 
 
-def ten_cycle(folder, mode, lock_error, blocks, fitted):
-    """Every block in transistors, started in lock with a phase step, ten reference cycles of a
-    true 240 MHz reference.
-
-    Lock is the settling run's static phase error (lock_error), so the step is added to it."""
-    folder = Path(folder)
+def ten_cycle_run(folder, mode, fitted):
+    """Every block in transistors, started in lock with the feedback 300 ps late, for ten reference
+    cycles of a true 240 MHz reference. Returns what the deck printed."""
     model = oscillator(mode, fitted)
-    params = ten_cycle_params(mode, model, lock_error + TEN_CYCLE_STEP)
-    began = time.time()
-    printed = spice.run("tencycle.sp", folder, params, levels=TRANSISTOR_LEVELS, may_fail=QUIET,
+    params = ten_cycle_params(mode, model, TEN_CYCLE_STEP)
+    printed = spice.run("tencycle.sp", Path(folder), params, levels=TRANSISTOR_LEVELS, may_fail=QUIET,
                         timeout=7200)
     if not printed.get("period", 0) > 0:
         raise LockError("the ten-cycle run printed no free-running feedback period")
+    return printed
+
+
+def ten_cycle(folder, mode, lock_error, blocks, fitted, printed):
+    """Verdict of a ten-cycle run. The step is taken from the static phase error that the
+    settling run of the same mode ended with (lock_error)."""
+    folder = Path(folder)
+    model = oscillator(mode, fitted)
+    vstart = lock_voltage(model, MODES[mode].target_hz)
 
     # free-running drift of the feedback edge a reference cycle, from the open-loop part
     drift = printed["period"] - 1 / REFERENCE
     found, table = ten_cycle_figures(
-        folder, mode, lock_error, gain(model, params["vstart"]), drift,
-        lambda cycles: predicted_correction(mode, model, blocks, params["vstart"], TEN_CYCLE_STEP, cycles),
+        folder, mode, lock_error, gain(model, vstart), drift,
+        lambda cycles: predicted_correction(mode, model, blocks, vstart, TEN_CYCLE_STEP - lock_error, cycles),
         blocks)
-    write_record(folder, table, mode, model, params["vstart"], lock_error,
-                 free_period_s=printed["period"])
+    write_record(folder, table, mode, model, vstart, lock_error, free_period_s=printed["period"])
     found["tc_free_mhz"] = 1e-6 / printed["period"]
     found["tc_fit_offset_pct"] = 100 * (1 / (printed["period"] * REFERENCE) - 1)
-    found["tc_seconds"] = time.time() - began
     return found
 
 
@@ -279,7 +279,7 @@ def write_record(folder, table, mode, model, vtune_start, lock_error, **extra):
 
 
 def record(workdir, mode, run):
-    """The record that one_mode's settling (settle) or ten-cycle (tencycle) run wrote."""
+    """The record that lock_runs' settling (settle) or ten-cycle (tencycle) run wrote."""
     path = Path(workdir) / f"{run}_{mode}" / "cycles.json"
     if not path.exists():
         raise LockError(f"no record at {path}")
@@ -301,30 +301,39 @@ def report(mode, run, began=None):
           flush=True)
 
 
-def one_mode(workdir, mode, blocks, fitted):
-    """Settling run, then the ten-cycle run from the static error that it ended with."""
+def _run_job(job):
+    """One settling or ten-cycle run, with progress lines and its minutes."""
+    run, workdir, mode, fitted = job
+    began = report(mode, run)
+    if run == "settling":
+        found = settle(Path(workdir) / f"settle_{mode}", mode, fitted)
+    else:
+        found = ten_cycle_run(Path(workdir) / f"tencycle_{mode}", mode, fitted)
+    report(mode, run, began)
+    return found, (time.time() - began) / 60
+
+
+def lock_runs(workdir, modes, blocks, fitted):
+    """Settling and ten-cycle runs of the modes, all side by side, then each mode's verdict.
+
+    The ten-cycle run does not wait for the settling run: its verdict takes the step from the
+    static error that the settling run ended with, a few picoseconds, so they run together."""
     workdir = Path(workdir)
-    began = report(mode, "settling")
-    settling = settle(workdir / f"settle_{mode}", mode, fitted)
-    report(mode, "settling", began)
-    began = report(mode, "ten-cycle")
-    stepped = ten_cycle(workdir / f"tencycle_{mode}", mode, static_error(settling), blocks, fitted)
-    report(mode, "ten-cycle", began)
-    found = {**settling, **stepped}
-    found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
-    return {f"{mode}_{key}": value for key, value in found.items()}
-
-
-def _mode_job(job):
-    return one_mode(*job)
+    jobs = [(run, workdir, mode, fitted) for mode in modes for run in ("settling", "ten-cycle")]
+    done = dict(zip([(run, mode) for run, _, mode, _ in jobs], spice.parallel(_run_job, jobs, count=len(jobs))))
+    results = {}
+    for mode in modes:
+        settling, settle_minutes = done["settling", mode]
+        printed, ten_minutes = done["ten-cycle", mode]
+        stepped = ten_cycle(workdir / f"tencycle_{mode}", mode, static_error(settling), blocks, fitted, printed)
+        found = {**settling, **stepped, "settle_minutes": settle_minutes, "tc_minutes": ten_minutes}
+        found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
+        results[mode] = {f"{mode}_{key}": value for key, value in found.items()}
+    return results
 
 
 def both_modes(workdir, fitted, blocks):
-    """Both modes side by side."""
-    workdir = Path(workdir)
-    found = spice.parallel(_mode_job, [(workdir, mode, blocks, fitted) for mode in MODES],
-                           count=len(MODES))
-    return dict(zip(MODES, found))
+    return lock_runs(workdir, list(MODES), blocks, fitted)
 
 
 # whole loop in transistors
@@ -395,7 +404,7 @@ def main(argv):
         found = full(folder / f"full_{mode}", mode, fitted)
         locked = found[f"{mode}_full_locked"]
     else:
-        found = one_mode(folder, mode, blocks, fitted)
+        found = lock_runs(folder, [mode], blocks, fitted)[mode]
         locked = found[f"{mode}_locked"]
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
