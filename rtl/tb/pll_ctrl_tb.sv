@@ -528,6 +528,9 @@ module pll_ctrl_tb;
         if (stale_file == "") $fatal(1, "stale_codes needs a +stale= file");
         u_loop.reload(stale_file);
         write_reg(AddrCtrl, ctrl_word(0, 1, 1));
+
+        // locked falls a few clock cycles after the write, so we look for lock only after that
+        wait_us(1.0);
         wait_locked(CalibrationUs, ok);
         if (ok) wait_us(4.0);
         hold_check(1.0, worst, stayed);
@@ -606,19 +609,29 @@ module pll_ctrl_tb;
       verdict("write_in_calibration", why == "", why);
     end
 
-    // lock time from the preset codes through both mode changes
+    // Lock time through both mode changes, from the codes that each mode's first calibration
+    // stored. The calibration itself counts for 2 x 16384 reference cycles, so it is a start-up
+    // step and not part of a mode change.
     if (selected("lock_time")) begin
       why = "";
       reset_logic();
+      write_reg(AddrCtrl, ctrl_word(0, 0, 1));
+      wait_us(1.0);
       wait_locked(CalibrationUs, ok);
-      if (!ok) why = "no lock in the low mode from the preset codes";
+      if (ok) begin
+        // locked falls a few clock cycles after the write, so we look for lock only after that
+        write_reg(AddrCtrl, ctrl_word(1, 0, 1));
+        wait_us(1.0);
+        wait_locked(CalibrationUs, ok);
+      end
+      if (!ok) why = "no lock after calibrating both modes";
       else begin
         wait_us(3.0);
-        write_reg(AddrCtrl, ctrl_word(1, 1, 1));
-        time_to_lock(CalibrationUs, first_us);
         write_reg(AddrCtrl, ctrl_word(0, 1, 1));
+        time_to_lock(CalibrationUs, first_us);
+        write_reg(AddrCtrl, ctrl_word(1, 1, 1));
         time_to_lock(CalibrationUs, second_us);
-        $display("note: lock_time low to high %0.2f us, high to low %0.2f us", first_us, second_us);
+        $display("note: lock_time high to low %0.2f us, low to high %0.2f us", first_us, second_us);
         if (first_us < 0 || second_us < 0) why = "no lock after a mode change";
         else begin
           lock_time_us = first_us > second_us ? first_us : second_us;

@@ -16,74 +16,66 @@ interference" (Delft, 2024) is a good introduction to dual-mode tanks.
 
 ```
  ref 240 MHz -> refbuf -> pfd -up/dn-> cp -> lpf - vtune -> vco_core <-> coils + bank (tank)
-                           ^  | wide         ^ hold  |                 | 4.8 / 7.68 GHz
-                           |  v              vmid    vtmon             v
-                         div58 <- cml2cmos <- div2_cml (B) <- div2_cml (A) -> outbuf -> half-rate clock
-                         (/5 or /8)                /2              /2
+                |          ^  | wide         ^ hold  |                 | 4.8 / 7.68 GHz
+                /2         |  v              vmid    vtmon             v
+                |        div58 <- cml2cmos <- div2_cml (B) <- div2_cml_a (A) -> outbuf -> half-rate clock
+                v        (/5 or /8)                /2              /2
+ clk 120 MHz -> pll_ctrl: sequencer, mode and codes, band search, gain calibration, lock, registers
  bias: beta multiplier for the core, dividers and buffer; a vdd/R reference for the pump
 ```
 
+The varactor is split into four sections whose gates rest 0.3 V apart, so the oscillator gain stays within
+0.92 to 1.08 of the calibration's secant anywhere between the vtmon thresholds (0.29 and 0.57 of vdd). The
+calibration then sets one pump code per mode, and the loop keeps its bandwidth wherever it locks in that
+window. The divider, converter and buffer currents drop to about half in the low mode.
+
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` in a run of
-`.ci/run` on a clean clone of this revision's circuits and benches. Nothing is extracted yet, because the bank is
-not drawn. A limit is the specification's.
-
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.337 to 5.370 | 4.248 to 5.346 | 4.426 to 5.379 | `blocks` |
-| High-mode range (GHz) | covers 7.52 to 7.84 | 7.012 to 8.917 | 6.790 to 8.874 | 7.169 to 8.874 | `blocks` |
-| Band overlap, low / high (% of a step) | 30 or more | 93.5 / 88.4 | 70.5 / 72.7 | 118.6 / 110.0 | `blocks` |
-| Mode selection, low / high (dB) | 6 or more | 40 / 40 | 40 / 40 | 40 / 40 | `blocks` |
-| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | `blocks` |
-| Reference spur (dBc) | -42 or lower, slow | -64.6 | -59.4 | -65.6 | `blocks` |
-| Output swing, worse mode (mVppd) | 400 or more | 720 | 517 | 794 | `blocks` |
-| Output duty error, worse mode (%) | 3 or less | 0.20 | 0.28 | 0.09 | `blocks` |
-| Static phase error (ps) | 30 or less | 20.5 to 69.9 over 20 mismatch samples, unmet | not run | not run | `pfd_cp` |
-| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | `loop` |
-| Static error at the end of the settling run, low / high (ps) | | 2.6 / 4.3 | -10.2 / -10.7 | 4.6 / 4.8 | `loop` |
-| Power of the whole loop, low / high (mW) | 36 or less at tt | 13.5 / 15.7 | 11.8 / 13.2 | 15.8 / 18.9 | `loop` |
-| Low over high power | 0.60 or less (stretch) | 0.86 | 0.89 | 0.83 | `loop` |
-| Lock time, bandwidth, phase margin | | not built (real-number model) | | | |
-| Integrated jitter, high mode | 1.5 ps rms | not built (noise budget) | | | |
-
-Mode selection prints 40 dB when the clamp or the open secondary leaves a single resonance between 1 and
-25 GHz, which is the case at every band code measured. The ratio to the largest impedance within 10 % of the
-other mode's frequency is printed beside it without a limit (10.4 dB low, 6.4 dB high at tt). The spur is
-taken with the largest oscillator gain of any measured band. The static phase error is the worst of pump
-codes 28 and 13 and of vtune 0.35, 0.6 and 0.85 V. A reworked pump that gives 21.3, 8.4 and 23.9 ps without
-mismatch is described among the design notes (pump static phase error) and is not in the pump yet.
-
-The lock rows use the two runs of each mode. The settling run keeps refbuf, pfd, cp, lpf, vmid, vtmon and
-bias in transistors, with the oscillator and dividers as a phase integrator fitted to the oscillator bench at
-the same corner (`benches/behav/vco_fb.spice`). It starts from preset codes with vtune one band step off and
-a 100 ps phase error, and runs 3 us. A mode counts as locked when the settling run ends with the phase error
-steady within 5 ps and no slip, and a second run of every block in transistors, started in lock with a 50 ps
-step, shows one feedback edge and N oscillator cycles per reference cycle and pump charge that reduces the
-step for ten reference cycles. Power is the average supply power of that second run. The pump code stands in
-for the gain calibration, which is not built yet (nominal code 28 scaled by the planned over the fitted
-oscillator gain). At tt the settling runs took about 36 minutes and the ten-cycle runs 12 to 18 minutes of
-one core each, with the machine fully loaded.
-
-`make loop FULL=1` runs the whole loop in transistors from the settling run's start. It has not completed
-for either mode, because the ten-cycle runs put its 3 us at roughly 10 hours (low mode) and 15 hours (high
-mode) of one core.
-
-Items still open, with their figures and reasons, are in `signoff/pending`.
+@RESULTS@
 
 ## Using it
 
-Two commands do all the set-up and the main work:
-
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the loop at one corner and mode (defaults `CORNER=tt MODE=hi`; `CORNER` is tt, slow or fast, `MODE` lo or hi) and prints lock and each figure. `FULL=1` runs the whole loop in transistors to settled lock instead of the two-run form. |
+| `make loop` | Runs the loop at one corner and mode (defaults `CORNER=tt MODE=hi`; `CORNER` is tt, slow or fast, `MODE` lo or hi) and prints lock and each figure. The settling and ten-cycle runs go side by side, and a line marks each start and end with its minutes. It fits the oscillator first where `build/fit/` has no fit of the corner. `FULL=1` runs the whole loop in transistors to settled lock instead of the two-run form. |
+| `make fit` | Writes the oscillator gain per band and the mode frequencies to `build/fit/CORNER.json`. |
+| `make model` | Runs the real-number loop on parameters from block benches at the corner, against a phase and a frequency step, prints bandwidth, phase margin and lock time, and its deviation from the transistor runs that `make loop` left at that corner. |
+| `make logic` | Runs the self-checking bench of `pll_ctrl` around the model, and the reset test in Icarus. |
+| `make tank` | Prints the tank design table from the four-node model. |
+| `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. |
 
-Other targets: `make fit CORNER=ff` writes the oscillator gain per band and the mode frequencies to
-`build/fit/`, and `make tank` prints the tank design table from the four-node model. `make model`,
-`make budget`, `make bank` and `make datasheet` belong to parts that are not built yet and stop with
-an error that says so.
+`make budget`, `make bank` and `make datasheet` belong to parts that are not built yet and stop with an
+error that says so.
+
+`make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 3 us at roughly 10 hours
+(low mode) and 15 hours (high mode) of one core.
+
+## Control logic
+
+`pll_ctrl` runs at 120 MHz, the reference divided by 2. After reset it enables the bias, sets the mode and
+either loads the mode's stored codes or searches for the band (a successive approximation on 256-cycle
+counts of the feedback clock, then codes c and c+1 compared over 2048 cycles) and calibrates the pump (vint
+held at vmid, the pump forced up and then down by two units, 16384-cycle counts). It then releases the
+filter and declares lock after 256 reference cycles with no `wide` flag and no slip of the running count of
+reference minus feedback edges. A calibration that needs a pump code under 20 or a band beyond the bank's
+ends reports failure. The feedback counter is a 12-bit Gray counter that changes on the falling feedback
+edge, because in lock the rising one meets the reference edge that clocks the logic.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 mode (1 = high), 2 start calibration (write 1, reads 0), 3 use stored codes, 4 automatic re-search, 5 band step authorise (write 1, reads 0) | 0x19 |
+| 1 | BAND_LO | 4:0 band code, low mode | from the mode table |
+| 2 | BAND_HI | 4:0 band code, high mode | from the mode table |
+| 3 | PUMP_LO | 5:0 pump code, low mode | from the mode table |
+| 4 | PUMP_HI | 5:0 pump code, high mode | from the mode table |
+| 5 | BIAS_LO | 3:0 tail code, low mode | from the mode table |
+| 6 | BIAS_HI | 3:0 tail code, high mode | from the mode table |
+| 7 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 vtune low, 3 vtune high, 4 calibration done, 5 calibration failed | 0x00 |
+
+Host writes to the band and pump registers of the mode being calibrated are dropped until the calibration
+ends. The port is synchronous (addr[3:0], wdata[7:0], we, rdata[7:0]). `fb_i` clocks the Gray counter and
+is asynchronous to the 120 MHz clock.
 
 ## Requirements
 
@@ -94,6 +86,8 @@ The project needs these tools on the machine, beside the Python packages in `req
   holds each figure to the locked rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means every failing item is on the pending list.
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
+- Icarus Verilog (`iverilog`, `vvp`) for the logic and the real-number model. `.ci/run` installs Debian's
+  package where the machine has none.
 
 ## Sign-off
 
@@ -103,17 +97,27 @@ specification, copied unchanged. Every row or part that is not met or not built 
 
 | Bench | Kind | Figures |
 |---|---|---|
-| `blocks` | command (`python3 -m model.bench blocks`) | band edges and overlap per mode, mode selection and window ratio, start-up, output swing and duty, reference spur |
-| `loop` | command (`python3 -m model.bench loop`) | per mode, the settling run and the ten-cycle transistor run: lock, power |
-| `pfd_cp` | deck, 20 mismatch samples | static phase error, worst of vtune 0.35, 0.6 and 0.85 V and of pump codes 28 and 13 |
+| `blocks` | command (`python3 -m sim.bench blocks`) | band edges and overlap per mode, mode selection and window ratio, start-up, reference spur, then the model fitted to these benches: bandwidth and phase margin at the calibrated lock point and over the lock window, lock time; divider chain at each mode's target and measured top plus 5 %, output swing and duty |
+| `loop` | command (`python3 -m sim.bench loop`) | per mode, the settling run and the ten-cycle transistor run: lock, the settling run's rms, the fit's offset, power, and the model's deviation from both runs |
+| `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
+| `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
+
+Beside the locked rows, the configuration holds the project's own rows: bandwidth and phase margin over
+the whole lock window in both modes, the settling run's rms (3 ps at most), and `wide_in_lock` at every
+corner. One planted fault is configured, the band search stepping the wrong way, which the logic bench
+must catch.
+
+@CITIME@
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit per leaf block, and the levels `vco` and `pll` |
+| `analog/` | one SPICE subcircuit per leaf block, and the levels `vco`, `osc_div` (bias, oscillator, CML dividers and buffer as wired in the loop) and `pll` |
 | `benches/` | ngspice decks; `benches/behav/` holds the behavioural oscillator and dividers of the settling run |
-| `model/` | tank equations, oscillator fit, lock measurement, bench runner |
+| `sim/` | ngspice runner, measurements, oscillator fit, lock runs, the mode table (`modes.py`) |
+| `model/` | tank equations, loop equations, the real-number loop in SystemVerilog |
+| `rtl/`, `rtl/tb/` | `pll_ctrl` and its testbenches |
 | `signoff/` | configuration, locked limits, pending list |
-| `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` |
+| `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, notes on design failures, plots |
