@@ -2,6 +2,9 @@ CORNER ?= tt
 MODE ?= hi
 FULL ?= 0
 PYTHON ?= python3
+# signoff queues its runs on as many slots as -j gives. With a slot for every bench, corner and
+# sample, the long loop runs start at once instead of after the 60 detector and pump samples.
+SIGNOFF_JOBS ?= 96
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -35,7 +38,7 @@ test:
 
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 check: test signoff
 	@echo "pending items (signoff/pending):"

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sim import modes
@@ -30,6 +31,9 @@ GAIN_CYCLES = 16384       # reference cycles counted in each forced state
 FINE_CYCLES = 2048        # reference cycles of the comparison of codes c and c + 1
 PUMP_UNIT_A = 7.3e-6      # planned pump unit current
 FILTER_R_OHM = 8.3e3      # planned filter resistor
+
+# Cases run side by side, each in its own vvp.
+WORKERS = max(1, (os.cpu_count() or 2) // 2)
 
 # Simulated time bounds every case inside the testbench. The wall-clock limits only catch a
 # simulator that hangs.
@@ -202,10 +206,38 @@ def parse_reset(text):
 
 # entry points
 
-def run_bench(folder, params, case=None):
+def bench_cases():
+    """Names of the testbench's cases, in the order it runs them."""
+    names = list(dict.fromkeys(re.findall(r'selected\("(\w+)"\)', BENCH.read_text())))
+    if not names:
+        raise LogicError(f"{BENCH} selects no case")
+    return names
+
+
+def merge(results):
+    """One result from the results of single cases."""
+    merged = {"passed": [], "missed": [], "failures": 0, "lock_time_us": None}
+    for result in results:
+        merged["passed"] += result["passed"]
+        merged["missed"] += result["missed"]
+        merged["failures"] += result["failures"]
+        if result["lock_time_us"] is not None:
+            merged["lock_time_us"] = result["lock_time_us"]
+    return merged
+
+
+def run_bench(folder, params, case=None, workers=WORKERS):
+    """One case, or every case of the testbench, each in its own vvp run and folder."""
     vvp = compile_bench("pll_ctrl_tb", DESIGN + [MODEL, BENCH], folder)
-    arguments = plusargs(params) + ([f"+case={case}"] if case else [])
-    return parse_bench(simulate(vvp, arguments, folder, BENCH_LIMIT_S))
+    cases = [case] if case else bench_cases()
+
+    def one(name):
+        place = folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        return parse_bench(simulate(vvp, plusargs(params) + [f"+case={name}"], place, BENCH_LIMIT_S))
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(cases)))) as pool:
+        return merge(list(pool.map(one, cases)))
 
 
 def run_reset(folder):

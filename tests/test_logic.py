@@ -81,3 +81,18 @@ def test_compile_error_fails(tmp_path):
 
 def test_reset_test_runs(tmp_path):
     assert logic.run_reset(tmp_path) == 0
+
+
+def test_every_case_of_the_bench_is_run():
+    names = logic.bench_cases()
+    assert names[0] == "cold_start_lo" and "lock_time" in names and "stale_codes" in names
+    assert len(names) == len(set(names))
+
+
+def test_single_case_results_add_up():
+    first = {"passed": ["a"], "missed": [("b", "late")], "failures": 1, "lock_time_us": None}
+    second = {"passed": ["c"], "missed": [], "failures": 0, "lock_time_us": 1.85}
+    for results in ([first, second], [second, first]):
+        merged = logic.merge(results)
+        assert merged["failures"] == 1 and merged["lock_time_us"] == 1.85
+        assert sorted(merged["passed"]) == ["a", "c"] and merged["missed"] == [("b", "late")]
