@@ -40,6 +40,10 @@ def fitted_loop(folder, measured):
     """Oscillator fit at this corner, the settling and ten-cycle runs of both modes, and the
     model fitted to the same benches against both runs."""
     from sim import fit, loop, model
+
+    # The fit and the settling runs are the longest chain of the whole sign-off, so they go
+    # ahead of the detector and pump samples that signoff starts at the same time.
+    spice.hurry()
     fitted = fit.fit(folder / "fit")
     fit.save(fitted, folder / "fit.json")
     pumped = model.pump_figures_at(folder / "pump")

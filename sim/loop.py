@@ -308,6 +308,8 @@ def _run_job(job):
     if run == "settling":
         found = settle(Path(workdir) / f"settle_{mode}", mode, fitted)
     else:
+        # the ten-cycle run is the shorter, so the settling runs get the cores first
+        spice.defer()
         found = ten_cycle_run(Path(workdir) / f"tencycle_{mode}", mode, fitted)
     report(mode, run, began)
     return found, (time.time() - began) / 60

@@ -158,6 +158,20 @@ def run(deck, folder, params=None, levels=(), may_fail=(), timeout=1800):
     return parse_figures(done.stdout)
 
 
+def hurry(step=5):
+    """Raise this process's scheduling priority where the system allows it; the runs it starts
+    inherit it. Only the order in which the machine serves its runs changes."""
+    try:
+        os.nice(-step)
+    except OSError:
+        pass
+
+
+def defer(step=5):
+    """Lower this process's scheduling priority, for runs off the longest chain."""
+    os.nice(step)
+
+
 def workers():
     return max(1, (os.cpu_count() or 3) // 3)
 
