@@ -31,7 +31,77 @@ window. The divider, converter and buffer currents drop to about half in the low
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` in one run of
+`.ci/run` on a clean clone of commit b04d120, whose circuits, benches and logic this revision keeps. Rows marked model come
+from the real-number loop and the loop equations, fitted to block benches of the same run at the same
+corner. Nothing is extracted yet, because the bank is not drawn. A limit is the specification's unless
+it says "project".
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.253 to 5.181 | 4.170 to 5.166 | 4.325 to 5.177 | `blocks` |
+| High-mode range (GHz) | covers 7.52 to 7.84 | 6.893 to 8.654 | 6.676 to 8.604 | 7.039 to 8.614 | `blocks` |
+| Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | `blocks` |
+| Mode selection, low / high (dB) | 6 or more | 40 / 40 | 40 / 40 | 40 / 40 | `blocks` |
+| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | `blocks` |
+| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.82 / 3.04 | 2.68 / 2.74 | 3.29 / 3.32 | `blocks` |
+| Phase margin there, low / high (deg), model | 55 or more | 62.1 / 62.1 | 62.0 / 62.0 | 62.0 / 62.0 | `blocks` |
+| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.80 to 3.05 | 2.54 to 2.85 | 2.95 to 3.29 | `blocks` |
+| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 2.92 to 3.10 | 2.65 to 2.94 | 3.18 to 3.35 | `blocks` |
+| Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 62.1 / 62.1 | 61.8 / 61.7 | 61.7 / 61.9 | `blocks` |
+| Pump code chosen, low / high, model | 20 to 63 | 25 / 23 | 24 / 21 | 25 / 25 | `blocks` |
+| Lock time through both mode changes (us), model | 10 or less | 1.67 | 1.85 | 2.18 | `blocks` |
+| Reference spur (dBc) | -42 or lower, slow | -69.7 | -63.8 | -70.0 | `blocks` |
+| Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | `blocks` |
+| Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 3.5 to 21.2 | 4.5 to 30.2 | 3.6 to 24.4 | `pfd_cp` |
+| Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
+| Lock, low / high, two-run form | locked | yes / yes | yes / no | not ended / not ended | `loop` |
+| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.30 / 0.36 | 0.10 / 0.07 | not ended / not ended | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less | 0.36 / 0.52 | 0.26 / 0.17 | not ended / not ended | `loop` |
+| Static error at the end of the settling run, low / high (ps) |  | -4.5 / -4.6 | 3.3 / 3.6 | not ended / not ended | `loop` |
+| Ten-cycle correction over prediction, low / high (ps) | half or more | 98/100 / 69/104 | 89/74 / 32/88 | 102/114 / 112/120 | `loop` |
+| Loop's oscillator against the fit, low / high (%) | within 0.1 (repair goal) | 0.043 / 0.014 | 0.053 / 0.262 | 0.055 / -0.202 | `loop` |
+| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.1 / 16.3 | 8.8 / 13.7 | 11.9 / 19.9 | `loop` |
+| Low over high power | 0.60 or less (stretch) | 0.62 | 0.64 | 0.60 | `loop` |
+| Model against transistors, low / high (%) | 20 or less | 61 / 70 | 63 / 62 | not ended / not ended | `loop` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
+| Integrated jitter, high mode (ps rms) | 1.5 or less | not built (noise budget) |  |  | `` |
+
+A cell that reads "not ended" belongs to the fast corner's settling runs, which had not finished when this
+was written. The fast corner's ten-cycle figures are the project's verdict (`sim.loop.ten_cycle`) applied
+to that run's waveforms, with the static error taken as zero.
+
+Mode selection prints 40 dB when the clamp or the open secondary leaves a single resonance between 1 and
+25 GHz, which is the case at every band code measured. The ratio to the largest impedance within 10 % of the
+other mode's frequency is printed beside it without a limit (10.7 dB low and 6.2 dB high at tt, 10.5 dB low and 5.1 dB high at slow, 10.8 dB low and 7.1 dB high at fast). The spur is taken with the largest
+oscillator gain of any measured band. The static phase error is the worst of pump codes 28 and 20 (the
+lowest that calibration accepts) and of vtune 0.32, 0.6 and 0.72 V, which spans the vtmon window at every
+corner, each taken at the skew where the pump's net charge cancels.
+
+The bandwidth and phase margin come from the loop equations at the lock point of the band that the
+calibration picks, with the pump code that brings Kvco times Icp to the mode's target. The calibration's
+arithmetic runs in Python here (`sim/model.py`), and the logic bench checks that `pll_ctrl` picks the same
+code within 1.5 on the slow corner's files. The window rows repeat the equations for every lock point
+between the vtmon thresholds with the same code. The model's own phase-step response agrees with the
+equations within about 1 % at every corner. Lock time runs `pll_ctrl` around the model after each mode's
+calibration has stored its codes, and takes the worse of the two mode changes, from the request until
+the phase error stays under 20 ps with `locked` set.
+
+The lock rows use two runs of each mode, side by side. The settling run keeps refbuf, pfd, cp, lpf, vmid,
+vtmon and bias in transistors, with the oscillator and dividers as a phase integrator fitted to the
+oscillator bench at the same corner (`benches/behav/vco_fb.spice`). It starts from the fitted band with
+vtune one band step off and a 100 ps phase error, and runs 3 us at a maximum step of 25 ps. It passes
+when the block means of its last 20 % agree within 5 ps with no slip. The ten-cycle run has every block in
+transistors, started in lock with the feedback 300 ps late against a true 240 MHz reference. It passes
+with one feedback edge and N oscillator cycles in every reference cycle, pump charge of the sign that
+shrinks the step in every cycle, and a correction of at least half of what the loop equations predict,
+taken against the free-running drift that the run measures before it closes the loop. Its step is counted
+from the static error that the settling run ended with. Power is the average supply power of the ten-cycle
+run. The settling run's rms is the wander of a noiseless run and is no jitter figure.
+
+The plots `doc/plots/tuning_lo.png` and `doc/plots/tuning_hi.png` are drawn by `sim.fit.plot` from the
+fit that the `blocks` bench made at tt in the same run.
 
 ## Using it
 
@@ -107,7 +177,23 @@ the whole lock window in both modes, the settling run's rms (3 ps at most), and 
 corner. One planted fault is configured, the band search stepping the wrong way, which the logic bench
 must catch.
 
-@CITIME@
+### CI time
+
+The last run of `.ci/run` on a clean clone, on this machine's 8 cores, had taken 105 minutes when this was
+written, with the fast corner's two settling runs still going. That is over the 75 minutes we aim at and
+near the 120-minute limit, and well over the specification's 30 minutes (`ci_time` in `signoff/pending`).
+The longest chain is the `loop` bench: its oscillator fit, then the settling runs. In that run the loop
+bench's raised priority (`sim/spice.py` `hurry`) was applied by hand only after its fit had spent 36
+minutes sharing the cores with the 60 detector and pump samples, so a run of this revision should be about
+25 minutes shorter.
+
+| Run, in that CI run | One run | Runs |
+|---|---|---|
+| Settling run, 3 us at 25 ps | 59 to 65 CPU minutes | 6 |
+| Ten-cycle run | 13 to 21 CPU minutes | 6 |
+| `pfd_cp`, one mismatch sample | about 2.2 CPU minutes | 60 |
+| `blocks`, one corner (oscillator, fit, pump, model, lock time, dividers) | about 70 minutes with the machine full | 3 |
+| `logic`, 14 cases side by side | about 6 minutes | 1, and once more for the planted fault |
 
 ## Layout of the repository
 
