@@ -56,21 +56,17 @@ it says "project".
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
 | Static phase error over 20 mismatch samples (ps) | 30 or less | 3.5 to 21.2 | 4.5 to 30.2 | 3.6 to 24.4 | `pfd_cp` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
-| Lock, low / high, two-run form | locked | yes / yes | yes / no | not ended / not ended | `loop` |
-| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.30 / 0.36 | 0.10 / 0.07 | not ended / not ended | `loop` |
-| Settling run's drift of block means, low / high (ps) | 5 or less | 0.36 / 0.52 | 0.26 / 0.17 | not ended / not ended | `loop` |
-| Static error at the end of the settling run, low / high (ps) |  | -4.5 / -4.6 | 3.3 / 3.6 | not ended / not ended | `loop` |
-| Ten-cycle correction over prediction, low / high (ps) | half or more | 98/100 / 69/104 | 89/74 / 32/88 | 102/114 / 112/120 | `loop` |
+| Lock, low / high, two-run form | locked | yes / yes | yes / no | yes / yes | `loop` |
+| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.30 / 0.36 | 0.10 / 0.07 | 1.18 / 1.09 | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less | 0.36 / 0.52 | 0.26 / 0.17 | 1.57 / 0.56 | `loop` |
+| Static error at the end of the settling run, low / high (ps) |  | -4.5 / -4.6 | 3.3 / 3.6 | -5.9 / -5.6 | `loop` |
+| Ten-cycle correction over prediction, low / high (ps) | half or more | 98/100 / 69/104 | 89/74 / 32/88 | 102/116 / 112/122 | `loop` |
 | Loop's oscillator against the fit, low / high (%) | within 0.1 (repair goal) | 0.043 / 0.014 | 0.053 / 0.262 | 0.055 / -0.202 | `loop` |
 | Power of the whole loop, low / high (mW) | 36 or less at tt | 10.1 / 16.3 | 8.8 / 13.7 | 11.9 / 19.9 | `loop` |
 | Low over high power | 0.60 or less (stretch) | 0.62 | 0.64 | 0.60 | `loop` |
-| Model against transistors, low / high (%) | 20 or less | 61 / 70 | 63 / 62 | not ended / not ended | `loop` |
+| Model against transistors, low / high (%) | 20 or less | 61 / 70 | 63 / 62 | 29 / 143 | `loop` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
 | Integrated jitter, high mode (ps rms) | 1.5 or less | not built (noise budget) |  |  | `` |
-
-A cell that reads "not ended" belongs to the fast corner's settling runs, which had not finished when this
-was written. The fast corner's ten-cycle figures are the project's verdict (`sim.loop.ten_cycle`) applied
-to that run's waveforms, with the static error taken as zero.
 
 Mode selection prints 40 dB when the clamp or the open secondary leaves a single resonance between 1 and
 25 GHz, which is the case at every band code measured. The ratio to the largest impedance within 10 % of the
@@ -179,8 +175,8 @@ must catch.
 
 ### CI time
 
-The last run of `.ci/run` on a clean clone, on this machine's 8 cores, had taken 105 minutes when this was
-written, with the fast corner's two settling runs still going. That is over the 75 minutes we aim at and
+In the last run of `.ci/run` on a clean clone, on this machine's 8 cores, signoff's simulations took 105
+minutes (6294 s), and its planted-fault check ran after them. That is over the 75 minutes we aim at and
 near the 120-minute limit, and well over the specification's 30 minutes (`ci_time` in `signoff/pending`).
 The longest chain is the `loop` bench: its oscillator fit, then the settling runs. In that run the loop
 bench's raised priority (`sim/spice.py` `hurry`) was applied by hand only after its fit had spent 36
