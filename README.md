@@ -180,8 +180,9 @@ minutes (6294 s), and its planted-fault check ran after them. That is over the 7
 near the 120-minute limit, and well over the specification's 30 minutes (`ci_time` in `signoff/pending`).
 The longest chain is the `loop` bench: its oscillator fit, then the settling runs. In that run the loop
 bench's raised priority (`sim/spice.py` `hurry`) was applied by hand only after its fit had spent 36
-minutes sharing the cores with the 60 detector and pump samples, so a run of this revision should be about
-25 minutes shorter.
+minutes sharing the cores with the 60 detector and pump samples. The whole `.ci/run` took 112 minutes. A
+run of this revision starts the loop's chain sooner, but all runs together hold the 8 cores for about 105
+minutes, so cheaper settling runs are the next step.
 
 | Run, in that CI run | One run | Runs |
 |---|---|---|
