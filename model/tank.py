@@ -169,25 +169,40 @@ def resonances(frequency, impedance):
     return found
 
 
+def local_peaks(frequency, impedance):
+    """Local maxima of |Z| inside the sweep, as (frequency, |Z|)."""
+    magnitude = np.abs(np.asarray(impedance, dtype=complex))
+    inside = np.nonzero((magnitude[1:-1] > magnitude[:-2]) & (magnitude[1:-1] >= magnitude[2:]))[0] + 1
+    return [(float(frequency[index]), float(magnitude[index])) for index in inside]
+
+
 def mode_selection(frequency, impedance, mode):
     """Wanted resonance, selection in dB and window ratio in dB for a mode.
 
-    The wanted resonance is the one nearest the mode's target. Selection is its |Z| over
-    the largest other resonance, 40 dB when there is no other. The window ratio is its |Z|
-    over the largest |Z| within 10 % of the other mode's target."""
+    The wanted resonance is the one nearest the mode's target. Selection is its |Z| over the
+    largest other local maximum of |Z| in the sweep, which also finds a damped mode whose phase
+    never crosses zero, and 40 dB where there is none. The window ratio is its |Z| over the
+    largest |Z| within 10 % of the other mode's target."""
     found = resonances(frequency, impedance)
     if not found:
         raise ValueError("no resonance in the sweep")
     target = sum(TARGETS[mode]) / 2
     wanted = min(found, key=lambda item: abs(np.log(item[0] / target)))
-    others = [item for item in found if item is not wanted]
-    selection = 40.0 if not others else 20 * np.log10(wanted[1] / max(o[1] for o in others))
+    single = len(found) == 1
+
+    # the wanted resonance's own peak is the local maximum nearest it
+    peaks = local_peaks(frequency, impedance)
+    if peaks:
+        own = min(peaks, key=lambda item: abs(np.log(item[0] / wanted[0])))
+        peaks.remove(own)
+    selection = 40.0 if not peaks else 20 * np.log10(wanted[1] / max(p[1] for p in peaks))
+
     other = sum(TARGETS["hi" if mode == "lo" else "lo"]) / 2
     window = (frequency > 0.9 * other) & (frequency < 1.1 * other)
     if not np.any(window):
         raise ValueError("the sweep does not reach the other mode's window")
     ratio = 20 * np.log10(wanted[1] / np.max(np.abs(impedance[window])))
-    return wanted, selection, ratio, len(others) == 0
+    return wanted, selection, ratio, single
 
 
 def sweep_grid(points=2400):

@@ -59,6 +59,18 @@ def test_single_resonance_reads_forty_db():
     assert window > 6
 
 
+def test_damped_mode_without_a_phase_crossing_sets_the_selection():
+    grid = sweep_grid(4000)
+    damped = parallel_rlc(grid, 40.0, 0.3e-9, 375e-15)
+    impedance = parallel_rlc(grid, 900.0, 3.2e-9, 343e-15) + damped
+    _, selection, _, single = mode_selection(grid, impedance, "lo")
+    near = (grid > 12e9) & (grid < 18e9)
+    expected = 20 * np.log10(900.0 / np.max(np.abs(impedance[near])))
+    assert single
+    assert selection == pytest.approx(expected, abs=0.3)
+    assert selection < 40
+
+
 def test_garbled_input_raises():
     grid = sweep_grid(100)
     with pytest.raises(ValueError):
