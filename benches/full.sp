@@ -76,9 +76,13 @@ Xlwide lwide wide vdd 0 sg13g2_inv_1
 Xllo llo vt_lo vdd 0 sg13g2_inv_1
 Xlhi lhi vt_hi vdd 0 sg13g2_inv_1
 
-* tune voltage preset, and a differential kick that starts the tank
+* tune voltage preset
 .ic v(xpll.vint)={vstart} v(xpll.vtune)={vstart} v(xpll.vtune_cp)={vstart}
-.ic v(xpll.p_p)={vcm+vkick} v(xpll.p_n)={vcm-vkick}
+
+* Kick: the oscillator bench's 60 ps current pulse from the operating point, so the tank
+* starts as in the fit. An .ic on the tank offsets the varactor bias, which moved the
+* frequency by 0.2 to 0.3 % from 12 to 20 ns (osc.sp, slow, high mode).
+Ikick xpll.p_n xpll.p_p PULSE(0 {swing*4m} 10p 20p 20p 60p)
 .tran 5p {tstop} 0 {tmax}
 
 .save v(ref) v(fb) v(xpll.vtune) v(xpll.vint) i(vsupply) v(pfd_en) v(ref_src) v(vdd)

@@ -23,7 +23,7 @@ class Mode:
     kvco_hz_v: float      # planned oscillator gain at lock, the calibration's target
     band_step: float      # planned band step, share of the frequency
     max_step_s: float     # maximum time step of every transistor run of the oscillator
-    kick_v: float         # differential kick that starts the tank in a ten-cycle run
+    kick_swing: float     # swing (V) that the 60 ps kick starting the tank aims at
 
     @property
     def target_hz(self):
@@ -36,9 +36,9 @@ class Mode:
 
 MODES = {
     "lo": Mode(mode=0, ratio=20, band=16, tail=3, pump=PUMP_NOMINAL, kvco_hz_v=150e6,
-               band_step=0.0065, max_step_s=4e-12, kick_v=0.2),
+               band_step=0.0065, max_step_s=4e-12, kick_swing=0.9),
     "hi": Mode(mode=1, ratio=32, band=16, tail=15, pump=PUMP_NOMINAL, kvco_hz_v=250e6,
-               band_step=0.009, max_step_s=2.5e-12, kick_v=0.2),
+               band_step=0.009, max_step_s=2.5e-12, kick_swing=0.9),
 }
 
 

@@ -21,8 +21,8 @@ SELECTION_CODES = (0, 16, 31)
 STARTUP_CODES = (0, 31)
 
 # Kicked to about the settled swing, the frequency is within 0.05 % of its 30 ns value by 3 ns.
-STEADY = {"lo": {"swing": 0.9, "tstop": "4.4n", "tmeas": "3n"},
-          "hi": {"swing": 0.9, "tstop": "4n", "tmeas": "3n"}}
+STEADY = {"lo": {"tstop": "4.4n", "tmeas": "3n"},
+          "hi": {"tstop": "4n", "tmeas": "3n"}}
 STARTUP = {"swing": 0.1, "tstop": "7n", "tmeas": "4n"}
 MODE_SPLIT_GHZ = 6.2
 
@@ -40,8 +40,8 @@ def codes(mode, code):
 
 def osc_job(mode, code, vtune, **extra):
     """Oscillator loaded as in the loop, at the loop's maximum time step for the mode."""
-    params = dict(codes(mode, code), vtune=vtune, kick=1, tstep=TABLE[mode].max_step_s,
-                  cycles=6, **STEADY[mode])
+    params = dict(codes(mode, code), vtune=vtune, kick=1, swing=TABLE[mode].kick_swing,
+                  tstep=TABLE[mode].max_step_s, cycles=6, **STEADY[mode])
     params.update(extra)
     return {"deck": "osc.sp", "name": f"osc_{mode}_{code}_{vtune:g}", "params": params}
 

@@ -38,6 +38,7 @@ def test_oscillator_bench_runs_the_table(mode):
         assert code_of(params, "t", 4) == entry.tail
         assert code_of(params, "b", 5) == 9
     assert osc.osc_job(mode, 9, 0.6)["params"]["tstep"] == entry.max_step_s
+    assert osc.osc_job(mode, 9, 0.6)["params"]["swing"] == entry.kick_swing
     assert fit.TARGET[mode] == entry.target_hz
 
 
@@ -50,7 +51,7 @@ def test_loop_runs_the_table(mode):
     assert code_of(values, "t", 4) == entry.tail
     assert code_of(values, "b", 5) == model["band"] == 16
     ten = loop.ten_cycle_params(mode, model, 300e-12)
-    assert ten["tmax"] == entry.max_step_s and ten["vkick"] == entry.kick_v
+    assert ten["tmax"] == entry.max_step_s and ten["swing"] == entry.kick_swing
     settle, _ = loop.settle_params(mode, model, 0.1, 1e-6)
     assert settle["ratio"] == entry.ratio and settle["mode"] == entry.mode
 
