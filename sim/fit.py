@@ -39,6 +39,24 @@ def vtune_at(samples, target):
     return float(np.interp(target, frequency[order], tunes[order]))
 
 
+def tune_for(frequency, target, low, high, points=801):
+    """vtune where a band's frequency function first meets the target between low and high,
+    or None where it does not."""
+    grid = np.linspace(low, high, points)
+    error = frequency(grid) - target
+    crossing = np.nonzero(np.diff(np.sign(error)))[0]
+    if crossing.size == 0:
+        return None
+    low, high = grid[crossing[0]], grid[crossing[0] + 1]
+    for _ in range(50):
+        middle = (low + high) / 2
+        if (frequency(low) - target) * (frequency(middle) - target) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
 def choose_band(bands, target):
     """The band whose range holds the target nearest vtune 0.6, with the vtune there."""
     best = None

@@ -161,6 +161,10 @@ def plusargs(params):
 
 # parsing
 
+CALIBRATED = ("cal_band_lo", "cal_pump_lo", "cal_band_hi", "cal_pump_hi")
+BENCH_FIGURES = ("failures", "lock_time_us") + CALIBRATED
+
+
 def parse_bench(text):
     """Cases, figures and misses of the testbench's output; anything unexpected fails."""
     passed, missed, figures = [], [], {}
@@ -174,7 +178,7 @@ def parse_bench(text):
             passed.append(case.group(2))
         elif case and case.group(1) == "FAIL" and case.group(3):
             missed.append((case.group(2), case.group(3)))
-        elif figure and figure.group(1) in ("failures", "lock_time_us") and figure.group(1) not in figures:
+        elif figure and figure.group(1) in BENCH_FIGURES and figure.group(1) not in figures:
             figures[figure.group(1)] = float(figure.group(2))
         else:
             raise LogicError(f"unparsed line in the bench output: {line!r}")
@@ -184,8 +188,11 @@ def parse_bench(text):
         raise LogicError("the bench ran no case")
     if figures["failures"] != len(missed):
         raise LogicError(f"the bench counts {figures['failures']:g} failures but printed {len(missed)}")
+    calibrated = {key: int(figures[key]) for key in CALIBRATED if key in figures}
+    if calibrated and len(calibrated) != len(CALIBRATED):
+        raise LogicError(f"the bench printed only {', '.join(sorted(calibrated))} of the calibrated codes")
     return {"passed": passed, "missed": missed, "failures": len(missed),
-            "lock_time_us": figures.get("lock_time_us")}
+            "lock_time_us": figures.get("lock_time_us"), "calibrated": calibrated}
 
 
 def parse_reset(text):
@@ -216,13 +223,14 @@ def bench_cases():
 
 def merge(results):
     """One result from the results of single cases."""
-    merged = {"passed": [], "missed": [], "failures": 0, "lock_time_us": None}
+    merged = {"passed": [], "missed": [], "failures": 0, "lock_time_us": None, "calibrated": {}}
     for result in results:
         merged["passed"] += result["passed"]
         merged["missed"] += result["missed"]
         merged["failures"] += result["failures"]
         if result["lock_time_us"] is not None:
             merged["lock_time_us"] = result["lock_time_us"]
+        merged["calibrated"].update(result.get("calibrated", {}))
     return merged
 
 
@@ -245,8 +253,9 @@ def run_reset(folder):
     return parse_reset(simulate(vvp, [], folder, RESET_LIMIT_S))
 
 
-def lock_time_us(params_path):
-    """Lock time from the preset codes through both mode changes, the worse, on one parameter file."""
+def lock_run(params_path):
+    """Lock time from the preset codes through both mode changes, the worse, and the band and
+    pump codes that each mode's calibration stored, on one parameter file."""
     check_packages()
     folder = workdir() / "lock_time"
     folder.mkdir(parents=True, exist_ok=True)
@@ -255,7 +264,9 @@ def lock_time_us(params_path):
         raise LogicError(f"lock_time: {result['missed'][0][1]}")
     if result["lock_time_us"] is None:
         raise LogicError("the lock_time case printed no figure")
-    return result["lock_time_us"]
+    if not result["calibrated"]:
+        raise LogicError("the lock_time case printed no calibrated codes")
+    return {"lock_time_us": result["lock_time_us"], **result["calibrated"]}
 
 
 def main(argv=None):

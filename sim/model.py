@@ -342,19 +342,8 @@ def calibration_units():
 
 def lock_voltage(coefficients, target, low=0.3, high=0.9):
     """vtune where a band's curve meets the target, inside low to high, or None."""
-    grid = numpy.linspace(low, high, 601)
-    error = curve_frequency(coefficients, grid) - target
-    crossing = numpy.nonzero(numpy.diff(numpy.sign(error)))[0]
-    if crossing.size == 0:
-        return None
-    low, high = grid[crossing[0]], grid[crossing[0] + 1]
-    for _ in range(50):
-        middle = (low + high) / 2
-        if (curve_frequency(coefficients, low) - target) * (curve_frequency(coefficients, middle) - target) <= 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    from sim import fit
+    return fit.tune_for(lambda vtune: curve_frequency(coefficients, vtune), target, low, high, points=601)
 
 
 def calibrate(values, curves, mode):
@@ -420,20 +409,29 @@ def step_agreement_pct(model_errors, equation_errors):
     return float(100 * numpy.max(numpy.abs(model_errors - equation_errors)) / correction)
 
 
-def figures(folder, params, with_lock_time=True):
-    """Bandwidth and phase margin per mode at the calibrated lock point and over the lock window,
-    checked against the model's own phase-step response, and the lock time where the logic runs."""
+def figures(folder, params, with_logic=True):
+    """Bandwidth and phase margin per mode at the lock point of the codes that pll_ctrl's own
+    calibration stored around the model, and over the lock window, checked against the model's
+    own phase-step response, and the lock time of the same logic run.
+
+    The calibration's arithmetic in Python is printed beside the logic's codes, and stands in for
+    them only where the logic does not run (model_calibration_in_python = 1)."""
     from model import loop_equations
     folder = Path(folder)
     values, curves = read_parameters(params)
-    found = {"model_calibration_in_python": 1}
+    stored = logic_run(params) if with_logic else {}
+    found = {"model_calibration_in_python": int(not stored)}
+    if "lock_time_us" in stored:
+        found["lock_time_us"] = stored["lock_time_us"]
     for mode in MODES:
         # A calibration that fails on the pump code is reported, and the loop is taken at the
         # nearest code it accepts, so the rows still show how far off the loop is.
         chosen = calibrate(values, curves, mode)
-        if chosen["vtune_lock_v"] is None:
-            raise ModelError(f"no band of the {mode} mode reaches its target between 0.3 and 0.9 V")
-        band, pump, vlock = chosen["band"], chosen["pump"], chosen["vtune_lock_v"]
+        band = stored.get(f"cal_band_{mode}", chosen["band"])
+        pump = stored.get(f"cal_pump_{mode}", chosen["pump"])
+        vlock = lock_voltage(curves[mode][band], MODES[mode].target_hz)
+        if vlock is None:
+            raise ModelError(f"band {band} of the {mode} mode does not reach its target between 0.3 and 0.9 V")
         loop = loop_at(values, curves, mode, band, pump, vlock)
         low, high, margin = worst_over_window(values, curves, mode, band, pump)
         # The run without a step takes out the model's own static offset from pump mismatch
@@ -448,8 +446,10 @@ def figures(folder, params, with_lock_time=True):
             f"{mode}_bw_min_mhz": low / 1e6,
             f"{mode}_bw_max_mhz": high / 1e6,
             f"{mode}_pm_min_deg": margin,
-            f"{mode}_band_python_cal": band,
-            f"{mode}_pump_python_cal": pump,
+            f"{mode}_band": band,
+            f"{mode}_pump": pump,
+            f"{mode}_band_python_cal": chosen["band"],
+            f"{mode}_pump_python_cal": chosen["pump"],
             f"{mode}_pump_wanted_python_cal": chosen["wanted"],
             f"{mode}_cal_failed_python_cal": chosen["failed"],
             f"{mode}_vtune_lock_v": vlock,
@@ -458,25 +458,17 @@ def figures(folder, params, with_lock_time=True):
             f"{mode}_step_correction_ps": float(predicted[0] - predicted[-1]) * 1e12,
             f"{mode}_step_model_vs_equations_pct": step_agreement_pct(run["phase_error_s"] - still["phase_error_s"], small),
         })
-    if with_lock_time:
-        found.update(lock_time(params))
     return found
 
 
-def lock_time(params):
-    """Lock time from the logic's bench around the model, where the logic provides one."""
+def logic_run(params):
+    """Lock time and stored codes from pll_ctrl's bench around the model, or nothing where the
+    logic fails; the lock time row then has no figure and fails, while the rest still prints."""
+    from sim import logic
     try:
-        from sim import logic
-    except ImportError:
-        return {}
-    if not hasattr(logic, "lock_time_us"):
-        return {}
-
-    # The row then has no figure and fails, while the loop's other figures still print.
-    try:
-        return {"lock_time_us": float(logic.lock_time_us(str(params)))}
+        return logic.lock_run(str(params))
     except Exception as error:
-        print(f"lock time: {error}", file=sys.stderr)
+        print(f"logic around the model: {error}", file=sys.stderr)
         return {}
 
 

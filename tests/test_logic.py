@@ -14,6 +14,7 @@ def test_bench_output_is_read():
     assert result["passed"] == ["cold_start_lo", "mode_change_hi_to_lo"]
     assert result["missed"] == [("cold_start_hi", "pump code 14, the model wants 17.8")]
     assert result["lock_time_us"] == pytest.approx(4.25)
+    assert result["calibrated"] == {"cal_band_lo": 11, "cal_pump_lo": 25, "cal_band_hi": 15, "cal_pump_hi": 23}
 
 
 def test_garbled_bench_output_fails():
@@ -30,6 +31,7 @@ def test_garbled_bench_output_fails():
     ("FAIL cold_start_lo\nfailures = 1\n", "unparsed"),
     ("PASS cold_start_lo\nfailures = 0\nfailures = 0\n", "unparsed"),
     ("PASS cold_start_lo\nfailures = 0\nERROR: something\n", "unparsed"),
+    ("PASS lock_time\ncal_band_lo = 11\ncal_pump_lo = 25\nfailures = 0\n", "only cal_band_lo, cal_pump_lo"),
 ])
 def test_incomplete_bench_output_fails(text, message):
     with pytest.raises(logic.LogicError, match=message):

@@ -204,7 +204,7 @@ def test_band_step_voltage_linear():
 
 
 def test_figures_on_straight_bands(tmp_path):
-    found = model.figures(tmp_path, LINEAR, with_lock_time=False)
+    found = model.figures(tmp_path, LINEAR, with_logic=False)
     for mode, gain in (("lo", 200e6), ("hi", 300e6)):
         code = round(28 * MODES[mode].kvco_hz_v / gain)
         loop = equations.Loop(icp_a=7e-6 * code, r_ohm=8300, c1_f=40e-12, c2_f=2.6e-12,
@@ -214,6 +214,26 @@ def test_figures_on_straight_bands(tmp_path):
         assert found[f"{mode}_pm_deg"] == pytest.approx(equations.phase_margin_deg(loop), abs=1e-6)
         assert found[f"{mode}_bw_min_mhz"] == pytest.approx(found[f"{mode}_bw_max_mhz"], rel=1e-6)
         assert found[f"{mode}_step_model_vs_equations_pct"] < 2
+
+
+def test_figures_take_the_codes_that_the_logic_stored(tmp_path, monkeypatch):
+    stored = {"lock_time_us": 1.5, "cal_band_lo": 16, "cal_pump_lo": 40, "cal_band_hi": 16, "cal_pump_hi": 12}
+    monkeypatch.setattr(model, "logic_run", lambda params: stored)
+    found = model.figures(tmp_path, LINEAR)
+    assert found["model_calibration_in_python"] == 0 and found["lock_time_us"] == 1.5
+    for mode, gain in (("lo", 200e6), ("hi", 300e6)):
+        pump = stored[f"cal_pump_{mode}"]
+        loop = equations.Loop(icp_a=7e-6 * pump, r_ohm=8300, c1_f=40e-12, c2_f=2.6e-12,
+                              kvco_hz_v=gain, ratio=MODES[mode].ratio)
+        assert found[f"{mode}_pump"] == pump != found[f"{mode}_pump_python_cal"]
+        assert found[f"{mode}_bw_mhz"] == pytest.approx(equations.bandwidth_hz(loop) / 1e6, rel=1e-6)
+
+
+def test_figures_fall_back_to_the_arithmetic_without_the_logic(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "logic_run", lambda params: {})
+    found = model.figures(tmp_path, LINEAR)
+    assert found["model_calibration_in_python"] == 1 and "lock_time_us" not in found
+    assert found["lo_pump"] == found["lo_pump_python_cal"]
 
 
 def test_deviation_free_period_start(tmp_path):

@@ -82,3 +82,13 @@ def test_fit_chooses_the_band_nearest_mid_tune():
     assert vtune == pytest.approx(0.5)
     with pytest.raises(SimulationError):
         fit.choose_band(bands, 6e9)
+
+
+def test_tune_for_finds_the_crossing_of_a_known_curve():
+    from sim.fit import tune_for
+    curve = lambda vtune: 4.8e9 + 150e6 * (vtune - 0.6) + 40e6 * (vtune - 0.6) ** 2
+    found = tune_for(curve, 4.815e9, 0.3, 0.9)
+    assert curve(found) == pytest.approx(4.815e9, abs=1.0)
+    falling = lambda vtune: 4.8e9 - 150e6 * (vtune - 0.6)
+    assert tune_for(falling, 4.815e9, 0.3, 0.9) == pytest.approx(0.5, abs=1e-9)
+    assert tune_for(curve, 5.2e9, 0.3, 0.9) is None

@@ -101,6 +101,7 @@ module pll_ctrl_tb;
   string only;
   string stale_file, unreachable_file, baseline_file;
   real lock_time_us = -1.0;
+  int cal_band_lo = -1, cal_pump_lo = -1, cal_band_hi = -1, cal_pump_hi = -1;
 
   function automatic bit selected(input string name);
     return only == "" || only == name;
@@ -626,6 +627,15 @@ module pll_ctrl_tb;
       end
       if (!ok) why = "no lock after calibrating both modes";
       else begin
+        // the codes that the calibration stored, for the model's bandwidth and phase margin
+        read_reg(AddrBandLo, value);
+        cal_band_lo = value;
+        read_reg(AddrPumpLo, value);
+        cal_pump_lo = value;
+        read_reg(AddrBandHi, value);
+        cal_band_hi = value;
+        read_reg(AddrPumpHi, value);
+        cal_pump_hi = value;
         wait_us(3.0);
         write_reg(AddrCtrl, ctrl_word(0, 1, 1));
         time_to_lock(CalibrationUs, first_us);
@@ -657,6 +667,12 @@ module pll_ctrl_tb;
     run_cases();
     if (cases == 0) $fatal(1, "no case named %s", only);
     if (lock_time_us >= 0) $display("lock_time_us = %0.3f", lock_time_us);
+    if (cal_pump_hi >= 0) begin
+      $display("cal_band_lo = %0d", cal_band_lo);
+      $display("cal_pump_lo = %0d", cal_pump_lo);
+      $display("cal_band_hi = %0d", cal_band_hi);
+      $display("cal_pump_hi = %0d", cal_pump_hi);
+    end
     $display("failures = %0d", failures);
     $finish;
   end
