@@ -4,12 +4,16 @@ import sys
 import traceback
 
 from sim import spice
+from sim.modes import MODES
 
 
 def oscillator_pump_and_model(folder, measured):
     """Oscillator figures, the reference spur with the largest gain of any measured band, then
     the loop model fitted to these benches: bandwidth, phase margin and lock time."""
     from sim import fit, model, osc, pump
+
+    # Off the longest chain of the sign-off, so the loop bench's runs are served first.
+    spice.defer()
     runs = osc.measure(folder / "oscillator", osc.all_jobs())
     found = osc.figures(folder / "oscillator", runs)
     gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
@@ -29,10 +33,10 @@ def oscillator_pump_and_model(folder, measured):
 def dividers(folder, measured):
     """Divider chain at each mode's target, and at the oscillator's measured top plus 5 %."""
     from sim import dividers
-    missing = [f"{mode}_fmax_ghz" for mode in ("lo", "hi") if f"{mode}_fmax_ghz" not in measured]
+    missing = [f"{mode}_fmax_ghz" for mode in MODES if f"{mode}_fmax_ghz" not in measured]
     if missing:
         raise spice.SimulationError(f"the dividers need the oscillator's {' and '.join(missing)}")
-    tops = {mode: 1e9 * measured[f"{mode}_fmax_ghz"] for mode in ("lo", "hi")}
+    tops = {mode: 1e9 * measured[f"{mode}_fmax_ghz"] for mode in MODES}
     return dividers.figures(folder / "dividers", tops_hz=tops)
 
 
@@ -49,7 +53,7 @@ def fitted_loop(folder, measured):
     pumped = model.pump_figures_at(folder / "pump")
     params = model.parameters(folder / "model", fitted, pumped)
     found = {}
-    for mode, figures in loop.both_modes(folder / "loop", fitted, loop.corner_blocks(pumped)).items():
+    for mode, figures in loop.lock_runs(folder / "loop", list(MODES), loop.corner_blocks(pumped), fitted).items():
         found.update(figures)
         found[f"{mode}_model_dev_pct"] = max(
             model.deviation(params, mode, loop.record(folder / "loop", mode, run),

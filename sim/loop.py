@@ -15,7 +15,7 @@ from sim.modes import MODES, PUMP_NOMINAL, REFERENCE_HZ as REFERENCE, bits
 SETTLE_ERROR = 100e-12
 SETTLE_MAX_STEP = 25e-12
 TEN_CYCLE_STEP = 300e-12
-SETTLE_TIME = 3e-6
+SETTLE_TIME = 2.2e-6
 SETTLE_TAIL = 0.2
 BEHAVIOURAL = "../benches/behav/"
 QUIET = ("gmin stepping failed",)
@@ -61,20 +61,11 @@ def gain(model, vtune):
 
 def lock_voltage(model, target):
     """Tune voltage where the model meets target, inside 0.2 to 1.0 V."""
-    grid = numpy.linspace(0.2, 1.0, 801)
-    error = frequency(model, grid) - target
-    sign = numpy.nonzero(numpy.diff(numpy.sign(error)))[0]
-    if sign.size == 0:
+    vlock = fit.tune_for(lambda vtune: frequency(model, vtune), target, 0.2, 1.0)
+    if vlock is None:
         raise LockError(f"the fitted band does not reach {target / 1e9:.4f} GHz "
                         f"({frequency(model, 0.2) / 1e9:.4f} to {frequency(model, 1.0) / 1e9:.4f} GHz)")
-    low, high = grid[sign[0]], grid[sign[0] + 1]
-    for _ in range(40):
-        middle = (low + high) / 2
-        if (frequency(model, low) - target) * (frequency(model, middle) - target) <= 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return vlock
 
 
 def start_voltage(model, vlock):
@@ -180,7 +171,7 @@ def ten_cycle_params(mode, model, step):
     values = codes(mode, model)
     vlock = lock_voltage(model, plan.target_hz)
     values.update(vstart=vlock, step=step, topen=25e-9, tmax=plan.max_step_s,
-                  vcm=0.55, vkick=plan.kick_v)
+                  swing=plan.kick_swing)
     values["tstop"] = values["topen"] + 6e-9 + 11.8 / REFERENCE
     return values
 
@@ -332,10 +323,6 @@ def lock_runs(workdir, modes, blocks, fitted):
         found["locked"] = int(settling["settle_locked"] == 1 and stepped["tc_locked"] == 1)
         results[mode] = {f"{mode}_{key}": value for key, value in found.items()}
     return results
-
-
-def both_modes(workdir, fitted, blocks):
-    return lock_runs(workdir, list(MODES), blocks, fitted)
 
 
 # whole loop in transistors
