@@ -166,11 +166,16 @@ def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
     }
 
 
+# The oscillator's bias nodes settle for tens of nanoseconds after the kick, and its frequency
+# with them, so the loop closes only once that drift no longer shows against the step.
+TEN_CYCLE_OPEN = 50e-9
+
+
 def ten_cycle_params(mode, model, step):
     plan = MODES[mode]
     values = codes(mode, model)
     vlock = lock_voltage(model, plan.target_hz)
-    values.update(vstart=vlock, step=step, topen=25e-9, tmax=plan.max_step_s,
+    values.update(vstart=vlock, step=step, topen=TEN_CYCLE_OPEN, tmax=plan.max_step_s,
                   swing=plan.kick_swing)
     values["tstop"] = values["topen"] + 6e-9 + 11.8 / REFERENCE
     return values
