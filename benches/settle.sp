@@ -51,6 +51,15 @@ XMdivb ib_divb ib_divb 0 0 sg13_lv_nmos w=1u l=0.13u
 XMc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=0.13u
 XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=0.13u
 
+* control logic in Icarus through d_cosim, observed only
+* The codes stay static. The logic's clock is the reference divided by 2 inside the wrapper.
+Asense [ref fb wide vt_lo vt_hi] [ref_d fb_d wide_d vt_lo_d vt_hi_d] sense
+Alogic [ref_d fb_d wide_d vt_lo_d vt_hi_d] [locked_d band4_d band3_d band2_d band1_d band0_d] logic
+Aobserve [locked_d band4_d band3_d band2_d band1_d band0_d] [locked band4 band3 band2 band1 band0] observe
+.model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic d_cosim simulation="ivlng" sim_args=["../pll_ctrl_cosim.vvp"] delay=1p
+.model observe dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+
 * wire loads between blocks
 XCPvt vtune 0 cparasitic c=20f
 XCPfb fb 0 cparasitic c=5f
@@ -61,9 +70,12 @@ XCPref ref 0 cparasitic c=5f
 
 .control
 set num_threads=1
+* Any XSPICE device lowers trtol to 1. We keep the default of 7, with which the run's time
+* step was chosen.
+set xtrtol=7
 run
 let supply = -i(vsupply)
-wrdata settle.dat v(ref) v(fb) v(vtune) v(vint) supply v(up) v(dn)
+wrdata settle.dat v(ref) v(fb) v(vtune) v(vint) supply v(up) v(dn) v(locked) v(band4) v(band3) v(band2) v(band1) v(band0) v(wide)
 rusage totiter traniter tranpoints
 .endc
 .end

@@ -121,24 +121,58 @@ def settle_params(mode, model, offset, stop, max_step=SETTLE_MAX_STEP):
 
 
 def settle_table(folder, vdd, start):
-    run_time, (ref, fb, vtune, vint, supply, _, _) = spice.read_wrdata(folder / "settle.dat")
+    """Cycle table of a settling run, and what pll_ctrl made of it: locked at the end, the time
+    locked rose and the band code changes, sampled in the middle of each reference cycle, and
+    whether the detector's wide flag rose over the last SETTLE_TAIL of the run."""
+    run_time, columns = spice.read_wrdata(Path(folder) / "settle.dat")
+    if len(columns) != 14:
+        raise LockError(f"{folder}/settle.dat has {len(columns)} signals, the deck writes 14")
+    ref, fb, vtune, vint, supply, _, _, locked, *band_bits, wide = columns
     table = lock.cycle_table(lock.logic_edges(run_time, ref, vdd), lock.logic_edges(run_time, fb, vdd),
                              start, run_time[-1])
-    return table, run_time, vtune
+
+    # logic outputs
+    middles = table["bounds"][:, 1]
+    levels = numpy.array([numpy.interp(middles, run_time, bit) for bit in band_bits + [locked]])
+    if numpy.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise LockError("a logic output of pll_ctrl sits between the rails mid-cycle")
+    band = numpy.dot(2 ** numpy.arange(4, -1, -1), levels[:5] > vdd / 2)
+    rises = lock.crossings(run_time, locked, vdd / 2)
+    logic = {"locked": int(locked[-1] > vdd / 2), "lock_time": rises[0] if rises.size else numpy.nan,
+             "band_steps": int(numpy.count_nonzero(numpy.diff(band))), "band": int(band[0]),
+             "wide_at_end": int(numpy.max(wide[run_time >= (1 - SETTLE_TAIL) * run_time[-1]]) > vdd / 2)}
+    return table, run_time, vtune, logic
 
 
 def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
-    """Settling run from one band step off and a 100 ps phase error."""
+    """Settling run from one band step off and a 100 ps phase error, with pll_ctrl watching it
+    from Acquire through d_cosim."""
+    import subprocess
+    from sim import logic
+
     folder = Path(folder)
     model = oscillator(mode, fitted)
     vdd = spice.corner()["vdd"]
     levels = (BEHAVIOURAL + "vco_fb",)
 
+    # control logic with this run's codes, which the deck loads from the run's parent folder
+    folder.mkdir(parents=True, exist_ok=True)
+    top = "pll_ctrl_cosim"
+    presets = {"Mode": MODES[mode].mode, "Band": model["band"], "Tail": model["tail"],
+               "Pump": pump_code(mode, model)}
+    compiled = subprocess.run(
+        [logic.tool("iverilog"), "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")]
+        + [f"-P{top}.{name}={value}" for name, value in presets.items()]
+        + [str(source) for source in logic.DESIGN + [spice.ROOT / "benches" / "behav" / f"{top}.sv"]],
+        capture_output=True, text=True, timeout=300)
+    if compiled.returncode != 0:
+        raise LockError(f"iverilog failed on {top}:\n{compiled.stderr[-2000:]}")
+
     # A short first run places the first compared edges, so the phase error can be set.
     guess = (-REFERENCE * (1e-9 + SETTLE_ERROR)) % 1.0
     params, vlock = settle_params(mode, model, guess, 1e-9 + 6.5 / REFERENCE)
     spice.run("settle.sp", folder / "place", params, levels=levels, may_fail=QUIET)
-    table, _, _ = settle_table(folder / "place", vdd, params["tenable"])
+    table, _, _, _ = settle_table(folder / "place", vdd, params["tenable"])
     first = table["phase_error"][0]
     if numpy.isnan(first):
         raise LockError("no feedback edge in the first compared cycle of the placing run")
@@ -146,16 +180,23 @@ def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
 
     params, vlock = settle_params(mode, model, offset, stop, max_step)
     spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET, timeout=7200)
-    table, run_time, vtune = settle_table(folder / "run", vdd, params["tenable"])
+    table, run_time, vtune, watched = settle_table(folder / "run", vdd, params["tenable"])
+    if watched["band"] != model["band"]:
+        raise LockError(f"pll_ctrl started on band {watched['band']}, the run's band is {model['band']}")
     verdict = lock.settled(table, tail=SETTLE_TAIL)
     write_record(folder, table, mode, model, params["vstart"], verdict["final_phase_error"])
     return {
-        "settle_locked": int(verdict["locked"]),
+        "settle_locked": int(verdict["locked"] and watched["locked"] == 1 and watched["band_steps"] == 0
+                             and watched["wide_at_end"] == 0),
         "settle_phase_err_ps": verdict["final_phase_error"] * 1e12,
         "settle_drift_ps": verdict["drift"] * 1e12,
         "settle_spread_ps": verdict["spread"] * 1e12,
         "settle_rms_ps": verdict["rms"] * 1e12,
         "settle_slips": verdict["slips"],
+        "settle_logic_locked": watched["locked"],
+        "settle_logic_lock_us": watched["lock_time"] * 1e6,
+        "settle_band_steps": watched["band_steps"],
+        "settle_wide_at_end": watched["wide_at_end"],
         "settle_initial_err_ps": table["phase_error"][0] * 1e12,
         "settle_peak_err_ps": float(numpy.nanmax(numpy.abs(table["phase_error"]))) * 1e12,
         "settle_vtune_start": params["vstart"],
