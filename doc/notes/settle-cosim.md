@@ -33,8 +33,10 @@ with.
 | `settle_logic_locked` | 1 where `locked` is high at the end of the run |
 | `settle_logic_lock_us` | time `locked` first rose |
 | `settle_band_steps` | changes of the band code, sampled in the middle of each reference cycle |
+| `settle_wide_at_end` | 1 where the detector's `wide` rose in the last 20 % of the run |
 
-The lock verdict `settle_locked` also asks for `locked` high at the end and no band step.
+The lock verdict `settle_locked` also asks for `locked` high at the end, no band step and `wide` low
+over the last 20 %. The `wide` column came after the result below.
 The logic has no slip output, so no slip figure of the logic is printed. It counts slips only
 inside its lock detector and shows a loss of lock after Locked in STATUS.
 
