@@ -1,6 +1,9 @@
-"""Charge pump figures: up and down currents at three tune voltages, and the reference spur."""
+"""Charge pump figures: up and down currents at three tune voltages, the reference spur, and the
+charge per cycle with the phase error held off lock."""
 
+import argparse
 import math
+import sys
 from pathlib import Path
 
 import numpy
@@ -135,3 +138,86 @@ def figures(workdir, kvco_hz_per_v=KVCO_HIGH_HZ_PER_V):
     result["ref_spur_dbc"] = spur_from_ripple(ripple, kvco_hz_per_v)
     return result
 
+
+
+# charge with the phase error held
+
+CHARGE_CYCLES = 20
+CHARGE_EDGE_S = 1.5e-9
+# A cycle opens this long before its reference edge, so an early feedback edge of up to a
+# nanosecond falls in the cycle that it belongs to.
+CHARGE_LEAD_S = 1.2e-9
+
+
+def cycle_charges(time, up, down, current, vdd, first_edge, cycles, period=1 / REFERENCE_HZ,
+                  lead=CHARGE_LEAD_S):
+    """Up-minus-down pulse width (s) and charge into the filter (C) of each reference cycle, each
+    cycle opening lead before a reference edge from first_edge on."""
+    time = numpy.asarray(time, dtype=float)
+    signals = [numpy.asarray(signal, dtype=float) for signal in (up, down, current)]
+    if time.ndim != 1 or any(signal.shape != time.shape for signal in signals) or time.size < 8:
+        raise ValueError("time, up, down and current must be equal one-dimensional records")
+    if not numpy.all(numpy.diff(time) > 0) or not all(numpy.all(numpy.isfinite(s)) for s in signals):
+        raise ValueError("record has gaps, repeats or non-finite values")
+    starts = first_edge - lead + period * numpy.arange(cycles)
+    if starts[0] < time[0] or starts[-1] + period > time[-1]:
+        raise ValueError(f"record {time[0]:.4g} to {time[-1]:.4g} s does not hold {cycles} cycles from {starts[0]:.4g} s")
+    up, down, current = signals
+    steps = numpy.diff(time)
+    high_time = numpy.concatenate([[0.0], numpy.cumsum(steps * ((up[:-1] > vdd / 2).astype(float)
+                                                                - (down[:-1] > vdd / 2)))])
+    charge = numpy.concatenate([[0.0], numpy.cumsum(steps * (current[1:] + current[:-1]) / 2)])
+    bounds = numpy.stack([starts, starts + period], axis=1)
+    widths = numpy.diff(numpy.interp(bounds, time, high_time), axis=1)[:, 0]
+    charges = numpy.diff(numpy.interp(bounds, time, charge), axis=1)[:, 0]
+    return widths, charges
+
+
+def charge_hold(folder, code, vtune, hold):
+    """benches/pump_charge.sp with the feedback hold (s) late against the locked skew: the pump
+    current (mean of the forced up and down currents) and each cycle's width and charge."""
+    vdd = spice.corner()["vdd"]
+    found = spice.run("pump_charge.sp", Path(folder), params=dict(vs=vtune, hold=hold, **bits(code, 6, "c")),
+                      may_fail=STEPPING)
+    if not (found.get("up_current", 0) > 0 and found.get("dn_current", 0) > 0):
+        raise spice.SimulationError(f"{folder}: the charge bench printed no forced currents")
+    time, columns = spice.read_wrdata(Path(folder) / "pump_charge.dat")
+    if len(columns) < 5:
+        raise spice.SimulationError(f"{folder}: the charge bench wrote {len(columns)} signals")
+    _, _, up, down, current = columns[:5]
+    widths, charges = cycle_charges(time, up, down, current, vdd, CHARGE_EDGE_S, CHARGE_CYCLES)
+    return (found["up_current"] + found["dn_current"]) / 2, widths, charges
+
+
+def charge_ratio(late, early):
+    """Charge over Icp times width difference in each cycle, from two holds of opposite sign, so
+    the charge that the pump puts in at zero width difference drops out."""
+    (icp, late_widths, late_charges), (_, early_widths, early_charges) = late, early
+    difference = late_widths - early_widths
+    if numpy.any(numpy.abs(difference) < 20e-12):
+        raise ValueError("the two holds differ by under 20 ps of pulse width in some cycle")
+    return (late_charges - early_charges) / (icp * difference)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m sim.pump",
+                                     description="charge ratio with the phase error held, at the corner in CORNER")
+    parser.add_argument("code", type=int, help="pump code")
+    parser.add_argument("vtune", type=float, help="tune voltage (V)")
+    parser.add_argument("hold_ps", type=float, help="feedback held this late and this early (ps)")
+    options = parser.parse_args(argv[1:])
+    folder = spice.workdir() / "pump_charge"
+    hold = options.hold_ps * 1e-12
+    runs = [charge_hold(folder / f"{sign}_{options.code}_{options.vtune:g}_{options.hold_ps:g}",
+                        options.code, options.vtune, sign * hold) for sign in (1, -1)]
+    ratio = charge_ratio(*runs)
+    later = ratio[1:]
+    print(f"first_cycle_ratio = {ratio[0]:.4g}")
+    print(f"ratio_min = {later.min():.4g}")
+    print(f"ratio_max = {later.max():.4g}")
+    print(f"ratio_mean = {later.mean():.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

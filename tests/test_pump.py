@@ -78,3 +78,39 @@ def test_garbled_waveform_raises(tmp_path):
     path.write_text("0 0.6\n1e-9 0.6\n")
     with pytest.raises(ValueError):
         pump.read_ripple(path)
+
+
+def held_record(width, share=1.0, cycles=4, period=1 / 240e6, icp=170e-6):
+    """Up pulses width longer than down pulses of 480 ps, on the pump's reference edges, and the
+    current that a pump delivering share of Icp puts into the filter."""
+    time = numpy.arange(0.0, 1.5e-9 + (cycles + 1) * period, 1e-12)
+    phase = numpy.mod(time - 1.5e-9, period)
+    down = numpy.where(phase < 480e-12, 1.2, 0.0)
+    up = numpy.where(phase < 480e-12 + width, 1.2, 0.0)
+    current = share * icp * ((up > 0.6).astype(float) - (down > 0.6))
+    return time, up, down, current
+
+
+def test_cycle_charges_of_a_known_pump():
+    time, up, down, current = held_record(800e-12)
+    widths, charges = pump.cycle_charges(time, up, down, current, 1.2, 1.5e-9, 4)
+    assert widths == pytest.approx(800e-12, abs=2e-12)
+    assert charges == pytest.approx(170e-6 * 800e-12, rel=0.01)
+
+
+def test_charge_ratio_catches_a_weak_pump_and_takes_out_the_offset():
+    icp = 170e-6
+    late = pump.cycle_charges(*held_record(800e-12, share=0.5), 1.2, 1.5e-9, 4)
+    early = pump.cycle_charges(*held_record(-400e-12 + 480e-12, share=0.5), 1.2, 1.5e-9, 4)
+    ratio = pump.charge_ratio((icp, *late), (icp, early[0], early[1] + 5e-15))
+    assert ratio == pytest.approx(0.5 * (1 - 5e-15 / (0.5 * icp * 720e-12)), rel=0.02)
+    with pytest.raises(ValueError):
+        pump.charge_ratio((icp, *late), (icp, *late))
+
+
+def test_cycle_charges_refuse_a_short_or_garbled_record():
+    time, up, down, current = held_record(800e-12)
+    with pytest.raises(ValueError):
+        pump.cycle_charges(time, up, down, current, 1.2, 1.5e-9, 40)
+    with pytest.raises(ValueError):
+        pump.cycle_charges(time, up, down[:-1], current, 1.2, 1.5e-9, 4)
