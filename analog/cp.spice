@@ -83,7 +83,7 @@ XMSUX vtune udump vtune sp sg13_lv_pmos w=4u l=0.13u $ half-size dummy, takes ba
 XMSDX vtune ddump vtune vss sg13_lv_nmos w=3u l=0.13u $ half-size dummy
 XCSP sp vss cparasitic c=20f
 XCSN sn vss cparasitic c=20f
-XCD dump vss cap_cmim w=18u l=18u $ 0.5 pF dump decoupling
+XCD dump vss cap_cmim w=50u l=50u $ about 4 pF, takes the idle source's charge over a one-sided pulse
 
 * replica leg, a half-size copy of the coded sources and switches (bit 0 full size)
 * Its code follows the output's, so both legs see the same switch drop at every code.
@@ -149,10 +149,26 @@ XMB4 bo1 ba1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 XMBT2 bt2 vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ one unit tail
 XMB5 bb1 dump bt2 vdd sg13_lv_pmos w=16u l=2u ng=4 $ 16u/2u pair
 XMB6 bo1 vtune bt2 vdd sg13_lv_pmos w=16u l=2u ng=4
-XMB7 bb1 bb1 vss vss sg13_lv_nmos w=2u l=16u $ long load, bb1 near bo1 for a small offset
-XMB8 bo1 bb1 vss vss sg13_lv_nmos w=2u l=16u
-XMB9 dump bo1 vdd vdd sg13_lv_pmos w=1.5u l=0.26u $ weak on purpose, holds bo1 near 0.6 V for both input pairs
+XMB7 bb1 bb1 vss vss sg13_lv_nmos w=6u l=16u $ long load, wide so the offset stays small with bo1 low at slow
+XMB8 bo1 bb1 vss vss sg13_lv_nmos w=6u l=16u
+XMB9 dump bo1 vdd vdd sg13_lv_pmos w=12u l=0.26u ng=4 $ bo1 about 0.1 V below bt2 at fast and low vtune, so the PMOS pair stays saturated
 XMB10 dump iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit sink
+
+* dump sink, a half-size copy of the down sources (bit 0 full size)
+* The idle source runs into the dump node over a one-sided pulse, a quarter of the pump current
+* on average at 1 ns of error, so the output stage rests at half the pump current and swings both ways.
+XMBS0 dump iref ds0 vss sg13_lv_nmos w=2u l=2u m=1
+XMBS1 dump iref ds1 vss sg13_lv_nmos w=2u l=2u m=1
+XMBS2 dump iref ds2 vss sg13_lv_nmos w=2u l=2u m=2
+XMBS3 dump iref ds3 vss sg13_lv_nmos w=2u l=2u m=4
+XMBS4 dump iref ds4 vss sg13_lv_nmos w=2u l=2u m=8
+XMBS5 dump iref ds5 vss sg13_lv_nmos w=2u l=2u m=16
+XMBW0 ds0 c0 vss vss sg13_lv_nmos w=2u l=0.13u m=1
+XMBW1 ds1 c1 vss vss sg13_lv_nmos w=2u l=0.13u m=1
+XMBW2 ds2 c2 vss vss sg13_lv_nmos w=2u l=0.13u m=2
+XMBW3 ds3 c3 vss vss sg13_lv_nmos w=2u l=0.13u m=4
+XMBW4 ds4 c4 vss vss sg13_lv_nmos w=2u l=0.13u m=8
+XMBW5 ds5 c5 vss vss sg13_lv_nmos w=2u l=0.13u m=16
 XMBC bo1 bz cap_cmim w=20u l=20u $ 0.6 pF Miller
 XMBR bz dump vss rppd w=1u l=7.86u b=0 $ 2 kohm zero
 .ends cp

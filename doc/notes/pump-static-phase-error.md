@@ -76,3 +76,22 @@ The flip-flops no longer set it. In tt sample 9 (-12.3 ps at code 28, 0.6 V) the
 | 16 | +10.5 mV | +0.7 mV | 23.7 ps |
 
 The next step is a smaller drop across longer switches of the same resistance spread, for example each switch as four repeated instances of twice the length and four times the width, with the dummies and drivers scaled to match, then the 20 samples at every corner again.
+
+The dump buffer later gained a code-following sink and a 4 pF dump capacitor (see the note on the pump charge at large phase errors). With the same 20 seeds at slow the worst case of each sample is 4.4 to 24.9 ps, against 4.5 to 30.2 ps in the run before that change (`signoff sim signoff/pll.toml pfd_cp --corner slow --samples 20`, schematic), so the row is now met at slow. At tt the same run gives 1.7 to 22.8 ps against 3.5 to 21.2 ps.
+
+At fast the same change moved the case of code 20 and vtune 0.32 V by +8.3 to +13.0 ps in samples 1 to 4, and sample 4 gave 33.2 ps. The larger output PMOS of the dump buffer had pushed its PMOS input pair toward triode and doubled the dump offset there (see the note on the pump charge at large phase errors). With that PMOS at 12u/0.26u the 20 samples at fast give 2.3 to 17.7 ps and wide_in_lock 0 (`signoff sim signoff/pll.toml pfd_cp --corner fast --samples 20`, schematic), but slow sample 10 gives 32.8 ps. With the PMOS at 12u/0.26u and the loads of the PMOS input pair at 6u/16u, the samples that were worst at either corner give the figures below (the sign-off deck of each sample run alone, schematic). The 20 samples of this last version have not been run at any corner yet.
+
+| Sample | PMOS 24u/0.26u | PMOS 12u/0.26u | PMOS 12u/0.26u, loads 6u/16u |
+|---|---|---|---|
+| fast 2 | 8.6 ps | 12.2 ps | 8.7 ps |
+| fast 4 | 33.2 ps | 16.8 ps | 17.5 ps |
+| fast 10 | not run | 17.7 ps | 14.2 ps |
+| slow 2 | 22.4 ps | not run | 21.1 ps |
+| slow 4 | 24.8 ps | not run | 19.9 ps |
+| slow 5 | 24.0 ps | not run | 19.2 ps |
+| slow 10 | 24.9 ps | 32.8 ps | 21.8 ps |
+| slow 19 | 19.4 ps | not run | 19.9 ps |
+| slow 20 | 23.1 ps | not run | 21.3 ps |
+
+A PMOS of 20u/0.26u with the old loads gave 28.2 ps in slow sample 10.
+
