@@ -162,7 +162,7 @@ Second review
      - Ten reference cycles after a step end long before the filter's 330 ns time constant, so a model
        with the wrong C1 still agrees within 5 %.
      - serious
-     - The model is also compared with the settling run over its full 3 us, and the larger deviation
+     - The model is also compared with the settling run over its full 2.2 us, and the larger deviation
        is printed.
      - ``loop``: ``lo_model_dev_pct`` and ``hi_model_dev_pct``, the larger of both comparisons.
 
@@ -198,7 +198,9 @@ was then read again against the specification alone.
      - serious
      - A true 240 MHz reference, a 300 ps step, N oscillator cycles in every reference cycle, and a
        correction of at least half of what the loop equations predict, measured against the free-running
-       drift.
+       drift. The tank starts from the oscillator bench's own current kick and the loop closes at 50 ns,
+       once the oscillator's bias has settled (``doc/notes/tencycle-kick-offset.md`` and
+       ``doc/notes/vco-bias-settling-drift.md``).
      - ``loop`` at every corner; ``tests/test_lock.py`` feeds the verdict a step that does not shrink.
    * - 15
      - The low mode was characterised at tail code 2 and run at tail code 3.
@@ -229,8 +231,10 @@ was then read again against the specification alone.
      - A ``wide`` flag on the raw pulse width is raised on every locked cycle at the slow corner.
      - serious
      - The flag takes the unmatched part of up and dn over about 0.3 ns, held two reference cycles.
-     - The project's row ``wide_in_lock`` on ``pfd_cp`` at every corner. The co-simulated check in the
-       settling run is not built yet (``settle_cosim`` in ``signoff/pending``).
+     - The project's row ``wide_in_lock`` on ``pfd_cp`` at every corner, and ``pll_ctrl`` inside the
+       settling run through d_cosim, whose ``locked`` must rise with ``wide`` low over the run's last
+       20 % (``loop``: ``lo_settle_logic_lock_us``, ``lo_settle_wide_at_end`` and the same for the high
+       mode).
    * - 20
      - CI took 47 to 70 minutes on 8 cores, because signoff runs every bench and corner at once.
      - serious
@@ -240,7 +244,7 @@ was then read again against the specification alone.
      - The settling run's phase error wandered by 6 to 8 ps rms at the slow corner with a maximum step of
        80 ps, so the lock verdict depended on the machine.
      - blocker
-     - Maximum step of 25 ps (2.0 ps rms at slow), run of 3 us, and the rms printed beside the lock
+     - Maximum step of 25 ps (2.0 ps rms at slow), run of 2.2 us, and the rms printed beside the lock
        figures.
      - ``loop``: the project's rows on ``lo_settle_rms_ps`` and ``hi_settle_rms_ps`` (3 ps at most);
        ``doc/notes/settle-time-step-wander.md``.
@@ -249,6 +253,8 @@ was then read again against the specification alone.
      - serious
      - The oscillator bench instantiates the loop's own oscillator level (``osc_div``: bias, core, tank,
        CML dividers and buffer with their wiring) at the loop's codes, solver tolerance and time step,
-       and the fitted bands are measured 6 ns after the kick.
+       and the fitted bands are measured 6 ns after the kick. The oscillator's bias goes on settling for
+       tens of nanoseconds after that, which leaves the fit about 0.1 % under the settled oscillator at
+       slow in the high mode (``doc/notes/vco-bias-settling-drift.md``).
      - ``loop``: ``lo_tc_fit_offset_pct`` and ``hi_tc_fit_offset_pct``; ``fit_offset`` in
        ``signoff/pending`` while over 0.1 %.

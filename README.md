@@ -68,17 +68,17 @@ it says "project".
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
 | Integrated jitter, high mode (ps rms) | 1.5 or less | not built (noise budget) |  |  | `` |
 
-Mode selection prints 40 dB when the clamp or the open secondary leaves a single resonance between 1 and
-25 GHz, which is the case at every band code measured. The ratio to the largest impedance within 10 % of the
+Mode selection is the wanted resonance's impedance over the largest other local maximum of |Z| between 1
+and 25 GHz, which also finds a damped mode whose phase never crosses zero, such as the low mode's
+secondary near 15 GHz, and reads 40 dB only where there is none, as in the high mode. The ratio to the largest impedance within 10 % of the
 other mode's frequency is printed beside it without a limit (10.7 dB low and 6.2 dB high at tt, 10.5 dB low and 5.1 dB high at slow, 10.8 dB low and 7.1 dB high at fast). The spur is taken with the largest
 oscillator gain of any measured band. The static phase error is the worst of pump codes 28 and 20 (the
 lowest that calibration accepts) and of vtune 0.32, 0.6 and 0.72 V, which spans the vtmon window at every
 corner, each taken at the skew where the pump's net charge cancels.
 
-The bandwidth and phase margin come from the loop equations at the lock point of the band that the
-calibration picks, with the pump code that brings Kvco times Icp to the mode's target. The calibration's
-arithmetic runs in Python here (`sim/model.py`), and the logic bench checks that `pll_ctrl` picks the same
-code within 1.5 on the slow corner's files. The window rows repeat the equations for every lock point
+The bandwidth and phase margin come from the loop equations at the lock point of the band and pump code
+that `pll_ctrl`'s own calibration stored, running around the model at the corner. The calibration's
+arithmetic in Python (`sim/model.py`) is printed beside them as a cross-check. The window rows repeat the equations for every lock point
 between the vtmon thresholds with the same code. The model's own phase-step response agrees with the
 equations within about 1 % at every corner. Lock time runs `pll_ctrl` around the model after each mode's
 calibration has stored its codes, and takes the worse of the two mode changes, from the request until
@@ -86,10 +86,15 @@ the phase error stays under 20 ps with `locked` set.
 
 The lock rows use two runs of each mode, side by side. The settling run keeps refbuf, pfd, cp, lpf, vmid,
 vtmon and bias in transistors, with the oscillator and dividers as a phase integrator fitted to the
-oscillator bench at the same corner (`benches/behav/vco_fb.spice`). It starts from the fitted band with
-vtune one band step off and a 100 ps phase error, and runs 3 us at a maximum step of 25 ps. It passes
-when the block means of its last 20 % agree within 5 ps with no slip. The ten-cycle run has every block in
-transistors, started in lock with the feedback 300 ps late against a true 240 MHz reference. It passes
+oscillator bench at the same corner (`benches/behav/vco_fb.spice`). `pll_ctrl` runs inside it in Icarus
+through ngspice's d_cosim (`benches/behav/pll_ctrl_cosim.sv`), started in Acquire with the run's codes, so
+its lock detector sees the transistor detector's `wide` flag and the feedback edges. The run starts from
+the fitted band with vtune one band step off and a 100 ps phase error, and runs 2.2 us at a maximum step
+of 25 ps. It passes when the block means of its last 20 % agree within 5 ps with no slip, `locked` is high
+at the end, the band never moved and `wide` stayed low over the last 20 %. The ten-cycle run has every
+block in transistors, its tank started by the oscillator bench's own current kick, and closes the loop
+at 50 ns, once the oscillator's bias has settled, with the feedback 300 ps late against a true 240 MHz
+reference. It passes
 with one feedback edge and N oscillator cycles in every reference cycle, pump charge of the sign that
 shrinks the step in every cycle, and a correction of at least half of what the loop equations predict,
 taken against the free-running drift that the run measures before it closes the loop. Its step is counted
@@ -114,8 +119,12 @@ fit that the `blocks` bench made at tt in the same run.
 `make budget`, `make bank` and `make datasheet` belong to parts that are not built yet and stop with an
 error that says so.
 
-`make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 3 us at roughly 10 hours
-(low mode) and 15 hours (high mode) of one core.
+`make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.2 us at roughly 7 hours
+(low mode) and 11 hours (high mode) of one core.
+
+`python3 -m sim.pump CODE VTUNE HOLD_PS` runs the detector, pump and filter with the feedback held
+HOLD_PS late and then early for twenty reference cycles (`benches/pump_charge.sp`, corner from `CORNER`),
+and prints the charge of each cycle over the pump current times the width difference.
 
 ## Control logic
 
@@ -152,8 +161,10 @@ The project needs these tools on the machine, beside the Python packages in `req
   holds each figure to the locked rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means every failing item is on the pending list.
 - ngspice 45 with OSDI, and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
-- Icarus Verilog (`iverilog`, `vvp`) for the logic and the real-number model. `.ci/run` installs Debian's
-  package where the machine has none.
+- Icarus Verilog (`iverilog`, `vvp`) for the logic and the real-number model, built with `libvvp`, and
+  ngspice's d_cosim bridge to it (`ivlng.so` beside ngspice's code models), which runs `pll_ctrl` inside
+  the settling run. `.ci/run` installs Debian's package where the machine has no Icarus at all, and stops
+  where the bridge is missing.
 
 ## Sign-off
 
@@ -164,7 +175,7 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | Bench | Kind | Figures |
 |---|---|---|
 | `blocks` | command (`python3 -m sim.bench blocks`) | band edges and overlap per mode, mode selection and window ratio, start-up, reference spur, then the model fitted to these benches: bandwidth and phase margin at the calibrated lock point and over the lock window, lock time; divider chain at each mode's target and measured top plus 5 %, output swing and duty |
-| `loop` | command (`python3 -m sim.bench loop`) | per mode, the settling run and the ten-cycle transistor run: lock, the settling run's rms, the fit's offset, power, and the model's deviation from both runs |
+| `loop` | command (`python3 -m sim.bench loop`) | per mode, the settling run with `pll_ctrl` inside it and the ten-cycle transistor run: lock, the logic's lock time and band steps, the settling run's rms, the fit's offset, power, and the model's deviation from both runs |
 | `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 
