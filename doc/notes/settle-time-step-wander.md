@@ -28,9 +28,15 @@ varactor (rms of the phase error about its mean over the last 20 %, drift of the
 Gear damps the wander less than trap at the same step and took as long, so we kept trap.
 
 ## Fix
-The settling run now takes a maximum step of 25 ps and runs 3 us. The rms over the last 20 % is
-printed beside the lock figures (`lo_settle_rms_ps`, `hi_settle_rms_ps`) and held at 3 ps by a row
-of the project's configuration. The run at 25 ps and 2.2 us shows why the run keeps its 3 us:
-the phase error swung to -1.85 ns while the loop pulled in a band step of frequency, and it was
+The settling run now takes a maximum step of 25 ps. It ran 3 us at first, and runs 2.2 us since the
+pump delivers its full charge at large phase errors (see the note on the pump charge at large
+errors). The rms over the last 20 % is printed beside the lock figures (`lo_settle_rms_ps`, `hi_settle_rms_ps`) and held at 3 ps by a row
+of the project's configuration. With the pump as it was, a run at 25 ps and 2.2 us showed why the
+run then needed its 3 us: the phase error swung to -1.85 ns while the loop pulled in a band step of frequency, and it was
 still creeping from 5.8 ps at 1.75 us to -1.0 ps at 2.15 us, so the block means of the last 20 %
 drifted by 5.1 ps. The loop equations' settling time of about 1.3 us holds only for a small step.
+
+With that pump the same run (2.2 us at 25 ps, slow, high mode, with `pll_ctrl` inside it, schematic)
+peaked at 491 ps instead of 1.85 ns, `locked` rose at 1.09 us, and the last 20 % gave 0.68 ps rms and a
+drift of the block means of 1.72 ps (`sim.loop.settle`). At tt in the high mode it peaked at 649 ps,
+locked at 1.46 us, and gave 0.46 ps rms and 0.84 ps of drift.
