@@ -208,7 +208,7 @@ minutes, so cheaper settling runs are the next step.
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per leaf block, and the levels `vco`, `osc_div` (bias, oscillator, CML dividers and buffer as wired in the loop) and `pll` |
-| `benches/` | ngspice decks; `benches/behav/` holds the behavioural oscillator and dividers of the settling run |
+| `benches/` | ngspice decks; `benches/behav/` holds the behavioural oscillator and dividers of the settling run and the wrapper that runs `pll_ctrl` in it through d_cosim |
 | `sim/` | ngspice runner, measurements, oscillator fit, lock runs, the mode table (`modes.py`) |
 | `model/` | tank equations, loop equations, the real-number loop in SystemVerilog |
 | `rtl/`, `rtl/tb/` | `pll_ctrl` and its testbenches |
