@@ -1,5 +1,6 @@
 """Command bench of signoff: `blocks` measures the leaf blocks, `loop` the two lock runs of each mode."""
 
+import os
 import sys
 import traceback
 
@@ -46,9 +47,10 @@ def fitted_loop(folder, measured):
     from sim import fit, loop, model
 
     # The fit and the settling runs are the longest chain of the whole sign-off, so they go
-    # ahead of the detector and pump samples that signoff starts at the same time.
-    spice.hurry()
-    fitted = fit.fit(folder / "fit")
+    # ahead of the detector and pump samples that signoff starts at the same time, and the fit
+    # takes a worker for every core while those samples hold the machine.
+    spice.hurry(10)
+    fitted = fit.fit(folder / "fit", count=os.cpu_count())
     fit.save(fitted, folder / "fit.json")
     pumped = model.pump_figures_at(folder / "pump")
     params = model.parameters(folder / "model", fitted, pumped)

@@ -69,17 +69,18 @@ def choose_band(bands, target):
     return best
 
 
-def fit(workdir, coarse=None):
-    """The fit at this corner. coarse holds the oscillator bench's band runs where they exist."""
+def fit(workdir, coarse=None, count=None):
+    """The fit at this corner, on count workers. coarse holds the oscillator bench's band runs
+    where they exist."""
     if coarse is None:
         coarse = osc.measure(workdir / "coarse", [osc.osc_job(m, c, v) for m in osc.MODES
-                                                   for c in osc.BAND_CODES for v in osc.TUNE])
+                                                   for c in osc.BAND_CODES for v in osc.TUNE], count)
     fine_jobs, chosen = [], {}
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)
         chosen[mode] = nearest_codes(table, TARGET[mode])
         fine_jobs += [osc.osc_job(mode, c, v, **FINE_TIME) for c in chosen[mode] for v in FINE_TUNE]
-    fine = osc.measure(workdir / "fine", fine_jobs)
+    fine = osc.measure(workdir / "fine", fine_jobs, count)
 
     modes = {}
     for mode in osc.MODES:

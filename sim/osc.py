@@ -71,11 +71,11 @@ def run_job(job):
     return figures
 
 
-def measure(workdir, jobs):
-    """Run every job on the worker pool and key the results by job name."""
+def measure(workdir, jobs, count=None):
+    """Run every job on count workers (nproc/3 by default) and key the results by job name."""
     for job in jobs:
         job["folder"] = str(workdir)
-    results = spice.parallel(run_job, jobs)
+    results = spice.parallel(run_job, jobs, count=count)
     return {job["name"]: result for job, result in zip(jobs, results)}
 
 
