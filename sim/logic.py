@@ -33,7 +33,7 @@ PUMP_UNIT_A = 7.3e-6      # planned pump unit current
 FILTER_R_OHM = 8.3e3      # planned filter resistor
 
 # Cases run side by side, each in its own vvp.
-WORKERS = max(1, (os.cpu_count() or 2) // 2)
+WORKERS = max(1, os.cpu_count() or 2)
 
 # Simulated time bounds every case inside the testbench. The wall-clock limits only catch a
 # simulator that hangs.

@@ -15,7 +15,7 @@ from sim.modes import MODES, PUMP_NOMINAL, REFERENCE_HZ as REFERENCE, bits
 SETTLE_ERROR = 100e-12
 SETTLE_MAX_STEP = 25e-12
 TEN_CYCLE_STEP = 300e-12
-SETTLE_TIME = 2.2e-6
+SETTLE_TIME = 2.0e-6
 SETTLE_TAIL = 0.2
 BEHAVIOURAL = "../benches/behav/"
 QUIET = ("gmin stepping failed",)

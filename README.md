@@ -89,7 +89,7 @@ vtmon and bias in transistors, with the oscillator and dividers as a phase integ
 oscillator bench at the same corner (`benches/behav/vco_fb.spice`). `pll_ctrl` runs inside it in Icarus
 through ngspice's d_cosim (`benches/behav/pll_ctrl_cosim.sv`), started in Acquire with the run's codes, so
 its lock detector sees the transistor detector's `wide` flag and the feedback edges. The run starts from
-the fitted band with vtune one band step off and a 100 ps phase error, and runs 2.2 us at a maximum step
+the fitted band with vtune one band step off and a 100 ps phase error, and runs 2.0 us at a maximum step
 of 25 ps. It passes when the block means of its last 20 % agree within 5 ps with no slip, `locked` is high
 at the end, the band never moved and `wide` stayed low over the last 20 %. The ten-cycle run has every
 block in transistors, its tank started by the oscillator bench's own current kick, and closes the loop
@@ -119,7 +119,7 @@ fit that the `blocks` bench made at tt in the same run.
 `make budget`, `make bank` and `make datasheet` belong to parts that are not built yet and stop with an
 error that says so.
 
-`make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.2 us at roughly 7 hours
+`make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.0 us at roughly 7 hours
 (low mode) and 11 hours (high mode) of one core.
 
 `python3 -m sim.pump CODE VTUNE HOLD_PS` runs the detector, pump and filter with the feedback held

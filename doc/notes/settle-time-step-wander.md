@@ -28,7 +28,7 @@ varactor (rms of the phase error about its mean over the last 20 %, drift of the
 Gear damps the wander less than trap at the same step and took as long, so we kept trap.
 
 ## Fix
-The settling run now takes a maximum step of 25 ps. It ran 3 us at first, and runs 2.2 us since the
+The settling run now takes a maximum step of 25 ps. It ran 3 us at first, and runs 2.0 us since the
 pump delivers its full charge at large phase errors (see the note on the pump charge at large
 errors). The rms over the last 20 % is printed beside the lock figures (`lo_settle_rms_ps`, `hi_settle_rms_ps`) and held at 3 ps by a row
 of the project's configuration. With the pump as it was, a run at 25 ps and 2.2 us showed why the
@@ -40,3 +40,9 @@ With that pump the same run (2.2 us at 25 ps, slow, high mode, with `pll_ctrl` i
 peaked at 491 ps instead of 1.85 ns, `locked` rose at 1.09 us, and the last 20 % gave 0.68 ps rms and a
 drift of the block means of 1.72 ps (`sim.loop.settle`). At tt in the high mode it peaked at 649 ps,
 locked at 1.46 us, and gave 0.46 ps rms and 0.84 ps of drift.
+
+In the clean-clone sign-off run of the 2.2 us runs, the first 2.0 us of each run (the same waveforms
+read to 2.0 us with `sim.loop.settle_table` and `sim.lock.settled`) gave drifts of 0.0 to 2.8 ps and
+rms of 0.0 to 1.4 ps at every corner in both modes, and the first 1.8 us up to 4.1 ps of drift at slow.
+The run therefore ends at 2.0 us, which saves about a tenth of its CPU time.
+
