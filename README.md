@@ -32,39 +32,42 @@ window. The divider, converter and buffer currents drop to about half in the low
 ## Results
 
 Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` in one run of
-`.ci/run` on a clean clone of commit b04d120, whose circuits, benches and logic this revision keeps. Rows marked model come
-from the real-number loop and the loop equations, fitted to block benches of the same run at the same
-corner. Nothing is extracted yet, because the bank is not drawn. A limit is the specification's unless
-it says "project".
+`.ci/run` on a clean clone of commit eba8418. Rows marked model come from the real-number loop and the loop
+equations, fitted to block benches of the same run at the same corner. Nothing is extracted yet, because
+the bank is not drawn. A limit is the specification's unless it says "project". That run's settling runs
+lasted 2.2 us. This revision ends them at 2.0 us, so the settling run's rms, drift and static error below
+are read from the first 2.0 us of the same waveforms (`sim.loop.settle_table` and `sim.lock.settled`);
+the lock times, the ten-cycle figures and the model's deviation are those of the run itself.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Low-mode range (GHz) | covers 4.70 to 4.90 | 4.253 to 5.181 | 4.170 to 5.166 | 4.325 to 5.177 | `blocks` |
 | High-mode range (GHz) | covers 7.52 to 7.84 | 6.893 to 8.654 | 6.676 to 8.604 | 7.039 to 8.614 | `blocks` |
 | Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | `blocks` |
-| Mode selection, low / high (dB) | 6 or more | 40 / 40 | 40 / 40 | 40 / 40 | `blocks` |
+| Mode selection, low / high (dB) | 6 or more | 17.6 / 40 | 17.2 / 40 | 17.9 / 40 | `blocks` |
 | Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | `blocks` |
-| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.82 / 3.04 | 2.68 / 2.74 | 3.29 / 3.32 | `blocks` |
-| Phase margin there, low / high (deg), model | 55 or more | 62.1 / 62.1 | 62.0 / 62.0 | 62.0 / 62.0 | `blocks` |
-| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.80 to 3.05 | 2.54 to 2.85 | 2.95 to 3.29 | `blocks` |
-| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 2.92 to 3.10 | 2.65 to 2.94 | 3.18 to 3.35 | `blocks` |
-| Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 62.1 / 62.1 | 61.8 / 61.7 | 61.7 / 61.9 | `blocks` |
-| Pump code chosen, low / high, model | 20 to 63 | 25 / 23 | 24 / 21 | 25 / 25 | `blocks` |
+| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.82 / 3.17 | 2.91 / 3.00 | 3.04 / 3.19 | `blocks` |
+| Phase margin there, low / high (deg), model | 55 or more | 62.1 / 62.1 | 61.8 / 61.6 | 61.8 / 61.9 | `blocks` |
+| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.80 to 3.05 | 2.75 to 3.09 | 2.73 to 3.04 | `blocks` |
+| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 3.05 to 3.23 | 2.90 to 3.22 | 3.05 to 3.22 | `blocks` |
+| Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 62.1 / 62.0 | 61.5 / 61.3 | 61.3 / 61.8 | `blocks` |
+| Pump code that `pll_ctrl` stored, low / high, model | 20 to 63 | 25 / 24 | 26 / 23 | 23 / 24 | `blocks` |
 | Lock time through both mode changes (us), model | 10 or less | 1.67 | 1.85 | 2.18 | `blocks` |
-| Reference spur (dBc) | -42 or lower, slow | -69.7 | -63.8 | -70.0 | `blocks` |
+| Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | `blocks` |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 3.5 to 21.2 | 4.5 to 30.2 | 3.6 to 24.4 | `pfd_cp` |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.8 to 21.9 | 6.0 to 21.8 | 1.1 to 17.5 | `pfd_cp` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
-| Lock, low / high, two-run form | locked | yes / yes | yes / no | yes / yes | `loop` |
-| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.30 / 0.36 | 0.10 / 0.07 | 1.18 / 1.09 | `loop` |
-| Settling run's drift of block means, low / high (ps) | 5 or less | 0.36 / 0.52 | 0.26 / 0.17 | 1.57 / 0.56 | `loop` |
-| Static error at the end of the settling run, low / high (ps) |  | -4.5 / -4.6 | 3.3 / 3.6 | -5.9 / -5.6 | `loop` |
-| Ten-cycle correction over prediction, low / high (ps) | half or more | 98/100 / 69/104 | 89/74 / 32/88 | 102/116 / 112/122 | `loop` |
-| Loop's oscillator against the fit, low / high (%) | within 0.1 (repair goal) | 0.043 / 0.014 | 0.053 / 0.262 | 0.055 / -0.202 | `loop` |
-| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.1 / 16.3 | 8.8 / 13.7 | 11.9 / 19.9 | `loop` |
-| Low over high power | 0.60 or less (stretch) | 0.62 | 0.64 | 0.60 | `loop` |
-| Model against transistors, low / high (%) | 20 or less | 61 / 70 | 63 / 62 | 29 / 143 | `loop` |
+| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | `loop` |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.38 / 1.46 | 1.09 / 1.09 | 1.28 / 1.44 | `loop` |
+| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.45 / 0.38 | 1.07 / 1.05 | 0.00 / 1.41 | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less | 0.67 / 0.41 | 2.76 / 2.70 | 0.00 / 1.53 | `loop` |
+| Static error at the end of the settling run, low / high (ps) |  | -4.6 / -5.9 | -0.4 / -0.5 | -12.9 / -6.1 | `loop` |
+| Ten-cycle correction over prediction, low / high (ps) | half or more | 92/100 / 95/105 | 91/86 / 96/89 | 85/105 / 121/122 | `loop` |
+| Loop's oscillator against the fit, low / high (%) | within 0.1 (repair goal) | 0.074 / -0.023 | 0.087 / 0.107 | 0.084 / -0.207 | `loop` |
+| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 8.9 / 13.8 | 12.1 / 20.0 | `loop` |
+| Low over high power | 0.60 or less (stretch) | 0.63 | 0.64 | 0.60 | `loop` |
+| Model against transistors, low / high (%) | 20 or less | 6.7 / 7.9 | 11.3 / 11.8 | 14.1 / 76.1 | `loop` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
 | Integrated jitter, high mode (ps rms) | 1.5 or less | not built (noise budget) |  |  | `` |
 
@@ -186,22 +189,22 @@ must catch.
 
 ### CI time
 
-In the last run of `.ci/run` on a clean clone, on this machine's 8 cores, signoff's simulations took 105
-minutes (6294 s), and its planted-fault check ran after them. That is over the 75 minutes we aim at and
-near the 120-minute limit, and well over the specification's 30 minutes (`ci_time` in `signoff/pending`).
-The longest chain is the `loop` bench: its oscillator fit, then the settling runs. In that run the loop
-bench's raised priority (`sim/spice.py` `hurry`) was applied by hand only after its fit had spent 36
-minutes sharing the cores with the 60 detector and pump samples. The whole `.ci/run` took 112 minutes. A
-run of this revision starts the loop's chain sooner, but all runs together hold the 8 cores for about 105
-minutes, so cheaper settling runs are the next step.
+The last run of `.ci/run` on a clean clone (commit eba8418), on this machine's 8 cores, took about 115
+minutes from start to verdict, with the settling runs at 2.2 us. That is over the 75 minutes we aim at, and
+near the 120-minute limit (`ci_time` in `signoff/pending`). All runs together held the 8 cores for about
+100 minutes. In that run the `blocks` bench ran last: it had been given the lowest priority and only two
+workers a corner, so the machine was not full at the end. This revision ends the settling runs at 2.0 us,
+gives the loop bench's fit a worker for every core at a higher priority, and runs the logic bench's cases
+on every core, which should cut the total by about 10 minutes. Cheaper settling runs remain the next step.
 
 | Run, in that CI run | One run | Runs |
 |---|---|---|
-| Settling run, 3 us at 25 ps | 59 to 65 CPU minutes | 6 |
-| Ten-cycle run | 13 to 21 CPU minutes | 6 |
-| `pfd_cp`, one mismatch sample | about 2.2 CPU minutes | 60 |
-| `blocks`, one corner (oscillator, fit, pump, model, lock time, dividers) | about 70 minutes with the machine full | 3 |
-| `logic`, 14 cases side by side | about 6 minutes | 1, and once more for the planted fault |
+| Settling run, 2.2 us at 25 ps, with `pll_ctrl` | 50 to 55 CPU minutes | 6 |
+| Ten-cycle run, loop closed at 50 ns | 19 to 25 CPU minutes | 6 |
+| `pfd_cp`, one mismatch sample | about 2.6 CPU minutes | 60 |
+| `blocks`, one corner (oscillator, fit, pump, model, lock time, dividers) | about 32 CPU minutes (a run at tt alone) | 3 |
+| `loop`'s own fit and model parameters, one corner | about 25 CPU minutes | 3 |
+| `logic`, 14 cases side by side | about 12 CPU minutes | 1, and once more for the planted fault |
 
 ## Layout of the repository
 
