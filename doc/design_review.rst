@@ -214,7 +214,7 @@ was then read again against the specification alone.
      - serious
      - Force lines on the flip-flops' set inputs, five equal inverters from each flip-flop to its switch,
        half-size dummy switches, and codes 28 and 20 checked.
-     - ``pfd_cp`` with 20 samples at every corner. Still open at the slow corner (``signoff/pending``).
+     - ``pfd_cp`` with 20 samples at every corner (1.1 to 21.9 ps; ``doc/notes/pump-static-phase-error.md``).
    * - 17
      - Divider A ran free at 8.8 to 8.9 GHz, the high mode's top at the slow corner.
      - serious

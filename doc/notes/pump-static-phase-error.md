@@ -79,7 +79,7 @@ The next step is a smaller drop across longer switches of the same resistance sp
 
 The dump buffer later gained a code-following sink and a 4 pF dump capacitor (see the note on the pump charge at large phase errors). With the same 20 seeds at slow the worst case of each sample is 4.4 to 24.9 ps, against 4.5 to 30.2 ps in the run before that change (`signoff sim signoff/pll.toml pfd_cp --corner slow --samples 20`, schematic), so the row is now met at slow. At tt the same run gives 1.7 to 22.8 ps against 3.5 to 21.2 ps.
 
-At fast the same change moved the case of code 20 and vtune 0.32 V by +8.3 to +13.0 ps in samples 1 to 4, and sample 4 gave 33.2 ps. The larger output PMOS of the dump buffer had pushed its PMOS input pair toward triode and doubled the dump offset there (see the note on the pump charge at large phase errors). With that PMOS at 12u/0.26u the 20 samples at fast give 2.3 to 17.7 ps and wide_in_lock 0 (`signoff sim signoff/pll.toml pfd_cp --corner fast --samples 20`, schematic), but slow sample 10 gives 32.8 ps. With the PMOS at 12u/0.26u and the loads of the PMOS input pair at 6u/16u, the samples that were worst at either corner give the figures below (the sign-off deck of each sample run alone, schematic). The 20 samples of this last version have not been run at any corner yet.
+At fast the same change moved the case of code 20 and vtune 0.32 V by +8.3 to +13.0 ps in samples 1 to 4, and sample 4 gave 33.2 ps. The larger output PMOS of the dump buffer had pushed its PMOS input pair toward triode and doubled the dump offset there (see the note on the pump charge at large phase errors). With that PMOS at 12u/0.26u the 20 samples at fast give 2.3 to 17.7 ps and wide_in_lock 0 (`signoff sim signoff/pll.toml pfd_cp --corner fast --samples 20`, schematic), but slow sample 10 gives 32.8 ps. With the PMOS at 12u/0.26u and the loads of the PMOS input pair at 6u/16u, the samples that were worst at either corner give the figures below (the sign-off deck of each sample run alone, schematic). This last version is the pump now.
 
 | Sample | PMOS 24u/0.26u | PMOS 12u/0.26u | PMOS 12u/0.26u, loads 6u/16u |
 |---|---|---|---|
@@ -94,4 +94,8 @@ At fast the same change moved the case of code 20 and vtune 0.32 V by +8.3 to +1
 | slow 20 | 23.1 ps | not run | 21.3 ps |
 
 A PMOS of 20u/0.26u with the old loads gave 28.2 ps in slow sample 10.
+
+In the clean-clone sign-off run of this version (`pfd_cp`, 20 mismatch samples at every corner, schematic)
+the worst case of each sample is 1.8 to 21.9 ps at tt, 6.0 to 21.8 ps at slow and 1.1 to 17.5 ps at fast,
+and `wide_in_lock` is 0 in all 60 samples, so the row is met at every corner.
 
