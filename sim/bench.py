@@ -13,9 +13,8 @@ def oscillator_pump_and_model(folder, measured):
     the loop model fitted to these benches: bandwidth, phase margin and lock time."""
     from sim import fit, model, osc, pump
 
-    # Off the longest chain of the sign-off, so the loop bench's runs are served first.
-    spice.defer()
-    runs = osc.measure(folder / "oscillator", osc.all_jobs())
+    # Twice the usual workers, so this chain fills the cores that the loop bench's runs leave.
+    runs = osc.measure(folder / "oscillator", osc.all_jobs(), count=max(2, os.cpu_count() // 2))
     found = osc.figures(folder / "oscillator", runs)
     gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
     if not gains:
@@ -24,7 +23,7 @@ def oscillator_pump_and_model(folder, measured):
     pumped = pump.figures(folder / "pump", kvco_hz_per_v=max(gains))
     found.update(pumped)
 
-    fitted = fit.fit(folder / "fit", coarse=runs)
+    fitted = fit.fit(folder / "fit", coarse=runs, count=max(2, os.cpu_count() // 2))
     fit.save(fitted, folder / "fit.json")
     params = model.parameters(folder / "model", fitted, pumped)
     found.update(model.figures(folder / "model", params))
@@ -48,9 +47,9 @@ def fitted_loop(folder, measured):
 
     # The fit and the settling runs are the longest chain of the whole sign-off, so they go
     # ahead of the detector and pump samples that signoff starts at the same time, and the fit
-    # takes a worker for every core while those samples hold the machine.
+    # takes twice the usual workers while those samples hold the machine.
     spice.hurry(10)
-    fitted = fit.fit(folder / "fit", count=os.cpu_count())
+    fitted = fit.fit(folder / "fit", count=max(2, os.cpu_count() // 2))
     fit.save(fitted, folder / "fit.json")
     pumped = model.pump_figures_at(folder / "pump")
     params = model.parameters(folder / "model", fitted, pumped)
