@@ -189,13 +189,14 @@ must catch.
 
 ### CI time
 
-The last run of `.ci/run` on a clean clone (commit eba8418), on this machine's 8 cores, took about 115
-minutes from start to verdict, with the settling runs at 2.2 us. That is over the 75 minutes we aim at, and
-near the 120-minute limit (`ci_time` in `signoff/pending`). All runs together held the 8 cores for about
-100 minutes. In that run the `blocks` bench ran last: it had been given the lowest priority and only two
-workers a corner, so the machine was not full at the end. This revision ends the settling runs at 2.0 us,
-gives the loop bench's fit a worker for every core at a higher priority, and runs the logic bench's cases
-on every core, which should cut the total by about 10 minutes. Cheaper settling runs remain the next step.
+The last run of `.ci/run` on a clean clone (commit eba8418), on this machine's 8 cores, took 114 minutes
+(6830 s) from start to verdict, with the settling runs at 2.2 us: 108 minutes of simulation and 5 minutes
+for the planted fault. That is over the 75 minutes we aim at, and near the 120-minute limit (`ci_time` in
+`signoff/pending`). In that run the `blocks` bench ran last, at the lowest priority and on two workers a
+corner, so the machine was not full at the end. This revision ends the settling runs at 2.0 us, runs the
+loop bench's fit and the `blocks` bench on twice the workers, the fit at a higher priority and `blocks`
+at normal priority, and runs the logic bench's cases on every core. Cheaper settling runs remain the next
+step.
 
 | Run, in that CI run | One run | Runs |
 |---|---|---|
