@@ -126,12 +126,14 @@ def workdir():
     return path
 
 
-def compile_bench(top, sources, folder):
+def compile_bench(top, sources, folder, parameters=None):
+    """Compile top from sources into folder, with its parameters overridden where given."""
     for source in sources:
         if not source.exists():
             raise LogicError(f"{source} does not exist")
     target = folder / f"{top}.vvp"
-    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(target), "-s", top]
+    overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+    done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(target), "-s", top] + overrides
                           + [str(source) for source in sources],
                           capture_output=True, text=True, timeout=300)
     (folder / f"{top}.compile.log").write_text(done.stdout + done.stderr)

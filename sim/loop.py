@@ -147,7 +147,6 @@ def settle_table(folder, vdd, start):
 def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
     """Settling run from one band step off and a 100 ps phase error, with pll_ctrl watching it
     from Acquire through d_cosim."""
-    import subprocess
     from sim import logic
 
     folder = Path(folder)
@@ -160,13 +159,11 @@ def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
     top = "pll_ctrl_cosim"
     presets = {"Mode": MODES[mode].mode, "Band": model["band"], "Tail": model["tail"],
                "Pump": pump_code(mode, model)}
-    compiled = subprocess.run(
-        [logic.tool("iverilog"), "-g2012", "-s", top, "-o", str(folder / f"{top}.vvp")]
-        + [f"-P{top}.{name}={value}" for name, value in presets.items()]
-        + [str(source) for source in logic.DESIGN + [spice.ROOT / "benches" / "behav" / f"{top}.sv"]],
-        capture_output=True, text=True, timeout=300)
-    if compiled.returncode != 0:
-        raise LockError(f"iverilog failed on {top}:\n{compiled.stderr[-2000:]}")
+    try:
+        logic.compile_bench(top, logic.DESIGN + [spice.ROOT / "benches" / "behav" / f"{top}.sv"], folder,
+                            parameters=presets)
+    except logic.LogicError as error:
+        raise LockError(str(error)) from error
 
     # A short first run places the first compared edges, so the phase error can be set.
     guess = (-REFERENCE * (1e-9 + SETTLE_ERROR)) % 1.0
