@@ -67,6 +67,7 @@ let fbvalue = fbpulse[5]
 set fbwidth = "$&fbvalue"
 let fbvalue = fbpulse[6]
 set fbperiod = "$&fbvalue"
+set delay = $fbdelay
 foreach code 28 20
 
   * code 20 clears bit 3, the lowest code calibration accepts (PUMP_MIN in sim/modes.py)
@@ -94,31 +95,37 @@ foreach code 28 20
     * net charge of the first locked cycle, and the input skew in that cycle
     * The charge comes from integ() of the saved points, because meas integ was 1.7 fC
     * off at this maximum step while integ() matched a 50 ps step within 0.01 fC.
-    * The second pass moves fb to the skew that cancels the first pass's charge, because
-    * a one-sided pulse pushes the dump node and the charge is not linear in the skew.
-    foreach pass 1 2
-      tran 20p 4.6n 0 100p
-      let charge = integ(i(vam))
-      meas tran qstart find charge at=0.4n
-      meas tran qend find charge at=4.56667n
-      meas tran tref when v(ref)=0.6 rise=1
-      meas tran tfb when v(fb)=0.6 rise=1
-      meas tran widepeak max v(wide) from=0.4n to=4.56667n
-      let qnet = qend - qstart
-      let icp = ($iup + $idn) / 2
-      let skew = tfb - tref
-      let error = 1e12 * (qnet / icp - skew)
-      let mismatch = 100 * ($iup - $idn) / icp
-      echo code $code vtune $vv pass $pass up_a $iup dn_a $idn mismatch_pct $&mismatch qnet $&qnet skew $&skew error_ps $&error
-      if widepeak > $vsupply / 2
-        set wide_seen = 1
-      end
-      if $pass = 1
-        let delay = $fbdelay - error * 1e-12 - skew
-        alter @vfb[pulse] = [ 0 $vsupply $&delay 50p 50p $fbwidth $fbperiod ]
+    * Each case starts at the skew that cancelled the charge of the case before, and runs
+    * again at the skew that cancels its own charge until that moves fb by under 2 ps,
+    * because a one-sided pulse pushes the dump node and the charge is not linear in the skew.
+    set moving = 1
+    foreach pass 1 2 3
+      if $moving = 1
+        alter @vfb[pulse] = [ 0 $vsupply $delay 50p 50p $fbwidth $fbperiod ]
+        tran 20p 4.6n 0 100p
+        let charge = integ(i(vam))
+        meas tran qstart find charge at=0.4n
+        meas tran qend find charge at=4.56667n
+        meas tran tref when v(ref)=0.6 rise=1
+        meas tran tfb when v(fb)=0.6 rise=1
+        meas tran widepeak max v(wide) from=0.4n to=4.56667n
+        let qnet = qend - qstart
+        let icp = ($iup + $idn) / 2
+        let skew = tfb - tref
+        let error = 1e12 * (qnet / icp - skew)
+        let mismatch = 100 * ($iup - $idn) / icp
+        echo code $code vtune $vv pass $pass up_a $iup dn_a $idn mismatch_pct $&mismatch qnet $&qnet skew $&skew error_ps $&error
+        if widepeak > $vsupply / 2
+          set wide_seen = 1
+        end
+        let shift = qnet / icp
+        let cancel = $delay - shift
+        set delay = "$&cancel"
+        if abs(shift) < 2e-12
+          set moving = 0
+        end
       end
     end
-    alter @vfb[pulse] = [ 0 $vsupply $fbdelay 50p 50p $fbwidth $fbperiod ]
     let magnitude = abs(error)
     if magnitude > $worst
       set worst = "$&magnitude"

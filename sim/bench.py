@@ -14,7 +14,13 @@ def oscillator_pump_and_model(folder, measured):
     from sim import fit, model, osc, pump
 
     # Twice the usual workers, so this chain fills the cores that the loop bench's runs leave.
-    runs = osc.measure(folder / "oscillator", osc.all_jobs(), count=max(2, os.cpu_count() // 2))
+    # The band runs and the fit are the loop bench's, where it made them first.
+    count = max(2, os.cpu_count() // 2)
+    banded = {job["name"] for job in fit.coarse_jobs()}
+    runs = osc.measure(folder / "oscillator", [job for job in osc.all_jobs() if job["name"] not in banded],
+                       count=count)
+    coarse, fitted = fit.shared_fit(folder / "fit", count=count)
+    runs.update(coarse)
     found = osc.figures(folder / "oscillator", runs)
     gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
     if not gains:
@@ -23,7 +29,6 @@ def oscillator_pump_and_model(folder, measured):
     pumped = pump.figures(folder / "pump", kvco_hz_per_v=max(gains))
     found.update(pumped)
 
-    fitted = fit.fit(folder / "fit", coarse=runs, count=max(2, os.cpu_count() // 2))
     fit.save(fitted, folder / "fit.json")
     params = model.parameters(folder / "model", fitted, pumped)
     found.update(model.figures(folder / "model", params))
@@ -49,7 +54,7 @@ def fitted_loop(folder, measured):
     # ahead of the detector and pump samples that signoff starts at the same time, and the fit
     # takes twice the usual workers while those samples hold the machine.
     spice.hurry(10)
-    fitted = fit.fit(folder / "fit", count=max(2, os.cpu_count() // 2))
+    _, fitted = fit.shared_fit(folder / "fit", count=max(2, os.cpu_count() // 2))
     fit.save(fitted, folder / "fit.json")
     pumped = model.pump_figures_at(folder / "pump")
     params = model.parameters(folder / "model", fitted, pumped)

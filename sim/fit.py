@@ -69,12 +69,23 @@ def choose_band(bands, target):
     return best
 
 
+def coarse_jobs():
+    """The oscillator bench's band runs, which the fit starts from."""
+    return [osc.osc_job(m, c, v) for m in osc.MODES for c in osc.BAND_CODES for v in osc.TUNE]
+
+
+def shared_fit(workdir, count=None):
+    """The band runs and the fit at this corner, made once for the benches of a sign-off run
+    (sim.spice.shared)."""
+    coarse = spice.shared("coarse", lambda: osc.measure(workdir / "coarse", coarse_jobs(), count))
+    return coarse, spice.shared("fit", lambda: fit(workdir, coarse=coarse, count=count))
+
+
 def fit(workdir, coarse=None, count=None):
     """The fit at this corner, on count workers. coarse holds the oscillator bench's band runs
     where they exist."""
     if coarse is None:
-        coarse = osc.measure(workdir / "coarse", [osc.osc_job(m, c, v) for m in osc.MODES
-                                                   for c in osc.BAND_CODES for v in osc.TUNE], count)
+        coarse = osc.measure(workdir / "coarse", coarse_jobs(), count)
     fine_jobs, chosen = [], {}
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)

@@ -1,5 +1,8 @@
 """Run ngspice benches at a corner, inside or outside signoff."""
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import shutil
@@ -156,6 +159,28 @@ def run(deck, folder, params=None, levels=(), may_fail=(), timeout=1800):
         shown = "\n".join(problems[:8]) or log[-2000:]
         raise SimulationError(f"{target} (exit {done.returncode}):\n{shown}")
     return parse_figures(done.stdout)
+
+
+def shared(name, make):
+    """make(), once for every bench of a sign-off run that simulates this circuit at this corner.
+
+    The first bench to ask makes it under a lock in the run's own folder, and the others wait
+    and read it. Two benches share it only where their model header and netlist are the same
+    apart from comment lines. Outside signoff this is make()."""
+    base = os.environ.get("SIGNOFF_DIR")
+    if not base:
+        return make()
+    circuit = "".join(line for line in (header_text() + netlist_text()).splitlines(keepends=True)
+                      if not line.lstrip().startswith("*"))
+    key = hashlib.sha256(circuit.encode()).hexdigest()[:16]
+    folder = Path(base).parents[1] / "shared" / f"{name}_{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        result = folder / "result.json"
+        if not result.exists():
+            result.write_text(json.dumps(make()))
+        return json.loads(result.read_text())
 
 
 def hurry(step=5):

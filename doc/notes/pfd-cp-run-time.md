@@ -12,3 +12,5 @@ The deck now sets the code lines and vtune with `alter` on the sources, so it ne
 The centred start changes the reference edge at the detector. The measured input skew at the detector pins went from +18 ps to -48 ps, and with the same pump the figure went from 33.0 to 41.6 ps at tt. The earlier stimulus started the coupling node at its trip point and gave the compared edge a full-swing kick, which a locked loop never sees. The deck still measures the first locked cycle after the operating point, as before. The second cycle differs by 2 to 4 ps at code 13.
 
 The deck now runs two transients for each case, the second at the skew that cancels the first one's charge (see the note on the pump static phase error, Fix), and the larger detector flip-flops add devices. One sample takes 130 s of CPU at tt without mismatch (`signoff sim signoff/pll.toml pfd_cp --corner tt --samples 0`, run beside other work), and 20 samples at each of three corners take about 2.2 hours of one core.
+
+The two transients of every case were most of the CI time of the 60 samples. Each case now starts at the skew that cancelled the charge of the case before, and runs again only while the skew that cancels its own charge lies 2 ps or more away, three transients at most. Without mismatch at tt, the first case needed two transients and the other five one each. Their figures moved by 0.0 to 0.2 ps against the deck with two transients everywhere, and the worst case went from 5.68 to 5.49 ps. The sample took 111 s against 163 s with two passes, both runs beside other work (`benches/pfd_cp.sp`, tt, schematic).
