@@ -2,6 +2,8 @@ CORNER ?= tt
 MODE ?= hi
 FULL ?= 0
 PYTHON ?= python3
+# the Python that holds the klayout module with the kit's PCells
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 # signoff queues its runs on as many slots as -j gives. With a slot for every bench, corner and
 # sample, the long loop runs start at once instead of after the 60 detector and pump samples.
 SIGNOFF_JOBS ?= 96
@@ -29,14 +31,29 @@ logic:
 modes:
 	$(PYTHON) -m sim.modes
 
+# bank layout, then its sign-off, then its area and extracted wiring
+build/bank/bank.gds: layout/bank.py
+	$(LAYOUT_PYTHON) layout/bank.py $@
+
+doc/plots/bank_layout.png: build/bank/bank.gds layout/plot_bank.py
+	$(PYTHON) layout/plot_bank.py $< $@
+
+bank: build/bank/bank.gds
+	@signoff run signoff/bank.toml; status=$$?; \
+	$(PYTHON) -c 'import json; f = json.load(open("build/signoff/bank/report.json"))["figures"]; \
+	area, wiring = f.get("bank.area_um2"), f.get("bank.wiring_fF"); \
+	print("bank area", area and round(area), "um2, extracted wiring", wiring and round(wiring, 1), "fF")'; \
+	exit $$status
+
 # Not built yet: each is listed in signoff/pending.
-budget bank datasheet:
+budget datasheet:
 	@echo "make $@: not built yet (signoff/pending)" >&2; exit 1
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# signoff/bank.toml reads the drawn GDS, so the signoff target draws it first.
+signoff: build/bank/bank.gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 

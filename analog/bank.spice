@@ -1,14 +1,6 @@
 * Switched capacitor bank on the primary and mode switch on the secondary
 .subckt bank p_p p_n s_p s_n b0 b1 b2 b3 b4 mode vdd vss
 
-* wiring to the primary
-* The kit's Rparasitic written out (same value, res_rpara and tc1), because signoff 1.6c does not
-* take Rparasitic for a kit device.
-RWP p_p pb r={0.5*res_rpara} tc1=0.00353
-RWN p_n nb r={0.5*res_rpara} tc1=0.00353
-XCWP pb vss cparasitic c=8f
-XCWN nb vss cparasitic c=8f
-
 * mid-supply rest level for open bank switches
 XRM1 vdd vm vss rppd w=0.5u l=100u b=0 $ 52k, 12 uA
 XRM2 vm vss vss rppd w=0.5u l=100u b=0
@@ -24,8 +16,8 @@ XIN0 bn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP0 bn0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN0 bb0 bn0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP0 bb0 bn0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP0 pb xp0 cap_cmim w=2.71u l=2.71u m=1
-XCN0 nb xn0 cap_cmim w=2.71u l=2.71u m=1
+XCP0 p_p xp0 cap_cmim w=2.71u l=2.71u m=1
+XCN0 p_n xn0 cap_cmim w=2.71u l=2.71u m=1
 XS0 xp0 bb0 xn0 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 XDP0 xp0 bb0 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XDN0 xn0 bb0 vss vss sg13_lv_nmos w=0.3u l=0.5u
@@ -39,8 +31,8 @@ XIN1 bn1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP1 bn1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN1 bb1 bn1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP1 bb1 bn1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP1 pb xp1 cap_cmim w=2.71u l=2.71u m=2
-XCN1 nb xn1 cap_cmim w=2.71u l=2.71u m=2
+XCP1 p_p xp1 cap_cmim w=2.71u l=2.71u m=2
+XCN1 p_n xn1 cap_cmim w=2.71u l=2.71u m=2
 XS1 xp1 bb1 xn1 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=2
 XDP1 xp1 bb1 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XDN1 xn1 bb1 vss vss sg13_lv_nmos w=0.3u l=0.5u
@@ -54,8 +46,8 @@ XIN2 bn2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP2 bn2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN2 bb2 bn2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP2 bb2 bn2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP2 pb xp2 cap_cmim w=2.71u l=2.71u m=4
-XCN2 nb xn2 cap_cmim w=2.71u l=2.71u m=4
+XCP2 p_p xp2 cap_cmim w=2.71u l=2.71u m=4
+XCN2 p_n xn2 cap_cmim w=2.71u l=2.71u m=4
 XS2 xp2 bb2 xn2 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=4
 XDP2 xp2 bb2 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XDN2 xn2 bb2 vss vss sg13_lv_nmos w=0.3u l=0.5u
@@ -69,8 +61,8 @@ XIN3 bn3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP3 bn3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN3 bb3 bn3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP3 bb3 bn3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP3 pb xp3 cap_cmim w=2.71u l=2.71u m=8
-XCN3 nb xn3 cap_cmim w=2.71u l=2.71u m=8
+XCP3 p_p xp3 cap_cmim w=2.71u l=2.71u m=8
+XCN3 p_n xn3 cap_cmim w=2.71u l=2.71u m=8
 XS3 xp3 bb3 xn3 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=8
 XDP3 xp3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XDN3 xn3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.5u
@@ -84,8 +76,8 @@ XIN4 bn4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP4 bn4 b4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN4 bb4 bn4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP4 bb4 bn4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP4 pb xp4 cap_cmim w=2.71u l=2.71u m=16
-XCN4 nb xn4 cap_cmim w=2.71u l=2.71u m=16
+XCP4 p_p xp4 cap_cmim w=2.71u l=2.71u m=16
+XCN4 p_n xn4 cap_cmim w=2.71u l=2.71u m=16
 XS4 xp4 bb4 xn4 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=16
 XDP4 xp4 bb4 vss vss sg13_lv_nmos w=0.3u l=0.5u
 XDN4 xn4 bb4 vss vss sg13_lv_nmos w=0.3u l=0.5u
@@ -118,8 +110,4 @@ XSDN s_n modeb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * Secondary capacitance, with Cc it places the clamped mode 1.6 above the open one
 XCSEC s_p s_n cap_cmim w=5.7u l=5.7u $ 50 fF
-
-* secondary wiring
-XCSP s_p vss cparasitic c=12f
-XCSN s_n vss cparasitic c=12f
 .ends bank

@@ -1,6 +1,16 @@
 * Dual-mode oscillator: coils, bank and core
 .subckt vco p_p p_n s_p s_n vtune b0 b1 b2 b3 b4 mode t0 t1 t2 t3 ibias vdd vss
 XL p_p p_n s_p s_n coils
-XB p_p p_n s_p s_n b0 b1 b2 b3 b4 mode vdd vss bank
+XB bank_p bank_n s_p s_n b0 b1 b2 b3 b4 mode vdd vss bank
 XC p_p p_n s_p s_n vtune t0 t1 t2 t3 ibias vdd vss vco_core
+
+* estimated wiring to the bank
+* The kit's Rparasitic written out (same value, res_rpara and tc1), because signoff 1.6c does not
+* take Rparasitic for a kit device.
+RWP p_p bank_p r={0.5*res_rpara} tc1=0.00353
+RWN p_n bank_n r={0.5*res_rpara} tc1=0.00353
+XCWP bank_p vss cparasitic c=8f
+XCWN bank_n vss cparasitic c=8f
+XCSP s_p vss cparasitic c=12f
+XCSN s_n vss cparasitic c=12f
 .ends vco

@@ -33,8 +33,8 @@ window. The divider, converter and buffer currents drop to about half in the low
 
 Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` in one run of
 `.ci/run` on a clean clone of commit eba8418. Rows marked model come from the real-number loop and the loop
-equations, fitted to block benches of the same run at the same corner. Nothing is extracted yet, because
-the bank is not drawn. A limit is the specification's unless it says "project". That run's settling runs
+equations, fitted to block benches of the same run at the same corner. Nothing below is extracted. The
+bank is drawn (Drawn bank, below), but the loop still simulates its schematic. A limit is the specification's unless it says "project". That run's settling runs
 lasted 2.2 us. This revision ends them at 2.0 us, so the settling run's rms, drift and static error below
 are read from the first 2.0 us of the same waveforms (`sim.loop.settle_table` and `sim.lock.settled`);
 the lock times, the ten-cycle figures and the model's deviation are those of the run itself.
@@ -117,10 +117,11 @@ fit that the `blocks` bench made at tt in the same run.
 | `make logic` | Runs the self-checking bench of `pll_ctrl` around the model, and the reset test in Icarus. |
 | `make tank` | Prints the tank design table from the four-node model. |
 | `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
-| `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. |
+| `make bank` | Draws the bank into `build/bank/bank.gds` (`layout/bank.py`, run with `$PYTHON_EXE`, which holds KLayout and the kit's PCells), runs `signoff run signoff/bank.toml` (DRC with the kit's deck, LVS, extraction, `bank_ac` at every corner on the extracted netlist) and prints the area and the extracted wiring capacitance. |
+| `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS. |
 
-`make budget`, `make bank` and `make datasheet` belong to parts that are not built yet and stop with an
-error that says so.
+`make budget` and `make datasheet` belong to parts that are not built yet and stop with an error that
+says so.
 
 `make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.0 us at roughly 7 hours
 (low mode) and 11 hours (high mode) of one core.
@@ -187,6 +188,37 @@ the whole lock window in both modes, the settling run's rms (3 ps at most), and 
 corner. One planted fault is configured, the band search stepping the wrong way, which the logic bench
 must catch.
 
+### Drawn bank
+
+The bank and mode switch are the one drawn block. `layout/bank.py` places the kit's PCells for every
+device of `analog/bank.spice` and draws their wiring. The binary units stand in one column, each bit in
+two equal groups about bit 0 in the centre row, with the p and n sides mirrored about the switches. The
+estimated wiring to the bank (`RWP`, `RWN`, `XCWP`, `XCWN`, and `XCSP`, `XCSN` on the secondary) now sits
+in `analog/vco.spice` and `benches/tank_z.sp`, so the cell holds only drawn devices and the loop's
+flattened circuit is unchanged. `signoff/bank.toml` (kind analog, with the locked
+`signoff/bank.limits.toml`) runs DRC, LVS and extraction and the bench `bank_ac` (`benches/bank_ac.sp`).
+It drives the primary differentially at the tank's common mode through the estimated wiring, lets the
+bank's pull-downs set the secondary's bias, and reads the mode switch's resistance from a sweep of its own.
+The figures below are from `signoff run signoff/bank.toml` (extracted, capacitance only) and
+`signoff sim signoff/bank.toml bank_ac --schematic` on this revision.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Capacitance ratio, code 31 over 0, 4.8 GHz, extracted | 3.0 or more | 2.62 | 2.74 | 2.49 |
+| Same, schematic |  | 4.10 | 4.32 | 3.85 |
+| Code 0 / code 31 at 4.8 GHz, extracted (fF) |  | 72.6 / 190.3 | 75.7 / 207.4 | 69.4 / 172.9 |
+| Same, schematic (fF) |  | 44.2 / 181.2 | 45.9 / 198.4 | 42.6 / 163.8 |
+| Q, codes 0 / 31, 4.8 GHz, low mode, extracted |  | 106 / 29.9 | 102 / 19.9 | 105 / 40.1 |
+| Q, codes 0 / 31, 7.68 GHz, high mode, extracted |  | 113 / 18.7 | 102 / 12.5 | 119 / 25.0 |
+| Mode switch on resistance at 7.68 GHz, extracted (ohm) |  | 2.14 | 2.93 | 1.80 |
+
+The layout measures 166.1 by 155.8 um (25,878 um2) and Magic extracts 1184 fF of wiring capacitance.
+DRC and LVS are clean, and the ratio row is not met (`signoff/pending`,
+`doc/notes/bank-extracted-capacitance-ratio.md`). Wire resistance is not extracted, so the switch's
+resistance above is that of its devices alone.
+
+![bank layout](doc/plots/bank_layout.png)
+
 ### CI time
 
 The last run of `.ci/run` on a clean clone (commit eba8418), on this machine's 8 cores, took 114 minutes
@@ -216,6 +248,7 @@ step.
 | `sim/` | ngspice runner, measurements, oscillator fit, lock runs, the mode table (`modes.py`) |
 | `model/` | tank equations, loop equations, the real-number loop in SystemVerilog |
 | `rtl/`, `rtl/tb/` | `pll_ctrl` and its testbenches |
-| `signoff/` | configuration, locked limits, pending list |
+| `layout/` | the bank's KLayout script and the script that draws `doc/plots/bank_layout.png` from its GDS |
+| `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design review, notes on design failures, plots |
