@@ -10,7 +10,7 @@ SIGNOFF_JOBS ?= 96
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: loop fit tank model logic modes budget bank datasheet test check signoff clean
+.PHONY: loop fit tank model logic modes flow budget bank datasheet test check signoff clean
 
 loop:
 	CORNER=$(CORNER) $(PYTHON) -m sim.loop --mode $(MODE) $(if $(filter 1,$(FULL)),--full)
@@ -26,6 +26,10 @@ model:
 
 logic:
 	$(PYTHON) -m sim.logic
+
+# pll_ctrl through the stock OpenROAD flow, into build/flow
+flow:
+	./flow/run.sh
 
 # rtl/pll_modes_pkg.sv from the mode table
 modes:

@@ -118,6 +118,7 @@ fit that the `blocks` bench made at tt in the same run.
 | `make tank` | Prints the tank design table from the four-node model. |
 | `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
 | `make bank` | Draws the bank into `build/bank/bank.gds` (`layout/bank.py`, run with `$PYTHON_EXE`, which holds KLayout and the kit's PCells), runs `signoff run signoff/bank.toml` (DRC with the kit's deck, LVS, extraction, `bank_ac` at every corner on the extracted netlist) and prints the area and the extracted wiring capacitance. |
+| `make flow` | Takes `pll_ctrl` through the stock OpenROAD flow into `build/flow/`. `python3 -m sim.flow` runs the same script and prints the figures read from the flow's reports, and `--reports DIR` reads those of an earlier run. |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS. |
 
 `make budget` and `make datasheet` belong to parts that are not built yet and stop with an error that
@@ -156,6 +157,41 @@ Host writes to the band and pump registers of the mode being calibrated are drop
 ends. The port is synchronous (addr[3:0], wdata[7:0], we, rdata[7:0]). `fb_i` clocks the Gray counter and
 is asynchronous to the 120 MHz clock.
 
+### Flow
+
+`flow/run.sh` runs OpenROAD-flow-scripts from `$FLOW_HOME` (platform ihp-sg13g2) on `flow/config.mk` and
+`flow/pll_ctrl.sdc`, on two cores, in `build/flow/`, or in `$SIGNOFF_DIR/flow/` under signoff. The flow repairs
+and times both Liberty corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), with a 5 % derate on cells
+and nets, early and late. Timing repair runs once the clock tree is built, after the SDC has been read
+again, so that port delays count from the mean clock arrival at the registers. The final timing uses one
+OpenRCX extraction (the platform's `rcx_patterns.rules`) for both corners. A hook at the end writes
+`6_corners.rpt` with the slack of every path group and the power at each corner, and the cell area.
+
+| Constraint | Value |
+|---|---|
+| `clk_i`, `fb_i` | 8.333 ns and 4.167 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
+| Host port and `rst_ni` | input 0.1 to 2.0 ns from the clock's mean arrival |
+| Outputs | 0.0 to 2.0 ns, 10 fF load |
+| `wide_i`, `vt_lo_i`, `vt_hi_i` | at most 2.0 ns into their synchronisers, no hold check |
+| Crossings between `clk_i` and `fb_i` | at most 4.0 ns, no hold check |
+
+| Figure (extracted layout, OpenRCX, one flow run on this revision) | Slow | Fast |
+|---|---|---|
+| Routing violations | 0 | |
+| Antenna violations | 0 | |
+| Worst setup slack | 0.283 ns | 1.302 ns |
+| Worst hold slack | 0.305 ns | 0.096 ns |
+| Power, with the timer's default switching activity | 4.33 mW | 6.65 mW |
+| Cell area without fill (4070 cells) | 53,327 um2 | |
+
+The least setup slack at slow is the reset into the feedback counter, under the 4.0 ns crossing bound. One
+run took 21 minutes on two cores (2130 CPU seconds), 14 of them in detailed routing.
+
+The stock flow's `make lvs` checks nothing on this platform. The platform names no `KLAYOUT_LVS_FILE`, so
+the target writes "LVS not supported on this platform" into `6_lvs.lvsdb` and exits 0. Pointed at the
+platform's own `lvs/sg13g2.lvs`, it stops with "No layout loaded", because that deck reads `$input` and
+`$report` while the flow passes `in_gds`, `cdl_file` and `report_file`.
+
 ## Requirements
 
 The project needs these tools on the machine, beside the Python packages in `requirements.txt` that
@@ -169,6 +205,8 @@ The project needs these tools on the machine, beside the Python packages in `req
   ngspice's d_cosim bridge to it (`ivlng.so` beside ngspice's code models), which runs `pll_ctrl` inside
   the settling run. `.ci/run` installs Debian's package where the machine has no Icarus at all, and stops
   where the bridge is missing.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys (slang built in) and KLayout, for the
+  logic's flow.
 
 ## Sign-off
 
@@ -182,6 +220,7 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | `loop` | command (`python3 -m sim.bench loop`) | per mode, the settling run with `pll_ctrl` inside it and the ten-cycle transistor run: lock, the logic's lock time and band steps, the settling run's rms, the fit's offset, power, and the model's deviation from both runs |
 | `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
+| `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
 
 Beside the locked rows, the configuration holds the project's own rows: bandwidth and phase margin over
 the whole lock window in both modes, the settling run's rms (3 ps at most), and `wide_in_lock` at every
