@@ -46,3 +46,24 @@ read to 2.0 us with `sim.loop.settle_table` and `sim.lock.settled`) gave drifts 
 rms of 0.0 to 1.4 ps at every corner in both modes, and the first 1.8 us up to 4.1 ps of drift at slow.
 The run therefore ends at 2.0 us, which saves about a tenth of its CPU time.
 
+
+Two more attempts tried to buy back CPU time from the step, at 2.0 us from one band step off and
+100 ps, in the high mode, with `pll_ctrl` inside the run (`sim.loop.settle`, schematic). One doubled the
+maximum step. The other made it a whole fraction of the reference period, 49.6 ps or 84 steps a cycle,
+so that the points might fall at the same places in every cycle and the integration error might repeat
+instead of wander. The 25 ps rows are those of the clean-clone run.
+
+| Corner, maximum step | rms (ps) | drift (ps) | static error (ps) | CPU (min) |
+|---|---|---|---|---|
+| tt, 25 ps | 0.38 | 0.41 | -5.9 | about 48 |
+| tt, 50 ps | 0.66 | 0.56 | -9.3 | about 40 |
+| tt, 49.6 ps | 2.12 | 0.96 | -3.5 | about 40 |
+| slow, 25 ps | 1.05 | 2.70 | -0.5 | about 48 |
+| slow, 50 ps | 2.43 | 1.95 | 5.0 | about 35 |
+| slow, 49.6 ps | 2.52 | 4.30 | -14.7 | about 35 |
+
+The larger step saves only a fifth of the run, because the solver takes more iterations a point, and
+at slow it brings the rms within 0.6 ps of its 3 ps row, so the step stays at 25 ps. The synchronous
+step did not help. Its rms and drift were the worst of all. The static error at the end moves by up to
+15 ps with the step, so the settling run's static error is no figure of the pump's. That one comes
+from the detector and pump deck.
