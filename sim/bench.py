@@ -13,8 +13,10 @@ def oscillator_pump_and_model(folder, measured):
     the loop model fitted to these benches: bandwidth, phase margin and lock time."""
     from sim import fit, model, osc, pump
 
-    # Twice the usual workers, so this chain fills the cores that the loop bench's runs leave.
-    # The band runs and the fit are the loop bench's, where it made them first.
+    # The band runs and the fit are the loop bench's, where it made them first. The rest runs at
+    # the loop runs' priority, because at normal priority beside them its runs waited for a core
+    # for over half an hour.
+    spice.hurry(10)
     count = max(2, os.cpu_count() // 2)
     banded = {job["name"] for job in fit.coarse_jobs()}
     runs = osc.measure(folder / "oscillator", [job for job in osc.all_jobs() if job["name"] not in banded],

@@ -14,8 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 
-# One run took 21 minutes on two cores. The limit only catches a tool that hangs.
-FLOW_LIMIT_S = 3600
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
@@ -180,9 +178,9 @@ def run_flow(work):
     try:
         with open(log, "w") as stream:
             done = subprocess.run([str(SCRIPT)], cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
-                                  env={**os.environ, "FLOW_WORK": str(work)}, timeout=FLOW_LIMIT_S)
+                                  env={**os.environ, "FLOW_WORK": str(work)}, timeout=spice.HANG_S)
     except subprocess.TimeoutExpired as error:
-        raise FlowError(f"the flow did not finish within {FLOW_LIMIT_S} s") from error
+        raise FlowError(f"the flow did not finish within {spice.HANG_S} s") from error
     after = os.times()
     if done.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-30:]

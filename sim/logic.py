@@ -35,10 +35,8 @@ FILTER_R_OHM = 8.3e3      # planned filter resistor
 # Cases run side by side, each in its own vvp.
 WORKERS = max(1, os.cpu_count() or 2)
 
-# Simulated time bounds every case inside the testbench. The wall-clock limits only catch a
-# simulator that hangs.
-BENCH_LIMIT_S = 3600
-RESET_LIMIT_S = 60
+# Simulated time bounds every case inside the testbench, so the wall-clock limit only catches a
+# simulator that hangs (sim.spice.HANG_S).
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CASE_LINE = re.compile(r"^(PASS|FAIL) (\w+)(?:: (.+))?$")
@@ -135,7 +133,7 @@ def compile_bench(top, sources, folder, parameters=None):
     overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
     done = subprocess.run([tool("iverilog"), "-g2012", "-o", str(target), "-s", top] + overrides
                           + [str(source) for source in sources],
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True, timeout=spice.HANG_S)
     (folder / f"{top}.compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not target.exists():
         shown = "\n".join(line for line in (done.stdout + done.stderr).splitlines()
@@ -244,7 +242,7 @@ def run_bench(folder, params, case=None, workers=WORKERS):
     def one(name):
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
-        return parse_bench(simulate(vvp, plusargs(params) + [f"+case={name}"], place, BENCH_LIMIT_S))
+        return parse_bench(simulate(vvp, plusargs(params) + [f"+case={name}"], place, spice.HANG_S))
 
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(cases)))) as pool:
         return merge(list(pool.map(one, cases)))
@@ -252,7 +250,7 @@ def run_bench(folder, params, case=None, workers=WORKERS):
 
 def run_reset(folder):
     vvp = compile_bench("pll_ctrl_reset_tb", DESIGN + [RESET_BENCH], folder)
-    return parse_reset(simulate(vvp, [], folder, RESET_LIMIT_S))
+    return parse_reset(simulate(vvp, [], folder, spice.HANG_S))
 
 
 def lock_run(params_path):

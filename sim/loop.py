@@ -15,7 +15,7 @@ from sim.modes import MODES, PUMP_NOMINAL, REFERENCE_HZ as REFERENCE, bits
 SETTLE_ERROR = 100e-12
 SETTLE_MAX_STEP = 25e-12
 TEN_CYCLE_STEP = 300e-12
-SETTLE_TIME = 2.0e-6
+SETTLE_TIME = 2.2e-6
 SETTLE_TAIL = 0.2
 BEHAVIOURAL = "../benches/behav/"
 QUIET = ("gmin stepping failed",)
@@ -176,7 +176,7 @@ def settle(folder, mode, fitted, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP):
     offset = (guess + (first - SETTLE_ERROR) * REFERENCE) % 1.0
 
     params, vlock = settle_params(mode, model, offset, stop, max_step)
-    spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET, timeout=7200)
+    spice.run("settle.sp", folder / "run", params, levels=levels, may_fail=QUIET)
     table, run_time, vtune, watched = settle_table(folder / "run", vdd, params["tenable"])
     if watched["band"] != model["band"]:
         raise LockError(f"pll_ctrl started on band {watched['band']}, the run's band is {model['band']}")
@@ -234,8 +234,7 @@ def ten_cycle_run(folder, mode, fitted):
     cycles of a true 240 MHz reference. Returns what the deck printed."""
     model = oscillator(mode, fitted)
     params = ten_cycle_params(mode, model, TEN_CYCLE_STEP)
-    printed = spice.run("tencycle.sp", Path(folder), params, levels=TRANSISTOR_LEVELS, may_fail=QUIET,
-                        timeout=7200)
+    printed = spice.run("tencycle.sp", Path(folder), params, levels=TRANSISTOR_LEVELS, may_fail=QUIET)
     if not printed.get("period", 0) > 0:
         raise LockError("the ten-cycle run printed no free-running feedback period")
     return printed
@@ -342,8 +341,6 @@ def _run_job(job):
     if run == "settling":
         found = settle(Path(workdir) / f"settle_{mode}", mode, fitted)
     else:
-        # the ten-cycle run is the shorter, so the settling runs get the cores first
-        spice.defer()
         found = ten_cycle_run(Path(workdir) / f"tencycle_{mode}", mode, fitted)
     report(mode, run, began)
     return found, (time.time() - began) / 60

@@ -300,7 +300,7 @@ def compile_model(folder):
     image = folder / "pll_loop.vvp"
     sources = [str(spice.ROOT / "model" / name) for name in MODEL_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources],
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True, timeout=spice.HANG_S)
     if done.returncode != 0:
         raise ModelError(f"iverilog failed:\n{done.stdout}{done.stderr}")
     return image
@@ -318,7 +318,7 @@ def run_model(params, folder, mode, band, pump, cycles, vtune_start, phase_start
                  f"+vtune_start={vtune_start:.9g}", f"+phase_start={phase_start:.9g}", f"+record={record}"]
     if vint_start is not None:
         arguments.append(f"+vint_start={vint_start:.9g}")
-    done = subprocess.run(arguments, capture_output=True, text=True, timeout=600, cwd=folder)
+    done = subprocess.run(arguments, capture_output=True, text=True, timeout=spice.HANG_S, cwd=folder)
     log = done.stdout + done.stderr
     (folder / "vvp.log").write_text(log)
     if done.returncode != 0 or "FATAL" in log or "error" in log.lower():

@@ -23,6 +23,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 
 
+# Wall-clock bound of one tool run. Every run is bounded by its own simulated time or case count,
+# and signoff's bench limits bound a whole bench, so this only catches a tool that hangs. A run
+# can wait a long time for a core while signoff runs every bench and corner at once.
+HANG_S = 4 * 3600
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -133,7 +139,7 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, folder, params=None, levels=(), may_fail=(), timeout=1800):
+def run(deck, folder, params=None, levels=(), may_fail=(), timeout=HANG_S):
     """Run one bench deck in its own folder and return the figures it printed.
 
     The deck is a file of benches/ (or a path), copied beside the header it includes."""
@@ -190,11 +196,6 @@ def hurry(step=5):
         os.nice(-step)
     except OSError:
         pass
-
-
-def defer(step=5):
-    """Lower this process's scheduling priority, for runs off the longest chain."""
-    os.nice(step)
 
 
 def workers():

@@ -44,7 +44,7 @@ locked at 1.46 us, and gave 0.46 ps rms and 0.84 ps of drift.
 In the clean-clone sign-off run of the 2.2 us runs, the first 2.0 us of each run (the same waveforms
 read to 2.0 us with `sim.loop.settle_table` and `sim.lock.settled`) gave drifts of 0.0 to 2.8 ps and
 rms of 0.0 to 1.4 ps at every corner in both modes, and the first 1.8 us up to 4.1 ps of drift at slow.
-The run therefore ends at 2.0 us, which saves about a tenth of its CPU time.
+The run therefore ended at 2.0 us for a while, to save a tenth of its CPU time. It ends at 2.2 us again since the high mode at fast failed at 2.0 us in a later clean-clone run (see the note on the settling run of the high mode at fast).
 
 
 Two more attempts tried to buy back CPU time from the step, at 2.0 us from one band step off and

@@ -30,3 +30,7 @@ in the high mode then corrected 84.2 ps against 90.2 ps from the loop equations,
 its lock point sits about 0.1 % under the settled oscillator at slow in the high mode, which the fit's
 offset now shows (0.107 % in that run). Reading the fit later costs about three times its runs; a bias
 network that settles in a few nanoseconds is the better cure and is left to the next change of the core.
+
+At fast the drift goes the other way. The oscillator bench in the high mode (band 16, vtune 0.635 V,
+schematic) read 7.68083 GHz from 5 ns and 7.66391 GHz from 45 ns, 0.22 % lower, which is the -0.207 %
+fit offset of the high mode at fast (see the note on the model against the ten-cycle run there).
