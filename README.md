@@ -31,13 +31,16 @@ window. The divider, converter and buffer currents drop to about half in the low
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` in one run of
-`.ci/run` on a clean clone of commit eba8418. Rows marked model come from the real-number loop and the loop
-equations, fitted to block benches of the same run at the same corner. Nothing below is extracted. The
-bank is drawn (Drawn bank, below), but the loop still simulates its schematic. A limit is the specification's unless it says "project". That run's settling runs
-lasted 2.2 us. This revision ends them at 2.0 us, so the settling run's rms, drift and static error below
-are read from the first 2.0 us of the same waveforms (`sim.loop.settle_table` and `sim.lock.settled`);
-the lock times, the ten-cycle figures and the model's deviation are those of the run itself.
+Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml`. Rows
+marked model come from the real-number loop and the loop equations, fitted to block benches of the same
+run at the same corner. Nothing below is extracted. The bank is drawn (Drawn bank, below), but the loop
+still simulates its schematic. A limit is the specification's unless it says "project".
+
+The figures come from two runs of `.ci/run` on a clean clone. The `blocks` rows are those of commit
+eba8418, because in the later run of commit 2c00242 the `blocks` bench timed out. Every other row is from
+2c00242, whose settling runs ended at 2.0 us. There the high mode at fast failed its settling verdict
+(drift 5.19 ps), so the settling runs end at 2.2 us again in this revision, as in the run of eba8418, in
+which every settling verdict passed (`doc/notes/settle-fast-high-step.md`).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -56,19 +59,21 @@ the lock times, the ten-cycle figures and the model's deviation are those of the
 | Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | `blocks` |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.8 to 21.9 | 6.0 to 21.8 | 1.1 to 17.5 | `pfd_cp` |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.7 to 22.3 | 5.2 to 22.9 | 1.2 to 18.1 | `pfd_cp` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
-| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | `loop` |
-| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.38 / 1.46 | 1.09 / 1.09 | 1.28 / 1.44 | `loop` |
-| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.45 / 0.38 | 1.07 / 1.05 | 0.00 / 1.41 | `loop` |
-| Settling run's drift of block means, low / high (ps) | 5 or less | 0.67 / 0.41 | 2.76 / 2.70 | 0.00 / 1.53 | `loop` |
-| Static error at the end of the settling run, low / high (ps) |  | -4.6 / -5.9 | -0.4 / -0.5 | -12.9 / -6.1 | `loop` |
+| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / **no** (settling run at 2.0 us) | `loop` |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.38 / 1.46 | 1.09 / 1.09 | 1.30 / 1.44 | `loop` |
+| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.51 / 0.38 | 1.07 / 1.05 | 1.38 / 2.46 | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less | 0.41 / 0.41 | 2.76 / 2.70 | 0.99 / **5.19** | `loop` |
 | Ten-cycle correction over prediction, low / high (ps) | half or more | 92/100 / 95/105 | 91/86 / 96/89 | 85/105 / 121/122 | `loop` |
 | Loop's oscillator against the fit, low / high (%) | within 0.1 (repair goal) | 0.074 / -0.023 | 0.087 / 0.107 | 0.084 / -0.207 | `loop` |
 | Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 8.9 / 13.8 | 12.1 / 20.0 | `loop` |
 | Low over high power | 0.60 or less (stretch) | 0.63 | 0.64 | 0.60 | `loop` |
-| Model against transistors, low / high (%) | 20 or less | 6.7 / 7.9 | 11.3 / 11.8 | 14.1 / 76.1 | `loop` |
+| Model against transistors, low / high (%) | 20 or less | 6.7 / 8.1 | 11.1 / 11.6 | 13.9 / **77.8** | `loop` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
+| `pll_ctrl` through the stock flow: routing and antenna violations | 0, 0 | 0, 0 |  |  | `flow` |
+| Its worst setup / hold slack at the slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 |  |  | `flow` |
+| Its worst setup / hold slack at the fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | `flow` |
 | Integrated jitter, high mode (ps rms) | 1.5 or less | not built (noise budget) |  |  | `` |
 
 Mode selection is the wanted resonance's impedance over the largest other local maximum of |Z| between 1
@@ -92,7 +97,7 @@ vtmon and bias in transistors, with the oscillator and dividers as a phase integ
 oscillator bench at the same corner (`benches/behav/vco_fb.spice`). `pll_ctrl` runs inside it in Icarus
 through ngspice's d_cosim (`benches/behav/pll_ctrl_cosim.sv`), started in Acquire with the run's codes, so
 its lock detector sees the transistor detector's `wide` flag and the feedback edges. The run starts from
-the fitted band with vtune one band step off and a 100 ps phase error, and runs 2.0 us at a maximum step
+the fitted band with vtune one band step off and a 100 ps phase error, and runs 2.2 us at a maximum step
 of 25 ps. It passes when the block means of its last 20 % agree within 5 ps with no slip, `locked` is high
 at the end, the band never moved and `wide` stayed low over the last 20 %. The ten-cycle run has every
 block in transistors, its tank started by the oscillator bench's own current kick, and closes the loop
@@ -124,8 +129,8 @@ fit that the `blocks` bench made at tt in the same run.
 `make budget` and `make datasheet` belong to parts that are not built yet and stop with an error that
 says so.
 
-`make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.0 us at roughly 7 hours
-(low mode) and 11 hours (high mode) of one core.
+`make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.2 us at roughly 8 hours
+(low mode) and 12 hours (high mode) of one core.
 
 `python3 -m sim.pump CODE VTUNE HOLD_PS` runs the detector, pump and filter with the feedback held
 HOLD_PS late and then early for twenty reference cycles (`benches/pump_charge.sp`, corner from `CORNER`),
@@ -260,22 +265,33 @@ resistance above is that of its devices alone.
 
 ### CI time
 
-The last run of `.ci/run` on a clean clone (commit eba8418), on this machine's 8 cores, took 114 minutes
-(6830 s) from start to verdict, with the settling runs at 2.2 us: 108 minutes of simulation and 5 minutes
-for the planted fault. That is over the 75 minutes we aim at, and near the 120-minute limit (`ci_time` in
-`signoff/pending`). In that run the `blocks` bench ran last, at the lowest priority and on two workers a
-corner, so the machine was not full at the end. This revision ends the settling runs at 2.0 us, runs the
-loop bench's fit and the `blocks` bench on twice the workers, the fit at a higher priority and `blocks`
-at normal priority, and runs the logic bench's cases on every core. Cheaper settling runs remain the next
-step.
+The last run of `.ci/run` on a clean clone (commit 2c00242), on this machine's 8 cores, took 107 minutes
+(6444 s) from start to verdict: 100 minutes for the sign-off's benches and 6 minutes for the planted fault.
+A settling run at half the step and an oscillator run of our own shared the machine for most of the first
+hour. That is over the 75 minutes we aim at (`ci_time` in `signoff/pending`), and the run ended SIGNOFF
+FAIL. The `blocks` bench waited at normal priority beside the raised loop runs until its detector run hit
+the runner's own 30-minute limit at every corner, and the high mode at fast failed its settling verdict at
+2.0 us.
 
-| Run, in that CI run | One run | Runs |
+This revision bounds a tool run only against a hang (`HANG_S` in `sim/spice.py`), so a run that waits for
+a core is no longer cut off, and leaves each bench to its limit in `signoff/pll.toml`. The `blocks` bench
+and the ten-cycle runs take the loop runs' raised priority, like the logic and flow benches, so the
+detector and pump samples are what fills the cores left over. The settling runs end at 2.2 us again,
+which adds about 30 CPU minutes. We expect the next run near 105 minutes, close enough to the 120-minute
+limit that cheaper loop runs are the next step. The settling and ten-cycle runs are two thirds of the
+work.
+
+The `blocks` bench takes the band runs and the fit that the loop bench made at the same corner
+(`sim.spice.shared`, keyed by the model header and netlist), where it used to repeat them. The detector
+and pump deck runs a case again only while the skew that cancels its charge moves by 2 ps or more.
+
+| Run, in the run of 2c00242 | One run | Runs |
 |---|---|---|
-| Settling run, 2.2 us at 25 ps, with `pll_ctrl` | 50 to 55 CPU minutes | 6 |
-| Ten-cycle run, loop closed at 50 ns | 19 to 25 CPU minutes | 6 |
-| `pfd_cp`, one mismatch sample | about 2.6 CPU minutes | 60 |
-| `blocks`, one corner (oscillator, fit, pump, model, lock time, dividers) | about 32 CPU minutes (a run at tt alone) | 3 |
-| `loop`'s own fit and model parameters, one corner | about 25 CPU minutes | 3 |
+| Settling run, 2.0 us at 25 ps, with `pll_ctrl` | 61 to 65 minutes of wall time beside the rest | 6 |
+| Ten-cycle run, loop closed at 50 ns | 62 to 74 minutes of wall time beside the rest | 6 |
+| `pfd_cp`, one mismatch sample | 7 to 13 transients, 9.9 on average | 60 |
+| Band runs and fit, one corner, shared by `loop` and `blocks` | about 22 CPU minutes (tt alone) | 3 |
+| `flow`, `pll_ctrl` through the stock flow | 2022 CPU seconds, 46 minutes of wall time | 1 |
 | `logic`, 14 cases side by side | about 12 CPU minutes | 1, and once more for the planted fault |
 
 ## Layout of the repository

@@ -13,4 +13,4 @@ The centred start changes the reference edge at the detector. The measured input
 
 The deck now runs two transients for each case, the second at the skew that cancels the first one's charge (see the note on the pump static phase error, Fix), and the larger detector flip-flops add devices. One sample takes 130 s of CPU at tt without mismatch (`signoff sim signoff/pll.toml pfd_cp --corner tt --samples 0`, run beside other work), and 20 samples at each of three corners take about 2.2 hours of one core.
 
-The two transients of every case were most of the CI time of the 60 samples. Each case now starts at the skew that cancelled the charge of the case before, and runs again only while the skew that cancels its own charge lies 2 ps or more away, three transients at most. Without mismatch at tt, the first case needed two transients and the other five one each. Their figures moved by 0.0 to 0.2 ps against the deck with two transients everywhere, and the worst case went from 5.68 to 5.49 ps. The sample took 111 s against 163 s with two passes, both runs beside other work (`benches/pfd_cp.sp`, tt, schematic).
+The two transients of every case were most of the CI time of the 60 samples. Each case now starts at the skew that cancelled the charge of the case before, and runs again only while the skew that cancels its own charge lies 2 ps or more away, three transients at most. Without mismatch at tt, the first case needed two transients and the other five one each. Their figures moved by 0.0 to 0.2 ps against the deck with two transients everywhere, and the worst case went from 5.68 to 5.49 ps. The sample took 111 s against 163 s with two passes, both runs beside other work (`benches/pfd_cp.sp`, tt, schematic). In the clean-clone run of commit 2c00242 the mismatch samples needed 7 to 13 transients, 9.9 on average against 12 before, because a sample's own offset moves its first case further, and the static phase error came out at 1.7 to 22.3 ps (tt), 5.2 to 22.9 ps (slow) and 1.2 to 18.1 ps (fast) against 1.8 to 21.9, 6.0 to 21.8 and 1.1 to 17.5 ps with two transients in every case.
