@@ -35,9 +35,6 @@ FILTER_R_OHM = 8.3e3      # planned filter resistor
 # Cases run side by side, each in its own vvp.
 WORKERS = max(1, os.cpu_count() or 2)
 
-# Simulated time bounds every case inside the testbench, so the wall-clock limit only catches a
-# simulator that hangs (sim.spice.HANG_S).
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CASE_LINE = re.compile(r"^(PASS|FAIL) (\w+)(?:: (.+))?$")
 FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
