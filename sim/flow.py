@@ -15,7 +15,7 @@ SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = spice.NUMBER
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 ROUTE_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")

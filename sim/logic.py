@@ -35,7 +35,7 @@ FILTER_R_OHM = 8.3e3      # planned filter resistor
 # Cases run side by side, each in its own vvp.
 WORKERS = max(1, os.cpu_count() or 2)
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = spice.NUMBER
 CASE_LINE = re.compile(r"^(PASS|FAIL) (\w+)(?:: (.+))?$")
 FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 NOTE_LINE = re.compile(r"^note: ")
