@@ -162,7 +162,7 @@ Second review
      - Ten reference cycles after a step end long before the filter's 330 ns time constant, so a model
        with the wrong C1 still agrees within 5 %.
      - serious
-     - The model is also compared with the settling run over its full 2.0 us, and the larger deviation
+     - The model is also compared with the settling run over its full 2.2 us, and the larger deviation
        is printed.
      - ``loop``: ``lo_model_dev_pct`` and ``hi_model_dev_pct``, the larger of both comparisons.
 
@@ -244,7 +244,7 @@ was then read again against the specification alone.
      - The settling run's phase error wandered by 6 to 8 ps rms at the slow corner with a maximum step of
        80 ps, so the lock verdict depended on the machine.
      - blocker
-     - Maximum step of 25 ps (2.0 ps rms at slow), run of 2.0 us, and the rms printed beside the lock
+     - Maximum step of 25 ps (2.0 ps rms at slow), run of 2.2 us, and the rms printed beside the lock
        figures.
      - ``loop``: the project's rows on ``lo_settle_rms_ps`` and ``hi_settle_rms_ps`` (3 ps at most);
        ``doc/notes/settle-time-step-wander.md``.
