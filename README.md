@@ -212,6 +212,9 @@ The project needs these tools on the machine, beside the Python packages in `req
   where the bridge is missing.
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys (slang built in) and KLayout, for the
   logic's flow.
+- A Python with KLayout's module in `$PYTHON_EXE` (`/opt/eda/bin/python3` where it is unset), which draws
+  the bank from the kit's PCells. `.ci/run` stops where it is missing, and also where the stock flow or
+  its tools are missing.
 
 ## Sign-off
 
