@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 
-
 NUMBER = spice.NUMBER
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 ROUTE_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
