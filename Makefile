@@ -49,9 +49,13 @@ bank: build/bank/bank.gds
 	print("bank area", area and round(area), "um2, extracted wiring", wiring and round(wiring, 1), "fF")'; \
 	exit $$status
 
-# Not built yet: each is listed in signoff/pending.
-budget datasheet:
+# Not built yet: listed in signoff/pending.
+budget:
 	@echo "make $@: not built yet (signoff/pending)" >&2; exit 1
+
+# doc/datasheet.md from its template and the figures file
+datasheet:
+	$(PYTHON) -m sim.datasheet
 
 test:
 	$(PYTHON) -m pytest -q tests

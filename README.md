@@ -124,10 +124,10 @@ fit that the `blocks` bench made at tt in the same run.
 | `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
 | `make bank` | Draws the bank into `build/bank/bank.gds` (`layout/bank.py`, run with `$PYTHON_EXE`, which holds KLayout and the kit's PCells), runs `signoff run signoff/bank.toml` (DRC with the kit's deck, LVS, extraction, `bank_ac` at every corner on the extracted netlist) and prints the area and the extracted wiring capacitance. |
 | `make flow` | Takes `pll_ctrl` through the stock OpenROAD flow into `build/flow/`. `python3 -m sim.flow` runs the same script and prints the figures read from the flow's reports, and `--reports DIR` reads those of an earlier run. |
+| `make datasheet` | Writes `doc/datasheet.md` from `doc/datasheet.in.md` and the figures in `doc/results.toml` (`sim/datasheet.py`), each figure labelled model, schematic or extracted with its run. A figure without its label or run fails. |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS. |
 
-`make budget` and `make datasheet` belong to parts that are not built yet and stop with an error that
-says so.
+`make budget` belongs to a part that is not built yet and stops with an error that says so.
 
 `make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.2 us at roughly 8 hours
 (low mode) and 12 hours (high mode) of one core.
@@ -309,4 +309,4 @@ and pump deck runs a case again only while the skew that cancels its charge move
 | `layout/` | the bank's KLayout script and the script that draws `doc/plots/bank_layout.png` from its GDS |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, notes on design failures, plots |
+| `doc/` | datasheet with its template and figures, design review, notes on design failures, plots and their scripts |
