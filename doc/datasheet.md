@@ -144,8 +144,8 @@ Every figure below says whether it comes from the real-number model fitted to bl
 run and corner (model), from the schematic simulated in ngspice (schematic), or from an extracted layout
 (extracted). For `pll_ctrl` the RTL takes the place of a schematic, and its routed layout with OpenRCX
 parasitics is the extracted one. A limit is the specification's unless it says project, stretch or
-repair goal. A cell in bold holds a value that misses its limit. The loop still simulates the bank's schematic, so no loop
-figure is extracted.
+repair goal. A cell in bold holds a value that misses its limit. The loop still simulates the bank's
+schematic, so no loop figure is extracted.
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
