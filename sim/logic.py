@@ -271,6 +271,7 @@ def main(argv=None):
     parser.add_argument("--package", action="store_true", help="write rtl/pll_cal_pkg.sv")
     parser.add_argument("--cases", metavar="PARAMS", help="write the bench's parameter files from a model file")
     parser.add_argument("--case", help="run one case of the bench")
+    parser.add_argument("--strict", action="store_true", help="exit 1 where a case misses")
     options = parser.parse_args(argv)
     try:
         if options.package:
@@ -298,7 +299,7 @@ def main(argv=None):
     print(f"cases passed: {' '.join(result['passed']) or 'none'}")
     for name, reason in result["missed"]:
         print(f"missed case {name}: {reason}")
-    return 0
+    return 1 if options.strict and result["missed"] else 0
 
 
 if __name__ == "__main__":
