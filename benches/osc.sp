@@ -84,6 +84,33 @@ meas tran swvgs max gate_source from=$&tmeas
 meas tran swvdg max drain_gate from=$&tmeas
 meas tran bankmax max v(xosc.xvco.xb.xp4) from=$&tmeas
 meas tran bankmin min v(xosc.xvco.xb.xp4) from=$&tmeas
+
+* switch stress, mode and bit 4
+let mode_gate = v(xosc.xvco.xb.gsw)
+let mode_gate_source = abs(mode_gate - v(s_n))
+let mode_gate_drain = abs(mode_gate - v(s_p))
+let bank_gate = v(xosc.xvco.xb.bb4)
+let bank_drain = v(xosc.xvco.xb.xp4)
+let bank_source = v(xosc.xvco.xb.xn4)
+let bank_gate_source = abs(bank_gate - bank_source)
+let bank_gate_drain = abs(bank_gate - bank_drain)
+meas tran mode_gate_source_max max mode_gate_source from=$&tmeas
+meas tran mode_gate_drain_max max mode_gate_drain from=$&tmeas
+meas tran mode_gate_max max mode_gate from=$&tmeas
+meas tran mode_gate_min min mode_gate from=$&tmeas
+meas tran mode_drain_max max v(s_p) from=$&tmeas
+meas tran mode_drain_min min v(s_p) from=$&tmeas
+meas tran mode_source_max max v(s_n) from=$&tmeas
+meas tran mode_source_min min v(s_n) from=$&tmeas
+meas tran bank_gate_source_max max bank_gate_source from=$&tmeas
+meas tran bank_gate_drain_max max bank_gate_drain from=$&tmeas
+meas tran bank_gate_max max bank_gate from=$&tmeas
+meas tran bank_gate_min min bank_gate from=$&tmeas
+meas tran bank_drain_high max bank_drain from=$&tmeas
+meas tran bank_drain_low min bank_drain from=$&tmeas
+meas tran bank_source_high max bank_source from=$&tmeas
+meas tran bank_source_low min bank_source from=$&tmeas
+
 let freq_ghz = ($&cycles - 1) / (tb - ta) / 1e9
 let amp_diff = (vdmax - vdmin) / 2
 let amp_sec = (vsmax - vsmin) / 2

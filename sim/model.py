@@ -256,15 +256,18 @@ def pump_figures_at(folder):
     return found
 
 
-def parameters(folder, fit_result, pump_figures):
-    """Every parameter of the model from block simulations at this corner; writes and returns the file."""
+def parameters(folder, fit_result, pump_figures, benches=None):
+    """Every parameter of the model from block simulations at this corner; writes and returns the file.
+
+    benches holds the vtmon and detector figures where they were made already."""
     folder = Path(folder)
     corner = spice.corner()
     if fit_result.get("corner") not in (None, corner["name"]):
         raise ModelError(f"the oscillator fit is from {fit_result['corner']}, not {corner['name']}")
     curves = {side: band_curves(fit_result["modes"][side]["bands"]) for side in ("lo", "hi")}
-    benches = dict(zip(("vtmon", "detector"), spice.parallel(
-        _bench_job, [("vtmon", folder / "vtmon"), ("detector", folder / "detector")], count=2)))
+    if benches is None:
+        benches = dict(zip(("vtmon", "detector"), spice.parallel(
+            _bench_job, [("vtmon", folder / "vtmon"), ("detector", folder / "detector")], count=2)))
     for key in ("filter_r_kohm", "filter_c1_pf", "filter_c2_pf", "hold_ohm"):
         if key not in pump_figures or not pump_figures[key] > 0:
             raise ModelError(f"the pump figures hold no positive {key}")

@@ -190,7 +190,35 @@ def figures(workdir, results=None):
     return found
 
 
-def main():
+def startup_check(workdir, codes=(0,), kicks=(1, 2)):
+    """Start-up runs of both modes at the given codes; the names of those that land in the other
+    mode or do not oscillate, with the frequency and swing of every run."""
+    jobs = [startup_job(mode, code, kick) for mode in MODES for code in codes for kick in kicks]
+    results = measure(Path(workdir), jobs)
+    found, wrong = {}, []
+    for job in jobs:
+        name = job["name"]
+        mode = "lo" if job["params"]["mode"] == TABLE["lo"].mode else "hi"
+        found[f"{name}_freq_ghz"] = checked(results[name], name, "freq_ghz")
+        found[f"{name}_amp_diff"] = checked(results[name], name, "amp_diff")
+        if not startup_ok(results[name], mode, name):
+            wrong.append(name)
+    return found, wrong
+
+
+def main(argv):
+    if argv[1:] == ["--startup"]:
+        found, wrong = startup_check(spice.workdir() / "startup_check")
+        for key, value in found.items():
+            print(f"{key} = {value:.6g}")
+        if wrong:
+            print(f"start-up in the wrong mode or without swing: {' '.join(wrong)}")
+            return 1
+        print("start-up in the wanted mode: every run")
+        return 0
+    if argv[1:]:
+        print("usage: python3 -m sim.osc [--startup]", file=sys.stderr)
+        return 2
     folder = spice.workdir() / "oscillator"
     for key, value in figures(folder).items():
         print(f"{key} = {value:.6g}")
@@ -198,4 +226,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
