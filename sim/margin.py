@@ -9,7 +9,8 @@ from sim import model, osc, spice
 # calibration picks at tt (11 and 15 in the blocks bench's fit). The model interpolates the
 # others across code.
 CODES = (8, 15, 16)
-WORKERS = 3
+# The faults check runs this once the benches are done, on an otherwise idle machine.
+WORKERS = 6
 ROWS = ("bandwidth_low", "bandwidth_high", "phase_margin_low", "phase_margin_high")
 
 
@@ -61,8 +62,8 @@ def run_job(job):
 def main():
     folder = spice.workdir() / "margin"
 
-    # The detector bench runs for over three minutes, longer than all the band runs on two
-    # workers, so it starts first beside them.
+    # The detector bench runs for over three minutes, longer than all the band runs together,
+    # so it starts first beside them.
     bands = fit_jobs()
     for job in bands:
         job["folder"] = str(folder / "bands")
