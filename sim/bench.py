@@ -3,6 +3,7 @@
 import os
 import sys
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 
 from sim import spice
 from sim.modes import MODES
@@ -59,9 +60,15 @@ def fitted_loop(folder, measured):
     _, fitted = fit.shared_fit(folder / "fit", count=max(2, os.cpu_count() // 2))
     fit.save(fitted, folder / "fit.json")
     pumped = model.pump_figures_at(folder / "pump")
-    params = model.parameters(folder / "model", fitted, pumped)
+
+    # The model's detector bench takes minutes and only the deviation needs it, so it runs
+    # beside the lock runs instead of ahead of them.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        made = pool.submit(model.parameters, folder / "model", fitted, pumped)
+        runs = loop.lock_runs(folder / "loop", list(MODES), loop.corner_blocks(pumped), fitted)
+        params = made.result()
     found = {}
-    for mode, figures in loop.lock_runs(folder / "loop", list(MODES), loop.corner_blocks(pumped), fitted).items():
+    for mode, figures in runs.items():
         found.update(figures)
         found[f"{mode}_model_dev_pct"] = max(
             model.deviation(params, mode, loop.record(folder / "loop", mode, run),

@@ -266,8 +266,8 @@ def parameters(folder, fit_result, pump_figures, benches=None):
         raise ModelError(f"the oscillator fit is from {fit_result['corner']}, not {corner['name']}")
     curves = {side: band_curves(fit_result["modes"][side]["bands"]) for side in ("lo", "hi")}
     if benches is None:
-        benches = dict(zip(("vtmon", "detector"), spice.parallel(
-            _bench_job, [("vtmon", folder / "vtmon"), ("detector", folder / "detector")], count=2)))
+        benches = spice.shared("detector_vtmon", lambda: dict(zip(("vtmon", "detector"), spice.parallel(
+            _bench_job, [("vtmon", folder / "vtmon"), ("detector", folder / "detector")], count=2))))
     for key in ("filter_r_kohm", "filter_c1_pf", "filter_c2_pf", "hold_ohm"):
         if key not in pump_figures or not pump_figures[key] > 0:
             raise ModelError(f"the pump figures hold no positive {key}")
