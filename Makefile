@@ -49,9 +49,10 @@ bank: build/bank/bank.gds
 	print("bank area", area and round(area), "um2, extracted wiring", wiring and round(wiring, 1), "fF")'; \
 	exit $$status
 
-# Not built yet: listed in signoff/pending.
+# jitter by source, high and low mode, then the high mode's phase noise plot from the same run
 budget:
-	@echo "make $@: not built yet (signoff/pending)" >&2; exit 1
+	CORNER=$(CORNER) $(PYTHON) -m sim.noise
+	$(PYTHON) -m model.noise_plot build/runs/$(CORNER)/noise/budget_hi.json doc/plots/phase_noise_hi.png
 
 # doc/datasheet.md from its template and the figures file
 datasheet:

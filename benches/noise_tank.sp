@@ -1,0 +1,95 @@
+tank noise at the primary and varactor gate noise, core devices at their operating point
+.include header.spice
+.include cells.spice
+.include params.spice
+
+* params: mode b0-b4 t0-t3 vtune load f0
+.option method=trap
+.csparam f0={f0} f1={f0*1.001}
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias ibias 0 50u
+
+* controls
+Vb0 b0 0 {vdd*b0}
+Vb1 b1 0 {vdd*b1}
+Vb2 b2 0 {vdd*b2}
+Vb3 b3 0 {vdd*b3}
+Vb4 b4 0 {vdd*b4}
+Vm mode 0 {vdd*mode}
+Vt0 t0 0 {vdd*t0}
+Vt1 t1 0 {vdd*t1}
+Vt2 t2 0 {vdd*t2}
+Vt3 t3 0 {vdd*t3}
+Vtune vtune 0 {vtune}
+
+* tank and core
+XL p_p p_n s_p s_n coils
+XB bank_p bank_n s_p s_n b0 b1 b2 b3 b4 mode vdd vss bank
+XC p_p p_n s_p s_n vtune t0 t1 t2 t3 ibias vdd vss vco_core
+
+* estimated wiring to the bank, as in analog/vco.spice
+RWP p_p bank_p r={0.5*res_rpara} tc1=0.00353
+RWN p_n bank_n r={0.5*res_rpara} tc1=0.00353
+XCWP bank_p vss cparasitic c=8f
+XCWN bank_n vss cparasitic c=8f
+XCSP s_p vss cparasitic c=12f
+XCSN s_n vss cparasitic c=12f
+
+* divider A as the load
+.if (load == 1)
+Vddd vddd 0 {vdd}
+Xdiv p_p p_n q_p q_n ibd vddd vss div2_cml_a
+Ibd vddd ibd 50u
+Cqp q_p 0 20f
+Cqn q_n 0 20f
+.else
+Cldp p_p 0 25f
+Cldn p_n 0 25f
+.endif
+
+* Sources that return the pairs' differential gm current, set from the operating point
+* below. The NMOS gates sit on the opposite drains, the PMOS gates on their coupling
+* networks (xc.gpp, xc.gpn). Capacitances, Miller terms and output conductances stay in
+* place, and the common mode is left alone so it cannot go unstable.
+Gcn p_p p_n p_p p_n 0
+Gcp p_p p_n xc.gpn xc.gpp 0
+
+* 1 A differential test current into p_p, out of p_n
+Itest p_n p_p dc 0 ac 1
+
+* common mode of each varactor section's gate pair
+Eg1 og1 0 poly(2) xc.gvp1 0 xc.gvn1 0 0 0.5 0.5
+Eg2 og2 0 poly(2) xc.gvp2 0 xc.gvn2 0 0 0.5 0.5
+Eg3 og3 0 poly(2) xc.gvp3 0 xc.gvn3 0 0 0.5 0.5
+Eg4 og4 0 poly(2) xc.gvp4 0 xc.gvn4 0 0 0.5 0.5
+
+.control
+set num_threads=1
+op
+let gm_n = @n.xc.xnp.nsg13_lv_nmos[gm]
+let gm_p = @n.xc.xpp.nsg13_lv_pmos[gm]
+let g_n = gm_n / 2
+let g_p = gm_p / 2
+alter @gcn[gain] = g_n
+alter @gcp[gain] = g_p
+set filetype=ascii
+noise v(p_p, p_n) Itest lin 2 $&f0 $&f1 1
+setplot noise1
+write noise_tank.raw
+noise v(og1) Itest dec 5 1e3 1e9
+setplot noise3
+write noise_gate1.raw
+noise v(og2) Itest dec 5 1e3 1e9
+setplot noise5
+write noise_gate2.raw
+noise v(og3) Itest dec 5 1e3 1e9
+setplot noise7
+write noise_gate3.raw
+noise v(og4) Itest dec 5 1e3 1e9
+setplot noise9
+write noise_gate4.raw
+.endc
+.end

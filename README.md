@@ -74,7 +74,7 @@ which every settling verdict passed (`doc/notes/settle-fast-high-step.md`).
 | `pll_ctrl` through the stock flow: routing and antenna violations | 0, 0 | 0, 0 |  |  | `flow` |
 | Its worst setup / hold slack at the slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 |  |  | `flow` |
 | Its worst setup / hold slack at the fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | `flow` |
-| Integrated jitter, high mode (ps rms) | 1.5 or less | not built (noise budget) |  |  | `` |
+| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.82 |  |  | `noise` (not configured yet) |
 
 Mode selection is the wanted resonance's impedance over the largest other local maximum of |Z| between 1
 and 25 GHz, which also finds a damped mode whose phase never crosses zero, such as the low mode's
@@ -112,6 +112,92 @@ run. The settling run's rms is the wander of a noiseless run and is no jitter fi
 The plots `doc/plots/tuning_lo.png` and `doc/plots/tuning_hi.png` are drawn by `sim.fit.plot` from the
 fit that the `blocks` bench made at tt in the same run.
 
+### Noise budget
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an
+estimate from simulated sensitivities and device noise (`python3 -m sim.noise`, `make budget`). The jitter
+figures here come from one run of it at tt on this revision, from the schematic, with the oscillator fit
+taken from `build/fit/tt.json`. The loop is the fitted model of the bandwidth rows: the fit, the filter
+and pump benches and the detector's reset overlap at the corner, with the band and pump code from the
+calibration's arithmetic in Python (`sim.model.calibrate`). That arithmetic chose pump codes 23 (high)
+and 25 (low), where `pll_ctrl` stored 24 and 25 in the `blocks` run listed above. Each source becomes
+timing noise at the output, goes through the loop's own transfer function, and is integrated from 10 kHz
+to 100 MHz.
+
+| Source | Noise | Sensitivity and path to the output |
+|---|---|---|
+| Cross-coupled pairs | drain current noise of each device at 16 points of the cycle, its terminals held at the oscillator run's voltages (`noise_core.sp`) | impulse sensitivity, 1 / (1 + G) |
+| Tank, varactors, bank, divider load | .noise at the primary with the core's gm cancelled (`noise_tank.sp`), a stationary current | impulse sensitivity, 1 / (1 + G) |
+| Tail mirror, and the bias mirrored into it | .noise of the tail current with the primary held at its mean (`noise_tail.sp`) | slow part through the measured pushing, white part through the impulse sensitivity, 1 / (1 + G) |
+| Varactor gate bias | .noise of each section's gate pair (`noise_tank.sp`) | the whole Kvco on the noisiest section, an upper bound |
+| Pump, and the bias into it | .noise with both halves held on (`noise_pump.sp`), gated by the reset overlap (0.48 ns, 11.5 % of the period) | filter impedance, Kvco, 1 / (1 + G) |
+| Filter | .noise at vtune with the pump open (`noise_filter.sp`) | Kvco, 1 / (1 + G) |
+| Reference | the specification's floor, -150 dBc/Hz at 240 MHz | H |
+| Reference receiver | .noise of its self-biased first stage (`noise_refbuf.sp`) over the slope of the reference bench's 0.3 V sine | H |
+| Output buffer | .noise at its crossing (`noise_outbuf.sp`) over the slew of the oscillator run, both edges | none |
+| Detector, dividers, converter | estimated from sizes (below) | H, and 1 / (1 + G) for divider A |
+
+The impulse sensitivity comes from one transient of the oscillator bench at the lock point
+(`noise_isf.sp`). Twenty kicks of 3 fC on the primary, five cycles apart and each a twentieth of a cycle
+later in phase, step through the cycle, and lines through the zero crossings before and after each kick
+give its phase step. The peak is 3.9 rad/pC in both modes. For a sinusoidal tank that is one over the
+charge swing, which puts the tank at 0.31 pF (high) and 0.33 pF (low). The pushing is the frequency
+change between the mode's tail code and one code less in the oscillator bench, -28.4 MHz/mA (high) and
+-53.5 MHz/mA (low).
+
+| Source, estimate at tt (ps rms) | High mode | Share | Low mode | Share |
+|---|---|---|---|---|
+| Bias mirrored into the tail | 0.741 | 81.7 % | 0.860 | 83.6 % |
+| Pump | 0.169 | 4.2 % | 0.156 | 2.7 % |
+| Varactor gate bias (bound) | 0.168 | 4.2 % | 0.149 | 2.5 % |
+| Cross-coupled pairs | 0.153 | 3.5 % | 0.167 | 3.2 % |
+| Tail mirror | 0.134 | 2.7 % | 0.163 | 3.0 % |
+| Reference receiver | 0.092 | 1.3 % | 0.089 | 0.9 % |
+| Tank | 0.067 | 0.7 % | 0.060 | 0.4 % |
+| Filter | 0.065 | 0.6 % | 0.058 | 0.4 % |
+| Reference | 0.060 | 0.5 % | 0.058 | 0.4 % |
+| Divider B (from sizes) | 0.033 | 0.2 % | 0.146 | 2.4 % |
+| Detector (from sizes) | 0.028 | 0.1 % | 0.027 | 0.1 % |
+| Converter (from sizes) | 0.023 | 0.1 % | 0.027 | 0.1 % |
+| Divider A (from sizes) | 0.023 | 0.1 % | 0.037 | 0.2 % |
+| Divider by 5 or 8 (from sizes) | 0.019 | 0.1 % | 0.019 | 0.0 % |
+| Output buffer | 0.018 | 0.0 % | 0.025 | 0.1 % |
+| Bias into the pump | 0.010 | 0.0 % | 0.009 | 0.0 % |
+| Sum in power | 0.82 | | 0.94 | |
+
+The free-running oscillator comes out at -90.0 dBc/Hz at 1 MHz and -117.4 dBc/Hz at 10 MHz in the high
+mode (-93.3 and -121.0 in the low mode), mostly the bias block's slow noise, which the tail mirror
+multiplies by about 80 on its way from 50 uA to 4 mA. In the tail run that noise falls steeply only
+above about 10 MHz (1.5 nA/sqrt(Hz) at 1 MHz, 0.56 at 10 MHz and 0.035 at 100 MHz in the high mode), so
+it reaches the tail unfiltered across the loop's bandwidth. A filter between the bias and the tail
+mirror is where the budget has the most to gain.
+
+Five sources are estimated from sizes and not simulated, and are labelled so in every output. The CML
+latches of dividers A and B regenerate at their balanced point and the flip-flops of the detector and of
+the divider by 5 or 8 have no stable operating point at their crossing, so `.noise` has none to start
+from. No `.noise` deck for the converter's crossing is written yet. Each of their nodes is taken at
+3 kT/C (twice that across a differential pair) over the slew, with the slew of divider A, divider B and
+the converter read from the oscillator run and 30 V/ns for the CMOS edges elsewhere.
+
+| Estimated source | Stages | Node capacitance | Edge jitter, high / low (fs rms) |
+|---|---|---|---|
+| Detector and pump switch drivers | 8 | 5 fF | 149 / 149 |
+| Divider A | 2 | 20 fF a side | 141 / 176 |
+| Divider B | 2 | 20 fF a side | 177 / 816 |
+| Converter | 3 | 5 fF | 126 / 148 |
+| Divider by 5 or 8 | 4 | 5 fF | 105 / 105 |
+
+Two effects are left out. The pairs' flicker counts only through the cycle's mean of sensitivity times
+its amplitude, without its conversion through the varactors' dependence on the swing, and the varactor
+gate term takes the whole Kvco on one section because the sections' shares are not measured. The run
+took 718 CPU seconds (12 minutes, 8 minutes of wall time on two workers) at tt. The settling run's
+wander is that of a noiseless run and is not part of this budget.
+
+`doc/plots/phase_noise_hi.png` shows the high mode's phase noise by source at 7.68 GHz from the same run,
+drawn by `python3 -m model.noise_plot` from the run's `build/runs/tt/noise/budget_hi.json`.
+
+![phase noise by source, high mode](doc/plots/phase_noise_hi.png)
+
 ## Using it
 
 | Command | What it does |
@@ -124,10 +210,9 @@ fit that the `blocks` bench made at tt in the same run.
 | `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
 | `make bank` | Draws the bank into `build/bank/bank.gds` (`layout/bank.py`, run with `$PYTHON_EXE`, which holds KLayout and the kit's PCells), runs `signoff run signoff/bank.toml` (DRC with the kit's deck, LVS, extraction, `bank_ac` at every corner on the extracted netlist) and prints the area and the extracted wiring capacitance. |
 | `make flow` | Takes `pll_ctrl` through the stock OpenROAD flow into `build/flow/`. `python3 -m sim.flow` runs the same script and prints the figures read from the flow's reports, and `--reports DIR` reads those of an earlier run. |
+| `make budget` | Runs the noise budget at the typical corner (`python3 -m sim.noise`), prints the integrated jitter of both modes and each source's share, and draws `doc/plots/phase_noise_hi.png` from the same run. It reads the fit in `build/fit/` and fits the oscillator first where there is none. |
 | `make datasheet` | Writes `doc/datasheet.md` from `doc/datasheet.in.md` and the figures in `doc/results.toml` (`sim/datasheet.py`), each figure labelled model, schematic or extracted with its run. A figure without its label or run fails. |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS. |
-
-`make budget` belongs to a part that is not built yet and stops with an error that says so.
 
 `make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.2 us at roughly 8 hours
 (low mode) and 12 hours (high mode) of one core.
@@ -230,6 +315,9 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 | `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
 
+The `noise` bench (`python3 -m sim.noise`, command, typical corner) is written and prints
+`hi_jitter_ps`, but `signoff/pll.toml` does not run it yet, so the jitter rows stay on the pending list.
+
 Beside the locked rows, the configuration holds the project's own rows: bandwidth and phase margin over
 the whole lock window in both modes, the settling run's rms (3 ps at most), and `wide_in_lock` at every
 corner. One planted fault is configured, the band search stepping the wrong way, which the logic bench
@@ -304,7 +392,7 @@ and pump deck runs a case again only while the skew that cancels its charge move
 | `analog/` | one SPICE subcircuit per leaf block, and the levels `vco`, `osc_div` (bias, oscillator, CML dividers and buffer as wired in the loop) and `pll` |
 | `benches/` | ngspice decks; `benches/behav/` holds the behavioural oscillator and dividers of the settling run and the wrapper that runs `pll_ctrl` in it through d_cosim |
 | `sim/` | ngspice runner, measurements, oscillator fit, lock runs, the mode table (`modes.py`) |
-| `model/` | tank equations, loop equations, the real-number loop in SystemVerilog |
+| `model/` | tank equations, loop equations, the real-number loop in SystemVerilog, the noise budget and its plot |
 | `rtl/`, `rtl/tb/` | `pll_ctrl` and its testbenches |
 | `layout/` | the bank's KLayout script and the script that draws `doc/plots/bank_layout.png` from its GDS |
 | `signoff/` | configurations, locked limits, pending list |
