@@ -74,7 +74,7 @@ which every settling verdict passed (`doc/notes/settle-fast-high-step.md`).
 | `pll_ctrl` through the stock flow: routing and antenna violations | 0, 0 | 0, 0 |  |  | `flow` |
 | Its worst setup / hold slack at the slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 |  |  | `flow` |
 | Its worst setup / hold slack at the fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | `flow` |
-| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.82 |  |  | `noise` (not configured yet) |
+| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.82 |  |  | `noise` |
 
 Mode selection is the wanted resonance's impedance over the largest other local maximum of |Z| between 1
 and 25 GHz, which also finds a damped mode whose phase never crosses zero, such as the low mode's
@@ -314,14 +314,27 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 | `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
-
-The `noise` bench (`python3 -m sim.noise`, command, typical corner) is written and prints
-`hi_jitter_ps`, but `signoff/pll.toml` does not run it yet, so the jitter rows stay on the pending list.
+| `noise` | command (`python3 -m sim.noise`), typical corner | integrated jitter of both modes from 10 kHz to 100 MHz and each source's share, an estimate from simulated sensitivities and device noise (Noise budget, above) |
+| `bank_stress` | command (`python3 -m sim.stress`), fast corner | largest gate-source or gate-drain voltage and largest forward and reverse junction bias of the mode switch and of the bit 4 switch, both modes, codes 0 and 31, vtune 0.3 and 0.9 V, over a short run of the oscillator bench |
 
 Beside the locked rows, the configuration holds the project's own rows: bandwidth and phase margin over
-the whole lock window in both modes, the settling run's rms (3 ps at most), and `wide_in_lock` at every
-corner. One planted fault is configured, the band search stepping the wrong way, which the logic bench
-must catch.
+the whole lock window in both modes, the settling run's rms (3 ps at most), `wide_in_lock` at every
+corner, and the bank's switches at the fast corner (gate oxide 1.32 V at most, forward junction bias
+0.3 V at most). The oxide rows take gate-source and gate-drain, because a closed switch's gate rises
+above its bulk with an inverted channel under it (doc/notes/bank-switch-stress.md).
+
+Four planted faults are configured, each a patch applied to a copy whose first lines say it is a
+deliberate test bug.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Band search stepping the wrong way | `tests/faults/logic_search_direction.patch` | one case of the logic bench (`python3 -m sim.logic --case cold_start_lo --strict`) |
+| The filter's C1 at half its value | `tests/faults/filter_c1_half.patch` | the model's bandwidth and phase margin rows at tt on a short band fit (`python3 -m sim.margin`), phase margin 50.3 / 51.2 degrees against 55 |
+| The mode switch's gate driven from the inverted mode line | `tests/faults/mode_gate_inverted.patch` | start-up in the wanted mode at tt (`python3 -m sim.osc --startup`), where the high mode starts at 4.95 GHz |
+| The bank's bit 4 capacitors drawn at 1.92 um instead of 2.71 um | `tests/faults/bank_msb_half.patch` | LVS in `signoff/bank.toml` |
+
+The first three are short own checks rather than a rerun of the bench that holds the row, because
+signoff reruns that bench at every corner of the row, hours of CPU for the `blocks` bench.
 
 ### Drawn bank
 

@@ -175,7 +175,7 @@ schematic, so no loop figure is extracted.
 | Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 8.9 / 13.8 | 12.1 / 20.0 | schematic | `loop`, 2c00242 |
 | Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | 0.60 | schematic | `loop`, 2c00242 |
 | Model against transistors, low / high (%) | 20 or less | 6.7 / 8.1 | 11.1 / 11.6 | **13.9 / 77.8** | model | `loop`, 2c00242 |
-| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms) | 1.5 or less | not built (noise budget) |  |  |  |  |
+| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.82 |  |  | schematic | `noise`, noise_tt |
 
 The lock rows use two runs of each mode. The settling run keeps the reference, detector, pump, filter
 and bias in transistors, with the oscillator and dividers as a phase integrator fitted to the oscillator
@@ -243,6 +243,8 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 - 20c5765: `make flow` (the stock OpenROAD flow, OpenRCX extraction), recorded at commit 20c5765. The logic and the flow's configuration have not changed since.
 - model_tt: `make model CORNER=tt` on commit 4f01e8a, on an oscillator fit at tt made earlier and not refitted. It ran the step runs and then stopped, because no loop run at tt had left transistor records for the deviation.
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The circuits have not changed since.
+- budget: `make budget` at tt.
+- noise_tt: `python3 -m sim.noise` at tt, outside signoff, on commit 4f01e8a with the noise budget added (this revision's circuits). An estimate from simulated sensitivities and device noise, not a measured jitter.
 - 522bf85: `sim.fit.plot` on the fit that the `blocks` bench made at tt, committed at 522bf85.
 
 ## Plots
@@ -267,7 +269,9 @@ Frequency against vtune of the measured high-mode bands at tt (schematic, run 52
 
 Layout of the bank and mode switch, drawn by `layout/plot_bank.py` from the GDS of `layout/bank.py` (extracted, run 3093b47).
 
-The phase-noise plot of the high mode (`doc/plots/phase_noise_hi.png`) is not built yet, because the noise budget is not built.
+![phase noise hi](plots/phase_noise_hi.png)
+
+Phase noise of the high mode at tt, estimated from .noise and the impulse sensitivity function by the noise budget (`make budget`) (schematic, run budget).
 
 ## Open items
 
