@@ -1,6 +1,6 @@
 """Oscillator gain per band and mode frequencies at one corner, written to build/fit/<corner>.json.
 
-Keys: corner, levels, modes.<lo|hi>.{target_hz, fmin_hz, fmax_hz, bands.<code>.{vtune, f_hz, f0_hz, kvco_hz_v}, code, vtune_at_target, f0_hz, kvco_hz_v}."""
+Keys: corner, levels, modes.<lo|hi>.{target_hz, fmin_hz, fmax_hz, bands.<code>.{vtune, f_hz, f0_hz, kvco_hz_v}, code, settling_ratio, vtune_at_target, f0_hz, kvco_hz_v}."""
 
 import json
 import sys
@@ -16,6 +16,13 @@ FINE_TUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
 # The swing and the AC-coupled bias nodes are still settling 3 ns after the kick, which reads
 # about 0.07 % high in the high mode at tt. The fitted bands are measured later.
 FINE_TIME = {"tmeas": "6n", "tstop": "7.4n"}
+
+# The core's AC-coupled bias nodes and its tail mirror go on settling for tens of nanoseconds
+# after the kick, and move the frequency by up to 0.2 % from 6 to 40 ns. One run per mode, at
+# the middle chosen band and vtune 0.6, reads the settled frequency, and every band of the mode
+# is scaled by its ratio to the same run read at 6 ns.
+SETTLED_TIME = {"tmeas": "40n", "tstop": "41.4n"}
+SETTLED_TUNE = 0.6
 TARGET = {name: entry.target_hz for name, entry in MODES.items()}
 NEIGHBOURS = 1
 
@@ -81,22 +88,44 @@ def shared_fit(workdir, count=None):
     return coarse, spice.shared("fit", lambda: fit(workdir, coarse=coarse, count=count))
 
 
+def settled_job(mode, code):
+    job = osc.osc_job(mode, code, SETTLED_TUNE, **SETTLED_TIME)
+    job["name"] += "_settled"
+    return job
+
+
+def settling_ratio(fine, mode, code):
+    """Settled frequency over the frequency read at FINE_TIME, same band and vtune."""
+    early = osc.osc_job(mode, code, SETTLED_TUNE)["name"]
+    late = settled_job(mode, code)["name"]
+    return (osc.checked(fine[late], late, "freq_ghz")
+            / osc.checked(fine[early], early, "freq_ghz"))
+
+
+def scaled(table, ratio):
+    return {code: [(v, f * ratio, swing) for v, f, swing in row] for code, row in table.items()}
+
+
 def fit(workdir, coarse=None, count=None):
     """The fit at this corner, on count workers. coarse holds the oscillator bench's band runs
     where they exist."""
     if coarse is None:
         coarse = osc.measure(workdir / "coarse", coarse_jobs(), count)
-    fine_jobs, chosen = [], {}
+    settled_jobs, fine_jobs, chosen = [], [], {}
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)
         chosen[mode] = nearest_codes(table, TARGET[mode])
+        settled_jobs.append(settled_job(mode, chosen[mode][len(chosen[mode]) // 2]))
         fine_jobs += [osc.osc_job(mode, c, v, **FINE_TIME) for c in chosen[mode] for v in FINE_TUNE]
-    fine = osc.measure(workdir / "fine", fine_jobs, count)
+    # the long runs first, so the pool finishes together
+    fine = osc.measure(workdir / "fine", settled_jobs + fine_jobs, count)
 
     modes = {}
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)
         table.update(osc.band_table(fine, mode, chosen[mode], FINE_TUNE))
+        ratio = settling_ratio(fine, mode, chosen[mode][len(chosen[mode]) // 2])
+        table = scaled(table, ratio)
         bands = {}
         for code in sorted(table):
             samples = table[code]
@@ -106,7 +135,7 @@ def fit(workdir, coarse=None, count=None):
         code, vtune = choose_band({c: table[c] for c in chosen[mode]}, TARGET[mode])
         every = [f for samples in table.values() for _, f, _ in samples]
         modes[mode] = {"target_hz": TARGET[mode], "fmin_hz": min(every), "fmax_hz": max(every),
-                       "bands": bands, "code": code,
+                       "bands": bands, "code": code, "settling_ratio": ratio,
                        "vtune_at_target": vtune, "f0_hz": bands[str(code)]["f0_hz"],
                        "kvco_hz_v": bands[str(code)]["kvco_hz_v"]}
     return {"corner": spice.corner_name(), "levels": "schematic", "modes": modes}

@@ -92,3 +92,25 @@ def test_tune_for_finds_the_crossing_of_a_known_curve():
     falling = lambda vtune: 4.8e9 - 150e6 * (vtune - 0.6)
     assert tune_for(falling, 4.815e9, 0.3, 0.9) == pytest.approx(0.5, abs=1e-9)
     assert tune_for(curve, 5.2e9, 0.3, 0.9) is None
+
+
+def test_settling_ratio_scales_every_band_of_the_mode():
+    early = osc.osc_job("hi", 16, fit.SETTLED_TUNE)["name"]
+    late = fit.settled_job("hi", 16)["name"]
+    assert early != late
+    runs = {early: {"freq_ghz": 7.680}, late: {"freq_ghz": 7.664}}
+    ratio = fit.settling_ratio(runs, "hi", 16)
+    assert ratio == pytest.approx(7.664 / 7.680)
+    table = fit.scaled({16: quadratic(7.68e9, 3e8, 0), 17: quadratic(7.6e9, 3e8, 0)}, ratio)
+    assert table[16][1][1] == pytest.approx(7.664e9)
+    assert table[17][1][1] == pytest.approx(7.6e9 * ratio)
+    assert table[17][1][2] == 0.8
+
+
+def test_settling_ratio_needs_both_runs():
+    early = osc.osc_job("lo", 12, fit.SETTLED_TUNE)["name"]
+    with pytest.raises(KeyError):
+        fit.settling_ratio({early: {"freq_ghz": 4.8}}, "lo", 12)
+    late = fit.settled_job("lo", 12)["name"]
+    with pytest.raises(SimulationError):
+        fit.settling_ratio({early: {"freq_ghz": 4.8}, late: {"amp_diff": 0.8}}, "lo", 12)

@@ -35,6 +35,20 @@ slow the same drift goes the other way, +0.13 % from 5 to 50 ns (see the note on
 settling drift).
 
 ## Fix
-Not made yet. The cure is a bias network in the core that settles within a few nanoseconds of the
-kick, so that the fit, the ten-cycle run and the settled oscillator agree. Reading the fit at 45 ns
-instead would cost about six times its runs in every CI run. The row stays listed as pending.
+The fit now reads one band of each mode once more after 40 ns, at the middle of the bands it chose and
+vtune 0.6 V, and scales every band of the mode by the ratio of that settled frequency to the same run
+read at 6 ns (`SETTLED_TIME` in `sim/fit.py`). That adds two runs of 41 ns to the fit's 78 short ones
+at each corner. At fast the ratio came out at 0.99807 in the high mode and 1.00078 in the low mode, and
+at slow 1.00115 and 1.00087, which are the ten-cycle runs' fit offsets of the clean-clone run of
+2c00242 (-0.207, 0.084, 0.107 and 0.087 %) within 0.02 %.
+
+The ten-cycle run of the high mode at fast on the new fit (`sim.loop.ten_cycle_run`, schematic, the step
+counted from zero static error) then sat 0.012 % under the fit. It corrected 112.8 ps against 120.1 ps
+from the loop equations, and the model deviated from it by 9.4 %.
+
+A bias network that settles within a few nanoseconds is still the better cure, because the ten-cycle
+run must wait 50 ns for the drift before it closes the loop. Lower bias resistors alone (ladder and
+PMOS gate divider at a tenth and a quarter of their values, varactor and PMOS gate resistors at a
+quarter) settled the bias nodes by 15 ns in `osc.sp` at fast, but the frequency still fell 0.13 % from
+5 to 45 ns while the core's mirror gate, which carries about 80 times the diode's gate area, crept for
+tens of nanoseconds. The lower varactor gate resistors also moved the high mode up by 0.9 %.

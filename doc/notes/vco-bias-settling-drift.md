@@ -34,3 +34,6 @@ network that settles in a few nanoseconds is the better cure and is left to the 
 At fast the drift goes the other way. The oscillator bench in the high mode (band 16, vtune 0.635 V,
 schematic) read 7.68083 GHz from 5 ns and 7.66391 GHz from 45 ns, 0.22 % lower, which is the -0.207 %
 fit offset of the high mode at fast (see the note on the model against the ten-cycle run there).
+
+The fit now scales each mode's bands by the ratio of a settled reading after 40 ns to the reading at
+6 ns, from one extra run a mode (see the note on the model against the ten-cycle run, high mode at fast).
