@@ -10,7 +10,7 @@ SIGNOFF_JOBS ?= 96
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: loop fit tank model logic modes flow budget bank datasheet test check signoff clean
+.PHONY: loop fit tank model logic modes flow crossings budget bank datasheet test check signoff clean
 
 loop:
 	CORNER=$(CORNER) $(PYTHON) -m sim.loop --mode $(MODE) $(if $(filter 1,$(FULL)),--full)
@@ -30,6 +30,10 @@ logic:
 # pll_ctrl through the stock OpenROAD flow, into build/flow
 flow:
 	./flow/run.sh
+
+# each block's shortest bench at the crossings of sim/crossings.toml, into doc/crossings.md
+crossings:
+	nice -n 19 $(PYTHON) -m sim.crossings
 
 # rtl/pll_modes_pkg.sv from the mode table
 modes:

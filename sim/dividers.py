@@ -190,7 +190,7 @@ def _one_run(job):
     return run_chain(folder, *rest) if kind == "chain" else start_ok(folder, *rest)
 
 
-def figures(workdir, tops_hz):
+def figures(workdir, tops_hz, count=None):
     """Division, swing, duty and currents of the chain in both modes.
 
     Each mode runs at its target for the output rows and at its top (tops_hz, the oscillator
@@ -204,7 +204,7 @@ def figures(workdir, tops_hz):
     jobs = [("chain", workdir / name, mode, input_hz) for name, mode, input_hz in runs]
     jobs += [("start", workdir / f"start_{index}", sel8, state, start_clock_hz)
              for index, (sel8, state) in enumerate(START_STATES)]
-    answers = spice.parallel(_one_run, jobs)
+    answers = spice.parallel(_one_run, jobs, count=count)
     results = dict(zip([name for name, *_ in runs], answers[:len(runs)]))
 
     found = {}

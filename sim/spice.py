@@ -18,6 +18,7 @@ OSDI = KIT / "libs.tech/ngspice/osdi"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LIMITS = ROOT / "signoff/pll.limits.toml"
 CONFIG = ROOT / "signoff/pll.toml"
+CROSSINGS = ROOT / "sim/crossings.toml"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
@@ -33,9 +34,18 @@ class SimulationError(RuntimeError):
     pass
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
+def corners(path=LIMITS):
+    with open(path, "rb") as handle:
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def crossings():
+    """Corners outside signoff, at the crossings of the specification's ranges."""
+    found = corners(CROSSINGS)
+    clash = sorted(set(found) & set(corners()))
+    if clash:
+        raise SimulationError(f"{CROSSINGS} names signoff corners {clash}")
+    return found
 
 
 def corner_name():
@@ -43,11 +53,13 @@ def corner_name():
 
 
 def corner():
-    """The corner as signoff sets it, or as the locked limits give it."""
+    """The corner as signoff sets it, or as the locked limits or the crossings give it."""
     name = corner_name()
     table = corners()
     if name not in table:
-        raise SimulationError(f"unknown corner {name!r}; the limits define {sorted(table)}")
+        table.update(crossings())
+    if name not in table:
+        raise SimulationError(f"unknown corner {name!r}; the limits and crossings define {sorted(table)}")
     entry = dict(table[name])
     if os.environ.get("SIGNOFF_VDD"):
         entry["vdd"] = float(os.environ["SIGNOFF_VDD"])
