@@ -19,6 +19,9 @@ STEPPING = ("gmin stepping failed",)
 
 EDGES = {"bottom": (31, 0.3), "top": (0, 0.9)}
 
+# the carry into bit 4, whose step is twice the mean step
+OVERLAP_PAIR = (15, 16)
+
 
 @dataclass(frozen=True)
 class Row:
@@ -96,6 +99,15 @@ def oscillator(folder, found):
         runs = [osc.startup_job(mode, code, kick)["name"] for code in osc.STARTUP_CODES for kick in (1, 2)]
         figures[f"{mode}_startup_ok"] = float(all(osc.startup_ok(results[n], mode, n) for n in runs))
     return figures
+
+
+def band_overlap(folder, found):
+    """Overlap of the pair at the carry into bit 4 in both modes."""
+    jobs = [osc.osc_job(mode, code, vtune) for mode in osc.MODES for code in OVERLAP_PAIR
+            for vtune in osc.TUNE]
+    results = osc.measure(folder, jobs, count=1)
+    return {f"{mode}_overlap_pct": osc.overlap(osc.band_table(results, mode, codes=OVERLAP_PAIR),
+                                                (OVERLAP_PAIR,))[0] for mode in osc.MODES}
 
 
 def divider_chain(folder, found):
@@ -229,6 +241,11 @@ BLOCKS = (
           "`pfd_cp.sp` once, without mismatch", detector_and_pump, (
               Row("static_phase_error_ps", "Static phase error (ps)", high=30, digits=1),
               Row("wide_in_lock", "Wide flag in lock", high=0, kind="flag"),
+          )),
+    Block("Band overlap", "vco_core, coils, bank",
+          "`osc.sp` at codes 15 and 16 over 0.3, 0.6 and 0.9 V", band_overlap, (
+              Row("lo_overlap_pct", "Overlap of bands 15 and 16, low (% of a step)", low=30, digits=1),
+              Row("hi_overlap_pct", "Overlap of bands 15 and 16, high (% of a step)", low=30, digits=1),
           )),
 )
 
