@@ -149,17 +149,17 @@ def filter_values(folder, found):
 
 
 def reference_receiver(folder, found):
-    printed = spice.run("refbuf.sp", folder)
+    printed = spice.run("refbuf.sp", folder, may_fail=STEPPING)
     return required(printed, ("refbuf_duty_pct", "refbuf_delay_ps", "refbuf_power_uw"), "refbuf")
 
 
 def window_monitor(folder, found):
-    return model.vtmon_figures(folder)
+    return model.vtmon_figures(folder, may_fail=STEPPING)
 
 
 def bias_start(folder, found):
     """Start-up from the supply ramp in the high mode, whose currents are the larger."""
-    printed = spice.run("bias_start.sp", folder, params={"mode": 1})
+    printed = spice.run("bias_start.sp", folder, params={"mode": 1}, may_fail=STEPPING)
     return required(printed, ("start_us", "core_sink_ua", "divider_source_ua", "pump_reference_ua",
                               "bias_power_uw"), "bias_start")
 
@@ -412,11 +412,12 @@ def main(argv):
     commit = commit_name()
     start = cpu_seconds()
     results = {}
-    for name in SIGNOFF_CORNERS:
-        results[name] = run_corner(name, [b for b in BLOCKS if b.at_signoff])
-    # The document is written again after each crossing, so an interrupted run leaves its figures.
-    for name in crossings:
-        results[name] = run_corner(name, BLOCKS)
+
+    # The document is written after each corner, so an interrupted run leaves its figures.
+    runs = [(name, BLOCKS) for name in crossings]
+    runs += [(name, [b for b in BLOCKS if b.at_signoff]) for name in SIGNOFF_CORNERS]
+    for name, blocks in runs:
+        results[name] = run_corner(name, blocks)
         seconds = cpu_seconds() - start
         options.output.write_text(document(results, crossings, commit, seconds))
     print(f"written {options.output}, {seconds / 60:.1f} CPU minutes")

@@ -192,9 +192,9 @@ CAL_PACKAGE = spice.ROOT / "rtl" / "pll_cal_pkg.sv"
 STEPPING = ("gmin stepping failed",)
 
 
-def vtmon_figures(folder):
+def vtmon_figures(folder, may_fail=()):
     """vtmon thresholds and the vmid level from a DC sweep of the comparators."""
-    found = spice.run("vtmon_dc.sp", Path(folder))
+    found = spice.run("vtmon_dc.sp", Path(folder), may_fail=may_fail)
     names = ("vtmon_lo_v", "vtmon_hi_v", "vmid_v")
     missing = [name for name in names if name not in found]
     if missing:
