@@ -261,11 +261,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_corner(name, blocks):
-    """Every given block's bench at one corner: figures, or the error that stopped it."""
+def run_corner(name, blocks, result=None):
+    """The given blocks' benches at one corner, added to result: figures, or the error that
+    stopped a bench."""
     os.environ["CORNER"] = name
     base = spice.workdir() / "crossings"
-    found, errors, seconds = {}, {}, {}
+    result = result or {"figures": {}, "errors": {}, "seconds": {}}
+    found, errors, seconds = result["figures"], result["errors"], result["seconds"]
     for block in blocks:
         start = cpu_seconds()
         print(f"{name}: {block.name}", flush=True)
@@ -275,7 +277,11 @@ def run_corner(name, blocks):
             traceback.print_exc()
             errors[block.name] = str(error).strip().splitlines()[0][:200]
         seconds[block.name] = cpu_seconds() - start
-    return {"figures": found, "errors": errors, "seconds": seconds}
+    return result
+
+
+def ran(results, name, block):
+    return name in results and block.name in results[name]["seconds"]
 
 
 def block_verdict(block, result):
@@ -336,7 +342,7 @@ def block_section(block, results, crossing_names):
             band = None
         elif block.at_signoff:
             try:
-                band = spread(results.get(c, {}).get("figures", {}).get(row.figure)
+                band = spread(results[c]["figures"].get(row.figure) if ran(results, c, block) else None
                               for c in SIGNOFF_CORNERS)
                 compared = f"{shown(row, band[0])} to {shown(row, band[1])}"
             except CrossingError:
@@ -345,7 +351,7 @@ def block_section(block, results, crossing_names):
             band, compared = None, ""
         cells = []
         for name in crossing_names:
-            if name not in results:
+            if not ran(results, name, block):
                 cells.append("not run")
                 continue
             value = results[name]["figures"].get(row.figure)
@@ -356,7 +362,7 @@ def block_section(block, results, crossing_names):
                 text = f"_{text}_"
             cells.append(text)
         lines.append(f"| {row.label} | {compared} | " + " | ".join(cells) + " |")
-    verdicts = [block_verdict(block, results[name]) if name in results else ("not run", [])
+    verdicts = [block_verdict(block, results[name]) if ran(results, name, block) else ("not run", [])
                 for name in crossing_names]
     lines.append("| Verdict | | " + " | ".join(v for v, _ in verdicts) + " |")
     notes = [f"At `{name}` the block {verdict}: {'; '.join(reasons)}."
@@ -388,7 +394,7 @@ def document(results, crossings, commit, seconds):
              "|---|" + "---|" * len(names)]
     for block in BLOCKS:
         times.append(f"| {block.name} | " + " | ".join(
-            f"{results[n]['seconds'][block.name] / 60:.1f}" if n in results else "not run"
+            f"{results[n]['seconds'][block.name] / 60:.1f}" if ran(results, n, block) else "not run"
             for n in names) + " |")
     lines += ["## Run time", "", "CPU minutes of each bench at each crossing:", ""] + times + [""]
     return "\n".join(lines)
@@ -413,16 +419,19 @@ def main(argv):
     start = cpu_seconds()
     results = {}
 
-    # The document is written after each corner, so an interrupted run leaves its figures.
-    runs = [(name, BLOCKS) for name in crossings]
+    # The detector bench takes as long as the rest together, so it runs last, and the document
+    # is written after each step, so an interrupted run leaves its figures.
+    last = [b for b in BLOCKS if b.measure is detector_and_pump]
+    runs = [(name, [b for b in BLOCKS if b not in last]) for name in crossings]
     runs += [(name, [b for b in BLOCKS if b.at_signoff]) for name in SIGNOFF_CORNERS]
+    runs += [(name, last) for name in crossings]
     for name, blocks in runs:
-        results[name] = run_corner(name, blocks)
+        results[name] = run_corner(name, blocks, results.get(name))
         seconds = cpu_seconds() - start
         options.output.write_text(document(results, crossings, commit, seconds))
     print(f"written {options.output}, {seconds / 60:.1f} CPU minutes")
     failed = [(name, block.name, *block_verdict(block, results[name]))
-              for name in crossings for block in BLOCKS]
+              for name in crossings for block in BLOCKS if ran(results, name, block)]
     failed = [entry for entry in failed if entry[2] != "works"]
     for name, block, verdict, reasons in failed:
         print(f"{name}: {block} {verdict}: {'; '.join(reasons)}", file=sys.stderr)

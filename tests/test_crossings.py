@@ -112,7 +112,7 @@ BLOCK = Block("Test", "cell", "bench", None, (
 
 
 def result(figures, errors=None):
-    return {"figures": figures, "errors": errors or {}, "seconds": {}}
+    return {"figures": figures, "errors": errors or {}, "seconds": {"Test": 1.0}}
 
 
 def test_a_block_inside_its_limits_works():
@@ -142,3 +142,10 @@ def test_a_miss_is_bold_in_the_document():
     text = "\n".join(crossings.block_section(BLOCK, results, ["slow_cold"]))
     assert "| Bottom | 4.7 or less | **4.750** |" in text
     assert "| Verdict | | misses |" in text
+
+
+def test_a_block_not_run_is_marked_and_judged_by_nobody():
+    results = {"slow_cold": {"figures": {"fmin": 4.75}, "errors": {}, "seconds": {}}}
+    text = "\n".join(crossings.block_section(BLOCK, results, ["slow_cold", "fast_hot"]))
+    assert "| Bottom | 4.7 or less | not run | not run |" in text
+    assert "| Verdict | | not run | not run |" in text
