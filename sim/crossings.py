@@ -88,13 +88,14 @@ def oscillator(folder, found):
     results = osc.measure(folder, oscillator_jobs(), count=1)
     figures = {}
     for mode in osc.MODES:
-        edges = {}
+        edges, swings = {}, []
         for side, (code, vtune) in EDGES.items():
             name = osc.osc_job(mode, code, vtune)["name"]
             edges[side] = osc.checked(results[name], name, "freq_ghz")
-            figures[f"{mode}_{side}_swing_v"] = osc.checked(results[name], name, "amp_diff")
+            swings.append(osc.checked(results[name], name, "amp_diff"))
         figures[f"{mode}_fmin_ghz"] = edges["bottom"]
         figures[f"{mode}_fmax_ghz"] = edges["top"]
+        figures[f"{mode}_edge_swing_v"] = min(swings)
         figures[f"{mode}_mode_sel_db"] = osc.selection(results, mode)[0]
         runs = [osc.startup_job(mode, code, kick)["name"] for code in osc.STARTUP_CODES for kick in (1, 2)]
         figures[f"{mode}_startup_ok"] = float(all(osc.startup_ok(results[n], mode, n) for n in runs))
@@ -195,8 +196,8 @@ BLOCKS = (
               Row("hi_mode_sel_db", "Mode selection, high (dB)", low=6, digits=1),
               Row("lo_startup_ok", "Start-up in the low mode", low=1, kind=YES),
               Row("hi_startup_ok", "Start-up in the high mode", low=1, kind=YES),
-              Row("lo_bottom_swing_v", "Swing at the low-mode bottom (V)", low=osc.MIN_SWING),
-              Row("hi_top_swing_v", "Swing at the high-mode top (V)", low=osc.MIN_SWING),
+              Row("lo_edge_swing_v", "Smaller swing of the low-mode edges (V)", low=osc.MIN_SWING),
+              Row("hi_edge_swing_v", "Smaller swing of the high-mode edges (V)", low=osc.MIN_SWING),
           )),
     Block("Dividers and output buffer", "div2_cml_a, div2_cml, cml2cmos, div58, outbuf",
           "`div2.sp` at each mode's target and at the measured top plus 5 %, `div58.sp` from four "
@@ -275,9 +276,15 @@ def run_corner(name, blocks, result=None):
             found.update(block.measure(base / block.measure.__name__, found))
         except Exception as error:
             traceback.print_exc()
-            errors[block.name] = str(error).strip().splitlines()[0][:200]
+            errors[block.name] = error_text(error)
         seconds[block.name] = cpu_seconds() - start
     return result
+
+
+def error_text(error):
+    """The error on one line, with paths inside the project made relative to it."""
+    text = " ".join(line.strip() for line in str(error).strip().splitlines() if line.strip())
+    return text.replace(f"{spice.ROOT}/", "")[:300]
 
 
 def ran(results, name, block):

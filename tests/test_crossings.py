@@ -149,3 +149,10 @@ def test_a_block_not_run_is_marked_and_judged_by_nobody():
     text = "\n".join(crossings.block_section(BLOCK, results, ["slow_cold", "fast_hot"]))
     assert "| Bottom | 4.7 or less | not run | not run |" in text
     assert "| Verdict | | not run | not run |" in text
+
+
+def test_an_error_keeps_its_reason_on_one_line():
+    error = spice.SimulationError(f"{spice.ROOT}/build/runs/x/pump_filter.sp (exit 0):\n"
+                                  "Warning: singular matrix:  check node n1\n")
+    assert crossings.error_text(error) == ("build/runs/x/pump_filter.sp (exit 0): "
+                                           "Warning: singular matrix:  check node n1")
