@@ -72,6 +72,9 @@ def figures(results):
 
 
 def main():
+    # Short, but at normal priority beside the raised loop runs its runs waited past the bench's
+    # limit in the clean-clone run of 5612ba9, so it takes their priority.
+    spice.hurry(10)
     folder = Path(spice.workdir()) / "stress"
     results = osc.measure(folder, jobs())
     for key, value in figures(results).items():
