@@ -107,7 +107,8 @@ First review
        at the fast corner.
      - minor
      - Pull-up chosen so no gate sees more than 1.32 V at the largest swing.
-     - Not built yet as a bench: ``bank_stress`` in ``signoff/pending``.
+     - ``bank_stress`` at fast: the mode switch's largest gate-source or gate-drain voltage 1.27 V, the
+       bit 4 switch's 1.28 V (schematic, ``doc/notes/bank-switch-stress.md``).
 
 A second analysis of the tank ratio gave 1.37 to 1.53 for the winding sense we use, against 1.57 to 1.64
 from the four-node model. The difference is the open secondary's capacitance, so the tank is designed

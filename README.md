@@ -36,11 +36,12 @@ marked model come from the real-number loop and the loop equations, fitted to bl
 run at the same corner. Nothing below is extracted. The bank is drawn (Drawn bank, below), but the loop
 still simulates its schematic. A limit is the specification's unless it says "project".
 
-The figures come from two runs of `.ci/run` on a clean clone. The `blocks` rows are those of commit
-eba8418, because in the later run of commit 2c00242 the `blocks` bench timed out. Every other row is from
-2c00242, whose settling runs ended at 2.0 us. There the high mode at fast failed its settling verdict
-(drift 5.19 ps), so the settling runs end at 2.2 us again in this revision, as in the run of eba8418, in
-which every settling verdict passed (`doc/notes/settle-fast-high-step.md`).
+The figures come from one run of `.ci/run` on a clean clone of commit 5612ba9, whose circuits, benches
+and fit are this revision's. In that run the `bank_stress` bench waited at normal priority beside the
+raised loop runs past its 30-minute limit, so its rows ended without a value and the run without a
+verdict of its own rows (SIGNOFF FAIL). Every other row passed. The bench now runs at the loop runs'
+priority with their limit, and its rows below are from `signoff sim signoff/pll.toml bank_stress --corner
+fast` on this revision.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -49,32 +50,35 @@ which every settling verdict passed (`doc/notes/settle-fast-high-step.md`).
 | Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | `blocks` |
 | Mode selection, low / high (dB) | 6 or more | 17.6 / 40 | 17.2 / 40 | 17.9 / 40 | `blocks` |
 | Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | `blocks` |
-| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.82 / 3.17 | 2.91 / 3.00 | 3.04 / 3.19 | `blocks` |
-| Phase margin there, low / high (deg), model | 55 or more | 62.1 / 62.1 | 61.8 / 61.6 | 61.8 / 61.9 | `blocks` |
-| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.80 to 3.05 | 2.75 to 3.09 | 2.73 to 3.04 | `blocks` |
-| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 3.05 to 3.23 | 2.90 to 3.22 | 3.05 to 3.22 | `blocks` |
+| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.81 / 3.16 | 2.96 / 3.04 | 3.02 / 3.14 | `blocks` |
+| Phase margin there, low / high (deg), model | 55 or more | 62.1 / 62.1 | 61.7 / 61.6 | 61.8 / 61.9 | `blocks` |
+| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.81 to 3.05 | 2.76 to 3.09 | 2.73 to 3.04 | `blocks` |
+| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 3.05 to 3.23 | 2.91 to 3.22 | 3.05 to 3.22 | `blocks` |
 | Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 62.1 / 62.0 | 61.5 / 61.3 | 61.3 / 61.8 | `blocks` |
 | Pump code that `pll_ctrl` stored, low / high, model | 20 to 63 | 25 / 24 | 26 / 23 | 23 / 24 | `blocks` |
-| Lock time through both mode changes (us), model | 10 or less | 1.67 | 1.85 | 2.18 | `blocks` |
+| Lock time through both mode changes (us), model | 10 or less | 2.05 | 1.88 | 2.20 | `blocks` |
 | Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | `blocks` |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
 | Static phase error over 20 mismatch samples (ps) | 30 or less | 1.7 to 22.3 | 5.2 to 22.9 | 1.2 to 18.1 | `pfd_cp` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
-| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / **no** (settling run at 2.0 us) | `loop` |
-| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.38 / 1.46 | 1.09 / 1.09 | 1.30 / 1.44 | `loop` |
-| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.51 / 0.38 | 1.07 / 1.05 | 1.38 / 2.46 | `loop` |
-| Settling run's drift of block means, low / high (ps) | 5 or less | 0.41 / 0.41 | 2.76 / 2.70 | 0.99 / **5.19** | `loop` |
-| Ten-cycle correction over prediction, low / high (ps) | half or more | 92/100 / 95/105 | 91/86 / 96/89 | 85/105 / 121/122 | `loop` |
-| Loop's oscillator against the fit, low / high (%) | within 0.1 (repair goal) | 0.074 / -0.023 | 0.087 / 0.107 | 0.084 / -0.207 | `loop` |
-| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 8.9 / 13.8 | 12.1 / 20.0 | `loop` |
-| Low over high power | 0.60 or less (stretch) | 0.63 | 0.64 | 0.60 | `loop` |
-| Model against transistors, low / high (%) | 20 or less | 6.7 / 8.1 | 11.1 / 11.6 | 13.9 / **77.8** | `loop` |
+| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | `loop` |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.37 / 1.46 | 1.09 / 1.35 | 1.34 / 1.40 | `loop` |
+| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.30 / 0.33 | 0.67 / 0.92 | 1.10 / 1.52 | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less | 0.55 / 0.18 | 1.69 / 2.33 | 0.68 / 0.55 | `loop` |
+| Ten-cycle correction over prediction, low / high (ps) | half or more | 93/101 / 95/104 | 91/84 / 97/87 | 104/105 / 113/123 | `loop` |
+| Loop's oscillator against the fit, low / high (%) | within 0.1 (project) | -0.004 / -0.002 | 0.005 / 0.006 | -0.026 / -0.012 | `loop` |
+| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 8.9 / 13.9 | 12.1 / 20.0 | `loop` |
+| Low over high power | 0.60 or less (stretch) | 0.63 | 0.64 | 0.61 | `loop` |
+| Model against transistors, low / high (%) | 20 or less | 7.0 / 6.5 | 12.1 / 17.7 | 10.4 / 11.0 | `loop` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
 | `pll_ctrl` through the stock flow: routing and antenna violations | 0, 0 | 0, 0 |  |  | `flow` |
 | Its worst setup / hold slack at the slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 |  |  | `flow` |
 | Its worst setup / hold slack at the fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | `flow` |
-| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.82 |  |  | `noise` |
+| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.84 |  |  | `noise` |
+| Mode switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 | `bank_stress` |
+| Bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.28 | `bank_stress` |
+| Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.028 / 0.060 | `bank_stress` |
 
 Mode selection is the wanted resonance's impedance over the largest other local maximum of |Z| between 1
 and 25 GHz, which also finds a damped mode whose phase never crosses zero, such as the low mode's
@@ -109,6 +113,13 @@ taken against the free-running drift that the run measures before it closes the 
 from the static error that the settling run ended with. Power is the average supply power of the ten-cycle
 run. The settling run's rms is the wander of a noiseless run and is no jitter figure.
 
+The fit reads each band 6 ns after the oscillator bench's kick, while the core's AC-coupled bias and its
+tail mirror go on settling for tens of nanoseconds and move the frequency by up to 0.2 %. One more run a
+mode, at the middle chosen band and vtune 0.6 V, reads the settled frequency after 40 ns, and the fit
+scales every band of that mode by its ratio to the same run read at 6 ns (`sim/fit.py`). The ten-cycle
+runs, which close their loop at 50 ns, then sit on the fit's lock point
+(`doc/notes/model-agreement-fast-high.md`).
+
 The plots `doc/plots/tuning_lo.png` and `doc/plots/tuning_hi.png` are drawn by `sim.fit.plot` from the
 fit that the `blocks` bench made at tt in the same run.
 
@@ -116,8 +127,9 @@ fit that the `blocks` bench made at tt in the same run.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an
 estimate from simulated sensitivities and device noise (`python3 -m sim.noise`, `make budget`). The jitter
-figures here come from one run of it at tt on this revision, from the schematic, with the oscillator fit
-taken from `build/fit/tt.json`. The loop is the fitted model of the bandwidth rows: the fit, the filter
+figures here come from one run of it at tt outside signoff, from the schematic, on the oscillator fit of
+the revision before the fit's settled scaling (`build/fit/tt.json`). In the clean-clone run of 5612ba9,
+on the scaled fit, the bench gave 0.84 ps in the high mode and 0.94 ps in the low mode. The loop is the fitted model of the bandwidth rows: the fit, the filter
 and pump benches and the detector's reset overlap at the corner, with the band and pump code from the
 calibration's arithmetic in Python (`sim.model.calibrate`). That arithmetic chose pump codes 23 (high)
 and 25 (low), where `pll_ctrl` stored 24 and 25 in the `blocks` run listed above. Each source becomes
@@ -370,34 +382,32 @@ resistance above is that of its devices alone.
 
 ### CI time
 
-The last run of `.ci/run` on a clean clone (commit 2c00242), on this machine's 8 cores, took 107 minutes
-(6444 s) from start to verdict: 100 minutes for the sign-off's benches and 6 minutes for the planted fault.
-A settling run at half the step and an oscillator run of our own shared the machine for most of the first
-hour. That is over the 75 minutes we aim at (`ci_time` in `signoff/pending`), and the run ended SIGNOFF
-FAIL. The `blocks` bench waited at normal priority beside the raised loop runs until its detector run hit
-the runner's own 30-minute limit at every corner, and the high mode at fast failed its settling verdict at
-2.0 us.
+The last run of `.ci/run` on a clean clone (commit 5612ba9), on this machine's 8 cores, took 99 minutes
+(5935 s) from start to verdict: 94 minutes for the sign-off's benches and 5 minutes for the three planted
+faults of `signoff/pll.toml`, which run side by side. A settling run of our own at slow shared the
+machine for its first 25 minutes, and one at half the step at the lowest priority for the rest. The CI
+run that landed commit 4f01e8a took 110 minutes (6595 s). Both are over the 75 minutes we aim at
+(`ci_time` in `signoff/pending`).
 
-This revision bounds a tool run only against a hang (`HANG_S` in `sim/spice.py`), so a run that waits for
-a core is no longer cut off, and leaves each bench to its limit in `signoff/pll.toml`. The `blocks` bench
-and the ten-cycle runs take the loop runs' raised priority, like the logic and flow benches, so the
-detector and pump samples are what fills the cores left over. The settling runs end at 2.2 us again,
-which adds about 30 CPU minutes. We expect the next run near 105 minutes, close enough to the 120-minute
-limit that cheaper loop runs are the next step. The settling and ten-cycle runs are two thirds of the
-work.
+The loop bench's chain sets the time. The fit, shared by the `loop`, `blocks` and `noise` benches, ended
+22 minutes into the run, and the settling runs then took 66 to 71 minutes of wall time and the ten-cycle
+runs 42 to 50, beside the rest. The `blocks` bench ended at 50 minutes, the flow at 60 and the detector
+and pump samples at 66. The model's detector bench now runs beside the lock runs instead of ahead of
+them, where it took about 7 minutes of the chain in the run of 2c00242, and `blocks` takes its result.
+The logic fault is caught by one case of the logic bench (116 s for the clean and the planted copy)
+instead of the whole bench (376 s). A core bias that settles within a few nanoseconds would let the
+ten-cycle runs close their loop well before 50 ns.
 
-The `blocks` bench takes the band runs and the fit that the loop bench made at the same corner
-(`sim.spice.shared`, keyed by the model header and netlist), where it used to repeat them. The detector
-and pump deck runs a case again only while the skew that cancels its charge moves by 2 ps or more.
-
-| Run, in the run of 2c00242 | One run | Runs |
+| Run, in the run of 5612ba9 | One run | Runs |
 |---|---|---|
-| Settling run, 2.0 us at 25 ps, with `pll_ctrl` | 61 to 65 minutes of wall time beside the rest | 6 |
-| Ten-cycle run, loop closed at 50 ns | 62 to 74 minutes of wall time beside the rest | 6 |
-| `pfd_cp`, one mismatch sample | 7 to 13 transients, 9.9 on average | 60 |
-| Band runs and fit, one corner, shared by `loop` and `blocks` | about 22 CPU minutes (tt alone) | 3 |
-| `flow`, `pll_ctrl` through the stock flow | 2022 CPU seconds, 46 minutes of wall time | 1 |
-| `logic`, 14 cases side by side | about 12 CPU minutes | 1, and once more for the planted fault |
+| Band runs and fit, one corner, shared by `loop`, `blocks` and `noise` | about 22 minutes of wall time beside the rest | 3 |
+| Settling run, 2.2 us at 25 ps, with `pll_ctrl` | 66 to 71 minutes of wall time beside the rest | 6 |
+| Ten-cycle run, loop closed at 50 ns | 42 to 50 minutes of wall time beside the rest | 6 |
+| `pfd_cp`, one mismatch sample | 7 to 13 transients (run of 2c00242) | 60 |
+| `flow`, `pll_ctrl` through the stock flow | 2022 CPU seconds (run of 2c00242) | 1 |
+| `noise`, at tt | 718 CPU seconds (alone, outside signoff) | 1 |
+| `bank_stress`, at fast | 111 CPU seconds (`signoff sim`, alone) | 1 |
+| Faults: one logic case, the short model check at tt, start-up at tt | 276 s side by side | 3 |
 
 ## Layout of the repository
 

@@ -116,7 +116,7 @@ acquisition, and writes the new code back to the mode's band register.
 ## Integration
 
 **Supply.** One supply of 1.2 V ±5 % feeds the analog level and the logic. At tt the whole loop draws
-10.3 mW in the low mode and 16.4 mW in the high mode (schematic, run 2c00242). The flow gives the logic
+10.3 mW in the low mode and 16.4 mW in the high mode (schematic, run 5612ba9). The flow gives the logic
 4.33 mW at its slow corner and 6.65 mW at its fast corner (extracted, run 20c5765), with the timer's
 default switching activity rather than one measured on this logic.
 
@@ -151,9 +151,9 @@ schematic, so no loop figure is extracted.
 The lock rows use two runs of each mode. The settling run keeps the reference, detector, pump, filter
 and bias in transistors, with the oscillator and dividers as a phase integrator fitted to the oscillator
 bench at the same corner, and `pll_ctrl` running inside it. The ten-cycle run has every block in
-transistors and starts in lock with a 300 ps step. The high mode at fast failed its settling verdict in
-the run of 2c00242, whose settling runs ended at 2.0 us. The settling runs end at 2.2 us again in this
-revision, as in the run of eba8418, in which every settling verdict passed. The settling run's rms is the
+transistors and starts in lock with a 300 ps step. The fit scales each mode's bands by the oscillator's
+settled frequency after 40 ns over its reading at 6 ns, so the ten-cycle runs sit on the fit's lock point.
+The settling run's rms is the
 wander of a noiseless run and is no jitter figure. Power is the average supply power of the ten-cycle run.
 
 {{table logic}}
@@ -199,25 +199,16 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 No release is cut while any of these stands.
 
-- The noise budget is not built, so there is no estimate of integrated jitter and no phase-noise plot.
-- In the high mode at fast the model deviates from the transistors by 77.8 %, against 20 % (model
-  against schematic, run 2c00242). The oscillator of that ten-cycle run sits 0.207 % under the fit,
-  because the core's bias settles for tens of nanoseconds after the start-up kick. The same drift puts
-  the high mode at slow and fast outside 0.1 % of the fit. A core bias that settles in a few
-  nanoseconds is the cure.
 - The extracted bank misses its capacitance ratio of 3.0 at every corner, where its schematic meets it
-  (run 3093b47). The drawn parasitics of each unit's switch nodes are the cause, so the unit itself
-  must change.
+  (run 3093b47). A redrawn unit meets it (3.23, 3.38 and 3.05), but it moves the band plan, and its
+  extraction pulls the low band down by 7 %, so it waits for the tank to be fitted to the extracted bank.
 - The loop simulates the bank's schematic, not its extracted layout.
-- No bench yet shows the open mode switch's gate-source voltage, junction bias and gate voltage at the
-  largest secondary swing at the fast corner.
-- Two of the four planted faults are in place or written. The layout fault and the second circuit fault
-  are still to come, and the filter fault is written but not configured.
-- The shortest bench of each block has not been run at the crossings that the specification allows
-  (slow and cold, fast and hot at low supply, passives against transistors).
+- At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
+  the low mode, against 400 (schematic, `make crossings`). The detector and pump bench has not run at
+  the crossings.
 - The settling run's rms at a maximum step of 25 ps has not been checked against a run at 12.5 ps.
 - At the slow corner bands 15 and 16, at the carry into bit 4, do not overlap between the vtmon
   thresholds, so a target there can need vtune just outside the window. The bank's step at that carry
   is about twice its mean step.
-- The last clean-clone CI run (2c00242) took 107 minutes, against the specification's aim of 30
-  minutes and the project's of 75.
+- CI takes about 100 minutes on 8 cores (99 minutes in the clean-clone run of 5612ba9), against the specification's aim of 30 minutes and the
+  project's of 75.
