@@ -67,3 +67,15 @@ at slow it brings the rms within 0.6 ps of its 3 ps row, so the step stays at 25
 step did not help. Its rms and drift were the worst of all. The static error at the end moves by up to
 15 ps with the step, so the settling run's static error is no figure of the pump's. That one comes
 from the detector and pump deck.
+
+A run at half the step shows that 25 ps has converged on the wander. At slow in the high mode, 2.2 us
+from one band step off and 100 ps, on the fit of the clean-clone run of 5612ba9 (`sim.loop.settle`,
+schematic), the last 20 % gave:
+
+| Maximum step | rms (ps) | drift (ps) | static error (ps) | `locked` rose (us) | CPU (min) |
+|---|---|---|---|---|---|
+| 25 ps, clean-clone run of 5612ba9 | 0.92 | 2.33 | 3.1 |  1.351 | about 50 |
+| 12.5 ps, alone | 0.84 | 2.15 | 5.8 | 1.351 | 65, at the lowest priority |
+
+Halving the step moved the rms by 0.08 ps and the drift by 0.2 ps, so the wander left at 25 ps is the
+loop's own and not the integration's. The static error moved by 2.7 ps.
