@@ -206,7 +206,6 @@ No release is cut while any of these stands.
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
   the low mode, against 400 (schematic, `make crossings`). The detector and pump bench has not run at
   the crossings.
-- The settling run's rms at a maximum step of 25 ps has not been checked against a run at 12.5 ps.
 - At the slow corner bands 15 and 16, at the carry into bit 4, do not overlap between the vtmon
   thresholds, so a target there can need vtune just outside the window. The bank's step at that carry
   is about twice its mean step.
