@@ -1,0 +1,30 @@
+# Detector and pump at the crossings
+
+## Seen
+The crossings run (`make crossings`) recorded no figure of the detector and pump bench, because its
+first run, at slow_cold, was still going when that run was stopped. The same deck was then run once at
+each other crossing on its own, without mismatch, through `sim.crossings.detector_and_pump`
+(`benches/pfd_cp.sp` with the includes that signoff adds, schematic, on this revision). Each took about
+four minutes of one core.
+
+| Static phase error (ps) | fast_hot | slow_low_rc | fast_high_rc |
+|---|---|---|---|
+| Code 28, vtune 0.32 / 0.6 / 0.72 V | 10.5 / -0.2 / -0.3 | 3.1 / -1.4 / -0.5 | 2.9 / 1.6 / 2.7 |
+| Code 20, vtune 0.32 / 0.6 / 0.72 V | **32.7** / 2.7 / 4.4 | 4.5 / -0.6 / 1.0 | 8.4 / 3.4 / 6.2 |
+| `wide` in lock | never | never | never |
+
+At fast_hot (ff, 125 C, 1.14 V) the lowest code that calibration accepts misses the 30 ps row at
+vtune 0.32 V, without mismatch, while its up and down currents agree within 0.2 %. The signoff corners'
+worst over 20 samples is 22.9 ps. The vtmon low threshold there is 0.316 V, so 0.32 V is a lock point
+that the window allows.
+
+Every one of these runs needed ngspice's source stepping for its operating point, and `sim.spice.run`
+takes the notes that stepping prints as a failure, so the runs ended with an error after printing
+their figures. The run at slow_cold had not finished after 40 minutes.
+
+## Cause
+Not found yet. The error grows at the lowest code and the lowest vtune, where the up switch's PMOS has
+the least headroom, and at the hot corner, where leakage is largest.
+
+## Fix
+None yet. The case stays listed in `signoff/pending` (`crossing_static_phase_error`).
