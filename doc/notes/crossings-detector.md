@@ -20,7 +20,7 @@ that the window allows.
 
 Every one of these runs needed ngspice's source stepping for its operating point, and `sim.spice.run`
 takes the notes that stepping prints as a failure, so the runs ended with an error after printing
-their figures. The run at slow_cold had not finished after 40 minutes.
+their figures. The run at slow_cold had not finished after 25 CPU minutes in the crossings run.
 
 ## Cause
 Not found yet. The error grows at the lowest code and the lowest vtune, where the up switch's PMOS has
