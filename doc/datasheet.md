@@ -283,8 +283,9 @@ No release is cut while any of these stands.
   extraction pulls the low band down by 7 %, so it waits for the tank to be fitted to the extracted bank.
 - The loop simulates the bank's schematic, not its extracted layout.
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
-  the low mode, against 400 (schematic, `make crossings`). The detector and pump bench has not run at
-  the crossings.
+  the low mode, against 400 (schematic, `make crossings`). At the crossing of fast transistors with hot
+  and low supply, the detector and pump give 32.7 ps of static phase error at the lowest pump code and
+  vtune 0.32 V, against 30 (schematic, one run without mismatch).
 - At the slow corner bands 15 and 16, at the carry into bit 4, do not overlap between the vtmon
   thresholds, so a target there can need vtune just outside the window. The bank's step at that carry
   is about twice its mean step.
