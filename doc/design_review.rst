@@ -255,7 +255,7 @@ was then read again against the specification alone.
      - The oscillator bench instantiates the loop's own oscillator level (``osc_div``: bias, core, tank,
        CML dividers and buffer with their wiring) at the loop's codes, solver tolerance and time step,
        and the fitted bands are measured 6 ns after the kick. The oscillator's bias goes on settling for
-       tens of nanoseconds after that, which leaves the fit about 0.1 % under the settled oscillator at
-       slow in the high mode (``doc/notes/vco-bias-settling-drift.md``).
-     - ``loop``: ``lo_tc_fit_offset_pct`` and ``hi_tc_fit_offset_pct``; ``fit_offset`` in
-       ``signoff/pending`` while over 0.1 %.
+       tens of nanoseconds after that, so one more run a mode reads the settled frequency after 40 ns and
+       the fit scales the mode's bands by it (``doc/notes/vco-bias-settling-drift.md``).
+     - ``loop``: ``lo_tc_fit_offset_pct`` and ``hi_tc_fit_offset_pct``, within 0.03 % at every corner
+       in the clean-clone run of 5612ba9.
