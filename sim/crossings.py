@@ -131,7 +131,9 @@ def detector_and_pump(folder, found):
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(lines[0] + "\n.include header.spice\n.include cells.spice\n.include params.spice\n"
                     + lines[1])
-    printed = spice.run(deck, folder, may_fail=STEPPING)
+    # The deck's title holds the word "error", which the runner takes for a failure when ngspice
+    # echoes it as the circuit's name.
+    printed = spice.run(deck, folder, may_fail=STEPPING + ("circuit: static phase error",))
     return required(printed, ("static_phase_error_ps", "wide_in_lock"), "pfd_cp")
 
 

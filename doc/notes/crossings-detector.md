@@ -18,9 +18,10 @@ vtune 0.32 V, without mismatch, while its up and down currents agree within 0.2 
 worst over 20 samples is 22.9 ps. The vtmon low threshold there is 0.316 V, so 0.32 V is a lock point
 that the window allows.
 
-Every one of these runs needed ngspice's source stepping for its operating point, and `sim.spice.run`
-takes the notes that stepping prints as a failure, so the runs ended with an error after printing
-their figures. The run at slow_cold had not finished after 25 CPU minutes in the crossings run.
+These runs ended with an error after printing their figures, because ngspice echoes the deck's title,
+which holds the word "error", and `sim.spice.run` takes such a line for a failure. The crossings'
+detector run now lets that one line through. The run at slow_cold had not finished after 25 CPU
+minutes in the crossings run.
 
 ## Cause
 Not found yet. The error grows at the lowest code and the lowest vtune, where the up switch's PMOS has
