@@ -384,8 +384,9 @@ resistance above is that of its devices alone.
 
 The last run of `.ci/run` on a clean clone (commit 5612ba9), on this machine's 8 cores, took 99 minutes
 (5935 s) from start to verdict: 94 minutes for the sign-off's benches and 5 minutes for the three planted
-faults of `signoff/pll.toml`, which run side by side. A settling run of our own at slow shared the
-machine for its first 25 minutes, and one at half the step at the lowest priority for the rest. The CI
+faults of `signoff/pll.toml`, which run side by side. A settling run of our own at slow and the
+crossings run, each on one core at a lowered priority, shared the machine for its first 25 to 30
+minutes, and a settling run at half the step at the lowest priority for the rest. The CI
 run that landed commit 4f01e8a took 110 minutes (6595 s). Both are over the 75 minutes we aim at
 (`ci_time` in `signoff/pending`).
 
