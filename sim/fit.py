@@ -111,11 +111,12 @@ def fit(workdir, coarse=None, count=None):
     where they exist."""
     if coarse is None:
         coarse = osc.measure(workdir / "coarse", coarse_jobs(), count)
-    settled_jobs, fine_jobs, chosen = [], [], {}
+    settled_jobs, fine_jobs, chosen, middle = [], [], {}, {}
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)
         chosen[mode] = nearest_codes(table, TARGET[mode])
-        settled_jobs.append(settled_job(mode, chosen[mode][len(chosen[mode]) // 2]))
+        middle[mode] = chosen[mode][len(chosen[mode]) // 2]
+        settled_jobs.append(settled_job(mode, middle[mode]))
         fine_jobs += [osc.osc_job(mode, c, v, **FINE_TIME) for c in chosen[mode] for v in FINE_TUNE]
     # the long runs first, so the pool finishes together
     fine = osc.measure(workdir / "fine", settled_jobs + fine_jobs, count)
@@ -124,7 +125,7 @@ def fit(workdir, coarse=None, count=None):
     for mode in osc.MODES:
         table = osc.band_table(coarse, mode)
         table.update(osc.band_table(fine, mode, chosen[mode], FINE_TUNE))
-        ratio = settling_ratio(fine, mode, chosen[mode][len(chosen[mode]) // 2])
+        ratio = settling_ratio(fine, mode, middle[mode])
         table = scaled(table, ratio)
         bands = {}
         for code in sorted(table):

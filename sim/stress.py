@@ -15,19 +15,12 @@ def jobs():
     return [osc.osc_job(mode, code, vtune, **WINDOW) for mode in osc.MODES for code in CODES for vtune in TUNE]
 
 
-def printed(figures, name, key):
-    value = figures.get(key)
-    if value is None or value != value:
-        raise spice.SimulationError(f"{name}: no {key} printed")
-    return value
-
-
 def switch_stress(figures, name, switch):
     """Gate oxide and junction voltages of one switch in one run, its bulk at 0 V.
 
     A junction is forward biased by the amount that its drain or source falls below the bulk,
     and the forward figure is 0 where both stay above it."""
-    value = {key: printed(figures, name, f"{switch}_{key}") for key in
+    value = {key: osc.checked(figures, name, f"{switch}_{key}") for key in
              ("gate_source_max", "gate_drain_max")}
     if switch == "mode":
         lows = ("mode_drain_min", "mode_source_min")
@@ -35,14 +28,14 @@ def switch_stress(figures, name, switch):
     else:
         lows = ("bank_drain_low", "bank_source_low")
         highs = ("bank_drain_high", "bank_source_high")
-    value["junction_forward_max"] = max(0.0, *(-printed(figures, name, key) for key in lows))
-    value["junction_reverse_max"] = max(printed(figures, name, key) for key in highs)
-    value["gate_bulk_max"] = max(abs(printed(figures, name, f"{switch}_gate_{end}")) for end in ("max", "min"))
+    value["junction_forward_max"] = max(0.0, *(-osc.checked(figures, name, key) for key in lows))
+    value["junction_reverse_max"] = max(osc.checked(figures, name, key) for key in highs)
+    value["gate_bulk_max"] = max(abs(osc.checked(figures, name, f"{switch}_gate_{end}")) for end in ("max", "min"))
     return value
 
 
 def wrong_mode(figures, mode, name):
-    frequency = printed(figures, name, "freq_ghz")
+    frequency = osc.checked(figures, name, "freq_ghz")
     if (frequency < osc.MODE_SPLIT_GHZ) != (mode == "lo"):
         return f"{name} runs at {frequency:.3f} GHz, outside its mode"
     return None
@@ -55,7 +48,7 @@ def figures(results):
     for mode in osc.MODES:
         names = [job["name"] for job in jobs() if job["params"]["mode"] == osc.TABLE[mode].mode]
         problems += [problem for name in names if (problem := wrong_mode(results[name], mode, name))]
-        found[f"{mode}_secondary_swing_v"] = max(printed(results[name], name, "amp_sec") for name in names)
+        found[f"{mode}_secondary_swing_v"] = max(osc.checked(results[name], name, "amp_sec") for name in names)
         for switch in SWITCHES:
             stresses = [switch_stress(results[name], name, switch) for name in names]
             for key in stresses[0]:
