@@ -57,8 +57,7 @@ XLE ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u m=5
 set num_threads=1
 set worst = 0
 set wide_seen = 0
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set vsupply = "$&supply"
 let fbpulse = @vfb[pulse]
 let fbvalue = fbpulse[2]
@@ -68,6 +67,14 @@ set fbwidth = "$&fbvalue"
 let fbvalue = fbpulse[6]
 set fbperiod = "$&fbvalue"
 set delay = $fbdelay
+set vtunes = ( 0.32 0.6 0.72 )
+set cancel28 = ( )
+set step = 0
+
+* Near lock a picosecond of skew moves 0.83 to 0.95 ps worth of the mean forced current,
+* depending on the case. The cancel estimate divides the charge by 0.9 of that current, and
+* by the share that two passes of one case show once they lie 10 ps or more apart.
+set share = 0.9
 foreach code 28 20
 
   * code 20 clears bit 3, the lowest code calibration accepts (PUMP_MIN in sim/modes.py)
@@ -75,7 +82,8 @@ foreach code 28 20
     alter vc3 dc = 0
   end
 
-  foreach vv 0.32 0.6 0.72
+  foreach n 1 2 3
+    set vv = $vtunes[$n]
     alter vs dc = $vv
 
     * pump currents, forced with the detector disabled and vtune held hard
@@ -92,12 +100,20 @@ foreach code 28 20
     alter vfd dc = 0
     alter rs = 1k
 
+    * A code 28 case starts at the skew that cancelled the case before. A code 20 case starts
+    * at the skew that cancelled code 28 at the same vtune, moved by the step between the codes
+    * at the vtune before, because the cancelling skew follows vtune alike at both codes.
+    if $code = 20
+      let start = $cancel28[$n] + $step
+      set delay = "$&start"
+    end
+
     * net charge of the first locked cycle, and the input skew in that cycle
     * The charge comes from integ() of the saved points, because meas integ was 1.7 fC
     * off at this maximum step while integ() matched a 50 ps step within 0.01 fC.
-    * Each case starts at the skew that cancelled the charge of the case before, and runs
-    * again at the skew that cancels its own charge until that moves fb by under 2 ps,
-    * because a one-sided pulse pushes the dump node and the charge is not linear in the skew.
+    * A case runs again at the skew that cancels its own charge until that moves fb by
+    * under 4 ps, because a one-sided pulse pushes the dump node and the charge is not
+    * linear in the skew.
     set moving = 1
     foreach pass 1 2 3
       if $moving = 1
@@ -112,19 +128,34 @@ foreach code 28 20
         let qnet = qend - qstart
         let icp = ($iup + $idn) / 2
         let skew = tfb - tref
-        let error = 1e12 * (qnet / icp - skew)
+        if $pass > 1
+          let span = skew - $lastskew
+          if abs(span) >= 10e-12
+            let secant = (qnet - $lastq) / (span * icp)
+            set share = "$&secant"
+          end
+        end
+        let shift = qnet / ($share * icp)
+        let error = 1e12 * (shift - skew)
         let mismatch = 100 * ($iup - $idn) / icp
-        echo code $code vtune $vv pass $pass up_a $iup dn_a $idn mismatch_pct $&mismatch qnet $&qnet skew $&skew error_ps $&error
+        echo code $code vtune $vv pass $pass up_a $iup dn_a $idn mismatch_pct $&mismatch qnet $&qnet skew $&skew share $share error_ps $&error
         if widepeak > $vsupply / 2
           set wide_seen = 1
         end
-        let shift = qnet / icp
+        set lastq = "$&qnet"
+        set lastskew = "$&skew"
         let cancel = $delay - shift
         set delay = "$&cancel"
-        if abs(shift) < 2e-12
+        if abs(shift) < 4e-12
           set moving = 0
         end
       end
+    end
+    if $code = 28
+      set cancel28 = ( $cancel28 $delay )
+    else
+      let next = $delay - $cancel28[$n]
+      set step = "$&next"
     end
     let magnitude = abs(error)
     if magnitude > $worst

@@ -14,3 +14,51 @@ The centred start changes the reference edge at the detector. The measured input
 The deck now runs two transients for each case, the second at the skew that cancels the first one's charge (see the note on the pump static phase error, Fix), and the larger detector flip-flops add devices. One sample takes 130 s of CPU at tt without mismatch (`signoff sim signoff/pll.toml pfd_cp --corner tt --samples 0`, run beside other work), and 20 samples at each of three corners take about 2.2 hours of one core.
 
 The two transients of every case were most of the CI time of the 60 samples. Each case now starts at the skew that cancelled the charge of the case before, and runs again only while the skew that cancels its own charge lies 2 ps or more away, three transients at most. Without mismatch at tt, the first case needed two transients and the other five one each. Their figures moved by 0.0 to 0.2 ps against the deck with two transients everywhere, and the worst case went from 5.68 to 5.49 ps. The sample took 111 s against 163 s with two passes, both runs beside other work (`benches/pfd_cp.sp`, tt, schematic). In the clean-clone run of commit 2c00242 the mismatch samples needed 7 to 13 transients, 9.9 on average against 12 before, because a sample's own offset moves its first case further, and the static phase error came out at 1.7 to 22.3 ps (tt), 5.2 to 22.9 ps (slow) and 1.2 to 18.1 ps (fast) against 1.8 to 21.9, 6.0 to 21.8 and 1.1 to 17.5 ps with two transients in every case.
+
+## Fewer passes
+A pass now stands when the skew that cancels its charge lies within 4 ps of its own, where the limit was 2 ps. Near lock a picosecond of skew moves less than a picosecond's worth of the mean forced current, 0.83 ps at code 20 and 0.95 ps at code 28 in slow sample 2 at 0.6 V (line fits over nine passes 1 ps apart). The old estimate divided the charge by the whole current, so a pass 2 ps from lock could miss by up to 0.4 ps. The deck now divides by 0.9 of the current, and by the share that two passes of one case show once they lie 10 ps or more apart, which is 0.87 to 0.93 for the first case at slow and fast. A code 20 case starts at the skew that cancelled code 28 at the same vtune, moved by the step between the codes at the vtune before. The jump from code 28 at 0.72 V to code 20 at 0.32 V had cost a second pass at slow (4.5 ps). The supply is read from its source, which saves the first operating point.
+
+The first case still takes two transients in most samples. Its first skew, 88 ps after the reference, puts the detector pins near zero skew at tt alone, 58 ps off at slow and 31 ps off at fast, and a sample's own offset adds to that.
+
+The figures per case are below, before and after, in ps (`signoff sim signoff/pll.toml pfd_cp --corner C --samples 0`, and `--samples 2` at fast and slow, schematic).
+
+| Code | vtune | tt | slow | fast | fast sample 1 | fast sample 2 | slow sample 1 | slow sample 2 |
+|---|---|---|---|---|---|---|---|---|
+| 28 | 0.32 V | 3.02, 3.06 | -0.04, 0.34 | 2.14, 2.40 | -4.27, -4.08 | -6.42, -6.21 | -8.45, -8.79 | -12.89, -12.90 |
+| 28 | 0.6 V | 2.30, 2.22 | -3.25, -3.51 | 1.44, 1.53 | -2.62, -2.45 | -6.30, -6.31 | -12.17, -12.61 | -17.89, -17.26 |
+| 28 | 0.72 V | 2.57, 2.45 | -3.63, -3.58 | 2.40, 2.51 | -0.40, -0.58 | -4.99, -4.90 | -13.00, -12.89 | -21.26, -21.28 |
+| 20 | 0.32 V | 2.95, 2.54 | 0.89, 0.82 | 3.93, 4.17 | -2.22, -2.69 | -8.51, -8.55 | -8.46, -8.79 | -17.51, -17.48 |
+| 20 | 0.6 V | 4.10, 4.40 | -0.68, -0.10 | 2.96, 3.12 | -0.82, -0.44 | -8.06, -8.21 | -8.74, -8.38 | -19.32, -20.26 |
+| 20 | 0.72 V | 5.49, 5.37 | -0.44, -0.36 | 5.37, 5.30 | 2.84, 2.68 | -5.59, -5.65 | -8.62, -8.44 | -21.16, -21.78 |
+| Worst case | | 5.49, 5.37 | 3.63, 3.58 | 5.37, 5.30 | 4.27, 4.08 | 8.51, 8.55 | 13.00, 12.89 | 21.26, 21.78 |
+| Largest change | | 0.41 | 0.58 | 0.26 | 0.47 | 0.22 | 0.44 | 0.95 |
+
+At tt the first two mismatch samples moved by at most 0.34 ps (worst cases 5.59 and 12.60 ps before, 5.39 and 12.53 ps after), with 10 and 8 transients before and 7 and 8 after.
+
+The cost of the same runs is below. Each deck ran in ngspice on signoff's header and netlist with a closing `rusage`, old and new side by side on the shared machine. The CPU times carry the load of other work, so the Newton iterations are the steadier measure.
+
+| Run | Transients | Newton iterations | CPU |
+|---|---|---|---|
+| tt | 7, 6 | 15194, 13165 | 49 s, 43 s |
+| slow | 10, 7 | 18039, 13117 | 69 s, 52 s |
+| fast | 9, 7 | 20338, 16572 | 71 s, 53 s |
+| fast sample 1 | 9, 7 | 20250, 16312 | 65 s, 58 s |
+| fast sample 2 | 9, 7 | 20112, 16587 | 57 s, 50 s |
+| slow sample 1 | 10, 8 | 18656, 15328 | 71 s, 59 s |
+| slow sample 2 | 12, 9 | 21819, 16943 | 67 s, 58 s |
+
+Over the four mismatch samples the iterations fell by 19 % and the CPU time by 13 %, which is well short of halving it. A transient takes about 1700 Newton iterations over some 340 accepted and 110 rejected points, its operating point about 225 more, and a forced operating point 120 to 250. The transients are three quarters of a sample, and every case needs its own first cycle after an operating point, so six transients are the floor for this figure.
+
+The figures moved by under 0.5 ps except for code 20 at 0.6 V at slow and three cases of slow sample 2 (0.58 to 0.95 ps). From the scatter of one pass alone, two passes at different skews differ by about 0.45 ps (one standard deviation). With fb moved in 1 ps steps over 8 ps in slow sample 2 at 0.6 V, the charge of one pass scatters by 0.03 to 0.04 fC (0.23 to 0.27 ps) about a straight line and the measured skew by 0.20 ps, one standard deviation each, because the time steps move with fb. The line fits put the figure at -19.90 ps for code 20 and -17.88 ps for code 28, where the old deck gave -19.32 and -17.89 ps and the new one -20.26 and -17.26 ps. The old deck itself moves by up to 0.34 ps at slow without mismatch when its first skew is 80 ps instead of 88 ps. With a 2 ps window the new deck still differs from the old one by up to 0.58 ps at slow and 0.94 ps in slow sample 2.
+
+We tried the changes below and did not keep them (tt, code 28, 0.6 V unless named).
+
+| Change | Result |
+|---|---|
+| Three reference cycles at one skew in one transient | 2.18 ps from the first cycle, -0.28 and -0.33 ps from the second and third, so a later cycle does not stand in for the first locked one |
+| DC sweeps of vtune for the forced currents, four a sample | 260 to 410 iterations a sweep, but one sweep at tt took 2800 when a step lost convergence. Against the forced operating points a sample gained 4 to 12 % at slow and fast and lost 10 % at tt |
+| Reference dip and detector enable at 0 ps, a 200 ps maximum step, or both | 1 to 4 % fewer points, mean over five skews within 0.07 ps |
+| reltol 1e-3 | half the time, figure -5.8 ps against 2.3 ps |
+| trtol 20 | a quarter less time, figure 4.3 ps against 2.3 ps |
+| KLU, or itl4 of 20 or 50 | no gain beyond the scatter of the load |
+| Fixed source stepping, srcsteps of 3 to 10 | the operating point failed after about 35000 iterations |
