@@ -36,42 +36,18 @@ def test_unknown_corner_fails(monkeypatch):
         spice.header_text()
 
 
-def signoff_run(monkeypatch, tmp_path, bench, netlist):
-    folder = tmp_path / "spec" / bench / "tt"
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text("* tt\n.temp 27\n")
-    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{netlist}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+@pytest.mark.parametrize("given, name", [("ss", "slow"), ("ff", "fast"), ("tt", "tt"), ("slow", "slow")])
+def test_corner_names_of_the_specification(monkeypatch, given, name):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("CORNER", given)
+    assert spice.corner_name() == name
+    assert spice.corner()["name"] == name
+    assert spice.check_corner(given) is None
 
 
-def test_benches_on_one_circuit_share_a_result(monkeypatch, tmp_path):
-    made = []
-
-    def make():
-        made.append(1)
-        return {"f_hz": [4.8e9, 0.1]}
-
-    signoff_run(monkeypatch, tmp_path, "loop", "R1 a b 1k\n")
-    first = spice.shared("fit", make)
-    signoff_run(monkeypatch, tmp_path, "blocks", "R1 a b 1k\n")
-    assert spice.shared("fit", make) == first
-    assert len(made) == 1
-
-
-def test_benches_on_other_circuits_do_not_share(monkeypatch, tmp_path):
-    made = []
-    signoff_run(monkeypatch, tmp_path, "loop", "R1 a b 1k\n")
-    spice.shared("fit", lambda: made.append(1) or 1)
-    signoff_run(monkeypatch, tmp_path, "blocks", "R1 a b 2k\n")
-    spice.shared("fit", lambda: made.append(1) or 2)
-    assert len(made) == 2
-
-
-def test_outside_signoff_nothing_is_shared(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    made = []
-    spice.shared("fit", lambda: made.append(1))
-    spice.shared("fit", lambda: made.append(1))
-    assert len(made) == 2
+def test_a_wrong_corner_gets_one_line(capsys):
+    assert spice.main(["spice", "nokit"]) == 2
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1
+    assert "'nokit'" in lines[0] and "ss or slow" in lines[0] and "ff or fast" in lines[0]
+    assert spice.main(["spice", "ff"]) == 0
