@@ -66,14 +66,31 @@ XCPfb fb 0 cparasitic c=5f
 XCPref ref 0 cparasitic c=5f
 
 .ic v(vint)={vstart} v(vtune)={vstart}
+.option trtol={trtol}
 .tran 10p {tstop} 0 {tmax}
+
+* settings read by the control block
+.csparam threshold={vdd/2} window={window} last={tstop} trtol={trtol}
 
 .control
 set num_threads=1
-* Any XSPICE device lowers trtol to 1. We keep the default of 7, with which the run's time
-* step was chosen.
-set xtrtol=7
+* Any XSPICE device lowers a trtol above 1 to 1 unless xtrtol is set, which takes whole numbers only.
+set xtrtol=$&trtol
+
+* The run goes on for the judged window once locked has risen, and ends at tstop where it never
+* rises. It also ends where the window no longer fits before tstop, because a resume after the
+* last point starts the whole run again. The first 10 ns are left out of the test, because the
+* bridge's output before the logic's first event is not a logic level.
+stop when v(locked) gt $&threshold when time gt 10n
 run
+let now = time[length(time) - 1]
+if now < last - window
+  let finish = now + window
+  delete all
+  stop when time gt $&finish
+  resume
+end
+
 let supply = -i(vsupply)
 wrdata settle.dat v(ref) v(fb) v(vtune) v(vint) supply v(up) v(dn) v(locked) v(band4) v(band3) v(band2) v(band1) v(band0) v(wide)
 rusage totiter traniter tranpoints

@@ -49,13 +49,17 @@ Rforcedn force_src force_dn 1k
 
 * The reference runs from the start so the receiver delay can be measured, and the
 * detector stays disabled. Both are moved at the end of the open-loop part (see .control).
-Vref ref_src 0 pulse(0 {vdd} 1n 30p 30p {0.5/fref-30p} {1/fref})
+* The reference sits at mid-supply through the operating point and falls before its first
+* edge, as in the detector bench, so the receiver's input coupling (600 fF, 100 kohm, 60 ns)
+* starts near the bias it runs at instead of 0.6 V off it.
+Vrefstart ref_start 0 pwl(0 {vdd/2} 50p {vdd/2} 100p 0)
+Vref ref_src ref_start pulse(0 {vdd} 1n 30p 30p {0.5/fref-30p} {1/fref})
 Rref ref_src ref_in 50
 Vpfden pfden_src 0 pulse(0 {vdd} 1 50p 50p 1 2)
 Rpfden pfden_src pfd_en 1k
 
-* settings read by the control block
-.csparam topen={topen} phase_step={step} nominal={1/fref}
+* settings read by the control block (detector=0 keeps the detector disabled for a control run)
+.csparam topen={topen} phase_step={step} nominal={1/fref} detector={detector} ahead={ahead}
 
 * the loop
 Xpll ref_in out_p out_n ref fb wide vt_lo vt_hi b0 b1 b2 b3 b4 mode t0 t1 t2 t3
@@ -102,18 +106,21 @@ meas tran fb_third when v(fb)=$&half rise=3 td=$&back
 let period = (fb_third - fb_first) / 2
 let delay = buf_edge - src_edge
 
-* next feedback edge at least 4 ns ahead, reference edge one step before it
-let cycles = ceil((now + 4n - fb_third) / period)
+* next feedback edge far enough ahead to enable the detector, reference edge one step before it
+let cycles = ceil((now + ahead - fb_third) / period)
 let fb_next = fb_third + cycles * period
 let ref_at = fb_next - phase_step
 let source_delay = ref_at - delay - 15p
 let enable_delay = ref_at - 0.55 * period
-* the reference keeps its own 240 MHz period
+* The reference keeps its own 240 MHz period. It stays low until its new first edge, which
+* moves the receiver's delay by about 13 ps at slow, relaxing over the compared cycles, so the
+* verdict takes the reference edges as measured.
 let ref_period = nominal
 let width = ref_period / 2 - 30p
-print period ref_period delay fb_next ref_at
+let enable_level = high * detector
+print period ref_period delay fb_next ref_at enable_delay
 alter @vref[pulse] = [ 0 $&high $&source_delay 30p 30p $&width $&ref_period ]
-alter @vpfden[pulse] = [ 0 $&high $&enable_delay 50p 50p 1 2 ]
+alter @vpfden[pulse] = [ 0 $&enable_level $&enable_delay 50p 50p 1 2 ]
 delete all
 resume
 

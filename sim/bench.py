@@ -14,26 +14,25 @@ def oscillator_pump_and_model(folder, measured):
     the loop model fitted to these benches: bandwidth, phase margin and lock time."""
     from sim import fit, model, osc, pump
 
-    # The band runs and the fit are the loop bench's, where it made them first. The rest runs at
-    # the loop runs' priority, because at normal priority beside them its runs waited for a core
-    # for over half an hour.
+    # At normal priority beside the loop bench's runs these runs waited for a core for over half
+    # an hour, so they take the same raised priority.
     spice.hurry(10)
     count = max(2, os.cpu_count() // 2)
-    banded = {job["name"] for job in fit.coarse_jobs()}
-    runs = osc.measure(folder / "oscillator", [job for job in osc.all_jobs() if job["name"] not in banded],
-                       count=count)
-    coarse, fitted = fit.shared_fit(folder / "fit", count=count)
-    runs.update(coarse)
-    found = osc.figures(folder / "oscillator", runs)
-    gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
-    if not gains:
-        raise spice.SimulationError("the oscillator figures hold no band gain")
-    found["spur_kvco_hz_v"] = max(gains)
-    pumped = pump.figures(folder / "pump", kvco_hz_per_v=max(gains))
-    found.update(pumped)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        benches = pool.submit(model.block_benches, folder / "model")
+        runs = osc.measure(folder / "oscillator", osc.all_jobs(), count=count)
+        fitted = fit.fit(folder / "fit", coarse=runs, count=count)
+        found = osc.figures(folder / "oscillator", runs)
+        gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
+        if not gains:
+            raise spice.SimulationError("the oscillator figures hold no band gain")
+        found["spur_kvco_hz_v"] = max(gains)
+        pumped = pump.figures(folder / "pump", kvco_hz_per_v=max(gains))
+        found.update(pumped)
+        benches = benches.result()
 
     fit.save(fitted, folder / "fit.json")
-    params = model.parameters(folder / "model", fitted, pumped)
+    params = model.parameters(folder / "model", fitted, pumped, benches)
     found.update(model.figures(folder / "model", params))
     return found
 
@@ -49,24 +48,18 @@ def dividers(folder, measured):
 
 
 def fitted_loop(folder, measured):
-    """Oscillator fit at this corner, the settling and ten-cycle runs of both modes, and the
-    model fitted to the same benches against both runs."""
+    """Oscillator fit of the target bands at this corner, the codes that pll_ctrl stores around
+    the model fitted to it, the settling and ten-cycle runs of both modes on those codes, and the
+    model's deviation from both runs."""
     from sim import fit, loop, model
 
-    # The fit and the settling runs are the longest chain of the whole sign-off, so they go
-    # ahead of the detector and pump samples that signoff starts at the same time, and the fit
-    # takes twice the usual workers while those samples hold the machine.
+    # The fit and the lock runs are the longest chain of the whole sign-off, so they go ahead of
+    # the detector and pump samples that signoff starts at the same time.
     spice.hurry(10)
-    _, fitted = fit.shared_fit(folder / "fit", count=max(2, os.cpu_count() // 2))
+    fitted, pumped, params, stored = loop.calibrated(folder, max(2, os.cpu_count() // 3))
     fit.save(fitted, folder / "fit.json")
-    pumped = model.pump_figures_at(folder / "pump")
 
-    # The model's detector bench takes minutes and only the deviation needs it, so it runs
-    # beside the lock runs instead of ahead of them.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        made = pool.submit(model.parameters, folder / "model", fitted, pumped)
-        runs = loop.lock_runs(folder / "loop", list(MODES), loop.corner_blocks(pumped), fitted)
-        params = made.result()
+    runs = loop.lock_runs(folder / "loop", list(MODES), loop.corner_blocks(pumped), fitted, stored)
     found = {}
     for mode, figures in runs.items():
         found.update(figures)
@@ -99,6 +92,7 @@ def main(argv):
         measured.update(found)
         for key, value in found.items():
             print(f"{key} = {value:.6g}", flush=True)
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if failed:
         print(f"failed: {' '.join(failed)}", file=sys.stderr)
         return 1

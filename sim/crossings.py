@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import resource
 import subprocess
 import sys
 import traceback
@@ -258,12 +257,6 @@ MARK_SHARE = 0.0
 
 # running
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def run_corner(name, blocks, result=None):
     """The given blocks' benches at one corner, added to result: figures, or the error that
     stopped a bench."""
@@ -272,14 +265,14 @@ def run_corner(name, blocks, result=None):
     result = result or {"figures": {}, "errors": {}, "seconds": {}}
     found, errors, seconds = result["figures"], result["errors"], result["seconds"]
     for block in blocks:
-        start = cpu_seconds()
+        start = spice.cpu_seconds()
         print(f"{name}: {block.name}", flush=True)
         try:
             found.update(block.measure(base / block.measure.__name__, found))
         except Exception as error:
             traceback.print_exc()
             errors[block.name] = error_text(error)
-        seconds[block.name] = cpu_seconds() - start
+        seconds[block.name] = spice.cpu_seconds() - start
     return result
 
 
@@ -425,7 +418,7 @@ def main(argv):
     options = parser.parse_args(argv[1:])
     crossings = spice.crossings()
     commit = commit_name()
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     results = {}
 
     # The detector bench takes as long as the rest together, so it runs last, and the document
@@ -436,7 +429,7 @@ def main(argv):
     runs += [(name, last) for name in crossings]
     for name, blocks in runs:
         results[name] = run_corner(name, blocks, results.get(name))
-        seconds = cpu_seconds() - start
+        seconds = spice.cpu_seconds() - start
         options.output.write_text(document(results, crossings, commit, seconds))
     print(f"written {options.output}, {seconds / 60:.1f} CPU minutes")
     failed = [(name, block.name, *block_verdict(block, results[name]))

@@ -1,6 +1,8 @@
 """Oscillator gain per band and mode frequencies at one corner, written to build/fit/<corner>.json.
 
-Keys: corner, levels, modes.<lo|hi>.{target_hz, fmin_hz, fmax_hz, bands.<code>.{vtune, f_hz, f0_hz, kvco_hz_v}, code, settling_ratio, vtune_at_target, f0_hz, kvco_hz_v}."""
+Keys: corner, levels, bands (whole or target), modes.<lo|hi>.{target_hz, bands.<code>.{vtune, f_hz,
+f0_hz, kvco_hz_v}, code, settling_ratio, vtune_at_target, f0_hz, kvco_hz_v}, and fmin_hz, fmax_hz
+in a whole fit."""
 
 import json
 import sys
@@ -25,6 +27,7 @@ SETTLED_TIME = {"tmeas": "40n", "tstop": "41.4n"}
 SETTLED_TUNE = 0.6
 TARGET = {name: entry.target_hz for name, entry in MODES.items()}
 NEIGHBOURS = 1
+PROBE_CODES = (0, 16, 31)
 
 
 def nearest_codes(table, target):
@@ -77,15 +80,29 @@ def choose_band(bands, target):
 
 
 def coarse_jobs():
-    """The oscillator bench's band runs, which the fit starts from."""
+    """The oscillator bench's band runs, which the whole fit starts from."""
     return [osc.osc_job(m, c, v) for m in osc.MODES for c in osc.BAND_CODES for v in osc.TUNE]
 
 
-def shared_fit(workdir, count=None):
-    """The band runs and the fit at this corner, made once for the benches of a sign-off run
-    (sim.spice.shared)."""
-    coarse = spice.shared("coarse", lambda: osc.measure(workdir / "coarse", coarse_jobs(), count))
-    return coarse, spice.shared("fit", lambda: fit(workdir, coarse=coarse, count=count))
+def probe_jobs():
+    return [osc.osc_job(m, c, SETTLED_TUNE) for m in osc.MODES for c in PROBE_CODES]
+
+
+def probed_codes(results, mode, target):
+    """Codes around the one whose frequency at vtune 0.6 is the target, with 1/f^2 taken as linear
+    in code between the probed codes, as the bank's capacitance is."""
+    inverse = []
+    for code in PROBE_CODES:
+        name = osc.osc_job(mode, code, SETTLED_TUNE)["name"]
+        inverse.append(1 / (osc.checked(results[name], name, "freq_ghz") * 1e9) ** 2)
+    if not np.all(np.diff(inverse) > 0):
+        raise spice.SimulationError(f"the {mode} mode's probed bands do not fall in frequency with code")
+    middle = int(round(float(np.interp(1 / target ** 2, inverse, PROBE_CODES))))
+    return around(middle)
+
+
+def around(code):
+    return [c for c in range(code - NEIGHBOURS, code + NEIGHBOURS + 1) if 0 <= c <= 31]
 
 
 def settled_job(mode, code):
@@ -106,40 +123,91 @@ def scaled(table, ratio):
     return {code: [(v, f * ratio, swing) for v, f, swing in row] for code, row in table.items()}
 
 
+def fine_jobs(mode, codes):
+    return [osc.osc_job(mode, c, v, **FINE_TIME) for c in codes for v in FINE_TUNE]
+
+
+def entry(table, mode, chosen, ratio):
+    """A mode's part of the fit from its band table (Hz), already scaled to the settled frequency."""
+    bands = {}
+    for code in sorted(table):
+        centre, slope = osc.band_fit(table[code])
+        bands[str(code)] = {"vtune": [s[0] for s in table[code]], "f_hz": [s[1] for s in table[code]],
+                            "f0_hz": centre, "kvco_hz_v": slope}
+    code, vtune = choose_band({c: table[c] for c in chosen}, TARGET[mode])
+    return {"target_hz": TARGET[mode], "bands": bands, "code": code, "settling_ratio": ratio,
+            "vtune_at_target": vtune, "f0_hz": bands[str(code)]["f0_hz"],
+            "kvco_hz_v": bands[str(code)]["kvco_hz_v"]}
+
+
+def fine(workdir, chosen, count=None, ratios=None):
+    """The chosen bands of each mode at the fine tune points, scaled by the mode's settling ratio,
+    which the settled run of the middle band gives where ratios does not. Returns the scaled
+    tables and the ratios."""
+    middle = {mode: codes[len(codes) // 2] for mode, codes in chosen.items()}
+    # the long runs first, so the pool finishes together
+    jobs = [] if ratios else [settled_job(mode, middle[mode]) for mode in chosen]
+    jobs += [job for mode, codes in chosen.items() for job in fine_jobs(mode, codes)]
+    runs = osc.measure(workdir, jobs, count) if jobs else {}
+    tables, found = {}, dict(ratios or {})
+    for mode, codes in chosen.items():
+        if not ratios:
+            found[mode] = settling_ratio(runs, mode, middle[mode])
+        tables[mode] = scaled(osc.band_table(runs, mode, codes, FINE_TUNE), found[mode])
+    return tables, found
+
+
 def fit(workdir, coarse=None, count=None):
-    """The fit at this corner, on count workers. coarse holds the oscillator bench's band runs
-    where they exist."""
+    """The whole fit at this corner, on count workers: the band ends and every major carry from
+    the oscillator bench's band runs (coarse, where they exist), and the target bands finely.
+    `make fit` and the blocks bench read it."""
     if coarse is None:
         coarse = osc.measure(workdir / "coarse", coarse_jobs(), count)
-    settled_jobs, fine_jobs, chosen, middle = [], [], {}, {}
-    for mode in osc.MODES:
-        table = osc.band_table(coarse, mode)
-        chosen[mode] = nearest_codes(table, TARGET[mode])
-        middle[mode] = chosen[mode][len(chosen[mode]) // 2]
-        settled_jobs.append(settled_job(mode, middle[mode]))
-        fine_jobs += [osc.osc_job(mode, c, v, **FINE_TIME) for c in chosen[mode] for v in FINE_TUNE]
-    # the long runs first, so the pool finishes together
-    fine = osc.measure(workdir / "fine", settled_jobs + fine_jobs, count)
-
+    chosen = {mode: nearest_codes(osc.band_table(coarse, mode), TARGET[mode]) for mode in osc.MODES}
+    tables, ratios = fine(workdir / "fine", chosen, count)
     modes = {}
     for mode in osc.MODES:
-        table = osc.band_table(coarse, mode)
-        table.update(osc.band_table(fine, mode, chosen[mode], FINE_TUNE))
-        ratio = settling_ratio(fine, mode, middle[mode])
-        table = scaled(table, ratio)
-        bands = {}
-        for code in sorted(table):
-            samples = table[code]
-            centre, slope = osc.band_fit(samples)
-            bands[str(code)] = {"vtune": [s[0] for s in samples], "f_hz": [s[1] for s in samples],
-                                "f0_hz": centre, "kvco_hz_v": slope}
-        code, vtune = choose_band({c: table[c] for c in chosen[mode]}, TARGET[mode])
+        table = scaled(osc.band_table(coarse, mode), ratios[mode])
+        table.update(tables[mode])
+        modes[mode] = entry(table, mode, chosen[mode], ratios[mode])
         every = [f for samples in table.values() for _, f, _ in samples]
-        modes[mode] = {"target_hz": TARGET[mode], "fmin_hz": min(every), "fmax_hz": max(every),
-                       "bands": bands, "code": code, "settling_ratio": ratio,
-                       "vtune_at_target": vtune, "f0_hz": bands[str(code)]["f0_hz"],
-                       "kvco_hz_v": bands[str(code)]["kvco_hz_v"]}
-    return {"corner": spice.corner_name(), "levels": "schematic", "modes": modes}
+        modes[mode].update(fmin_hz=min(every), fmax_hz=max(every))
+    return {"corner": spice.corner_name(), "levels": "schematic", "bands": "whole", "modes": modes}
+
+
+def target_fit(workdir, count=None):
+    """The target band of each mode and its neighbours, found from three probed bands, with no
+    band ends or carries: what the lock runs and the noise budget read, at a third of the whole
+    fit's runs. Where the band nearest the target lies at the edge of the first guess, the fit
+    takes one band more beyond it."""
+    probed = osc.measure(workdir / "probe", probe_jobs(), count)
+    chosen = {mode: probed_codes(probed, mode, TARGET[mode]) for mode in osc.MODES}
+    tables, ratios = fine(workdir / "fine", chosen, count)
+    fitted = assembled(tables, ratios)
+    return holding(fitted, {mode: entry["code"] for mode, entry in fitted["modes"].items()},
+                   workdir / "beyond", count)
+
+
+def assembled(tables, ratios):
+    modes = {mode: entry(tables[mode], mode, sorted(tables[mode]), ratios[mode]) for mode in osc.MODES}
+    return {"corner": spice.corner_name(), "levels": "schematic", "bands": "target", "modes": modes}
+
+
+def holding(fitted, wanted, workdir, count=None):
+    """A target fit that also holds the wanted band of each mode and both its neighbours, with the
+    missing bands measured and scaled by the mode's settling ratio. wanted maps a mode to a band."""
+    missing, tables, ratios = {}, {}, {}
+    for mode, entry_ in fitted["modes"].items():
+        ratios[mode] = entry_["settling_ratio"]
+        tables[mode] = {int(code): list(zip(band["vtune"], band["f_hz"], [None] * len(band["f_hz"])))
+                        for code, band in entry_["bands"].items()}
+        missing[mode] = [code for code in around(wanted.get(mode, entry_["code"])) if code not in tables[mode]]
+    if not any(missing.values()):
+        return fitted
+    extra, _ = fine(workdir, {mode: codes for mode, codes in missing.items() if codes}, count, ratios)
+    for mode, table in extra.items():
+        tables[mode].update(table)
+    return assembled(tables, ratios)
 
 
 def plot(result, mode, path):
@@ -176,13 +244,32 @@ def save(result, target=None):
     return target
 
 
+# what a fit is made from: a fit older than any of these is made again
+SOURCES = ("analog/*.spice", "benches/osc.sp", "sim/fit.py", "sim/osc.py", "sim/modes.py",
+           "sim/spice.py", "signoff/pll.toml", "signoff/pll.limits.toml")
+
+
+def sources():
+    return sorted(found for pattern in SOURCES for found in spice.ROOT.glob(pattern))
+
+
+def current(target):
+    """True where the fit file exists and is newer than every source it is made from."""
+    target = Path(target)
+    if not target.exists():
+        return False
+    return all(source.stat().st_mtime <= target.stat().st_mtime for source in sources())
+
+
 def load_or_make(workdir):
-    """The corner's fit from build/fit/, made first where it is missing."""
+    """The corner's whole fit from build/fit/, made again first where it is missing or older
+    than a circuit, bench or code it is made from."""
     target = path()
-    if target.exists():
+    if current(target):
         print(f"oscillator fit from {target}", file=sys.stderr)
         return json.loads(target.read_text())
-    print(f"no fit at {target}, fitting the oscillator first", file=sys.stderr)
+    print(f"{'stale' if target.exists() else 'no'} fit at {target}, fitting the oscillator first",
+          file=sys.stderr)
     result = fit(workdir)
     save(result)
     return result

@@ -189,14 +189,18 @@ def average_power(time, supply_current, vdd, start, stop):
     return vdd * mean
 
 
-def settled(table, tail=0.2, tolerance=5e-12, blocks=4):
-    """Settling run verdict: no slip, and the phase error steady within tolerance over the tail.
+def settled(table, tail=0.2, tolerance=5e-12, blocks=4, since=None):
+    """Settling run verdict: no slip, and the phase error steady within tolerance over the tail,
+    which is the cycles that begin at or after since where that is given.
 
     Steady is judged on the means of a few blocks of the tail, not on single cycles, because
     edges found between coarse time steps scatter by several ps from cycle to cycle."""
     error = table["phase_error"]
     count = error.size
-    last = error[int(numpy.floor(count * (1 - tail))):]
+    if since is None:
+        last = error[int(numpy.floor(count * (1 - tail))):]
+    else:
+        last = error[table["bounds"][:, 0] >= since]
     if last.size < 8 * blocks:
         raise MeasurementError(f"only {last.size} cycles in the settled part")
     result = {"slips": slips(table), "final_phase_error": numpy.nan, "drift": numpy.nan,
@@ -213,15 +217,79 @@ def step_correction(error, lock_error=0.0, drift=0.0):
     """Phase correction by the loop over the run: the free-running error less the last error.
 
     Free running, the error grows by drift (feedback period less reference period) a cycle from
-    its first value. The correction is signed so that a step the loop shrinks gives a positive one."""
+    its first value. drift is one value for every cycle, or one a cycle (one fewer than the
+    errors) where the free-running period moves. The correction is signed so that a step the
+    loop shrinks gives a positive one."""
     error = numpy.asarray(error, dtype=float)
     if error.size < 2 or not numpy.all(numpy.isfinite(error[[0, -1]])):
         raise MeasurementError("a correction needs a first and a last phase error")
     step = error[0] - lock_error
     if step == 0:
         raise MeasurementError("no step to correct")
-    free = error[0] + (error.size - 1) * drift
+    drift = numpy.asarray(drift, dtype=float)
+    if drift.ndim == 0:
+        drift = numpy.full(error.size - 1, float(drift))
+    if drift.shape != (error.size - 1,) or not numpy.all(numpy.isfinite(drift)):
+        raise MeasurementError(f"{drift.size} drift values for {error.size - 1} cycles")
+    free = error[0] + numpy.sum(drift)
     return float(numpy.sign(step) * (free - error[-1]))
+
+
+def settling_fit(edges, index=None, shortest=1e-9, longest=1e-6):
+    """Least-squares fit of edge times to t_n = t0 + n T + A exp(-t_n / tau), the edges of an
+    oscillator whose period settles exponentially to T. index numbers the edges (0, 1, 2, ... by
+    default). Returns the settled period, tau, the rms residual and what settling_edges needs."""
+    edges = numpy.asarray(edges, dtype=float)
+    index = numpy.arange(edges.size, dtype=float) if index is None else numpy.asarray(index, dtype=float)
+    if edges.ndim != 1 or index.shape != edges.shape:
+        raise MeasurementError(f"{index.size} edge numbers for {edges.size} edges")
+    if edges.size < 6:
+        raise MeasurementError(f"{edges.size} edges, a settling fit needs at least 6")
+    if not (numpy.all(numpy.isfinite(edges)) and numpy.all(numpy.isfinite(index))):
+        raise MeasurementError("not a number among the edges")
+    if numpy.any(numpy.diff(edges) <= 0) or numpy.any(numpy.diff(index) <= 0):
+        raise MeasurementError("edges or their numbers do not increase")
+    if not 0 < shortest < longest:
+        raise MeasurementError(f"time constants {shortest} to {longest}")
+    origin, first = edges[0], index[0]
+    span = index[-1] - first
+
+    # t0, T and A are linear once tau is fixed, so only tau is searched
+    def solve(tau):
+        basis = numpy.column_stack([numpy.ones(edges.size), (index - first) / span,
+                                    numpy.exp(-(edges - origin) / tau)])
+        coefficients = numpy.linalg.lstsq(basis, edges - origin, rcond=None)[0]
+        residual = edges - origin - basis @ coefficients
+        return coefficients, float(numpy.sqrt(numpy.mean(residual ** 2)))
+
+    from scipy.optimize import minimize_scalar
+    grid = numpy.geomspace(shortest, longest, 121)
+    best = int(numpy.argmin([solve(tau)[1] for tau in grid]))
+    low, high = numpy.log(grid[max(best - 1, 0)]), numpy.log(grid[min(best + 1, grid.size - 1)])
+    found = minimize_scalar(lambda value: solve(numpy.exp(value))[1], bounds=(low, high), method="bounded",
+                            options={"xatol": 1e-4})
+    tau = float(numpy.exp(found.x))
+    (offset, slope, amplitude), rms = solve(tau)
+    return {"period": float(slope / span), "tau": tau, "amplitude": float(amplitude), "rms": rms,
+            "origin": float(origin + offset), "first": float(first), "start": float(origin),
+            "count": int(edges.size)}
+
+
+def settling_edges(fitted, index):
+    """Edge times of a settling fit (settling_fit) at edge numbers index, also beyond the fit."""
+    index = numpy.asarray(index, dtype=float)
+    if not numpy.all(numpy.isfinite(index)):
+        raise MeasurementError("not a number among the edge numbers")
+    linear = fitted["origin"] + fitted["period"] * (index - fitted["first"])
+
+    # t_n is on both sides, and a few substitutions settle it because the settling term moves slowly
+    edges = linear
+    for _ in range(20):
+        moved = linear + fitted["amplitude"] * numpy.exp(-(edges - fitted["start"]) / fitted["tau"])
+        if numpy.all(numpy.abs(moved - edges) < 1e-18):
+            return moved
+        edges = moved
+    raise MeasurementError("settling fit does not give its edges (settling term too steep)")
 
 
 def step_verdict(table, osc_per_fb, charge, ratio, gain_sign=1, lock_error=0.0, drift=0.0,

@@ -296,6 +296,7 @@ def main(argv=None):
         return 1
     print(f"failures = {result['failures']}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"cases passed: {' '.join(result['passed']) or 'none'}")
     for name, reason in result["missed"]:
         print(f"missed case {name}: {reason}")

@@ -256,6 +256,13 @@ def pump_figures_at(folder):
     return found
 
 
+def block_benches(folder):
+    """The vtmon and detector figures of the model, side by side."""
+    folder = Path(folder)
+    return dict(zip(("vtmon", "detector"), spice.parallel(
+        _bench_job, [("vtmon", folder / "vtmon"), ("detector", folder / "detector")], count=2)))
+
+
 def parameters(folder, fit_result, pump_figures, benches=None):
     """Every parameter of the model from block simulations at this corner; writes and returns the file.
 
@@ -266,8 +273,7 @@ def parameters(folder, fit_result, pump_figures, benches=None):
         raise ModelError(f"the oscillator fit is from {fit_result['corner']}, not {corner['name']}")
     curves = {side: band_curves(fit_result["modes"][side]["bands"]) for side in ("lo", "hi")}
     if benches is None:
-        benches = spice.shared("detector_vtmon", lambda: dict(zip(("vtmon", "detector"), spice.parallel(
-            _bench_job, [("vtmon", folder / "vtmon"), ("detector", folder / "detector")], count=2))))
+        benches = block_benches(folder)
     for key in ("filter_r_kohm", "filter_c1_pf", "filter_c2_pf", "hold_ohm"):
         if key not in pump_figures or not pump_figures[key] > 0:
             raise ModelError(f"the pump figures hold no positive {key}")
@@ -352,9 +358,11 @@ def lock_voltage(coefficients, target, low=0.3, high=0.9):
 def calibrate(values, curves, mode):
     """Band and pump code as the calibration chooses them, by its arithmetic in Python.
 
-    The band is the one whose frequency at vmid is nearest the target. The pump code scales the
-    nominal code by the planned gain over the secant across the forced span vmid -/+ CalUnits
-    units through R and the hold path, as the counts do."""
+    The band is the one whose frequency at vmid is nearest the target. The gain is the secant
+    across the forced span vmid -/+ CalUnits units through R and the hold path, as the counts
+    see it, and the pump code is the logic's target over it: the nominal code at the planned
+    gain, unit current and filter resistor."""
+    from sim.logic import FILTER_R_OHM, PUMP_UNIT_A
     from sim.modes import PUMP_MIN, PUMP_NOMINAL
     plan = MODES[mode]
     vmid = values["vmid_v"]
@@ -364,7 +372,8 @@ def calibrate(values, curves, mode):
     up = curve_frequency(curves[mode][band], vmid + span)
     down = curve_frequency(curves[mode][band], vmid - span)
     secant = (up - down) / (2 * span)
-    wanted = int(round(PUMP_NOMINAL * plan.kvco_hz_v / secant))
+    planned = plan.kvco_hz_v * PUMP_UNIT_A * FILTER_R_OHM
+    wanted = int(round(PUMP_NOMINAL * planned / (secant * unit * (values["filter_r_ohm"] + values["hold_ohm"]))))
     vlock = lock_voltage(curves[mode][band], plan.target_hz)
     return {"band": band, "pump": int(numpy.clip(wanted, PUMP_MIN, 63)), "wanted": wanted,
             "secant_hz_v": secant, "vtune_lock_v": vlock,
@@ -545,17 +554,18 @@ def band_step_voltage(curves, mode, band, vtune):
     return float(step / curve_gain(curves[mode][band], vtune))
 
 
-def steps(folder, params):
+def steps(folder, params, codes):
     """The model after a 300 ps phase step and after the settling run's start (one band step of
-    frequency off, 100 ps of phase): settling time to 5 ps, per mode."""
+    frequency off, 100 ps of phase): settling time to 5 ps, per mode, on the band and pump code
+    of each mode in codes (as figures() gives them)."""
     folder = Path(folder)
     values, curves = read_parameters(params)
     found = {}
     for mode in MODES:
-        chosen = calibrate(values, curves, mode)
-        band, pump, vlock = chosen["band"], chosen["pump"], chosen["vtune_lock_v"]
+        band, pump = int(codes[f"{mode}_band"]), int(codes[f"{mode}_pump"])
+        vlock = lock_voltage(curves[mode][band], MODES[mode].target_hz)
         if vlock is None:
-            raise ModelError(f"no band of the {mode} mode reaches its target between 0.3 and 0.9 V")
+            raise ModelError(f"band {band} of the {mode} mode does not reach its target between 0.3 and 0.9 V")
         phase = run_model(params, folder / f"phase_{mode}", mode, band, pump, SETTLE_CYCLES, vlock, STEP_S)
         offset = band_step_voltage(curves, mode, band, vlock)
         start = vlock + offset if vlock + offset <= 0.9 else vlock - offset
@@ -592,16 +602,11 @@ def main(argv):
     folder = spice.workdir() / "model"
     print(f"corner = {spice.corner_name()}")
 
-    if fit.path().exists():
-        import json
-        fit_result = json.loads(fit.path().read_text())
-    else:
-        fit_result = fit.fit(folder / "fit")
-        fit.save(fit_result)
+    fit_result = fit.load_or_make(folder / "fit")
     params = parameters(folder, fit_result, pump_figures_at(folder / "pump"))
     print(f"parameters: {params}")
     found = figures(folder, params)
-    found.update(steps(folder / "steps", params))
+    found.update(steps(folder / "steps", params, found))
 
     missing = []
     for mode in [options.mode] if options.mode else list(MODES):

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -123,29 +122,20 @@ def density_at(frequency, density, point):
 
 # lock point and loop
 
-def fitted_oscillator(folder):
-    """The oscillator fit at this corner: the sign-off run's shared fit, else build/fit/."""
-    from sim import fit
-    if os.environ.get("SIGNOFF_DIR"):
-        return fit.shared_fit(folder / "fit", count=2)[1]
-    return fit.load_or_make(folder / "fit")
-
-
 def loops(folder):
-    """Band, pump code, lock point and loop equations of each mode, from the fitted model."""
-    from sim import model
-    fitted = fitted_oscillator(folder)
-    pumped = model.pump_figures_at(folder / "pump")
-    params = model.parameters(folder / "model", fitted, pumped)
+    """Band, pump code, lock point and loop equations of each mode, from the model fitted to the
+    target bands at this corner, with the codes that pll_ctrl stores around it."""
+    from sim import loop, model
+    fitted, _, params, stored = loop.calibrated(folder, max(2, (os.cpu_count() or 2) // 3))
     values, curves = model.read_parameters(params)
     found = {}
     for mode in MODES:
-        chosen = model.calibrate(values, curves, mode)
-        if chosen["vtune_lock_v"] is None:
-            raise NoiseError(f"band {chosen['band']} of the {mode} mode does not reach its target")
-        vlock = float(chosen["vtune_lock_v"])
-        found[mode] = {"band": chosen["band"], "pump": chosen["pump"], "vtune": vlock,
-                       "loop": model.loop_at(values, curves, mode, chosen["band"], chosen["pump"], vlock)}
+        band, pump = stored[mode]["band"], stored[mode]["pump"]
+        vlock = model.lock_voltage(curves[mode][band], MODES[mode].target_hz)
+        if vlock is None:
+            raise NoiseError(f"band {band} of the {mode} mode does not reach its target")
+        found[mode] = {"band": band, "pump": pump, "vtune": float(vlock),
+                       "loop": model.loop_at(values, curves, mode, band, pump, float(vlock))}
     return found, values
 
 
@@ -530,7 +520,11 @@ def figures(folder):
 def main():
     # the loop runs' raised priority, so the budget does not wait behind them for a core
     spice.hurry(10)
-    started = time.process_time()
+    # The jitter rows are at the typical corner alone, and signoff accepts a bench that prints
+    # nothing at a corner that no row reads.
+    if os.environ.get("SIGNOFF_CORNER") and spice.corner_name() != "tt":
+        print(f"noise budget not run at {spice.corner_name()}: no row reads it there", file=sys.stderr)
+        return 0
     folder = spice.workdir() / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -542,9 +536,7 @@ def main():
         print(f"{key} = {value:.6g}")
     for name, entry in ESTIMATES.items():
         print(f"{name}: estimated from sizes, not simulated, because {entry['why']}", file=sys.stderr)
-    import resource
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

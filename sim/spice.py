@@ -1,12 +1,11 @@
 """Run ngspice benches at a corner, inside or outside signoff."""
 
-import fcntl
-import hashlib
-import json
 import os
 import re
+import resource
 import shutil
 import subprocess
+import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -48,8 +47,28 @@ def crossings():
     return found
 
 
+# The specification names the corners by process; the limits name them tt, slow and fast.
+ALIASES = {"ss": "slow", "ff": "fast"}
+
+
 def corner_name():
-    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER") or "tt"
+    return ALIASES.get(name, name)
+
+
+def known_corners():
+    return {**corners(), **crossings()}
+
+
+def check_corner(name):
+    """One line naming the valid corners where name is none of them, else None."""
+    table = known_corners()
+    if ALIASES.get(name, name) in table:
+        return None
+    aliases = {full: alias for alias, full in ALIASES.items()}
+    signoff = [f"{aliases[full]} or {full}" if full in aliases else full for full in corners()]
+    return (f"unknown corner {name!r}: use {', '.join(signoff)}, "
+            f"or a crossing ({', '.join(sorted(crossings()))})")
 
 
 def corner():
@@ -179,26 +198,11 @@ def run(deck, folder, params=None, levels=(), may_fail=(), timeout=HANG_S):
     return parse_figures(done.stdout)
 
 
-def shared(name, make):
-    """make(), once for every bench of a sign-off run that simulates this circuit at this corner.
-
-    The first bench to ask makes it under a lock in the run's own folder, and the others wait
-    and read it. Two benches share it only where their model header and netlist are the same
-    apart from comment lines. Outside signoff this is make()."""
-    base = os.environ.get("SIGNOFF_DIR")
-    if not base:
-        return make()
-    circuit = "".join(line for line in (header_text() + netlist_text()).splitlines(keepends=True)
-                      if not line.lstrip().startswith("*"))
-    key = hashlib.sha256(circuit.encode()).hexdigest()[:16]
-    folder = Path(base).parents[1] / "shared" / f"{name}_{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = folder / "result.json"
-        if not result.exists():
-            result.write_text(json.dumps(make()))
-        return json.loads(result.read_text())
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, the tools' runs among them."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def hurry(step=5):
@@ -228,3 +232,19 @@ def read_wrdata(path):
         raise SimulationError(f"{path}: no data")
     time = data[:, 0]
     return time, [data[:, index] for index in range(1, data.shape[1], 2)]
+
+
+def main(argv):
+    """`python3 -m sim.spice CORNER` exits 2 with one line where CORNER is not a corner."""
+    if len(argv) != 2:
+        print("usage: python3 -m sim.spice CORNER", file=sys.stderr)
+        return 2
+    problem = check_corner(argv[1])
+    if problem:
+        print(problem, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -72,6 +72,7 @@ def main():
     results = osc.measure(folder, jobs())
     for key, value in figures(results).items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -92,3 +92,49 @@ def test_wide_late_in_the_run_is_seen(tmp_path):
     early = write_run(tmp_path / "early", lambda time: VDD * ramp(time, 100e-9),
                       wide=lambda time: VDD * (ramp(time, 5 * PERIOD) - ramp(time, 5.3 * PERIOD)))
     assert loop.settle_table(early, VDD, START)[3]["wide_at_end"] == 0
+
+
+def test_lock_must_hold_over_the_judged_window(tmp_path):
+    # locked rises at 100 ns of a 166 ns run
+    folder = write_run(tmp_path, lambda time: VDD * ramp(time, 100e-9))
+    _, run_time, _, logic = loop.settle_table(folder, VDD, START, window=50e-9)
+    assert logic["locked"] == 1
+    _, _, _, logic = loop.settle_table(folder, VDD, START, window=run_time[-1] - 80e-9)
+    assert logic["locked"] == 0
+    assert logic["lock_time"] == pytest.approx(100.01e-9, abs=2e-12)
+
+
+def test_lock_dropped_inside_the_window_fails(tmp_path):
+    folder = write_run(tmp_path, lambda time: VDD * (1 - ramp(time, 140e-9) + ramp(time, 150e-9)))
+    _, _, _, logic = loop.settle_table(folder, VDD, START, window=50e-9)
+    assert logic["locked"] == 0
+
+
+def test_never_locked_in_the_window(tmp_path):
+    folder = write_run(tmp_path, lambda time: 0 * time)
+    _, _, _, logic = loop.settle_table(folder, VDD, START, window=50e-9)
+    assert logic["locked"] == 0
+    assert numpy.isnan(logic["lock_time"])
+
+
+def test_window_longer_than_the_run_fails(tmp_path):
+    folder = write_run(tmp_path, lambda time: VDD * ramp(time, 100e-9))
+    with pytest.raises(loop.LockError, match="does not fit"):
+        loop.settle_table(folder, VDD, START, window=1e-6)
+
+
+# high-mode oscillator model that meets 7.68 GHz at 0.7 V
+MODEL = {"f0": 7.64e9, "v0": 0.6, "k1": 400e6, "k2": 0.0, "k3": 0.0, "band": 16, "tail": 15}
+
+
+def test_run_starts_at_the_lock_voltage():
+    params, vlock = loop.settle_params("hi", MODEL, 23, 0.1, loop.SETTLE_TIME)
+    assert vlock == pytest.approx(0.7, abs=1e-4)
+    assert params["vstart"] == vlock
+    assert params["window"] == loop.SETTLE_WINDOW and params["tstop"] == loop.SETTLE_TIME
+
+
+def test_fractional_trtol_above_one_fails():
+    with pytest.raises(loop.LockError, match="whole number"):
+        loop.settle_params("hi", MODEL, 23, 0.1, loop.SETTLE_TIME, trtol=1.75)
+    assert loop.settle_params("hi", MODEL, 23, 0.1, loop.SETTLE_TIME, trtol=0.25)[0]["trtol"] == 0.25

@@ -161,6 +161,23 @@ def test_settled_verdict():
     assert verdict["slips"] == 1 and not verdict["locked"]
 
 
+def test_settled_from_a_given_time():
+    ref = numpy.arange(200) * PERIOD + 1e-9
+    slow = 100e-12 * numpy.exp(-numpy.arange(200) / 20)
+    table = lock.cycle_table(ref, ref - 10e-12 + slow, -PERIOD, ref[-1] + PERIOD)
+
+    # from cycle 100 the decay is below 1 ps, over the last 160 cycles it is not
+    verdict = lock.settled(table, since=ref[100] - PERIOD / 2)
+    assert verdict["locked"] and verdict["drift"] < 1e-12
+    assert verdict["final_phase_error"] == pytest.approx(-10e-12, abs=0.5e-12)
+    verdict = lock.settled(table, since=ref[40] - PERIOD / 2)
+    assert not verdict["locked"] and verdict["drift"] > 5e-12
+
+    # too few cycles after the given time
+    with pytest.raises(lock.MeasurementError, match="cycles in the settled part"):
+        lock.settled(table, since=ref[180])
+
+
 def shrinking_table(step=300e-12, factor=0.9, cycles=12):
     ref = numpy.arange(cycles) * PERIOD + 1e-9
     fb = ref + step * factor ** numpy.arange(cycles)
@@ -249,6 +266,68 @@ def test_correction_takes_out_the_free_running_drift():
     assert lock.step_correction([-300e-12, -350e-12]) == pytest.approx(-50e-12)
 
 
+def test_correction_takes_a_drift_that_moves():
+    # an oscillator speeding up, 2, 4, ... 22 ps a cycle fast, corrects nothing by itself
+    ref = numpy.arange(12) * PERIOD + 1e-9
+    drift = -2e-12 * numpy.arange(1, 12)
+    fb = ref + 300e-12 + numpy.concatenate([[0], numpy.cumsum(drift)])
+    error = lock.cycle_table(ref, fb, -PERIOD, ref[-1] + PERIOD)["phase_error"]
+    assert lock.step_correction(error, drift=drift) == pytest.approx(0, abs=1e-15)
+    assert lock.step_correction(error, drift=drift.mean()) == pytest.approx(0, abs=1e-15)
+    assert lock.step_correction(error, drift=drift[0]) == pytest.approx(110e-12, rel=1e-6)
+    with pytest.raises(lock.MeasurementError):
+        lock.step_correction(error, drift=drift[:-1])
+    with pytest.raises(lock.MeasurementError):
+        lock.step_correction(error, drift=numpy.append(drift[:-1], numpy.nan))
+
+
+def settling_train(count=400, period=1 / 7.68e9, amplitude=-30e-12, tau=25e-9, start=5e-9):
+    index = numpy.arange(count)
+    edges = start + index * period
+    for _ in range(20):
+        edges = start + index * period + amplitude * numpy.exp(-edges / tau)
+    return index, edges
+
+
+def test_settling_fit_gives_the_settled_period():
+    # the period settles from 0.1 % long towards 130.2 ps with a 25 ns time constant
+    period = 1 / 7.68e9
+    index, edges = settling_train(period=period)
+    inside = edges < 30e-9
+    fitted = lock.settling_fit(edges[inside], index[inside])
+    assert fitted["period"] == pytest.approx(period, rel=1e-7)
+    assert fitted["tau"] == pytest.approx(25e-9, rel=1e-3)
+    assert fitted["rms"] < 1e-15
+
+    # extrapolated well past the fit, and not fooled by a gap in the train
+    assert lock.settling_edges(fitted, index) == pytest.approx(edges, abs=5e-15)
+    kept = inside & (index % 7 != 3)
+    assert lock.settling_fit(edges[kept], index[kept])["period"] == pytest.approx(period, rel=1e-7)
+
+    # the last fitted period alone, which a constant drift would take, is 0.036 % long
+    assert numpy.diff(edges[inside])[-1] / period - 1 == pytest.approx(3.6e-4, rel=0.02)
+
+    # a train that does not settle gives its own period back
+    steady = 2e-9 + numpy.arange(50) * period
+    assert lock.settling_fit(steady)["period"] == pytest.approx(period, rel=1e-9)
+
+
+def test_settling_fit_refuses_garbled_trains():
+    index, edges = settling_train(count=40)
+    with pytest.raises(lock.MeasurementError):
+        lock.settling_fit(edges[:5])
+    with pytest.raises(lock.MeasurementError):
+        lock.settling_fit(edges, index[:-1])
+    with pytest.raises(lock.MeasurementError):
+        lock.settling_fit(edges[::-1])
+    with pytest.raises(lock.MeasurementError):
+        lock.settling_fit(numpy.where(index == 7, numpy.nan, edges))
+    with pytest.raises(lock.MeasurementError):
+        lock.settling_fit(edges, numpy.zeros(edges.size))
+    with pytest.raises(lock.MeasurementError):
+        lock.settling_edges(lock.settling_fit(edges), [numpy.nan])
+
+
 def test_step_verdict_needs_a_prediction():
     table = shrinking_table()
     size = table["phase_error"].size
@@ -286,3 +365,28 @@ def test_garbled_inputs_raise():
     table = lock.cycle_table(ref_edges, ref_edges + 5e-12, -PERIOD, 12 * PERIOD)
     with pytest.raises(lock.MeasurementError):
         lock.step_verdict(table, numpy.full(10, 32), numpy.ones(3), 32, predicted=PREDICTED)
+
+
+def test_free_running_feedback_from_the_oscillator_edges():
+    from sim import loop
+
+    # an oscillator 0.03 % fast once settled, 0.1 % slow at first, settling with 20 ns
+    settled, deficit, tau = 7.68e9 * 1.0003, 1e-3, 20e-9
+    time = numpy.arange(0, 85e-9, 2e-12)
+    phase = settled * (time + deficit * tau * (numpy.exp(-time / tau) - 1))
+    swing = 0.3 * numpy.sin(2 * numpy.pi * phase)
+    feedback = numpy.interp(32 * numpy.arange(1, 81) + 0.25, phase, time)
+    ref = 36e-9 + numpy.arange(12) * PERIOD
+    table = lock.cycle_table(ref, feedback, 35e-9, ref[-1] + PERIOD / 2)
+
+    # free running, the drift is the whole change of the error, a little under 1 ps a cycle
+    drift, fitted = loop.free_running(time, 0.6 + swing, 0.6 - swing, table, 35e-9, 32)
+    error = table["phase_error"]
+    assert numpy.sum(drift) == pytest.approx(error[-1] - error[0], abs=0.1e-12)
+    assert lock.step_correction(error, drift=drift) == pytest.approx(0, abs=0.1e-12)
+    assert numpy.mean(drift) == pytest.approx(-0.3e-3 * PERIOD, rel=0.3)
+    assert fitted["tau"] == pytest.approx(tau, rel=0.05)
+
+    # a wrong division ratio shows as a drift of whole oscillator periods
+    drift, _ = loop.free_running(time, 0.6 + swing, 0.6 - swing, table, 35e-9, 31)
+    assert numpy.mean(drift) == pytest.approx(-1 / 7.68e9, rel=0.01)

@@ -99,7 +99,10 @@ def test_calibration_arithmetic():
     assert chosen["band"] == 16
     assert chosen["vtune_lock_v"] == pytest.approx(0.6, abs=1e-6)
     assert chosen["secant_hz_v"] == pytest.approx(200e6, rel=1e-9)
-    assert chosen["pump"] == round(28 * MODES["lo"].kvco_hz_v / 200e6)
+    # the logic's target at the planned gain, unit and resistor, over the counted gain at the
+    # model's unit and resistance
+    counted = 200e6 * 7e-6 * (8300 + 150)
+    assert chosen["pump"] == round(28 * MODES["lo"].kvco_hz_v * 7.3e-6 * 8.3e3 / counted) == 22
 
 
 def bowed(curvature):
@@ -206,7 +209,7 @@ def test_band_step_voltage_linear():
 def test_figures_on_straight_bands(tmp_path):
     found = model.figures(tmp_path, LINEAR, with_logic=False)
     for mode, gain in (("lo", 200e6), ("hi", 300e6)):
-        code = round(28 * MODES[mode].kvco_hz_v / gain)
+        code = round(28 * MODES[mode].kvco_hz_v * 7.3e-6 * 8.3e3 / (gain * 7e-6 * (8300 + 150)))
         loop = equations.Loop(icp_a=7e-6 * code, r_ohm=8300, c1_f=40e-12, c2_f=2.6e-12,
                               kvco_hz_v=gain, ratio=MODES[mode].ratio)
         assert found[f"{mode}_pump_python_cal"] == code
@@ -265,3 +268,15 @@ def test_bad_band_key_fails(tmp_path):
     broken.write_text(LINEAR.read_text().replace("lo_band_07_f2 ", "lo_band_7x_f2 "))
     with pytest.raises(model.ModelError):
         model.read_parameters(broken)
+
+
+def test_the_arithmetic_stores_the_codes_that_the_logic_stores(tmp_path, monkeypatch):
+    """pll_ctrl around the model on the slow corner's parameter file, against the Python
+    arithmetic on the same file."""
+    from sim import logic
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    values, curves = model.read_parameters(CASES / "logic_slow.params")
+    stored = logic.lock_run(CASES / "logic_slow.params")
+    for mode in MODES:
+        chosen = model.calibrate(values, curves, mode)
+        assert (chosen["band"], chosen["pump"]) == (stored[f"cal_band_{mode}"], stored[f"cal_pump_{mode}"])

@@ -45,14 +45,16 @@ def test_oscillator_bench_runs_the_table(mode):
 @pytest.mark.parametrize("mode", sorted(MODES))
 def test_loop_runs_the_table(mode):
     entry = MODES[mode]
-    model = loop.oscillator(mode, fitted(mode))
-    values = loop.codes(mode, model)
+    model = loop.oscillator(mode, fitted(mode), 16)
+    values = loop.codes(mode, model, 23)
     assert values["mode"] == entry.mode
     assert code_of(values, "t", 4) == entry.tail
     assert code_of(values, "b", 5) == model["band"] == 16
-    ten = loop.ten_cycle_params(mode, model, 300e-12)
+    assert code_of(values, "c", 6) == 23
+    assert loop.oscillator(mode, fitted(mode), 15)["band"] == 15
+    ten = loop.ten_cycle_params(mode, model, 23, 300e-12)
     assert ten["tmax"] == entry.max_step_s and ten["swing"] == entry.kick_swing
-    settle, _ = loop.settle_params(mode, model, 0.1, 1e-6)
+    settle, _ = loop.settle_params(mode, model, 23, 0.1, 1e-6)
     assert settle["ratio"] == entry.ratio and settle["mode"] == entry.mode
 
 
