@@ -29,6 +29,22 @@ The varactor is split into four sections whose gates rest 0.3 V apart, so the os
 calibration then sets one pump code per mode, and the loop keeps its bandwidth wherever it locks in that
 window. The divider, converter and buffer currents drop to about half in the low mode.
 
+## Getting started
+
+```
+make loop      # makes .venv from requirements.txt where none exists, then locks the high mode at tt
+make check     # the tests, then the whole sign-off as CI runs it
+```
+
+`make loop` fits the oscillator's target bands, runs `pll_ctrl` around the model fitted to them for
+its band and pump codes, and then makes the settling run and the ten-cycle transistor run on those
+codes. It prints every figure and ends with `lock hi: yes` or `no`. `CORNER` takes tt, ss and ff, as the
+specification writes them, or tt, slow and fast, and `MODE` takes lo or hi (`make loop CORNER=ss MODE=lo`).
+The other everyday targets are `make fit` (the whole oscillator fit into `build/fit/CORNER.json`, made
+again whenever a circuit, a bench or the fit's code is newer), `make model`, `make budget`, `make bank`,
+`make logic`, `make flow` and `make datasheet`. The Python that draws the bank is `$PYTHON_EXE`,
+`/opt/eda/bin/python3` unless it is set.
+
 ## Results
 
 Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml`. Rows

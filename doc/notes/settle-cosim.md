@@ -30,13 +30,15 @@ with.
 ## Figures
 | Figure | Meaning |
 |---|---|
-| `settle_logic_locked` | 1 where `locked` is high at the end of the run |
+| `settle_logic_locked` | 1 where `locked` is high in the middle of every reference cycle of the judged window |
 | `settle_logic_lock_us` | time `locked` first rose |
 | `settle_band_steps` | changes of the band code, sampled in the middle of each reference cycle |
-| `settle_wide_at_end` | 1 where the detector's `wide` rose in the last 20 % of the run |
+| `settle_wide_at_end` | 1 where the detector's `wide` rose in the judged window |
 
-The lock verdict `settle_locked` also asks for `locked` high at the end, no band step and `wide` low
-over the last 20 %. The `wide` column came after the result below.
+The lock verdict `settle_locked` also asks for `locked` held, no band step and `wide` low over the
+judged window. The `wide` column came after the result below. The run now ends 0.44 us after
+`locked` rose and judges those 0.44 us (see the note on the settling run's half-step check); the
+result below is of the earlier 2.2 us run, judged over its last 20 %.
 The logic has no slip output, so no slip figure of the logic is printed. It counts slips only
 inside its lock detector and shows a loss of lock after Locked in STATUS.
 
