@@ -112,29 +112,39 @@ equations within about 1 % at every corner. Lock time runs `pll_ctrl` around the
 calibration has stored its codes, and takes the worse of the two mode changes, from the request until
 the phase error stays under 20 ps with `locked` set.
 
-The lock rows use two runs of each mode, side by side. The settling run keeps refbuf, pfd, cp, lpf, vmid,
-vtmon and bias in transistors, with the oscillator and dividers as a phase integrator fitted to the
-oscillator bench at the same corner (`benches/behav/vco_fb.spice`). `pll_ctrl` runs inside it in Icarus
-through ngspice's d_cosim (`benches/behav/pll_ctrl_cosim.sv`), started in Acquire with the run's codes, so
-its lock detector sees the transistor detector's `wide` flag and the feedback edges. The run starts from
-the fitted band with vtune one band step off and a 100 ps phase error, and runs 2.2 us at a maximum step
-of 25 ps. It passes when the block means of its last 20 % agree within 5 ps with no slip, `locked` is high
-at the end, the band never moved and `wide` stayed low over the last 20 %. The ten-cycle run has every
-block in transistors, its tank started by the oscillator bench's own current kick, and closes the loop
-at 50 ns, once the oscillator's bias has settled, with the feedback 300 ps late against a true 240 MHz
-reference. It passes
-with one feedback edge and N oscillator cycles in every reference cycle, pump charge of the sign that
-shrinks the step in every cycle, and a correction of at least half of what the loop equations predict,
-taken against the free-running drift that the run measures before it closes the loop. Its step is counted
-from the static error that the settling run ended with. Power is the average supply power of the ten-cycle
-run. The settling run's rms is the wander of a noiseless run and is no jitter figure.
+The lock rows use two runs of each mode, side by side, on the band and pump code that `pll_ctrl` stores
+when it calibrates around the model at the same corner. The `loop` bench makes that model itself: it
+fits the target band of each mode and its neighbours (`sim.fit.target_fit`), runs the filter, pump,
+vtmon and detector benches, and runs `pll_ctrl`'s own calibration around the model (`sim.loop.calibrated`).
+Where the stored band lies outside the fitted ones, it fits that band and its neighbours and calibrates
+again.
+
+The settling run keeps refbuf, pfd, cp, lpf, vmid, vtmon and bias in transistors, with the oscillator and
+dividers as a phase integrator fitted to the oscillator bench at the same corner
+(`benches/behav/vco_fb.spice`). `pll_ctrl` runs inside it in Icarus through ngspice's d_cosim
+(`benches/behav/pll_ctrl_cosim.sv`), started in Acquire with the run's codes, so its lock detector sees
+the transistor detector's `wide` flag and the feedback edges. The run starts with vtune and vint at the
+fitted lock voltage and a 100 ps phase error, at a maximum step of 25 ps, and ends 0.44 us (106
+reference cycles) after `locked` rises, or at 2.2 us where it never rises. It passes when the block means
+of those 0.44 us agree within 5 ps (project) with no slip, `locked` held high in every cycle of them,
+the band never moved and `wide` stayed low (`doc/notes/settle-half-step.md`).
+
+The ten-cycle run has every block in transistors and a true 240 MHz reference that starts at mid-supply,
+so the receiver's input coupling starts at its running bias. Its tank is started by the oscillator
+bench's own current kick, and the loop closes at 35 ns with the feedback 300 ps late. The core's bias is
+still settling then, so the free-running feedback edges come from a settling curve fitted to the
+oscillator's own edges from 20 ns to the close, and the correction is how far the loop moved each
+feedback edge from where it would have run free. A control run with the detector never enabled reads
+-1.4 to -0.4 ps on that measure (`doc/notes/tencycle-control-run.md`). The run passes with one feedback
+edge and N oscillator cycles in every reference cycle, pump charge of the sign that shrinks the step in
+every cycle, and a correction of at least half (project) of what the loop equations predict. Its step is
+counted from the static error that the settling run ended with. Power is the average supply power of the
+ten-cycle run. The settling run's rms is the wander of a noiseless run and is no jitter figure.
 
 The fit reads each band 6 ns after the oscillator bench's kick, while the core's AC-coupled bias and its
 tail mirror go on settling for tens of nanoseconds and move the frequency by up to 0.2 %. One more run a
-mode, at the middle chosen band and vtune 0.6 V, reads the settled frequency after 40 ns, and the fit
-scales every band of that mode by its ratio to the same run read at 6 ns (`sim/fit.py`). The ten-cycle
-runs, which close their loop at 50 ns, then sit on the fit's lock point
-(`doc/notes/model-agreement-fast-high.md`).
+mode, at the middle fitted band and vtune 0.6 V, reads the settled frequency after 40 ns, and the fit
+scales every band of that mode by its ratio to the same run read at 6 ns (`sim/fit.py`).
 
 The plots `doc/plots/tuning_lo.png` and `doc/plots/tuning_hi.png` are drawn by `sim.fit.plot` from the
 fit that the `blocks` bench made at tt in the same run.
@@ -230,15 +240,15 @@ drawn by `python3 -m model.noise_plot` from the run's `build/runs/tt/noise/budge
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the loop at one corner and mode (defaults `CORNER=tt MODE=hi`; `CORNER` is tt, slow or fast, `MODE` lo or hi) and prints lock and each figure. The settling and ten-cycle runs go side by side, and a line marks each start and end with its minutes. It fits the oscillator first where `build/fit/` has no fit of the corner. `FULL=1` runs the whole loop in transistors to settled lock instead of the two-run form. |
-| `make fit` | Writes the oscillator gain per band and the mode frequencies to `build/fit/CORNER.json`. |
-| `make model` | Runs the real-number loop on parameters from block benches at the corner, against a phase and a frequency step, prints bandwidth, phase margin and lock time, and its deviation from the transistor runs that `make loop` left at that corner. |
+| `make loop` | Runs the loop at one corner and mode (defaults `CORNER=tt MODE=hi`; `CORNER` is tt, ss or slow, ff or fast, `MODE` lo or hi) and prints lock and each figure. It fits the target bands, stores the codes that `pll_ctrl` calibrates around the model, and then makes the settling and ten-cycle runs side by side, with a line at each start and end giving its minutes. `FULL=1` runs the whole loop in transistors to settled lock instead of the two-run form. `python3 -m sim.loop --control` makes the ten-cycle run's control run, with the detector never enabled. |
+| `make fit` | Writes the whole oscillator fit, the gain per band and the mode frequencies, to `build/fit/CORNER.json`. It is made again whenever a circuit, a bench or the fit's code is newer, and every reader checks the same. |
+| `make model` | Runs the real-number loop on parameters from block benches at the corner and the whole fit, against a phase and a frequency step on the codes that `pll_ctrl` stores, prints bandwidth, phase margin and lock time, and its deviation from the transistor runs that `make loop` left at that corner. |
 | `make logic` | Runs the self-checking bench of `pll_ctrl` around the model, and the reset test in Icarus. |
 | `make tank` | Prints the tank design table from the four-node model. |
 | `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
 | `make bank` | Draws the bank into `build/bank/bank.gds` (`layout/bank.py`, run with `$PYTHON_EXE`, which holds KLayout and the kit's PCells), runs `signoff run signoff/bank.toml` (DRC with the kit's deck, LVS, extraction, `bank_ac` at every corner on the extracted netlist) and prints the area and the extracted wiring capacitance. |
 | `make flow` | Takes `pll_ctrl` through the stock OpenROAD flow into `build/flow/`. `python3 -m sim.flow` runs the same script and prints the figures read from the flow's reports, and `--reports DIR` reads those of an earlier run. |
-| `make budget` | Runs the noise budget at the typical corner (`python3 -m sim.noise`), prints the integrated jitter of both modes and each source's share, and draws `doc/plots/phase_noise_hi.png` from the same run. It reads the fit in `build/fit/` and fits the oscillator first where there is none. |
+| `make budget` | Runs the noise budget at the typical corner (`python3 -m sim.noise`), prints the integrated jitter of both modes and each source's share, and draws `doc/plots/phase_noise_hi.png` from the same run. It fits the target bands and takes the codes that `pll_ctrl` stores, as the `loop` bench does. |
 | `make datasheet` | Writes `doc/datasheet.md` from `doc/datasheet.in.md` and the figures in `doc/results.toml` (`sim/datasheet.py`), each figure labelled model, schematic or extracted with its run. A figure without its label or run fails. |
 | `make crossings` | Runs each block's shortest bench once, on one worker, at the four crossings of `sim/crossings.toml` (slow and cold, fast and hot at low supply, and each transistor corner with the other corner's R, C and coil Q), and the benches without a limit also at tt, slow and fast, and writes `doc/crossings.md`. It exits non-zero where a block misses a limit or a bench stops. `CORNER` may name a crossing for the other targets too. |
 | `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS. |
