@@ -259,3 +259,164 @@ was then read again against the specification alone.
        the fit scales the mode's bands by it (``doc/notes/vco-bias-settling-drift.md``).
      - ``loop``: ``lo_tc_fit_offset_pct`` and ``hi_tc_fit_offset_pct``, within 0.03 % at every corner
        in the clean-clone run of 5612ba9.
+
+Review of the calibrating loop
+------------------------------
+
+The calibrating loop was read as a design review: netlists, benches, the lock runs' decks and
+verdicts, the logic and the model, the layout script and the documents, with a clean-clone run of
+``.ci/run``. Findings 23 to 26, 35 and 38 are mended. The corrected ten-cycle run of finding 25 showed
+the model agreement rows to be missed, and they are pending. The others are open and
+stand in ``signoff/pending`` with the part that mends them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The ``loop``, ``blocks`` and ``noise`` benches shared band runs, the fit and the detector runs
+       through a lock file above their run folders, and ``make loop``, ``make budget`` and
+       ``make model`` read ``build/fit/CORNER.json`` whenever it existed.
+     - blocker
+     - Each bench makes the runs that its own figures read, in its own run folder. The ``loop`` and
+       ``noise`` benches fit the target band of each mode and its neighbours (``sim.fit.target_fit``),
+       and ``blocks`` makes the whole fit from its own band runs. Outside signoff a whole fit older than
+       any circuit, bench or the fit's code is made again, by make's prerequisites and by
+       ``sim.fit.load_or_make``.
+     - ``tests/test_fit.py`` (a target fit stays in its own folder and gives the same result twice; a
+       stale fit is made again); the ``blocks``, ``loop`` and ``noise`` benches run alone at tt with
+       ``signoff sim`` gave the row figures that the same benches gave at tt in the clean-clone run of
+       0aebd8f.
+   * - 24
+     - CI took 86 to 119 of its 120 minutes in the landing runs, on a chain of the shared fit, 2.2 us
+       settling runs at a 25 ps maximum step and the faults.
+     - blocker
+     - The settling run starts at the lock voltage and ends 0.44 us after ``locked`` rises (1.53 us in
+       all at the 25 ps step, which the half-step check kept). The ten-cycle run closes its loop at 35
+       ns and stops once ten cycles are whole (82 ns). Each bench fits only what it reads, the detector
+       and pump deck runs fewer passes, and the noise budget runs at tt alone.
+     - The README's CI time table from the clean-clone run; ``doc/notes/settle-half-step.md``;
+       ``ci_time`` in ``signoff/pending`` while CI takes over 30 minutes.
+   * - 25
+     - The ten-cycle run took the free-running period from two feedback periods near 40 ns while the
+       core's bias and the reference receiver's input coupling still settled, which credited about
+       12 ps of drift to the loop at slow in the high mode.
+     - serious
+     - The reference starts at mid-supply. The free-running feedback edges come from a settling curve
+       fitted to the oscillator's own edges from 20 ns to the loop's close at 35 ns, against the
+       reference edges as measured. With the drift taken off, the transistors correct about two thirds
+       of what the loop equations predict at slow, so the model agreement rows are pending.
+     - Control runs with the detector never enabled read -1.4, -1.8 and -0.4 ps (slow high, slow low,
+       fast high, ``doc/notes/tencycle-control-run.md``); ``tests/test_lock.py`` (a known settling edge
+       train); ``signoff/pending`` (``model_agreement_low`` and ``model_agreement_high``).
+   * - 26
+     - The lock runs took their pump code from 28 Kplan / K, which leaves out the unit current and the
+       resistance that ``pll_ctrl``'s count target holds, and their band from the fit rather than from
+       the band search. At slow the low mode ran 12 % under the chip's gain, and the high mode on
+       band 13 where ``pll_ctrl`` chose band 12.
+     - serious
+     - The lock runs and the noise budget take the band and pump code that ``pll_ctrl`` stores running
+       around the model fitted in the same bench (``sim.loop.calibrated``). A band stored outside the
+       fitted ones is fitted with its neighbours and the calibration runs again. The Python arithmetic
+       beside the logic's codes now holds the unit current and resistance factor.
+     - ``tests/test_stored_codes.py`` (the codes handed to every lock run are the stored ones);
+       ``tests/test_model.py`` (the Python arithmetic gives the codes that ``pll_ctrl`` stores on the
+       slow corner's parameter file); ``loop``: ``lo_settle_band``, ``lo_settle_pump_code`` and the same
+       for the high mode.
+   * - 27
+     - In the cycle after a CTRL write that changes the mode or starts a calibration, STATUS still shows
+       ``locked`` and ``done`` from the sequence before. After the third Acquire timeout ``done`` and
+       ``failed`` are set together.
+     - serious
+     - Open. ``locked`` and ``done`` masked from the write until the new sequence reports, ``done``
+       cleared when ``failed`` is set.
+     - ``signoff/pending`` (``logic_status``).
+   * - 28
+     - A start-calibration write that lands in the one-cycle Mode state is lost, so CTRL 0x1B and then
+       0x1F two cycles apart ends in Settle on stale codes.
+     - serious
+     - Open. Mode keeps a request that arrives in its own cycle.
+     - ``signoff/pending`` (``logic_status``).
+   * - 29
+     - Bands 15 and 16 do not overlap between the vtmon thresholds at slow (-9.0 % low, -8.1 % high),
+       so a target in the gap steps the band back and forth, dropping ``locked`` each time.
+     - serious
+     - Open. Even carry steps in the bank (finding 31), and a step back to the band just left only
+       after a locked spell inside the window.
+     - ``signoff/pending`` (``window_overlap``).
+   * - 30
+     - The logic's 120 MHz clock, the reference divided by 2, exists only in the settling run's wrapper.
+     - serious
+     - Open. The divider built as part of the IP, timed in the flow and used by the settling run.
+     - ``signoff/pending`` (``logic_clock``).
+   * - 31
+     - Every bit of the bank's schematic carries one rest resistor and one pull-down whatever its weight,
+       so the carry into bit 4 is 2.07 times the mean step, and the tank model takes the bank as exactly
+       binary.
+     - serious
+     - Open. Rest heads that scale with weight, the pull-downs off the RF node, and the tank model read
+       from the bank's own bench.
+     - ``signoff/pending`` (``bank_layout``, ``window_overlap``).
+   * - 32
+     - The drawn bank's node tracks run side by side at 0.65 um pitch, so each step depends on the code
+       (7 to 8 is 2.32 times the mean step).
+     - serious
+     - Open. Switch nodes kept local to their groups.
+     - ``signoff/pending`` (``bank_layout``).
+   * - 33
+     - The drawn mode switch reaches the secondary through 0.39 um Metal3, about 15 to 18 ohm against its
+       own 2.14 ohm, which capacitance-only extraction does not see.
+     - blocker
+     - Open. The switch at the secondary's pins on wide top-metal buses, and the drawn paths' estimated
+       resistance in ``vco.spice``.
+     - ``signoff/pending`` (``bank_layout``).
+   * - 34
+     - ``layout/bank.py`` carries a general placer, router and checker, which put findings 32 and 33 into
+       the drawing.
+     - minor
+     - Open. A short script for this block alone.
+     - ``signoff/pending`` (``bank_layout``).
+   * - 35
+     - Notes and the pending list cited a branch and a commit that the repository does not hold, the
+       crossings document held an absolute path and a cut error, and the README said nothing was
+       extracted while its flow rows are.
+     - serious
+     - The bank's note and the pending list give only this revision's runs. The crossings were run again
+       from a clean clone of the project. The README says which figures come from an extracted layout.
+     - ``doc/crossings.md``; ``doc/notes/bank-extracted-capacitance-ratio.md``.
+   * - 36
+     - At slow and cold the output buffer gives 274 mVppd against 400, because the beta multiplier's
+       reference falls there while the buffer's loads rise with R.
+     - serious
+     - Open. The buffer's current from a reference of the pump's kind.
+     - ``signoff/pending`` (``crossing_output_swing``).
+   * - 37
+     - At fast and hot the detector and pump give 32.7 ps of static phase error at code 20 and vtune
+       0.32 V without mismatch, and the bench never counts the filter's own leakage.
+     - serious
+     - Open. The pump's idle current found path by path and mended, and the filter node's leakage added
+       to the charge that the bench integrates.
+     - ``signoff/pending`` (``crossing_static_phase_error``).
+   * - 38
+     - ``make loop CORNER=ss MODE=hi`` stopped with "unknown corner 'ss'", ``make bank`` had no
+       ``PYTHON_EXE``, the README had no two-command start, and ``.ci/run`` installed into the system
+       Python.
+     - minor
+     - tt, ss and ff accepted beside tt, slow and fast, with one line naming the valid corners for any
+       other name. The Makefile gives ``PYTHON_EXE`` its default, every target makes ``.venv`` from
+       ``requirements.txt`` where none exists, and ``.ci/run`` and signoff's benches use it. The README
+       opens with ``make loop`` and ``make check``.
+     - ``tests/test_spice.py`` (the corner names and the one-line refusal); the clean-clone run of ``.ci/run``, which makes ``.venv`` through ``make env``.
+   * - 39
+     - The logic bench's parameter files come from the design before the dump buffer, the bank wiring
+       and the fit's scaling changed, and no case reaches the gain calibration's failure or the third
+       Acquire timeout.
+     - minor
+     - Open. A make target that writes the files from the current design, and cases for both failure
+       paths.
+     - ``signoff/pending`` (``logic_cases``).

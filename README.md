@@ -47,17 +47,13 @@ again whenever a circuit, a bench or the fit's code is newer), `make model`, `ma
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml`. Rows
-marked model come from the real-number loop and the loop equations, fitted to block benches of the same
-run at the same corner. Nothing below is extracted. The bank is drawn (Drawn bank, below), but the loop
-still simulates its schematic. A limit is the specification's unless it says "project".
-
-The figures come from one run of `.ci/run` on a clean clone of commit 5612ba9, whose circuits, benches
-and fit are this revision's. In that run the `bank_stress` bench waited at normal priority beside the
-raised loop runs past its 30-minute limit, so its rows ended without a value and the run without a
-verdict of its own rows (SIGNOFF FAIL). Every other row passed. The bench now runs at the loop runs'
-priority with their limit, and its rows below are from `signoff sim signoff/pll.toml bank_stress --corner
-fast` on this revision.
+Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` inside
+`.ci/run` on a clean clone of commit 0aebd8f, whose circuits and benches are this revision's. That run
+ended SIGNOFF OPEN, with every row met but the two model agreement rows, which are pending. Rows marked
+model come from the real-number loop and the loop equations, fitted to block benches of the same bench
+at the same corner. The flow's rows are of the routed layout of `pll_ctrl` with parasitics extracted by
+OpenRCX. The bank is drawn and its own figures are extracted (Drawn bank, below), but the loop still
+simulates its schematic. A limit is the specification's unless it says project.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -71,30 +67,40 @@ fast` on this revision.
 | Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.81 to 3.05 | 2.76 to 3.09 | 2.73 to 3.04 | `blocks` |
 | Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 3.05 to 3.23 | 2.91 to 3.22 | 3.05 to 3.22 | `blocks` |
 | Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 62.1 / 62.0 | 61.5 / 61.3 | 61.3 / 61.8 | `blocks` |
-| Pump code that `pll_ctrl` stored, low / high, model | 20 to 63 | 25 / 24 | 26 / 23 | 23 / 24 | `blocks` |
+| Band and pump code that `pll_ctrl` stored, low / high, model | pump 20 to 63 (project) | 11, 25 / 15, 24 | 9, 26 / 12, 23 | 13, 23 / 16, 24 | `blocks` |
 | Lock time through both mode changes (us), model | 10 or less | 2.05 | 1.88 | 2.20 | `blocks` |
 | Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | `blocks` |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.7 to 22.3 | 5.2 to 22.9 | 1.2 to 18.1 | `pfd_cp` |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.8 to 21.7 | 5.2 to 23.1 | 1.4 to 18.0 | `pfd_cp` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
+| Band and pump code of the lock runs, low / high, model | | 11, 25 / 15, 23 | 9, 26 / 12, 23 | 13, 23 / 16, 24 | `loop` |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | `loop` |
-| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.37 / 1.46 | 1.09 / 1.35 | 1.34 / 1.40 | `loop` |
-| Settling run's rms over its last 20 %, low / high (ps) | 3 or less (project) | 0.30 / 0.33 | 0.67 / 0.92 | 1.10 / 1.52 | `loop` |
-| Settling run's drift of block means, low / high (ps) | 5 or less | 0.55 / 0.18 | 1.69 / 2.33 | 0.68 / 0.55 | `loop` |
-| Ten-cycle correction over prediction, low / high (ps) | half or more | 93/101 / 95/104 | 91/84 / 97/87 | 104/105 / 113/123 | `loop` |
-| Loop's oscillator against the fit, low / high (%) | within 0.1 (project) | -0.004 / -0.002 | 0.005 / 0.006 | -0.026 / -0.012 | `loop` |
-| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 8.9 / 13.9 | 12.1 / 20.0 | `loop` |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) | | 1.09 / 1.09 | 1.09 / 1.09 | 1.09 / 1.09 | `loop` |
+| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.50 / 0.47 | 0.07 / 0.08 | 1.15 / 1.39 | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 1.09 / 0.82 | 0.16 / 0.18 | 0.53 / 0.22 | `loop` |
+| Ten-cycle correction / prediction, low (ps) | half or more (project) | 61.3 / 84.0 | 50.5 / 72.8 | 74.6 / 87.6 | `loop` |
+| Ten-cycle correction / prediction, high (ps) | half or more (project) | 63.4 / 85.6 | 52.7 / 77.1 | 77.1 / 91.1 | `loop` |
+| Ten-cycle oscillator against the fit, low / high (%) | | 0.005 / 0.002 | 0.019 / 0.015 | -0.024 / -0.020 | `loop` |
+| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.5 | 9.0 / 13.9 | 12.1 / 20.0 | `loop` |
 | Low over high power | 0.60 or less (stretch) | 0.63 | 0.64 | 0.61 | `loop` |
-| Model against transistors, low / high (%) | 20 or less | 7.0 / 6.5 | 12.1 / 17.7 | 10.4 / 11.0 | `loop` |
+| Model against transistors, low / high (%) | 20 or less | **27.8 / 28.2** | **30.5 / 31.8** | **27.0 / 21.3** | `loop` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
 | `pll_ctrl` through the stock flow: routing and antenna violations | 0, 0 | 0, 0 |  |  | `flow` |
-| Its worst setup / hold slack at the slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 |  |  | `flow` |
-| Its worst setup / hold slack at the fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | `flow` |
+| Its worst setup / hold slack at the slow Liberty corner (ns), extracted | 0 or more | 0.283 / 0.305 |  |  | `flow` |
+| Its worst setup / hold slack at the fast Liberty corner (ns), extracted | 0 or more | 1.302 / 0.096 |  |  | `flow` |
 | Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.84 |  |  | `noise` |
 | Mode switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 | `bank_stress` |
 | Bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.28 | `bank_stress` |
 | Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.028 / 0.060 | `bank_stress` |
+
+A figure in bold misses its row. The model agreement rows were met before the ten-cycle run took the
+oscillator's and the reference receiver's drift off properly. With that drift off, the transistors
+correct 0.69 to 0.85 of what the loop equations predict, and the model, which has the equations'
+loop, deviates by 21 to 32 % (`doc/notes/tencycle-control-run.md`, `signoff/pending`). The `blocks` and
+`loop` benches each fit the oscillator and run `pll_ctrl` around their own model, so their stored codes
+can differ where the calibration sits on a rounding edge, as the high mode's pump code does at tt (24
+on the whole fit, 23 on the target bands).
 
 Mode selection is the wanted resonance's impedance over the largest other local maximum of |Z| between 1
 and 25 GHz, which also finds a damped mode whose phase never crosses zero, such as the low mode's
@@ -106,7 +112,9 @@ corner, each taken at the skew where the pump's net charge cancels.
 
 The bandwidth and phase margin come from the loop equations at the lock point of the band and pump code
 that `pll_ctrl`'s own calibration stored, running around the model at the corner. The calibration's
-arithmetic in Python (`sim/model.py`) is printed beside them as a cross-check. The window rows repeat the equations for every lock point
+arithmetic in Python (`sim.model.calibrate`, with the unit current and resistance that the logic's
+count target holds) is printed beside them as a cross-check, and gave the same codes at every corner
+but the high mode's pump at tt (23 against 24). The window rows repeat the equations for every lock point
 between the vtmon thresholds with the same code. The model's own phase-step response agrees with the
 equations within about 1 % at every corner. Lock time runs `pll_ctrl` around the model after each mode's
 calibration has stored its codes, and takes the worse of the two mode changes, from the request until
@@ -147,18 +155,17 @@ mode, at the middle fitted band and vtune 0.6 V, reads the settled frequency aft
 scales every band of that mode by its ratio to the same run read at 6 ns (`sim/fit.py`).
 
 The plots `doc/plots/tuning_lo.png` and `doc/plots/tuning_hi.png` are drawn by `sim.fit.plot` from the
-fit that the `blocks` bench made at tt in the same run.
+fit that the `blocks` bench made at tt in the clean-clone run of 0aebd8f.
 
 ### Noise budget
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an
 estimate from simulated sensitivities and device noise (`python3 -m sim.noise`, `make budget`). The jitter
-figures here come from one run of it at tt outside signoff, from the schematic, on the oscillator fit of
-the revision before the fit's settled scaling (`build/fit/tt.json`). In the clean-clone run of 5612ba9,
-on the scaled fit, the bench gave 0.84 ps in the high mode and 0.94 ps in the low mode. The loop is the fitted model of the bandwidth rows: the fit, the filter
-and pump benches and the detector's reset overlap at the corner, with the band and pump code from the
-calibration's arithmetic in Python (`sim.model.calibrate`). That arithmetic chose pump codes 23 (high)
-and 25 (low), where `pll_ctrl` stored 24 and 25 in the `blocks` run listed above. Each source becomes
+figures here come from the `noise` bench at tt in the clean-clone run of 0aebd8f, from the schematic:
+0.84 ps in the high mode and 0.94 ps in the low mode. The bench fits the target bands itself, and the
+loop is the fitted model of the bandwidth rows (the fit, the filter and pump benches and the detector's
+reset overlap at the corner), with the band and pump code that `pll_ctrl` stores around it: band 15 and
+pump code 23 (high), band 11 and pump code 25 (low). Each source becomes
 timing noise at the output, goes through the loop's own transfer function, and is integrated from 10 kHz
 to 100 MHz.
 
@@ -185,23 +192,23 @@ change between the mode's tail code and one code less in the oscillator bench, -
 
 | Source, estimate at tt (ps rms) | High mode | Share | Low mode | Share |
 |---|---|---|---|---|
-| Bias mirrored into the tail | 0.741 | 81.7 % | 0.860 | 83.6 % |
-| Pump | 0.169 | 4.2 % | 0.156 | 2.7 % |
-| Varactor gate bias (bound) | 0.168 | 4.2 % | 0.149 | 2.5 % |
-| Cross-coupled pairs | 0.153 | 3.5 % | 0.167 | 3.2 % |
-| Tail mirror | 0.134 | 2.7 % | 0.163 | 3.0 % |
-| Reference receiver | 0.092 | 1.3 % | 0.089 | 0.9 % |
-| Tank | 0.067 | 0.7 % | 0.060 | 0.4 % |
+| Bias mirrored into the tail | 0.759 | 82.1 % | 0.857 | 83.3 % |
+| Pump | 0.169 | 4.1 % | 0.155 | 2.7 % |
+| Varactor gate bias (bound) | 0.168 | 4.0 % | 0.149 | 2.5 % |
+| Cross-coupled pairs | 0.159 | 3.6 % | 0.175 | 3.5 % |
+| Tail mirror | 0.137 | 2.7 % | 0.163 | 3.0 % |
+| Reference receiver | 0.092 | 1.2 % | 0.089 | 0.9 % |
+| Tank | 0.070 | 0.7 % | 0.067 | 0.5 % |
 | Filter | 0.065 | 0.6 % | 0.058 | 0.4 % |
 | Reference | 0.060 | 0.5 % | 0.058 | 0.4 % |
-| Divider B (from sizes) | 0.033 | 0.2 % | 0.146 | 2.4 % |
-| Detector (from sizes) | 0.028 | 0.1 % | 0.027 | 0.1 % |
-| Converter (from sizes) | 0.023 | 0.1 % | 0.027 | 0.1 % |
+| Divider B (from sizes) | 0.033 | 0.2 % | 0.145 | 2.4 % |
+| Detector (from sizes) | 0.027 | 0.1 % | 0.027 | 0.1 % |
+| Converter (from sizes) | 0.023 | 0.1 % | 0.026 | 0.1 % |
 | Divider A (from sizes) | 0.023 | 0.1 % | 0.037 | 0.2 % |
 | Divider by 5 or 8 (from sizes) | 0.019 | 0.1 % | 0.019 | 0.0 % |
 | Output buffer | 0.018 | 0.0 % | 0.025 | 0.1 % |
-| Bias into the pump | 0.010 | 0.0 % | 0.009 | 0.0 % |
-| Sum in power | 0.82 | | 0.94 | |
+| Bias into the pump | 0.010 | 0.0 % | 0.010 | 0.0 % |
+| Sum in power | 0.84 | | 0.94 | |
 
 The free-running oscillator comes out at -90.0 dBc/Hz at 1 MHz and -117.4 dBc/Hz at 10 MHz in the high
 mode (-93.3 and -121.0 in the low mode), mostly the bias block's slow noise, which the tail mirror
@@ -227,12 +234,13 @@ the converter read from the oscillator run and 30 V/ns for the CMOS edges elsewh
 
 Two effects are left out. The pairs' flicker counts only through the cycle's mean of sensitivity times
 its amplitude, without its conversion through the varactors' dependence on the swing, and the varactor
-gate term takes the whole Kvco on one section because the sections' shares are not measured. The run
-took 718 CPU seconds (12 minutes, 8 minutes of wall time on two workers) at tt. The settling run's
+gate term takes the whole Kvco on one section because the sections' shares are not measured. The bench
+took 884 CPU seconds (15 minutes) at tt in that run. The settling run's
 wander is that of a noiseless run and is not part of this budget.
 
 `doc/plots/phase_noise_hi.png` shows the high mode's phase noise by source at 7.68 GHz from the same run,
-drawn by `python3 -m model.noise_plot` from the run's `build/runs/tt/noise/budget_hi.json`.
+drawn by `python3 -m model.noise_plot` from the bench's `budget_hi.json` in that run's folder (`make budget`
+draws it the same way from `build/runs/tt/noise/budget_hi.json`).
 
 ![phase noise by source, high mode](doc/plots/phase_noise_hi.png)
 
@@ -349,7 +357,7 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | Bench | Kind | Figures |
 |---|---|---|
 | `blocks` | command (`python3 -m sim.bench blocks`) | band edges and overlap per mode, mode selection and window ratio, start-up, reference spur, then the model fitted to these benches: bandwidth and phase margin at the calibrated lock point and over the lock window, lock time; divider chain at each mode's target and measured top plus 5 %, output swing and duty |
-| `loop` | command (`python3 -m sim.bench loop`) | per mode, the settling run with `pll_ctrl` inside it and the ten-cycle transistor run: lock, the logic's lock time and band steps, the settling run's rms, the fit's offset, power, and the model's deviation from both runs |
+| `loop` | command (`python3 -m sim.bench loop`) | its own fit of the target bands and the codes that `pll_ctrl` stores around the model fitted to it, then per mode the settling run with `pll_ctrl` inside it and the ten-cycle transistor run: lock, the logic's lock time and band steps, the settling run's rms, the free-running drift, power, and the model's deviation from both runs |
 | `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 | `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
@@ -408,33 +416,35 @@ resistance above is that of its devices alone.
 
 ### CI time
 
-The last run of `.ci/run` on a clean clone (commit 5612ba9), on this machine's 8 cores, took 99 minutes
-(5935 s) from start to verdict: 94 minutes for the sign-off's benches and 5 minutes for the three planted
-faults of `signoff/pll.toml`, which run side by side. A settling run of our own at slow and the
-crossings run, each on one core at a lowered priority, shared the machine for its first 25 to 30
-minutes, and a settling run at half the step at the lowest priority for the rest. The CI
-run that landed commit 4f01e8a took 110 minutes (6595 s). Both are over the 75 minutes we aim at
-(`ci_time` in `signoff/pending`).
+`.ci/run` on a clean clone of commit 0aebd8f, on this machine's 8 cores, took 48 minutes (2885 s) from
+start to verdict: one minute of tests, 43 minutes for the sign-off's benches and 3.5 minutes for the
+three planted faults of `signoff/pll.toml`, which run side by side. The machine counted about 335
+CPU minutes for it. That is over the specification's aim of 30 minutes, and a machine with two cores
+would need about 170 minutes, over CI's limit (`ci_time` in `signoff/pending`).
 
-The loop bench's chain sets the time. The fit, shared by the `loop`, `blocks` and `noise` benches, ended
-22 minutes into the run, and the settling runs then took 66 to 71 minutes of wall time and the ten-cycle
-runs 42 to 50, beside the rest. The `blocks` bench ended at 50 minutes, the flow at 60 and the detector
-and pump samples at 66. The model's detector bench now runs beside the lock runs instead of ahead of
-them, where it took about 7 minutes of the chain in the run of 2c00242, and `blocks` takes its result.
-The logic fault is caught by one case of the logic bench (116 s for the clean and the planted copy)
-instead of the whole bench (376 s). A core bias that settles within a few nanoseconds would let the
-ten-cycle runs close their loop well before 50 ns.
+signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
+the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 20
+minutes of wall time with every run competing for a core, and its settling runs 25 more. Each settling
+run is 67,700 to 71,700 time points (1.53 us at the 25 ps step that the half-step check kept,
+`doc/notes/settle-half-step.md`) and took 13.3 minutes of one core at tt when the bench ran alone.
 
-| Run, in the run of 5612ba9 | One run | Runs |
-|---|---|---|
-| Band runs and fit, one corner, shared by `loop`, `blocks` and `noise` | about 22 minutes of wall time beside the rest | 3 |
-| Settling run, 2.2 us at 25 ps, with `pll_ctrl` | 66 to 71 minutes of wall time beside the rest | 6 |
-| Ten-cycle run, loop closed at 50 ns | 42 to 50 minutes of wall time beside the rest | 6 |
-| `pfd_cp`, one mismatch sample | 7 to 13 transients (run of 2c00242) | 60 |
-| `flow`, `pll_ctrl` through the stock flow | 2022 CPU seconds (run of 2c00242) | 1 |
-| `noise`, at tt | 718 CPU seconds (alone, outside signoff) | 1 |
-| `bank_stress`, at fast | 111 CPU seconds (`signoff sim`, alone) | 1 |
-| Faults: one logic case, the short model check at tt, start-up at tt | 276 s side by side | 3 |
+| Bench | CPU minutes at tt | slow | fast | Runs |
+|---|---|---|---|---|
+| `loop`: target fit, filter, pump, vtmon and detector benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 63.0 | 60.6 | 65.2 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, model with `pll_ctrl`, dividers and buffer | 16.9 | 16.0 | 17.7 | 1 a corner |
+| `noise`, at tt alone | 14.7 | | | 1 |
+| `flow`, `pll_ctrl` through the stock flow on two threads | 14.2 | | | 1 |
+| `logic` | 5.3 | | | 1 |
+| `bank_stress`, at fast alone | | | 1.4 | 1 |
+| `pfd_cp`, 20 samples a corner, with the faults, the tests and `signoff/bank.toml` | about 60 in all | | | 60 samples |
+
+The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
+started). The deck bench `pfd_cp` prints none, so its line is the machine's count less the others. When
+the `loop` bench ran alone at tt (`signoff sim signoff/pll.toml loop --corner tt`) it took 18 minutes
+of wall time and 51.6 CPU minutes: 13.3 minutes for each settling run and 5.9 and 9.0 minutes for the
+low and high ten-cycle runs. The settling runs are the lever that is left. A grid of breakpoints around
+the compared edges with a looser step passed the half-step check at fast for about 12 minutes a run
+but not at slow, where the pump pulses run past the grid (`doc/notes/settle-half-step.md`).
 
 ## Layout of the repository
 

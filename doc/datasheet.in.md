@@ -116,7 +116,7 @@ acquisition, and writes the new code back to the mode's band register.
 ## Integration
 
 **Supply.** One supply of 1.2 V ±5 % feeds the analog level and the logic. At tt the whole loop draws
-10.3 mW in the low mode and 16.4 mW in the high mode (schematic, run 5612ba9). The flow gives the logic
+10.3 mW in the low mode and 16.5 mW in the high mode (schematic, run 0aebd8f). The flow gives the logic
 4.33 mW at its slow corner and 6.65 mW at its fast corner (extracted, run 20c5765), with the timer's
 default switching activity rather than one measured on this logic.
 
@@ -200,9 +200,11 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 No release is cut while any of these stands.
 
 - The extracted bank misses its capacitance ratio of 3.0 at every corner, where its schematic meets it
-  (run 3093b47). A redrawn unit meets it (3.23, 3.38 and 3.05), but it moves the band plan, and its
-  extraction pulls the low band down by 7 %, so it waits for the tank to be fitted to the extracted bank.
+  (run 3093b47). Its unit, its steps and the mode switch's wiring are to be drawn again together.
 - The loop simulates the bank's schematic, not its extracted layout.
+- The model misses its agreement with the transistors: 21 to 32 % against 20 % (run 0aebd8f). With the
+  oscillator's drift taken off, the ten-cycle runs correct 0.69 to 0.85 of what the loop equations
+  predict, and the model has the equations' loop.
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
   the low mode, against 400 (schematic, `make crossings`). At the crossing of fast transistors with hot
   and low supply, the detector and pump give 32.7 ps of static phase error at the lowest pump code and
@@ -210,5 +212,7 @@ No release is cut while any of these stands.
 - At the slow corner bands 15 and 16, at the carry into bit 4, do not overlap between the vtmon
   thresholds, so a target there can need vtune just outside the window. The bank's step at that carry
   is about twice its mean step.
-- CI takes about 100 minutes on 8 cores (99 minutes in the clean-clone run of 5612ba9), against the specification's aim of 30 minutes and the
-  project's of 75.
+- The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
+  state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
+- CI takes 48 minutes on 8 cores and about 335 CPU minutes (run 0aebd8f), against the specification's
+  aim of 30 minutes.
