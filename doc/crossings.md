@@ -11,7 +11,7 @@ The signoff corners pair slow transistors with hot, low supply and high R and C,
 | `slow_low_rc` | ss | 1.14 | 125 | bcs | 12 |
 | `fast_high_rc` | ff | 1.26 | -40 | wcs | 10 |
 
-Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit cc0622b on one worker, which took 46 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
+Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit c53aa94 on one worker, which took 41 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
 
 ## Oscillator
 
@@ -27,8 +27,8 @@ Cells vco_core, coils, bank. Bench: `osc.sp` at code 31 and 0.3 V and at code 0 
 | Mode selection, high (dB) | 6 or more | 40.0 | 40.0 | 40.0 | 40.0 |
 | Start-up in the low mode | every run | yes | yes | yes | yes |
 | Start-up in the high mode | every run | yes | yes | yes | yes |
-| Swing at the low-mode bottom (V) | 0.2 or more (project) | 0.505 | 0.741 | 0.786 | 0.625 |
-| Swing at the high-mode top (V) | 0.2 or more (project) | 0.782 | 0.825 | 0.835 | 0.873 |
+| Smaller swing of the low-mode edges (V) | 0.2 or more (project) | 0.505 | 0.741 | 0.786 | 0.625 |
+| Smaller swing of the high-mode edges (V) | 0.2 or more (project) | 0.459 | 0.643 | 0.563 | 0.648 |
 | Verdict | | works | works | works | works |
 
 ## Dividers and output buffer
@@ -70,7 +70,7 @@ Cells lpf, vmid. Bench: `pump_filter.sp`.
 | Third pole (MHz) | 6.29 to 9.53 | 6.45 | 9.31 | 9.31 | none |
 | Verdict | | works | works | works | fails |
 
-At `fast_high_rc` the block fails: /work/scratch/crossings/build/runs/fast_high_rc/crossings/filter_values/pump_filter.sp (exit 0):.
+At `fast_high_rc` the block fails: build/runs/fast_high_rc/crossings/filter_values/pump_filter.sp (exit 0): Warning: singular matrix:  check node n.xhold.xr2.nr1#i1.
 
 ## Reference receiver
 
@@ -113,9 +113,12 @@ Cells refbuf, pfd, cp, lpf, bias. Bench: `pfd_cp.sp` once, without mismatch.
 
 | Figure | Limit | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Static phase error (ps) | 30 or less | not run | not run | not run | not run |
-| Wide flag in lock | never | not run | not run | not run | not run |
-| Verdict | | not run | not run | not run | not run |
+| Static phase error (ps) | 30 or less | none | **33.0** | 4.7 | 8.6 |
+| Wide flag in lock | never | none | never | never | never |
+| Verdict | | fails | misses | works | works |
+
+At `slow_cold` the block fails: build/runs/slow_cold/crossings/detector_and_pump/pfd_cp.sp (exit 1): DC solution failed - DC solution failed - DC solution failed - Transient solution failed - meas tran qstart find charge at=0.4n failed! meas tran qend find charge at=4.56667n failed! meas tran widepeak max v(wide) from=0.4n to=4.56.
+At `fast_hot` the block misses: Static phase error (ps).
 
 ## Band overlap
 
@@ -133,12 +136,12 @@ CPU minutes of each bench at each crossing:
 
 | Block | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|
-| Oscillator | 4.2 | 3.1 | 3.0 | 3.2 |
-| Dividers and output buffer | 4.6 | 3.8 | 3.8 | 3.0 |
-| Pump currents | 0.1 | 0.1 | 0.1 | 0.1 |
+| Oscillator | 1.8 | 1.2 | 1.4 | 1.5 |
+| Dividers and output buffer | 1.6 | 1.6 | 1.8 | 1.8 |
+| Pump currents | 0.0 | 0.0 | 0.0 | 0.0 |
 | Loop filter | 0.0 | 0.0 | 0.0 | 0.0 |
-| Reference receiver | 1.4 | 1.0 | 1.3 | 0.9 |
+| Reference receiver | 0.5 | 0.4 | 0.5 | 0.5 |
 | Window monitor | 0.0 | 0.0 | 0.0 | 0.0 |
-| Bias | 0.1 | 0.1 | 0.1 | 0.1 |
-| Detector and pump | not run | not run | not run | not run |
-| Band overlap | 2.3 | 2.1 | 2.2 | 1.8 |
+| Bias | 0.0 | 0.0 | 0.0 | 0.0 |
+| Detector and pump | 16.7 | 1.2 | 1.2 | 1.1 |
+| Band overlap | 0.9 | 1.0 | 0.9 | 1.1 |

@@ -284,9 +284,9 @@ No release is cut while any of these stands.
   oscillator's drift taken off, the ten-cycle runs correct 0.69 to 0.85 of what the loop equations
   predict, and the model has the equations' loop.
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
-  the low mode, against 400 (schematic, `make crossings`). At the crossing of fast transistors with hot
-  and low supply, the detector and pump give 32.7 ps of static phase error at the lowest pump code and
-  vtune 0.32 V, against 30 (schematic, one run without mismatch).
+  the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
+  of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
+  without mismatch, against 30 (schematic, `make crossings` on commit c53aa94).
 - At the slow corner bands 15 and 16, at the carry into bit 4, do not overlap between the vtmon
   thresholds, so a target there can need vtune just outside the window. The bank's step at that carry
   is about twice its mean step.
