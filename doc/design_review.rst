@@ -411,7 +411,9 @@ stand in ``signoff/pending`` with the part that mends them.
        other name. The Makefile gives ``PYTHON_EXE`` its default, every target makes ``.venv`` from
        ``requirements.txt`` where none exists, and ``.ci/run`` and signoff's benches use it. The README
        opens with ``make loop`` and ``make check``.
-     - ``tests/test_spice.py`` (the corner names and the one-line refusal); the clean-clone run of ``.ci/run``, which makes ``.venv`` through ``make env``.
+     - ``tests/test_spice.py`` (the corner names and the one-line refusal); the clean-clone run of ``.ci/run``, which makes ``.venv`` through ``make env``;
+       ``make loop`` in a fresh clone with an empty HOME, which made ``.venv`` and locked the high
+       mode at tt in 25 minutes.
    * - 39
      - The logic bench's parameter files come from the design before the dump buffer, the bank wiring
        and the fit's scaling changed, and no case reaches the gain calibration's failure or the third
