@@ -360,10 +360,10 @@ def calibrate(values, curves, mode):
 
     The band is the one whose frequency at vmid is nearest the target. The gain is the secant
     across the forced span vmid -/+ CalUnits units through R and the hold path, as the counts
-    see it, and the pump code is the logic's target over it: the nominal code at the planned
-    gain, unit current and filter resistor."""
-    from sim.logic import FILTER_R_OHM, PUMP_UNIT_A
-    from sim.modes import PUMP_MIN, PUMP_NOMINAL
+    see it, and the pump code is the logic's gain target (sim.logic.gain_target) over the count
+    difference that secant gives."""
+    from sim.logic import GAIN_CYCLES, gain_target
+    from sim.modes import PUMP_MIN
     plan = MODES[mode]
     vmid = values["vmid_v"]
     band = min(CODES, key=lambda code: abs(curve_frequency(curves[mode][code], vmid) - plan.target_hz))
@@ -372,8 +372,8 @@ def calibrate(values, curves, mode):
     up = curve_frequency(curves[mode][band], vmid + span)
     down = curve_frequency(curves[mode][band], vmid - span)
     secant = (up - down) / (2 * span)
-    planned = plan.kvco_hz_v * PUMP_UNIT_A * FILTER_R_OHM
-    wanted = int(round(PUMP_NOMINAL * planned / (secant * unit * (values["filter_r_ohm"] + values["hold_ohm"]))))
+    counts = (up - down) / plan.ratio * GAIN_CYCLES / REFERENCE_HZ
+    wanted = int(round(gain_target(plan) / counts))
     vlock = lock_voltage(curves[mode][band], plan.target_hz)
     return {"band": band, "pump": int(numpy.clip(wanted, PUMP_MIN, 63)), "wanted": wanted,
             "secant_hz_v": secant, "vtune_lock_v": vlock,
