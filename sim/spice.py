@@ -56,19 +56,14 @@ def corner_name():
     return ALIASES.get(name, name)
 
 
-def known_corners():
-    return {**corners(), **crossings()}
-
-
 def check_corner(name):
     """One line naming the valid corners where name is none of them, else None."""
-    table = known_corners()
-    if ALIASES.get(name, name) in table:
+    signoff, crossing = corners(), crossings()
+    if ALIASES.get(name, name) in {**signoff, **crossing}:
         return None
     aliases = {full: alias for alias, full in ALIASES.items()}
-    signoff = [f"{aliases[full]} or {full}" if full in aliases else full for full in corners()]
-    return (f"unknown corner {name!r}: use {', '.join(signoff)}, "
-            f"or a crossing ({', '.join(sorted(crossings()))})")
+    named = [f"{aliases[full]} or {full}" if full in aliases else full for full in signoff]
+    return f"unknown corner {name!r}: use {', '.join(named)}, or a crossing ({', '.join(sorted(crossing))})"
 
 
 def corner():
