@@ -49,7 +49,10 @@ Rforcedn force_src force_dn 1k
 
 * The reference runs from the start so the receiver delay can be measured, and the
 * detector stays disabled. Both are moved at the end of the open-loop part (see .control).
-Vref ref_src 0 pulse(0 {vdd} 1n 30p 30p {0.5/fref-30p} {1/fref})
+* The reference sits at mid-supply through the operating point and falls before its first
+* edge, as in the ten-cycle bench.
+Vrefstart ref_start 0 pwl(0 {vdd/2} 50p {vdd/2} 100p 0)
+Vref ref_src ref_start pulse(0 {vdd} 1n 30p 30p {0.5/fref-30p} {1/fref})
 Rref ref_src ref_in 50
 Vpfden pfden_src 0 pulse(0 {vdd} 1 50p 50p 1 2)
 Rpfden pfden_src pfd_en 1k

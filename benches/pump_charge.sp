@@ -2,7 +2,7 @@ pump charge against pulse width with the feedback held off lock for twenty refer
 .include header.spice
 .include cells.spice
 .include params.spice
-* The feedback sits hold away from the locked skew in every cycle. Code bits, vs and hold come from Python.
+* The feedback sits hold away from the locked skew in every cycle. Code bits, vs, hold and free come from Python.
 .param tskew=88p period=4.16667n tedge=1.5n
 
 * supply and controls
@@ -35,7 +35,8 @@ Rfb fs fb_in 50
 Xfd1 fbm fb_in vdd 0 sg13g2_buf_1
 Xfd2 fb fbm vdd 0 sg13g2_buf_2
 
-* detector, pump with its bias, filter pulled towards vs through 1 kohm as in the static phase error deck
+* detector, pump with its bias, filter pulled towards vs through 1 kohm as in the static phase error deck,
+* or with free=1 let go at 1 ns, so vtune moves with the charge as in the loop
 Xbias en lo ib_core ib_diva ib_divb ib_c2c ib_buf iref vdd 0 bias
 Xpfd ref fb pen fu fd up dn wide vdd 0 pfd
 Xcp up dn c0 c1 c2 c3 c4 c5 iref vout vdd 0 cp
@@ -43,7 +44,10 @@ Vam vout vt 0
 Xlpf vt vint lo vmid 0 lpf
 Vmid vmid 0 {vs}
 Vs vs 0 {vs}
-Rs vs vt 1k
+Rs vs vs_hold 1k
+Sfree vs_hold vt free_on 0 let_go
+Vfree free_on 0 pwl(0 1 1n 1 1.01n {1-free})
+.model let_go sw vt=0.5 vh=0.01 ron=1m roff=1e12
 
 * loads on the bias outputs
 XLC ib_core ib_core vdd vdd sg13_lv_pmos w=4u l=1u m=5

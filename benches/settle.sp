@@ -31,7 +31,11 @@ Vpfden pfden_src 0 pulse(0 {vdd} {tenable} 50p 50p 1 2)
 Rpfden pfden_src pfd_en 1k
 
 * reference, 240 MHz through a 50 ohm source with 30 ps edges
-Vref ref_src 0 pulse(0 {vdd} {tref} 30p 30p {0.5/fref-30p} {1/fref})
+* It sits at mid-supply through the operating point and falls before its first edge, as in the
+* detector and ten-cycle benches, so the receiver's input coupling (600 fF, 100 kohm, 60 ns)
+* starts near the bias it runs at and its delay does not drift through the judged window.
+Vrefstart ref_start 0 pwl(0 {vdd/2} 50p {vdd/2} 100p 0)
+Vref ref_src ref_start pulse(0 {vdd} {tref} 30p 30p {0.5/fref-30p} {1/fref})
 Rref ref_src ref_in 50
 
 * loop

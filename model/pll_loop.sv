@@ -4,6 +4,16 @@
 // is solved exactly over each step for a constant pump current, and the oscillator phase is the
 // Simpson integral of the fitted f(vtune) of the selected mode and band. The tail code is not
 // modelled, because every band is fitted at its mode's tail code.
+//
+// Three second-order parts of the transistors are optional keys of the parameter file, each
+// ideal where it is absent:
+//   pump_gain    charge of a detector pulse over the forced current times its width, taken over
+//                a train of pulses into the free filter (the pump's dump node lags vtune there)
+//   tune_c_f     the oscillator's load on vtune, added to C2
+//   tune_lag, tune_lag_s
+//                the varactor gates follow a fast vtune step by tune_lag of it and return with
+//                tune_lag_s, so the varactors see vtune - tune_lag (vtune - vlag), where vlag is
+//                vtune through a first-order lag of tune_lag_s
 
 `timescale 1ps / 1fs
 
@@ -33,6 +43,7 @@ module pll_loop #(
   real pump_tune_v [0:2];
   real pump_up_a [0:2];
   real pump_dn_a [0:2];
+  real pump_gain, tune_c, tune_lag, tune_lag_s;
   int points;
   real grid [0:MaxPoints-1];
   real curve_f [0:1][0:31][0:MaxPoints-1];
@@ -41,6 +52,7 @@ module pll_loop #(
 
   // loop state, readable from a testbench
   real vtune_v, vint_v, fvco_hz, phase_error_s, current_a;
+  real lag_error_v;  // vtune - vlag
   real time_s, period, divider_count;
   real reset_at, wide_check_at, wide_until;
   logic up_q, dn_q;
@@ -95,6 +107,10 @@ module pll_loop #(
     else if (name == "vtune_start_v") vtune_start = value;
     else if (name == "vint_start_v") vint_start = value;
     else if (name == "phase_start_s") phase_start = value;
+    else if (name == "pump_gain") pump_gain = value;
+    else if (name == "tune_c_f") tune_c = value;
+    else if (name == "tune_lag") tune_lag = value;
+    else if (name == "tune_lag_s") tune_lag_s = value;
     else begin
       // pump_<tune|up|dn>_..._<i>, osc_v_<i> and <lo|hi>_band_<cc>_<f|d><i>
       if (name.len() == 13 && name.substr(2, 7) == "_band_") begin
@@ -142,6 +158,10 @@ module pll_loop #(
     band_entries[1] = 0;
     grid_entries = 0;
     pump_entries = 0;
+    pump_gain = 1.0;
+    tune_c = 0.0;
+    tune_lag = 0.0;
+    tune_lag_s = 1.0;
     // one `key value` a line, `#` starts a comment line
     while ($fgets(line, handle) > 0) begin
       count = $sscanf(line, "%s %f", key, value);
@@ -160,6 +180,8 @@ module pll_loop #(
     if (filter_r <= 0 || filter_c1 <= 0 || filter_c2 <= 0 || hold_ohm <= 0 || reference_hz <= 0
         || ratio[0] < 1 || ratio[1] < 1)
       $fatal(1, "pll_loop: filter, hold, reference and ratio values in %s must be positive", path);
+    if (pump_gain <= 0 || pump_gain > 1.5 || tune_c < 0 || tune_lag < 0 || tune_lag >= 1 || tune_lag_s <= 0)
+      $fatal(1, "pll_loop: pump_gain, tune_c_f, tune_lag or tune_lag_s in %s out of range", path);
   endtask
 
   task automatic read_parameters();
@@ -240,10 +262,10 @@ module pll_loop #(
     g = 1.0 / filter_r;
     a11 = -(g + hold_g) / filter_c1;
     a12 = g / filter_c1;
-    a21 = g / filter_c2;
-    a22 = -g / filter_c2;
+    a21 = g / (filter_c2 + tune_c);
+    a22 = -g / (filter_c2 + tune_c);
     b1 = hold_g * vmid_v / filter_c1;
-    b2 = current / filter_c2;
+    b2 = current / (filter_c2 + tune_c);
     trace = a11 + a22;
     det = a11 * a22 - a12 * a21;
     root = $sqrt(trace * trace / 4.0 - det);
@@ -267,7 +289,16 @@ module pll_loop #(
     vtune1 = m21 * vint0 + m22 * vtune0 + n21 * b1 + n22 * b2;
   endtask
 
+  // vtune - vlag after h seconds in which vtune moved by change, taken as linear in time:
+  // x' = change / h - x / tune_lag_s, solved exactly
+  function automatic real lag_after(input real h, input real change);
+    real decay;
+    decay = $exp(-h / tune_lag_s);
+    return lag_error_v * decay + change / h * tune_lag_s * (1.0 - decay);
+  endfunction
+
   // One step of h seconds from the present state: filter voltages and oscillator cycles.
+  // The varactors see vtune less tune_lag of its lead over vlag.
   task automatic loop_step(input real h, output real vint1, output real vtune1, output real cycles_done);
     real hold_g, vint_mid, vtune_mid, f0, f1, fm;
     hold_g = (hold === 1'b1 && powered) ? 1.0 / hold_ohm : 0.0;
@@ -276,9 +307,9 @@ module pll_loop #(
     if (!powered) begin
       cycles_done = 0.0;
     end else begin
-      f0 = frequency(side, code, vtune_v);
-      fm = frequency(side, code, vtune_mid);
-      f1 = frequency(side, code, vtune1);
+      f0 = frequency(side, code, vtune_v - tune_lag * lag_error_v);
+      fm = frequency(side, code, vtune_mid - tune_lag * lag_after(h / 2, vtune1 - vtune_v));
+      f1 = frequency(side, code, vtune1 - tune_lag * lag_after(h, vtune1 - vtune_v));
       cycles_done = h * (f0 + 4.0 * fm + f1) / 6.0;
     end
   endtask
@@ -286,11 +317,14 @@ module pll_loop #(
   // pump current from the detector and force lines
   // The pump gives nothing within 0.1 V of a rail, a stand-in for its output devices leaving
   // saturation, so a forced or runaway vtune stops short of the rails.
+  // A detector pulse gives pump_gain of the forced current; a force line gives all of it.
   function automatic real pump_current();
     real up, dn;
     if (!powered) return 0.0;
     up = (up_q || force_up === 1'b1) && vtune_v < vdd - 0.1 ? units * unit_current(0, vtune_v) : 0.0;
     dn = (dn_q || force_dn === 1'b1) && vtune_v > 0.1 ? units * unit_current(1, vtune_v) : 0.0;
+    if (!(force_up === 1'b1)) up *= pump_gain;
+    if (!(force_dn === 1'b1)) dn *= pump_gain;
     return up - dn;
   endfunction
 
@@ -346,6 +380,7 @@ module pll_loop #(
     period = 1.0 / reference_hz;
     vtune_v = vtune_start;
     vint_v = vint_start;
+    lag_error_v = 0.0;
     time_s = 0.0;
     reset_at = Never;
     wide_check_at = Never;
@@ -418,6 +453,7 @@ module pll_loop #(
         done = half - divider_count;
       end
       if (target * 1e12 > $realtime) #(target * 1e12 - $realtime);
+      if (target > time_s) lag_error_v = lag_after(target - time_s, vtune1 - vtune_v);
       time_s = target;
       vint_v = vint1;
       vtune_v = vtune1;

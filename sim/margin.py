@@ -55,8 +55,9 @@ def run_job(job):
     kind, argument = job
     if kind == "osc":
         return osc.run_job(argument)
-    return {"pump": model.pump_figures_at, "vtmon": model.vtmon_figures,
-            "detector": model.detector_figures}[kind](argument)
+    if kind == "pump":
+        return model.pump_figures_at(argument)
+    return model.bench_job((kind, argument))
 
 
 def main():
@@ -68,11 +69,12 @@ def main():
     for job in bands:
         job["folder"] = str(folder / "bands")
     jobs = [("detector", folder / "model" / "detector")] + [("osc", job) for job in bands] \
-        + [("vtmon", folder / "model" / "vtmon"), ("pump", folder / "pump")]
+        + [(name, folder / "model" / name) for name in model.BLOCK_BENCHES if name != "detector"] \
+        + [("pump", folder / "pump")]
     results = dict(zip([job["name"] if kind == "osc" else kind for kind, job in jobs],
                        spice.parallel(run_job, jobs, count=WORKERS)))
 
-    benches = {name: results[name] for name in ("vtmon", "detector")}
+    benches = model.block_figures(results)
     params = model.parameters(folder / "model", short_fit(results), results["pump"], benches=benches)
     found = model.figures(folder / "model", params, with_logic=False)
     print(f"corner = {spice.corner_name()}")

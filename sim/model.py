@@ -224,8 +224,118 @@ def wide_threshold(quiet, raised):
     return (quiet + raised) / 2
 
 
-def _bench_job(job):
+# A detector pulse puts less charge into the loop filter than the forced current for as long.
+# The idle source's current runs into the pump's dump node over a one-sided pulse, and vtune moves
+# with the charge, so the dump node falls behind vtune, and each switch carries the difference
+# into vtune as it turns on. We measure it where the loop's ten-cycle step runs it: a train of
+# pulses of the step's size into the free filter, over as many cycles as that run compares.
+GAIN_TUNE_V = 0.55
+GAIN_HOLD_S = 300e-12
+GAIN_CYCLES = 10
+
+
+def pump_gain(late, early, cycles=GAIN_CYCLES):
+    """Mean charge over the forced current times the width difference, over the first cycles of
+    two opposite holds (sim.pump.charge_hold), so the charge at zero width drops out."""
+    from sim import pump
+    ratio = pump.charge_ratio(late, early)
+    if ratio.size < cycles:
+        raise ModelError(f"{ratio.size} held cycles, {cycles} wanted")
+    gain = float(numpy.mean(ratio[:cycles]))
+    if not 0.3 < gain < 1.5:
+        raise ModelError(f"pump gain {gain:.3g} is no pump's")
+    return gain
+
+
+def _pump_hold(folder, sign):
+    from sim import pump
+    from sim.modes import PUMP_NOMINAL
+    return pump.charge_hold(folder, PUMP_NOMINAL, GAIN_TUNE_V, sign * GAIN_HOLD_S, free=True)
+
+
+# The oscillator's tune port. The varactors' channels load vtune, and their gates, AC-coupled to
+# the tank and biased through high resistors, follow a fast vtune step by part of it and return.
+# We step vtune through 50 ohm both ways in two runs of the same oscillator, so the core's own
+# bias settling drops out of their difference.
+TUNE_MODE = "hi"
+TUNE_START_V = 0.55
+TUNE_STEP_V = 0.02
+TUNE_STEP_AT_S = 20e-9
+TUNE_AFTER_S = 30e-9
+TUNE_CHARGE_AFTER_S = 5e-9
+TUNE_FROM_S = 10e-9
+
+
+def tune_step(folder, sign):
+    """benches/tune_step.sp, vtune stepped by sign x TUNE_STEP_V: time, differential tank voltage
+    and the current out of the tune source."""
+    from sim import osc
+    plan = MODES[TUNE_MODE]
+    params = dict(osc.codes(TUNE_MODE, plan.band), vtune=TUNE_START_V, dv=sign * TUNE_STEP_V,
+                  tat=TUNE_STEP_AT_S, tstop=TUNE_STEP_AT_S + TUNE_AFTER_S, tstep=plan.max_step_s,
+                  kick=1, swing=plan.kick_swing)
+    spice.run("tune_step.sp", Path(folder), params=params, levels=("vco", "osc_div"), may_fail=STEPPING)
+    time, columns = spice.read_wrdata(Path(folder) / "tune_step.dat")
+    if len(columns) < 2:
+        raise ModelError(f"{folder}: the tune step bench wrote {len(columns)} signals")
+    return time, columns[0], -columns[1]
+
+
+def rising_crossings(time, signal, start):
+    """Times of the rising zero crossings of signal after start, interpolated."""
+    time, signal = numpy.asarray(time, dtype=float), numpy.asarray(signal, dtype=float)
+    index = numpy.nonzero((signal[:-1] < 0) & (signal[1:] >= 0) & (time[1:] > start))[0]
+    return time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def lagged_phase(after, gain, lag, tau, step):
+    """Oscillator cycles gained after a tune step of step volts at gain Hz/V, where the varactors
+    lose lag of the step at once and get it back with tau."""
+    after = numpy.asarray(after, dtype=float)
+    return gain * step * (after - lag * tau * (1 - numpy.exp(-after / tau)))
+
+
+def tune_figures(up, down, step=TUNE_STEP_V, at=TUNE_STEP_AT_S):
+    """tune_c_f, tune_lag and tune_lag_s from two tune steps of opposite sign (tune_step).
+
+    The phase that the raised run gains over the lowered one, edge by edge, is fitted to
+    lagged_phase; the charge into the tune port over TUNE_CHARGE_AFTER_S gives the load."""
+    from scipy.optimize import curve_fit
+    (up_time, up_vd, up_current), (down_time, down_vd, down_current) = up, down
+    up_edges = rising_crossings(up_time, up_vd, TUNE_FROM_S)
+    down_edges = rising_crossings(down_time, down_vd, TUNE_FROM_S)
+    count = min(up_edges.size, down_edges.size)
+    before = numpy.count_nonzero(up_edges[:count] < at)
+    if before < 10 or count - before < 20:
+        raise ModelError(f"the tune step runs hold {before} edges before the step and {count - before} after")
+    up_edges, down_edges = up_edges[:count], down_edges[:count]
+    period = float(numpy.mean(numpy.diff(up_edges[:before])))
+    if abs(down_edges[before - 1] - up_edges[before - 1]) > 0.01 * period:
+        raise ModelError("the two tune step runs part before the step")
+    after = up_edges[before:] - at
+    cycles = (down_edges[before:] - up_edges[before:]) / period
+    try:
+        (gain, lag, tau), _ = curve_fit(lambda x, g, a, t: lagged_phase(x, g, a, t, 2 * step), after, cycles,
+                                        p0=(300e6, 0.2, 5e-9), bounds=((1e6, 0.0, 0.1e-9), (5e9, 0.9, 50e-9)))
+    except (RuntimeError, ValueError) as error:
+        raise ModelError(f"the tune step fits no lag: {error}") from error
+    load = []
+    for time, current in ((up_time, up_current), (down_time, down_current)):
+        charge = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)])
+        load.append(numpy.interp(at + TUNE_CHARGE_AFTER_S, time, charge) - numpy.interp(at, time, charge))
+    capacitance = (load[0] - load[1]) / (2 * step)
+    if not 0 < capacitance < 10e-12:
+        raise ModelError(f"tune port load {capacitance:.3g} F is no oscillator's")
+    return {"tune_c_f": float(capacitance), "tune_lag": float(lag), "tune_lag_s": float(tau),
+            "tune_step_gain_hz_v": float(gain)}
+
+
+def bench_job(job):
     name, folder = job
+    if name in ("late", "early"):
+        return _pump_hold(folder, 1 if name == "late" else -1)
+    if name in ("tune_up", "tune_down"):
+        return tune_step(folder, 1 if name == "tune_up" else -1)
     return {"vtmon": vtmon_figures, "detector": detector_figures}[name](folder)
 
 
@@ -256,17 +366,30 @@ def pump_figures_at(folder):
     return found
 
 
+BLOCK_BENCHES = ("vtmon", "detector", "late", "early", "tune_up", "tune_down")
+
+
+def block_figures(found):
+    """The model's block figures from the runs of BLOCK_BENCHES, by name."""
+    missing = [name for name in BLOCK_BENCHES if name not in found]
+    if missing:
+        raise ModelError(f"no {', '.join(missing)} run")
+    return {"vtmon": found["vtmon"], "detector": found["detector"],
+            "pump_gain": pump_gain(found["late"], found["early"]),
+            "tune": tune_figures(found["tune_up"], found["tune_down"])}
+
+
 def block_benches(folder):
-    """The vtmon and detector figures of the model, side by side."""
+    """The vtmon and detector figures, the pump's gain and the tune port of the model, side by side."""
     folder = Path(folder)
-    return dict(zip(("vtmon", "detector"), spice.parallel(
-        _bench_job, [("vtmon", folder / "vtmon"), ("detector", folder / "detector")], count=2)))
+    runs = spice.parallel(bench_job, [(name, folder / name) for name in BLOCK_BENCHES], count=len(BLOCK_BENCHES))
+    return block_figures(dict(zip(BLOCK_BENCHES, runs)))
 
 
 def parameters(folder, fit_result, pump_figures, benches=None):
     """Every parameter of the model from block simulations at this corner; writes and returns the file.
 
-    benches holds the vtmon and detector figures where they were made already."""
+    benches holds the figures of block_benches where they were made already."""
     folder = Path(folder)
     corner = spice.corner()
     if fit_result.get("corner") not in (None, corner["name"]):
@@ -293,6 +416,10 @@ def parameters(folder, fit_result, pump_figures, benches=None):
         "ratio_hi": MODES["hi"].ratio,
         "vtune_start_v": benches["vtmon"]["vmid_v"],
         "phase_start_s": 0.0,
+        "pump_gain": benches["pump_gain"],
+        "tune_c_f": benches["tune"]["tune_c_f"],
+        "tune_lag": benches["tune"]["tune_lag"],
+        "tune_lag_s": benches["tune"]["tune_lag_s"],
     }
     values.update(pump_table(pump_figures))
     comment = f"model parameters at {corner['name']}, from sim.model.parameters (schematic benches)"
@@ -381,10 +508,14 @@ def calibrate(values, curves, mode):
 
 
 def loop_at(values, curves, mode, band, pump, vtune):
+    """The loop equations at a lock point, with the pump's gain over detector pulses and the
+    oscillator's load on vtune in C2. The varactors' lag is left out: it returns within a few
+    nanoseconds, a degree of phase at the crossover."""
     from model.loop_equations import Loop
-    unit = (values["pump_up_a_1"] + values["pump_dn_a_1"]) / 2
+    unit = (values["pump_up_a_1"] + values["pump_dn_a_1"]) / 2 * values.get("pump_gain", 1.0)
     return Loop(icp_a=unit * pump, r_ohm=values["filter_r_ohm"], c1_f=values["filter_c1_f"],
-                c2_f=values["filter_c2_f"], kvco_hz_v=float(curve_gain(curves[mode][band], vtune)),
+                c2_f=values["filter_c2_f"] + values.get("tune_c_f", 0.0),
+                kvco_hz_v=float(curve_gain(curves[mode][band], vtune)),
                 ratio=MODES[mode].ratio, fref_hz=values["reference_hz"])
 
 

@@ -173,11 +173,14 @@ def cycle_charges(time, up, down, current, vdd, first_edge, cycles, period=1 / R
     return widths, charges
 
 
-def charge_hold(folder, code, vtune, hold):
+def charge_hold(folder, code, vtune, hold, free=False):
     """benches/pump_charge.sp with the feedback hold (s) late against the locked skew: the pump
-    current (mean of the forced up and down currents) and each cycle's width and charge."""
+    current (mean of the forced up and down currents) and each cycle's width and charge.
+
+    The filter is held at vtune through 1 kohm, or let go at 1 ns where free is set."""
     vdd = spice.corner()["vdd"]
-    found = spice.run("pump_charge.sp", Path(folder), params=dict(vs=vtune, hold=hold, **bits(code, 6, "c")),
+    found = spice.run("pump_charge.sp", Path(folder),
+                      params=dict(vs=vtune, hold=hold, free=int(bool(free)), **bits(code, 6, "c")),
                       may_fail=STEPPING)
     if not (found.get("up_current", 0) > 0 and found.get("dn_current", 0) > 0):
         raise spice.SimulationError(f"{folder}: the charge bench printed no forced currents")
@@ -205,11 +208,13 @@ def main(argv):
     parser.add_argument("code", type=int, help="pump code")
     parser.add_argument("vtune", type=float, help="tune voltage (V)")
     parser.add_argument("hold_ps", type=float, help="feedback held this late and this early (ps)")
+    parser.add_argument("--free", action="store_true", help="let the filter go at 1 ns, as in the loop")
     options = parser.parse_args(argv[1:])
     folder = spice.workdir() / "pump_charge"
     hold = options.hold_ps * 1e-12
-    runs = [charge_hold(folder / f"{sign}_{options.code}_{options.vtune:g}_{options.hold_ps:g}",
-                        options.code, options.vtune, sign * hold) for sign in (1, -1)]
+    held = "free" if options.free else "held"
+    runs = [charge_hold(folder / f"{sign}_{options.code}_{options.vtune:g}_{options.hold_ps:g}_{held}",
+                        options.code, options.vtune, sign * hold, free=options.free) for sign in (1, -1)]
     ratio = charge_ratio(*runs)
     later = ratio[1:]
     print(f"first_cycle_ratio = {ratio[0]:.4g}")

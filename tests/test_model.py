@@ -280,3 +280,99 @@ def test_the_arithmetic_stores_the_codes_that_the_logic_stores(tmp_path, monkeyp
     for mode in MODES:
         chosen = model.calibrate(values, curves, mode)
         assert (chosen["band"], chosen["pump"]) == (stored[f"cal_band_{mode}"], stored[f"cal_pump_{mode}"])
+
+
+# second-order parts of the transistors
+
+def with_keys(tmp_path, name, **keys):
+    path = tmp_path / name
+    path.write_text(LINEAR.read_text() + "".join(f"{key} {value}\n" for key, value in keys.items()))
+    return path
+
+
+def test_model_pump_gain_matches_equations(tmp_path):
+    weak = with_keys(tmp_path, "weak.params", pump_gain=0.6)
+    values, curves = model.read_parameters(weak)
+    loop = model.loop_at(values, curves, "hi", 16, 28, 0.6)
+    full = model.loop_at(*model.read_parameters(LINEAR), "hi", 16, 28, 0.6)
+    assert loop.icp_a == pytest.approx(0.6 * full.icp_a)
+    run = model.run_model(weak, tmp_path / "weak", "hi", 16, 28, 11, 0.6, 30e-12)
+    predicted = equations.phase_errors(loop, 30e-12, 10)
+    assert model.step_agreement_pct(run["phase_error_s"], predicted) < 2
+    ideal = equations.phase_errors(full, 30e-12, 10)
+    assert model.step_agreement_pct(run["phase_error_s"], ideal) > 10
+
+
+def test_model_tune_load_is_c2(tmp_path):
+    loaded = with_keys(tmp_path, "loaded.params", tune_c_f=1.3e-12)
+    larger = tmp_path / "larger.params"
+    larger.write_text(LINEAR.read_text().replace("filter_c2_f 2.6e-12\n", "filter_c2_f 3.9e-12\n"))
+    first = model.run_model(loaded, tmp_path / "loaded", "lo", 16, 28, 11, 0.6, 300e-12)
+    second = model.run_model(larger, tmp_path / "larger", "lo", 16, 28, 11, 0.6, 300e-12)
+    assert first["phase_error_s"] == pytest.approx(second["phase_error_s"], abs=1e-15)
+
+
+def test_model_tune_lag_ends(tmp_path):
+    """A lag that never returns leaves the loop a fraction of its gain; one that returns at once
+    leaves all of it."""
+    import dataclasses
+    values, curves = model.read_parameters(LINEAR)
+    loop = model.loop_at(values, curves, "hi", 16, 28, 0.6)
+    held = with_keys(tmp_path, "held.params", tune_lag=0.4, tune_lag_s=1.0)
+    quick = with_keys(tmp_path, "quick.params", tune_lag=0.4, tune_lag_s=1e-13)
+    slow_run = model.run_model(held, tmp_path / "held", "hi", 16, 28, 11, 0.6, 30e-12)
+    quick_run = model.run_model(quick, tmp_path / "quick", "hi", 16, 28, 11, 0.6, 30e-12)
+    weaker = dataclasses.replace(loop, kvco_hz_v=0.6 * loop.kvco_hz_v)
+    assert model.step_agreement_pct(slow_run["phase_error_s"], equations.phase_errors(weaker, 30e-12, 10)) < 2
+    assert model.step_agreement_pct(quick_run["phase_error_s"], equations.phase_errors(loop, 30e-12, 10)) < 2
+
+
+def test_model_second_order_keys_out_of_range_fail(tmp_path):
+    for keys in ({"pump_gain": 0}, {"tune_lag": 1.0}, {"tune_lag_s": 0}, {"tune_c_f": -1e-15}):
+        broken = with_keys(tmp_path, "broken.params", **keys)
+        with pytest.raises(model.ModelError):
+            model.run_model(broken, tmp_path / "broken", "lo", 16, 28, 3, 0.6, 0.0)
+
+
+def held_train(share, sign, cycles=12, period=1 / 240e6, icp=140e-6, offset=5e-15):
+    """Cycle widths and charges of a pump whose pulses give share of icp, plus a fixed charge."""
+    widths = numpy.full(cycles, sign * 300e-12)
+    return icp, widths, share * icp * widths + offset
+
+
+def test_pump_gain_known_answer():
+    assert model.pump_gain(held_train(0.8, 1), held_train(0.8, -1)) == pytest.approx(0.8)
+    with pytest.raises(model.ModelError):
+        model.pump_gain(held_train(0.8, 1, cycles=5), held_train(0.8, -1, cycles=5))
+    with pytest.raises(model.ModelError):
+        model.pump_gain(held_train(0.05, 1), held_train(0.05, -1, offset=0))
+
+
+def lagged_runs(gain, lag, tau, capacitance, step=0.02, at=20e-9, frequency=7.68e9, stop=50e-9):
+    """Two tank records of an oscillator whose tune response is lagged_phase, stepped both ways,
+    and the tune currents of a port of the given capacitance with a 10 ps time constant."""
+    time = numpy.arange(0.0, stop, 2e-12)
+    runs = []
+    for sign in (1, -1):
+        after = numpy.clip(time - at, 0, None)
+        cycles = frequency * time + sign * model.lagged_phase(after, gain, lag, tau, step)
+        current = sign * step * capacitance / 10e-12 * numpy.where(time >= at, numpy.exp(-after / 10e-12), 0)
+        runs.append((time, numpy.sin(2 * numpy.pi * cycles), current))
+    return runs
+
+
+def test_tune_figures_known_answer():
+    found = model.tune_figures(*lagged_runs(320e6, 0.2, 6e-9, 130e-15))
+    assert found["tune_step_gain_hz_v"] == pytest.approx(320e6, rel=0.01)
+    assert found["tune_lag"] == pytest.approx(0.2, abs=0.01)
+    assert found["tune_lag_s"] == pytest.approx(6e-9, rel=0.05)
+    assert found["tune_c_f"] == pytest.approx(130e-15, rel=0.01)
+
+
+def test_tune_figures_refuse_short_or_parted_runs():
+    up, down = lagged_runs(320e6, 0.2, 6e-9, 130e-15)
+    with pytest.raises(model.ModelError):
+        model.tune_figures(*lagged_runs(320e6, 0.2, 6e-9, 130e-15, stop=22e-9))
+    shifted = (down[0], numpy.roll(down[1], 30), down[2])
+    with pytest.raises(model.ModelError):
+        model.tune_figures(up, shifted)

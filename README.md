@@ -111,7 +111,12 @@ lowest that calibration accepts) and of vtune 0.32, 0.6 and 0.72 V, which spans 
 corner, each taken at the skew where the pump's net charge cancels.
 
 The bandwidth and phase margin come from the loop equations at the lock point of the band and pump code
-that `pll_ctrl`'s own calibration stored, running around the model at the corner. The calibration's
+that `pll_ctrl`'s own calibration stored, running around the model at the corner. The equations take the
+pump's charge per detector pulse, not its forced current: over a train of pulses into the free filter
+the pump gives 0.84 (slow) to 0.91 (fast) of its forced current times the width, because its dump node
+falls behind vtune (`doc/notes/model-pump-gain-and-tune-port.md`). C2 includes the oscillator's load on
+vtune. The calibration's gain target counts the forced current, so the loop runs that much under the
+bandwidth the target aims at. The calibration's
 arithmetic in Python (`sim.model.calibrate`, with the unit current and resistance that the logic's
 count target holds) is printed beside them as a cross-check, and gave the same codes at every corner
 but the high mode's pump at tt (23 against 24). The window rows repeat the equations for every lock point
@@ -129,7 +134,8 @@ again.
 
 The settling run keeps refbuf, pfd, cp, lpf, vmid, vtmon and bias in transistors, with the oscillator and
 dividers as a phase integrator fitted to the oscillator bench at the same corner
-(`benches/behav/vco_fb.spice`). `pll_ctrl` runs inside it in Icarus through ngspice's d_cosim
+(`benches/behav/vco_fb.spice`). Its reference starts at mid-supply, as in the ten-cycle run
+(`doc/notes/settle-reference-start.md`). `pll_ctrl` runs inside it in Icarus through ngspice's d_cosim
 (`benches/behav/pll_ctrl_cosim.sv`), started in Acquire with the run's codes, so its lock detector sees
 the transistor detector's `wide` flag and the feedback edges. The run starts with vtune and vint at the
 fitted lock voltage and a 100 ps phase error, at a maximum step of 25 ps, and ends 0.44 us (106
@@ -266,7 +272,8 @@ draws it the same way from `build/runs/tt/noise/budget_hi.json`).
 
 `python3 -m sim.pump CODE VTUNE HOLD_PS` runs the detector, pump and filter with the feedback held
 HOLD_PS late and then early for twenty reference cycles (`benches/pump_charge.sp`, corner from `CORNER`),
-and prints the charge of each cycle over the pump current times the width difference.
+and prints the charge of each cycle over the pump current times the width difference. The filter is
+held at VTUNE through 1 kohm, or with `--free` let go at 1 ns so that vtune moves as in the loop.
 
 ## Control logic
 

@@ -124,7 +124,8 @@ loses a fifth of a fast step and recovers it with 6 ns takes 3 % off the correct
 cycles, and a pump charge of 0.85 of the current times the error takes 14 %. Together they do not
 reach the third that the transistors fall short, and the rest is not found yet.
 
-The model and the loop equations have neither effect: the tuning path's loss and its recovery, nor a
-first cycle of pump charge below the pump current times the error. Until both are fitted from benches
-at the corner and the rest of the shortfall is found, the model agreement rows stay in
-`signoff/pending`.
+The model and the loop equations had neither effect: the tuning path's loss and its recovery, nor a
+first cycle of pump charge below the pump current times the error. The rest of the shortfall was the
+pump's charge over a train of pulses into the free filter, which the held filter of the pump bench hid.
+All three are now measured by block benches and taken into the model (see the note on the model
+against the ten-cycle run: the pump's pulse gain and the tune port).
