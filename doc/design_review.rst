@@ -266,7 +266,8 @@ Review of the calibrating loop
 The calibrating loop was read as a design review: netlists, benches, the lock runs' decks and
 verdicts, the logic and the model, the layout script and the documents, with a clean-clone run of
 ``.ci/run``. Findings 23 to 26, 35 and 38 are mended. The corrected ten-cycle run of finding 25 showed
-the model agreement rows to be missed, and they are pending. The others are open and
+the model agreement rows to be missed; the model then gained the pump's pulse gain and the tune port
+from block benches, and the rows are met in the clean-clone run of bc35ed8. The others are open and
 stand in ``signoff/pending`` with the part that mends them.
 
 .. list-table::
@@ -310,10 +311,14 @@ stand in ``signoff/pending`` with the part that mends them.
      - The reference starts at mid-supply. The free-running feedback edges come from a settling curve
        fitted to the oscillator's own edges from 20 ns to the loop's close at 35 ns, against the
        reference edges as measured. With the drift taken off, the transistors correct about two thirds
-       of what the loop equations predict at slow, so the model agreement rows are pending.
+       of what the loop equations predict at slow. The model takes the pump's charge over a pulse train
+       into the free filter, the oscillator's load on vtune and the varactors' lag from block benches
+       at its corner, and the settling run's reference starts at mid-supply too.
      - Control runs with the detector never enabled read -1.4, -1.8 and -0.4 ps (slow high, slow low,
        fast high, ``doc/notes/tencycle-control-run.md``); ``tests/test_lock.py`` (a known settling edge
-       train); ``signoff/pending`` (``model_agreement_low`` and ``model_agreement_high``).
+       train); the model agreement rows (7.6 to 15.5 %, clean-clone run of bc35ed8);
+       ``tests/test_model.py`` (pump gain, tune load and lag against the equations, known answers of
+       the pulse-train and tune-step readings); ``doc/notes/model-pump-gain-and-tune-port.md``.
    * - 26
      - The lock runs took their pump code from 28 Kplan / K, which leaves out the unit current and the
        resistance that ``pll_ctrl``'s count target holds, and their band from the fit rather than from

@@ -48,8 +48,8 @@ again whenever a circuit, a bench or the fit's code is newer), `make model`, `ma
 ## Results
 
 Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` inside
-`.ci/run` on a clean clone of commit 0aebd8f, whose circuits and benches are this revision's. That run
-ended SIGNOFF OPEN, with every row met but the two model agreement rows, which are pending. Rows marked
+`.ci/run` on a clean clone of commit bc35ed8, whose circuits and benches are this revision's. That run
+ended SIGNOFF PASS, with every row met. Rows marked
 model come from the real-number loop and the loop equations, fitted to block benches of the same bench
 at the same corner. The flow's rows are of the routed layout of `pll_ctrl` with parasitics extracted by
 OpenRCX. The bank is drawn and its own figures are extracted (Drawn bank, below), but the loop still
@@ -62,13 +62,13 @@ simulates its schematic. A limit is the specification's unless it says project.
 | Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | `blocks` |
 | Mode selection, low / high (dB) | 6 or more | 17.6 / 40 | 17.2 / 40 | 17.9 / 40 | `blocks` |
 | Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | `blocks` |
-| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.81 / 3.16 | 2.96 / 3.04 | 3.02 / 3.14 | `blocks` |
-| Phase margin there, low / high (deg), model | 55 or more | 62.1 / 62.1 | 61.7 / 61.6 | 61.8 / 61.9 | `blocks` |
-| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.81 to 3.05 | 2.76 to 3.09 | 2.73 to 3.04 | `blocks` |
-| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 3.05 to 3.23 | 2.91 to 3.22 | 3.05 to 3.22 | `blocks` |
-| Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 62.1 / 62.0 | 61.5 / 61.3 | 61.3 / 61.8 | `blocks` |
+| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.48 / 2.79 | 2.50 / 2.56 | 2.78 / 2.89 | `blocks` |
+| Phase margin there, low / high (deg), model | 55 or more | 61.1 / 61.4 | 61.5 / 61.5 | 60.9 / 61.1 | `blocks` |
+| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.48 to 2.69 | 2.33 to 2.60 | 2.52 to 2.80 | `blocks` |
+| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 2.68 to 2.85 | 2.45 to 2.72 | 2.81 to 2.96 | `blocks` |
+| Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 61.1 / 61.3 | 61.4 / 61.3 | 60.2 / 60.9 | `blocks` |
 | Band and pump code that `pll_ctrl` stored, low / high, model | pump 20 to 63 (project) | 11, 25 / 15, 24 | 9, 26 / 12, 23 | 13, 23 / 16, 24 | `blocks` |
-| Lock time through both mode changes (us), model | 10 or less | 2.05 | 1.88 | 2.20 | `blocks` |
+| Lock time through both mode changes (us), model | 10 or less | 2.12 | 1.90 | 2.23 | `blocks` |
 | Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | `blocks` |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
@@ -76,28 +76,30 @@ simulates its schematic. A limit is the specification's unless it says project.
 | Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
 | Band and pump code of the lock runs, low / high, model | | 11, 25 / 15, 23 | 9, 26 / 12, 23 | 13, 23 / 16, 24 | `loop` |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | `loop` |
-| `locked` of `pll_ctrl` rose in the settling run, low / high (us) | | 1.09 / 1.09 | 1.09 / 1.09 | 1.09 / 1.09 | `loop` |
-| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.50 / 0.47 | 0.07 / 0.08 | 1.15 / 1.39 | `loop` |
-| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 1.09 / 0.82 | 0.16 / 0.18 | 0.53 / 0.22 | `loop` |
-| Ten-cycle correction / prediction, low (ps) | half or more (project) | 61.3 / 84.0 | 50.5 / 72.8 | 74.6 / 87.6 | `loop` |
-| Ten-cycle correction / prediction, high (ps) | half or more (project) | 63.4 / 85.6 | 52.7 / 77.1 | 77.1 / 91.1 | `loop` |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) | | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | `loop` |
+| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.65 / 0.21 | 0.20 / 0.17 | 1.69 / 2.02 | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 1.56 / 0.12 | 0.51 / 0.43 | 2.31 / 2.94 | `loop` |
+| Ten-cycle correction / prediction, low (ps) | half or more (project) | 61.3 / 83.9 | 50.5 / 72.9 | 74.6 / 87.7 | `loop` |
+| Ten-cycle correction / prediction, high (ps) | half or more (project) | 63.4 / 85.6 | 52.7 / 77.3 | 77.1 / 91.5 | `loop` |
 | Ten-cycle oscillator against the fit, low / high (%) | | 0.005 / 0.002 | 0.019 / 0.015 | -0.024 / -0.020 | `loop` |
 | Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.5 | 9.0 / 13.9 | 12.1 / 20.0 | `loop` |
 | Low over high power | 0.60 or less (stretch) | 0.63 | 0.64 | 0.61 | `loop` |
-| Model against transistors, low / high (%) | 20 or less | **27.8 / 28.2** | **30.5 / 31.8** | **27.0 / 21.3** | `loop` |
+| Model against transistors, low / high (%) | 20 or less | 15.5 / 10.7 | 8.8 / 9.9 | 11.5 / 7.6 | `loop` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
 | `pll_ctrl` through the stock flow: routing and antenna violations | 0, 0 | 0, 0 |  |  | `flow` |
 | Its worst setup / hold slack at the slow Liberty corner (ns), extracted | 0 or more | 0.283 / 0.305 |  |  | `flow` |
 | Its worst setup / hold slack at the fast Liberty corner (ns), extracted | 0 or more | 1.302 / 0.096 |  |  | `flow` |
-| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.84 |  |  | `noise` |
+| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.92 |  |  | `noise` |
 | Mode switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 | `bank_stress` |
 | Bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.28 | `bank_stress` |
 | Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.028 / 0.060 | `bank_stress` |
 
-A figure in bold misses its row. The model agreement rows were met before the ten-cycle run took the
-oscillator's and the reference receiver's drift off properly. With that drift off, the transistors
-correct 0.69 to 0.85 of what the loop equations predict, and the model, which has the equations'
-loop, deviates by 21 to 32 % (`doc/notes/tencycle-control-run.md`, `signoff/pending`). The `blocks` and
+No binding row is missed; the low-over-high power ratio misses its stretch goal. The model's deviation is the worst of the settling and ten-cycle runs. The
+transistors correct 0.68 to 0.85 of what the loop equations with the forced pump current predict over the
+ten cycles. The real-number loop (`model/pll_loop.sv`) has the three parts of the transistors that account for
+most of that shortfall, each measured by a block bench at its corner (`sim.model.block_benches`): the pump's
+charge over a train of pulses into the free filter, the oscillator's load on vtune, and the varactors'
+lag behind a fast vtune step (`doc/notes/model-pump-gain-and-tune-port.md`). The `blocks` and
 `loop` benches each fit the oscillator and run `pll_ctrl` around their own model, so their stored codes
 can differ where the calibration sits on a rounding edge, as the high mode's pump code does at tt (24
 on the whole fit, 23 on the target bands).
@@ -167,10 +169,10 @@ fit that the `blocks` bench made at tt in the clean-clone run of 0aebd8f.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an
 estimate from simulated sensitivities and device noise (`python3 -m sim.noise`, `make budget`). The jitter
-figures here come from the `noise` bench at tt in the clean-clone run of 0aebd8f, from the schematic:
-0.84 ps in the high mode and 0.94 ps in the low mode. The bench fits the target bands itself, and the
-loop is the fitted model of the bandwidth rows (the fit, the filter and pump benches and the detector's
-reset overlap at the corner), with the band and pump code that `pll_ctrl` stores around it: band 15 and
+figures here come from the `noise` bench at tt in the clean-clone run of bc35ed8, from the schematic:
+0.92 ps in the high mode and 1.02 ps in the low mode. The bench fits the target bands itself, and the
+loop is the fitted model of the bandwidth rows (the fit, the filter and pump benches, the pump's pulse
+gain, the tune port's load and the detector's reset overlap at the corner), with the band and pump code that `pll_ctrl` stores around it: band 15 and
 pump code 23 (high), band 11 and pump code 25 (low). Each source becomes
 timing noise at the output, goes through the loop's own transfer function, and is integrated from 10 kHz
 to 100 MHz.
@@ -198,23 +200,23 @@ change between the mode's tail code and one code less in the oscillator bench, -
 
 | Source, estimate at tt (ps rms) | High mode | Share | Low mode | Share |
 |---|---|---|---|---|
-| Bias mirrored into the tail | 0.759 | 82.1 % | 0.857 | 83.3 % |
-| Pump | 0.169 | 4.1 % | 0.155 | 2.7 % |
-| Varactor gate bias (bound) | 0.168 | 4.0 % | 0.149 | 2.5 % |
-| Cross-coupled pairs | 0.159 | 3.6 % | 0.175 | 3.5 % |
-| Tail mirror | 0.137 | 2.7 % | 0.163 | 3.0 % |
-| Reference receiver | 0.092 | 1.2 % | 0.089 | 0.9 % |
-| Tank | 0.070 | 0.7 % | 0.067 | 0.5 % |
-| Filter | 0.065 | 0.6 % | 0.058 | 0.4 % |
-| Reference | 0.060 | 0.5 % | 0.058 | 0.4 % |
-| Divider B (from sizes) | 0.033 | 0.2 % | 0.145 | 2.4 % |
-| Detector (from sizes) | 0.027 | 0.1 % | 0.027 | 0.1 % |
-| Converter (from sizes) | 0.023 | 0.1 % | 0.026 | 0.1 % |
-| Divider A (from sizes) | 0.023 | 0.1 % | 0.037 | 0.2 % |
-| Divider by 5 or 8 (from sizes) | 0.019 | 0.1 % | 0.019 | 0.0 % |
+| Bias mirrored into the tail | 0.834 | 82.9 % | 0.942 | 84.5 % |
+| Pump | 0.183 | 4.0 % | 0.168 | 2.7 % |
+| Varactor gate bias (bound) | 0.182 | 3.9 % | 0.161 | 2.5 % |
+| Cross-coupled pairs | 0.170 | 3.5 % | 0.187 | 3.3 % |
+| Tail mirror | 0.151 | 2.7 % | 0.180 | 3.1 % |
+| Reference receiver | 0.087 | 0.9 % | 0.085 | 0.7 % |
+| Tank | 0.075 | 0.7 % | 0.071 | 0.5 % |
+| Filter | 0.071 | 0.6 % | 0.062 | 0.4 % |
+| Reference | 0.057 | 0.4 % | 0.055 | 0.3 % |
+| Divider B (from sizes) | 0.031 | 0.1 % | 0.138 | 1.8 % |
+| Detector (from sizes) | 0.026 | 0.1 % | 0.025 | 0.1 % |
+| Divider A (from sizes) | 0.023 | 0.1 % | 0.036 | 0.1 % |
+| Converter (from sizes) | 0.022 | 0.1 % | 0.025 | 0.1 % |
+| Divider by 5 or 8 (from sizes) | 0.018 | 0.0 % | 0.018 | 0.0 % |
 | Output buffer | 0.018 | 0.0 % | 0.025 | 0.1 % |
-| Bias into the pump | 0.010 | 0.0 % | 0.010 | 0.0 % |
-| Sum in power | 0.84 | | 0.94 | |
+| Bias into the pump | 0.011 | 0.0 % | 0.010 | 0.0 % |
+| Sum in power | 0.92 | | 1.02 | |
 
 The free-running oscillator comes out at -90.0 dBc/Hz at 1 MHz and -117.4 dBc/Hz at 10 MHz in the high
 mode (-93.3 and -121.0 in the low mode), mostly the bias block's slow noise, which the tail mirror
@@ -241,7 +243,8 @@ the converter read from the oscillator run and 30 V/ns for the CMOS edges elsewh
 Two effects are left out. The pairs' flicker counts only through the cycle's mean of sensitivity times
 its amplitude, without its conversion through the varactors' dependence on the swing, and the varactor
 gate term takes the whole Kvco on one section because the sections' shares are not measured. The bench
-took 884 CPU seconds (15 minutes) at tt in that run. The settling run's
+took 1438 CPU seconds (24 minutes) at tt in that run, with every other bench of the sign-off running at
+the same time. The settling run's
 wander is that of a noiseless run and is not part of this budget.
 
 `doc/plots/phase_noise_hi.png` shows the high mode's phase noise by source at 7.68 GHz from the same run,
@@ -423,33 +426,37 @@ resistance above is that of its devices alone.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 0aebd8f, on this machine's 8 cores, took 48 minutes (2885 s) from
-start to verdict: one minute of tests, 43 minutes for the sign-off's benches and 3.5 minutes for the
-three planted faults of `signoff/pll.toml`, which run side by side. The machine counted about 335
-CPU minutes for it. That is over the specification's aim of 30 minutes, and a machine with two cores
-would need about 170 minutes, over CI's limit (`ci_time` in `signoff/pending`).
+`.ci/run` on a clean clone of commit bc35ed8, on this machine's 8 cores, took 57 minutes (3420 s) from
+start to verdict: one and a half minutes of tests, 51 minutes for the sign-off's benches and 4 minutes for
+the three planted faults of `signoff/pll.toml`, which run side by side. The machine counted about 412
+CPU minutes for it, a few of them for short runs of the bank's AC bench that ran beside it. That is over
+the specification's aim of 30 minutes, and a machine with two cores would need over three hours, over
+CI's limit (`ci_time` in `signoff/pending`). The clean-clone run of 0aebd8f took 48 minutes and about
+335 CPU minutes; since then each bench that builds the model's parameters also runs the pump's pulse
+train and the tune steps (about 4 CPU minutes each time it runs alone, eight times in all), and the
+settling run's reference starts at mid-supply.
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
-the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 20
-minutes of wall time with every run competing for a core, and its settling runs 25 more. Each settling
-run is 67,700 to 71,700 time points (1.53 us at the 25 ps step that the half-step check kept,
-`doc/notes/settle-half-step.md`) and took 13.3 minutes of one core at tt when the bench ran alone.
+the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 26
+minutes of wall time with every run competing for a core, and its settling runs 23 to 25 more. With more runs than cores, each run's own CPU time grows too: the benches below took 5 to 10
+CPU minutes more a corner than in the run of 0aebd8f.
 
 | Bench | CPU minutes at tt | slow | fast | Runs |
 |---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon and detector benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 63.0 | 60.6 | 65.2 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, model with `pll_ctrl`, dividers and buffer | 16.9 | 16.0 | 17.7 | 1 a corner |
-| `noise`, at tt alone | 14.7 | | | 1 |
-| `flow`, `pll_ctrl` through the stock flow on two threads | 14.2 | | | 1 |
-| `logic` | 5.3 | | | 1 |
-| `bank_stress`, at fast alone | | | 1.4 | 1 |
-| `pfd_cp`, 20 samples a corner, with the faults, the tests and `signoff/bank.toml` | about 60 in all | | | 60 samples |
+| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 68.4 | 65.1 | 70.7 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, the model's block benches, model with `pll_ctrl`, dividers and buffer | 26.7 | 25.3 | 28.5 | 1 a corner |
+| `noise`, at tt alone | 24.0 | | | 1 |
+| `flow`, `pll_ctrl` through the stock flow on two threads | 15.4 | | | 1 |
+| `logic` | 6.6 | | | 1 |
+| `bank_stress`, at fast alone | | | 1.6 | 1 |
+| `pfd_cp`, 20 samples a corner, with the faults, the tests, `signoff/bank.toml` and the runs beside CI | about 80 in all | | | 60 samples |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
 started). The deck bench `pfd_cp` prints none, so its line is the machine's count less the others. When
-the `loop` bench ran alone at tt (`signoff sim signoff/pll.toml loop --corner tt`) it took 18 minutes
-of wall time and 51.6 CPU minutes: 13.3 minutes for each settling run and 5.9 and 9.0 minutes for the
-low and high ten-cycle runs. The settling runs are the lever that is left. A grid of breakpoints around
+the `loop` bench ran at tt beside the same bench at fast and nothing else (`python3 -m sim.bench loop`
+with `CORNER` set, this revision), it took 24 minutes of wall time and 61 CPU minutes: about 15 minutes
+for each settling run and 6.2 and 9.4 minutes for the low and high ten-cycle runs. The settling runs are
+the lever that is left. A grid of breakpoints around
 the compared edges with a looser step passed the half-step check at fast for about 12 minutes a run
 but not at slow, where the pump pulses run past the grid (`doc/notes/settle-half-step.md`).
 

@@ -116,7 +116,7 @@ acquisition, and writes the new code back to the mode's band register.
 ## Integration
 
 **Supply.** One supply of 1.2 V ±5 % feeds the analog level and the logic. At tt the whole loop draws
-10.3 mW in the low mode and 16.5 mW in the high mode (schematic, run 0aebd8f). The flow gives the logic
+10.3 mW in the low mode and 16.5 mW in the high mode (schematic, run bc35ed8). The flow gives the logic
 4.33 mW at its slow corner and 6.65 mW at its fast corner (extracted, run 20c5765), with the timer's
 default switching activity rather than one measured on this logic.
 
@@ -159,7 +159,8 @@ wander of a noiseless run and is no jitter figure. Power is the average supply p
 {{table logic}}
 
 The model takes these block parameters from benches at its own corner. The figures are those of the
-model run at tt behind the model's plot below.
+model run at tt behind the model's plot below, and of the block benches run alone at tt for the pump's
+pulse gain and the tune port.
 
 {{table parameters}}
 
@@ -202,9 +203,10 @@ No release is cut while any of these stands.
 - The extracted bank misses its capacitance ratio of 3.0 at every corner, where its schematic meets it
   (run 3093b47). Its unit, its steps and the mode switch's wiring are to be drawn again together.
 - The loop simulates the bank's schematic, not its extracted layout.
-- The model misses its agreement with the transistors: 21 to 32 % against 20 % (run 0aebd8f). With the
-  oscillator's drift taken off, the ten-cycle runs correct 0.69 to 0.85 of what the loop equations
-  predict, and the model has the equations' loop.
+- The pump gives 0.84 (slow) to 0.91 (fast) of its forced current over a train of detector pulses
+  into the free filter, because its dump node falls behind vtune. The calibration counts the forced
+  current, so the loop runs 9 to 16 % under the bandwidth that its gain target aims at (2.3 to 3.0 MHz
+  over the lock window against the target's 3 MHz, within the 2.25 to 3.75 MHz rows).
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
   the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
   of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
@@ -214,5 +216,5 @@ No release is cut while any of these stands.
   is about twice its mean step.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI takes 48 minutes on 8 cores and about 335 CPU minutes (run 0aebd8f), against the specification's
+- CI takes 57 minutes on 8 cores and about 412 CPU minutes (run bc35ed8), against the specification's
   aim of 30 minutes.

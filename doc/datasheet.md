@@ -117,7 +117,7 @@ acquisition, and writes the new code back to the mode's band register.
 ## Integration
 
 **Supply.** One supply of 1.2 V ±5 % feeds the analog level and the logic. At tt the whole loop draws
-10.3 mW in the low mode and 16.5 mW in the high mode (schematic, run 0aebd8f). The flow gives the logic
+10.3 mW in the low mode and 16.5 mW in the high mode (schematic, run bc35ed8). The flow gives the logic
 4.33 mW at its slow corner and 6.65 mW at its fast corner (extracted, run 20c5765), with the timer's
 default switching activity rather than one measured on this logic.
 
@@ -149,35 +149,35 @@ schematic, so no loop figure is extracted.
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.253 to 5.181 | 4.170 to 5.166 | 4.325 to 5.177 | schematic | `blocks`, 0aebd8f |
-| High-mode range (GHz) | covers 7.52 to 7.84 | 6.893 to 8.654 | 6.676 to 8.604 | 7.039 to 8.614 | schematic | `blocks`, 0aebd8f |
-| Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | schematic | `blocks`, 0aebd8f |
-| Mode selection, low / high (dB) | 6 or more | 17.6 / 40 | 17.2 / 40 | 17.9 / 40 | schematic | `blocks`, 0aebd8f |
-| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | schematic | `blocks`, 0aebd8f |
-| Bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.81 / 3.16 | 2.96 / 3.04 | 3.02 / 3.14 | model | `blocks`, 0aebd8f |
-| Phase margin there, low / high (deg) | 55 or more | 62.1 / 62.1 | 61.7 / 61.6 | 61.8 / 61.9 | model | `blocks`, 0aebd8f |
-| Bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.81 to 3.05 | 2.76 to 3.09 | 2.73 to 3.04 | model | `blocks`, 0aebd8f |
-| Bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 3.05 to 3.23 | 2.91 to 3.22 | 3.05 to 3.22 | model | `blocks`, 0aebd8f |
-| Worst phase margin over the window, low / high (deg) | 55 or more (project) | 62.1 / 62.0 | 61.5 / 61.3 | 61.3 / 61.8 | model | `blocks`, 0aebd8f |
-| Pump code that `pll_ctrl` stored, low / high | 20 to 63 | 25 / 24 | 26 / 23 | 23 / 24 | model | `blocks`, 0aebd8f |
-| Lock time through both mode changes (us) | 10 or less | 2.05 | 1.88 | 2.20 | model | `blocks`, 0aebd8f |
-| Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | schematic | `blocks`, 0aebd8f |
-| Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | schematic | `blocks`, 0aebd8f |
-| Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | schematic | `blocks`, 0aebd8f |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.8 to 21.7 | 5.2 to 23.1 | 1.4 to 18.0 | schematic | `pfd_cp`, 0aebd8f |
-| Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp`, 0aebd8f |
-| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | schematic | `loop`, 0aebd8f |
-| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.09 / 1.09 | 1.09 / 1.09 | 1.09 / 1.09 | schematic | `loop`, 0aebd8f |
-| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.50 / 0.47 | 0.07 / 0.08 | 1.15 / 1.39 | schematic | `loop`, 0aebd8f |
-| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 1.09 / 0.82 | 0.16 / 0.18 | 0.53 / 0.22 | schematic | `loop`, 0aebd8f |
-| Ten-cycle correction over prediction, low / high (ps) | half or more (project) | 61/84 / 63/86 | 50/73 / 53/77 | 75/88 / 77/91 | schematic | `loop`, 0aebd8f |
-| Loop's oscillator against the fit, low / high (%) |  | 0.005 / 0.002 | 0.019 / 0.015 | -0.024 / -0.020 | schematic | `loop`, 0aebd8f |
-| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.5 | 9.0 / 13.9 | 12.1 / 20.0 | schematic | `loop`, 0aebd8f |
-| Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.61** | schematic | `loop`, 0aebd8f |
-| Model against transistors, low / high (%) | 20 or less | **27.8 / 28.2** | **30.5 / 31.8** | **27.0 / 21.3** | model | `loop`, 0aebd8f |
-| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.84 |  |  | schematic | `noise`, 0aebd8f |
-| Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | schematic | `bank_stress`, 0aebd8f |
-| Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.028 / 0.060 | schematic | `bank_stress`, 0aebd8f |
+| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.253 to 5.181 | 4.170 to 5.166 | 4.325 to 5.177 | schematic | `blocks`, bc35ed8 |
+| High-mode range (GHz) | covers 7.52 to 7.84 | 6.893 to 8.654 | 6.676 to 8.604 | 7.039 to 8.614 | schematic | `blocks`, bc35ed8 |
+| Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | schematic | `blocks`, bc35ed8 |
+| Mode selection, low / high (dB) | 6 or more | 17.6 / 40 | 17.2 / 40 | 17.9 / 40 | schematic | `blocks`, bc35ed8 |
+| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | schematic | `blocks`, bc35ed8 |
+| Bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.48 / 2.79 | 2.50 / 2.56 | 2.78 / 2.89 | model | `blocks`, bc35ed8 |
+| Phase margin there, low / high (deg) | 55 or more | 61.1 / 61.4 | 61.5 / 61.5 | 60.9 / 61.1 | model | `blocks`, bc35ed8 |
+| Bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.48 to 2.69 | 2.33 to 2.60 | 2.52 to 2.80 | model | `blocks`, bc35ed8 |
+| Bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.68 to 2.85 | 2.45 to 2.72 | 2.81 to 2.96 | model | `blocks`, bc35ed8 |
+| Worst phase margin over the window, low / high (deg) | 55 or more (project) | 61.1 / 61.3 | 61.4 / 61.3 | 60.2 / 60.9 | model | `blocks`, bc35ed8 |
+| Pump code that `pll_ctrl` stored, low / high | 20 to 63 | 25 / 24 | 26 / 23 | 23 / 24 | model | `blocks`, bc35ed8 |
+| Lock time through both mode changes (us) | 10 or less | 2.12 | 1.90 | 2.23 | model | `blocks`, bc35ed8 |
+| Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | schematic | `blocks`, bc35ed8 |
+| Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | schematic | `blocks`, bc35ed8 |
+| Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | schematic | `blocks`, bc35ed8 |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.8 to 21.7 | 5.2 to 23.1 | 1.4 to 18.0 | schematic | `pfd_cp`, bc35ed8 |
+| Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp`, bc35ed8 |
+| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | schematic | `loop`, bc35ed8 |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | schematic | `loop`, bc35ed8 |
+| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.65 / 0.21 | 0.20 / 0.17 | 1.69 / 2.02 | schematic | `loop`, bc35ed8 |
+| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 1.56 / 0.12 | 0.51 / 0.43 | 2.31 / 2.94 | schematic | `loop`, bc35ed8 |
+| Ten-cycle correction over prediction, low / high (ps) | half or more (project) | 61/84 / 63/86 | 50/73 / 53/77 | 75/88 / 77/91 | schematic | `loop`, bc35ed8 |
+| Loop's oscillator against the fit, low / high (%) |  | 0.005 / 0.002 | 0.019 / 0.015 | -0.024 / -0.020 | schematic | `loop`, bc35ed8 |
+| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.5 | 9.0 / 13.9 | 12.1 / 20.0 | schematic | `loop`, bc35ed8 |
+| Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.61** | schematic | `loop`, bc35ed8 |
+| Model against transistors, low / high (%) | 20 or less | **15.5 / 10.7** | **8.8 / 9.9** | **11.5 / 7.6** | model | `loop`, bc35ed8 |
+| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.92 |  |  | schematic | `noise`, bc35ed8 |
+| Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | schematic | `bank_stress`, bc35ed8 |
+| Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.028 / 0.060 | schematic | `bank_stress`, bc35ed8 |
 
 The lock rows use two runs of each mode. The settling run keeps the reference, detector, pump, filter
 and bias in transistors, with the oscillator and dividers as a phase integrator fitted to the oscillator
@@ -189,15 +189,16 @@ wander of a noiseless run and is no jitter figure. Power is the average supply p
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| Failures of the self-checking bench around the model | 0 | 0 | model | `logic`, 0aebd8f |
-| Unknown outputs after reset, RTL in Icarus | 0 | 0 | schematic | `logic`, 0aebd8f |
-| Routing and antenna violations | 0, 0 | 0, 0 | extracted | `flow`, 0aebd8f |
-| Worst setup / hold slack, slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 | extracted | `flow`, 0aebd8f |
-| Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 | extracted | `flow`, 0aebd8f |
+| Failures of the self-checking bench around the model | 0 | 0 | model | `logic`, bc35ed8 |
+| Unknown outputs after reset, RTL in Icarus | 0 | 0 | schematic | `logic`, bc35ed8 |
+| Routing and antenna violations | 0, 0 | 0, 0 | extracted | `flow`, bc35ed8 |
+| Worst setup / hold slack, slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 | extracted | `flow`, bc35ed8 |
+| Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 | extracted | `flow`, bc35ed8 |
 | Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 4.33 / 6.65 | extracted | `flow`, 20c5765 |
 
 The model takes these block parameters from benches at its own corner. The figures are those of the
-model run at tt behind the model's plot below.
+model run at tt behind the model's plot below, and of the block benches run alone at tt for the pump's
+pulse gain and the tune port.
 
 | Figure | tt | Source | Run |
 |---|---|---|---|
@@ -209,6 +210,9 @@ model run at tt behind the model's plot below.
 | vtmon thresholds, low / high (V) | 0.342 / 0.679 | schematic | `vtmon_dc`, model_tt |
 | Detector reset overlap at zero skew (ns) | 0.479 | schematic | `pfd_timing`, model_tt |
 | `wide` threshold, midway between the skews of 0.30 ns that left it low and 0.45 ns that raised it (ns) | 0.375 | schematic | `pfd_timing`, model_tt |
+| Pump charge over forced current times width, pulse train of 300 ps into the free filter, cycles 1 to 10 | 0.875 | schematic | `pump_charge`, blocks_bc35ed8 |
+| Oscillator's load on vtune, 5 ns after a step (fF) | 163 | schematic | `tune_step`, blocks_bc35ed8 |
+| Varactors' lag: share of a fast vtune step lost at first / its return time constant (ns) | 0.169 / 5.39 | schematic | `tune_step`, blocks_bc35ed8 |
 
 The bank and mode switch are the one drawn block, signed off on their own.
 
@@ -243,8 +247,9 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 - 20c5765: `make flow` (the stock OpenROAD flow, OpenRCX extraction), recorded at commit 20c5765. The logic and the flow's configuration have not changed since.
 - model_tt: `make model CORNER=tt` on commit 4f01e8a, on an oscillator fit at tt made earlier and not refitted. It ran the step runs and then stopped, because no loop run at tt had left transistor records for the deviation.
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The circuits have not changed since.
-- budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of 0aebd8f.
-- 0aebd8f: `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 0aebd8f, SIGNOFF OPEN: every row met but the model agreement rows, which are pending. The jitter is an estimate from simulated sensitivities and device noise.
+- budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of bc35ed8.
+- bc35ed8: `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit bc35ed8, SIGNOFF PASS: every row met. The jitter is an estimate from simulated sensitivities and device noise.
+- blocks_bc35ed8: `sim.model.block_benches` run alone at each corner on the circuits of commit bc35ed8 (`doc/notes/model-pump-gain-and-tune-port.md`).
 - fit_0aebd8f: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 0aebd8f.
 
 ## Plots
@@ -280,9 +285,10 @@ No release is cut while any of these stands.
 - The extracted bank misses its capacitance ratio of 3.0 at every corner, where its schematic meets it
   (run 3093b47). Its unit, its steps and the mode switch's wiring are to be drawn again together.
 - The loop simulates the bank's schematic, not its extracted layout.
-- The model misses its agreement with the transistors: 21 to 32 % against 20 % (run 0aebd8f). With the
-  oscillator's drift taken off, the ten-cycle runs correct 0.69 to 0.85 of what the loop equations
-  predict, and the model has the equations' loop.
+- The pump gives 0.84 (slow) to 0.91 (fast) of its forced current over a train of detector pulses
+  into the free filter, because its dump node falls behind vtune. The calibration counts the forced
+  current, so the loop runs 9 to 16 % under the bandwidth that its gain target aims at (2.3 to 3.0 MHz
+  over the lock window against the target's 3 MHz, within the 2.25 to 3.75 MHz rows).
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
   the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
   of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
@@ -292,5 +298,5 @@ No release is cut while any of these stands.
   is about twice its mean step.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI takes 48 minutes on 8 cores and about 335 CPU minutes (run 0aebd8f), against the specification's
+- CI takes 57 minutes on 8 cores and about 412 CPU minutes (run bc35ed8), against the specification's
   aim of 30 minutes.

@@ -73,6 +73,12 @@ parts' slow values from the table added one at a time (`sim.model.deviation`):
 | Tune port (%) | 24.5 | 25.7 | 8.9 | 8.0 |
 | Both (%) | 8.8 | 9.9 | 6.4 | 8.1 |
 
+In the clean-clone run of bc35ed8 (`.ci/run`, schematic) the model deviated from the transistors by
+15.5 / 10.7 % (tt, low / high), 8.8 / 9.9 % (slow) and 11.5 / 7.6 % (fast), the worst of the settling
+and ten-cycle runs of each mode, against the 20 % row. The bandwidth over the lock window fell from 2.73
+to 3.23 MHz to 2.33 to 2.96 MHz with the pump's gain in the equations, inside the 2.25 to 3.75 MHz rows,
+and the phase margin stayed at 60.2 degrees or more.
+
 ## Open
 The pump's pulse gain is a weakness of the pump, not of the model. The calibration's gain target counts
 the forced current, so the loop runs 9 to 16 % under the bandwidth that the target aims at. A dump
