@@ -36,37 +36,58 @@ op
 let supply = v(vdd)
 set high = "$&supply"
 
-foreach mode 0 1
-  if $mode = 1
-    alter vmode dc = $high
-  else
-    alter vmode dc = 0
-  end
-  foreach code 0 31
-    if $code = 31
-      alter vb0 dc = $high
-      alter vb1 dc = $high
-      alter vb2 dc = $high
-      alter vb3 dc = $high
-      alter vb4 dc = $high
-    else
-      alter vb0 dc = 0
-      alter vb1 dc = 0
-      alter vb2 dc = 0
-      alter vb3 dc = 0
-      alter vb4 dc = 0
+* Low mode at 4.8 GHz at every code, for the ratio and the steps from each code to the next.
+* The table goes to bank_ac.dat for the tank equations (sim.bank).
+alter vmode dc = 0
+echo "code c_f q" > bank_ac.dat
+set c_prev = 0
+set step_max = 0
+set step_min = 1
+set step_max_to = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let level0 = ($code % 2) * $high
+  let level1 = (floor($code / 2) % 2) * $high
+  let level2 = (floor($code / 4) % 2) * $high
+  let level3 = (floor($code / 8) % 2) * $high
+  let level4 = (floor($code / 16) % 2) * $high
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  alter vb3 dc = $&level3
+  alter vb4 dc = $&level4
+  ac lin 1 4.8g 4.8g
+  let y = -i(vp) / (v(drive_p) - v(drive_n))
+  let cp = imag(y) / (2 * pi * real(frequency))
+  let qp = imag(y) / real(y)
+  set c_0_{$code} = "$&cp"
+  set q_0_{$code} = "$&qp"
+  echo "$code $&cp $&qp" >> bank_ac.dat
+  if $code > 0
+    let step = cp - $c_prev
+    if step > $step_max
+      set step_max = "$&step"
+      set step_max_to = $code
     end
-    if $mode = 0
-      ac lin 1 4.8g 4.8g
-    else
-      ac lin 1 7.68g 7.68g
+    if step < $step_min
+      set step_min = "$&step"
     end
-    let y = -i(vp) / (v(drive_p) - v(drive_n))
-    let cp = imag(y) / (2 * pi * real(frequency))
-    let qp = imag(y) / real(y)
-    set c_{$mode}_{$code} = "$&cp"
-    set q_{$mode}_{$code} = "$&qp"
   end
+  set c_prev = "$&cp"
+end
+
+* high mode at 7.68 GHz at the bank's ends, for its Q
+alter vmode dc = $high
+foreach code 0 31
+  let level = ($code / 31) * $high
+  alter vb0 dc = $&level
+  alter vb1 dc = $&level
+  alter vb2 dc = $&level
+  alter vb3 dc = $&level
+  alter vb4 dc = $&level
+  ac lin 1 7.68g 7.68g
+  let y = -i(vp) / (v(drive_p) - v(drive_n))
+  let qp = imag(y) / real(y)
+  set q_1_{$code} = "$&qp"
 end
 
 * The extracted wiring couples the secondary to the primary, so the secondary gets its own sweep.
@@ -76,6 +97,12 @@ alter @isec[acmag] = 1
 ac lin 1 7.68g 7.68g
 let rs = real(v(s_p) - v(s_n))
 set ron = "$&rs"
+
+* largest and smallest step over the mean step, and the code the largest step goes to
+let mean_step = ($c_0_31 - $c_0_0) / 31
+let step_max_ratio = $step_max / mean_step
+let step_min_ratio = $step_min / mean_step
+let step_max_to = $step_max_to
 
 * low mode at 4.8 GHz, high mode at 7.68 GHz
 let c_ratio = $c_0_31 / $c_0_0
@@ -87,5 +114,6 @@ let q0_7g68 = $q_1_0
 let q31_7g68 = $q_1_31
 let switch_ron_ohm = $ron
 print c_ratio c0_ff c31_ff q0_4g8 q31_4g8 q0_7g68 q31_7g68 switch_ron_ohm
+print step_max_ratio step_min_ratio step_max_to
 .endc
 .end

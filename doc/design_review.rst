@@ -364,9 +364,13 @@ stand in ``signoff/pending`` with the part that mends them.
        so the carry into bit 4 is 2.07 times the mean step, and the tank model takes the bank as exactly
        binary.
      - serious
-     - Open. Rest heads that scale with weight, the pull-downs off the RF node, and the tank model read
-       from the bank's own bench.
-     - ``signoff/pending`` (``bank_layout``, ``window_overlap``).
+     - Open. Rest heads that scale with weight and the pull-downs off the RF node. The bank's bench now
+       reads every code and prints the largest step over the mean (2.03 schematic, 2.61 extracted at
+       tt), and the tank equations can take its table (``python3 -m model.tank --bank``); the tank is
+       not yet centred on it.
+     - ``signoff/pending`` (``bank_layout``, ``window_overlap``); ``tests/test_bank.py`` (a known
+       table in either order, steps, a missing, repeated or garbled code, the tank on a table);
+       ``doc/notes/bank-steps-per-code.md``.
    * - 32
      - The drawn bank's node tracks run side by side at 0.65 um pitch, so each step depends on the code
        (7 to 8 is 2.32 times the mean step).

@@ -10,6 +10,7 @@ TARGETS = {"lo": (4.70e9, 4.90e9), "hi": (7.52e9, 7.84e9)}
 TARGET_MARGIN = 0.03
 MIN_OVERLAP = 0.30
 CENTRE = 6.0e9
+BANK_TABLE_HZ = 4.8e9
 SWEEP = (1e9, 25e9)
 
 
@@ -52,6 +53,9 @@ class Tank:
     var_coupling: float = 150e-15
     var_width: float = 0.25
     mim: float = 1.0
+    # The bank measured per code at the corner (sim.bank.read_table: differential capacitance
+    # and Q at 4.8 GHz of each code), in place of the binary units above where it is given.
+    bank: tuple | None = None
     mode: str = "lo"
     code: int = 0
     vtune: float = 0.6
@@ -122,14 +126,20 @@ class Tank:
         # primary: core, bank, varactor
         for node in (0, 1):
             to_ground(node, 1j * omega * self.pri)
-        for bit in range(5):
-            weight = 2 ** bit
-            unit = self.bank_lsb * weight * self.mim
-            if self.code >> bit & 1:
-                impedance = 2 / (1j * omega * unit) + self.bank_ron_lsb / weight
-                between(0, 1, 1 / impedance)
-            else:
-                between(0, 1, 1j * omega * unit * self.bank_off_ratio / 2)
+        if self.bank is not None:
+            # a series R and C with the measured Q at the table's frequency
+            capacitance, quality = self.bank[self.code]
+            resistance = 1 / (2 * np.pi * BANK_TABLE_HZ * capacitance * quality)
+            between(0, 1, 1 / (resistance + 1 / (1j * omega * capacitance)))
+        else:
+            for bit in range(5):
+                weight = 2 ** bit
+                unit = self.bank_lsb * weight * self.mim
+                if self.code >> bit & 1:
+                    impedance = 2 / (1j * omega * unit) + self.bank_ron_lsb / weight
+                    between(0, 1, 1 / impedance)
+                else:
+                    between(0, 1, 1j * omega * unit * self.bank_off_ratio / 2)
         series = 1 / (1 / self.varactor() + 1 / (self.var_coupling * self.mim))
         for node in (0, 1):
             to_ground(node, 1j * omega * series)
@@ -270,9 +280,15 @@ def print_table(rows):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--nominal", action="store_true", help="nominal case only")
+    parser.add_argument("--bank", metavar="FILE",
+                        help="the bank per code from benches/bank_ac.sp (bank_ac.dat) in place of the "
+                             "binary units; the table is of one corner, so the nominal case only")
     args = parser.parse_args()
     tank = DESIGN
-    cases = [("nominal", tank)] if args.nominal else None
+    if args.bank:
+        from sim import bank
+        tank = replace(tank, bank=bank.per_code(bank.read_table(args.bank)))
+    cases = [("nominal", tank)] if args.nominal or args.bank else None
     print_table(design_table(tank, cases))
 
 

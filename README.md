@@ -404,6 +404,10 @@ flattened circuit is unchanged. `signoff/bank.toml` (kind analog, with the locke
 `signoff/bank.limits.toml`) runs DRC, LVS and extraction and the bench `bank_ac` (`benches/bank_ac.sp`).
 It drives the primary differentially at the tank's common mode through the estimated wiring, lets the
 bank's pull-downs set the secondary's bias, and reads the mode switch's resistance from a sweep of its own.
+It reads the low mode at every code, writes each code's capacitance and Q to `bank_ac.dat`, and prints
+the largest and smallest step from a code to the next over the mean step; `python3 -m model.tank --bank
+FILE` puts such a table into the tank equations in place of the binary units
+(`doc/notes/bank-steps-per-code.md`).
 The figures below are from `signoff run signoff/bank.toml` (extracted, capacitance only) and
 `signoff sim signoff/bank.toml bank_ac --schematic` on this revision.
 
@@ -416,6 +420,8 @@ The figures below are from `signoff run signoff/bank.toml` (extracted, capacitan
 | Q, codes 0 / 31, 4.8 GHz, low mode, extracted |  | 106 / 29.9 | 102 / 19.9 | 105 / 40.1 |
 | Q, codes 0 / 31, 7.68 GHz, high mode, extracted |  | 113 / 18.7 | 102 / 12.5 | 119 / 25.0 |
 | Mode switch on resistance at 7.68 GHz, extracted (ohm) |  | 2.14 | 2.93 | 1.80 |
+| Largest / smallest step from a code to the next over the mean step, low mode, extracted |  | 2.61 / 0.46 | 2.53 / 0.47 | 2.70 / 0.44 |
+| Same, schematic |  | 2.03 / 0.77 | 1.96 / 0.78 | 2.11 / 0.76 |
 
 The layout measures 166.1 by 155.8 um (25,878 um2) and Magic extracts 1184 fF of wiring capacitance.
 DRC and LVS are clean, and the ratio row is not met (`signoff/pending`,

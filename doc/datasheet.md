@@ -225,6 +225,8 @@ The bank and mode switch are the one drawn block, signed off on their own.
 | Q, codes 0 / 31, 4.8 GHz, low mode |  | 106 / 29.9 | 102 / 19.9 | 105 / 40.1 | extracted | `bank_ac`, 3093b47 |
 | Q, codes 0 / 31, 7.68 GHz, high mode |  | 113 / 18.7 | 102 / 12.5 | 119 / 25.0 | extracted | `bank_ac`, 3093b47 |
 | Mode switch on resistance at 7.68 GHz (ohm) |  | 2.14 | 2.93 | 1.80 | extracted | `bank_ac`, 3093b47 |
+| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 2.61 / 0.46 | 2.53 / 0.47 | 2.70 / 0.44 | extracted | `bank_ac`, bank_steps |
+| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 2.03 / 0.77 | 1.96 / 0.78 | 2.11 / 0.76 | schematic | `bank_ac`, bank_steps |
 
 DRC and LVS of the bank are clean. Wire resistance is not extracted, so the switch's resistance is that
 of its devices alone.
@@ -249,6 +251,7 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The circuits have not changed since.
 - budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of bc35ed8.
 - bc35ed8: `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit bc35ed8, SIGNOFF PASS: every row met. The jitter is an estimate from simulated sensitivities and device noise.
+- bank_steps: `make bank` and `signoff sim signoff/bank.toml bank_ac --schematic` with the bank bench that sweeps every code, on the circuits and drawing of commit d85b44c (`doc/notes/bank-steps-per-code.md`).
 - blocks_bc35ed8: `sim.model.block_benches` run alone at each corner on the circuits of commit bc35ed8 (`doc/notes/model-pump-gain-and-tune-port.md`).
 - fit_0aebd8f: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 0aebd8f.
 
