@@ -432,30 +432,30 @@ resistance above is that of its devices alone.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit bc35ed8, on this machine's 8 cores, took 57 minutes (3420 s) from
-start to verdict: one and a half minutes of tests, 51 minutes for the sign-off's benches and 4 minutes for
-the three planted faults of `signoff/pll.toml`, which run side by side. The machine counted about 412
-CPU minutes for it, a few of them for short runs of the bank's AC bench that ran beside it. That is over
-the specification's aim of 30 minutes, and a machine with two cores would need over three hours, over
-CI's limit (`ci_time` in `signoff/pending`). The clean-clone run of 0aebd8f took 48 minutes and about
-335 CPU minutes; since then each bench that builds the model's parameters also runs the pump's pulse
-train and the tune steps (about 4 CPU minutes each time it runs alone, eight times in all), and the
-settling run's reference starts at mid-supply.
+`.ci/run` on a clean clone of commit dfb75de, on this machine's 8 cores, took 51 minutes (3064 s) from
+start to verdict: one and a half minutes of tests, 45 minutes for the sign-off's benches and 4 minutes for
+the three planted faults of `signoff/pll.toml`, which run side by side. The machine counted about 367
+CPU minutes for it. That is over the specification's aim of 30 minutes, and a machine with two cores
+would need about three hours, over CI's limit (`ci_time` in `signoff/pending`). The same run of
+bc35ed8, whose figures the results above are, took 57 minutes and about 412 CPU minutes with a few short
+runs of the bank's bench beside it, and the run of 0aebd8f 48 minutes and about 335 CPU minutes. Since
+0aebd8f each bench that builds the model's parameters also runs the pump's pulse train and the tune
+steps (about 4 CPU minutes each time it runs alone, eight times in all).
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
-the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 26
-minutes of wall time with every run competing for a core, and its settling runs 23 to 25 more. With more runs than cores, each run's own CPU time grows too: the benches below took 5 to 10
-CPU minutes more a corner than in the run of 0aebd8f.
+the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 20
+to 26 minutes of wall time with every run competing for a core, and its settling runs 21 to 25 more.
+With more runs than cores, each run's own CPU time grows too.
 
 | Bench | CPU minutes at tt | slow | fast | Runs |
 |---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 68.4 | 65.1 | 70.7 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, the model's block benches, model with `pll_ctrl`, dividers and buffer | 26.7 | 25.3 | 28.5 | 1 a corner |
-| `noise`, at tt alone | 24.0 | | | 1 |
-| `flow`, `pll_ctrl` through the stock flow on two threads | 15.4 | | | 1 |
-| `logic` | 6.6 | | | 1 |
-| `bank_stress`, at fast alone | | | 1.6 | 1 |
-| `pfd_cp`, 20 samples a corner, with the faults, the tests, `signoff/bank.toml` and the runs beside CI | about 80 in all | | | 60 samples |
+| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 61.1 | 58.5 | 63.0 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, the model's block benches, model with `pll_ctrl`, dividers and buffer | 23.3 | 22.0 | 24.9 | 1 a corner |
+| `noise`, at tt alone | 21.0 | | | 1 |
+| `flow`, `pll_ctrl` through the stock flow on two threads | 13.6 | | | 1 |
+| `logic` | 6.1 | | | 1 |
+| `bank_stress`, at fast alone | | | 1.5 | 1 |
+| `pfd_cp`, 20 samples a corner, with the faults, the tests and `signoff/bank.toml` | about 72 in all | | | 60 samples |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
 started). The deck bench `pfd_cp` prints none, so its line is the machine's count less the others. When

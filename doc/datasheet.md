@@ -301,5 +301,5 @@ No release is cut while any of these stands.
   is about twice its mean step.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI takes 57 minutes on 8 cores and about 412 CPU minutes (run bc35ed8), against the specification's
-  aim of 30 minutes.
+- CI takes 51 minutes on 8 cores and about 367 CPU minutes (`.ci/run` on a clean clone of commit
+  dfb75de), against the specification's aim of 30 minutes.
