@@ -281,13 +281,6 @@ def tune_step(folder, sign):
     return time, columns[0], -columns[1]
 
 
-def rising_crossings(time, signal, start):
-    """Times of the rising zero crossings of signal after start, interpolated."""
-    time, signal = numpy.asarray(time, dtype=float), numpy.asarray(signal, dtype=float)
-    index = numpy.nonzero((signal[:-1] < 0) & (signal[1:] >= 0) & (time[1:] > start))[0]
-    return time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
-
-
 def lagged_phase(after, gain, lag, tau, step):
     """Oscillator cycles gained after a tune step of step volts at gain Hz/V, where the varactors
     lose lag of the step at once and get it back with tau."""
@@ -301,9 +294,11 @@ def tune_figures(up, down, step=TUNE_STEP_V, at=TUNE_STEP_AT_S):
     The phase that the raised run gains over the lowered one, edge by edge, is fitted to
     lagged_phase; the charge into the tune port over TUNE_CHARGE_AFTER_S gives the load."""
     from scipy.optimize import curve_fit
+    from sim import lock
     (up_time, up_vd, up_current), (down_time, down_vd, down_current) = up, down
-    up_edges = rising_crossings(up_time, up_vd, TUNE_FROM_S)
-    down_edges = rising_crossings(down_time, down_vd, TUNE_FROM_S)
+    up_edges = lock.crossings(up_time, up_vd, 0.0)
+    down_edges = lock.crossings(down_time, down_vd, 0.0)
+    up_edges, down_edges = up_edges[up_edges > TUNE_FROM_S], down_edges[down_edges > TUNE_FROM_S]
     count = min(up_edges.size, down_edges.size)
     before = numpy.count_nonzero(up_edges[:count] < at)
     if before < 10 or count - before < 20:
@@ -319,10 +314,9 @@ def tune_figures(up, down, step=TUNE_STEP_V, at=TUNE_STEP_AT_S):
                                         p0=(300e6, 0.2, 5e-9), bounds=((1e6, 0.0, 0.1e-9), (5e9, 0.9, 50e-9)))
     except (RuntimeError, ValueError) as error:
         raise ModelError(f"the tune step fits no lag: {error}") from error
-    load = []
-    for time, current in ((up_time, up_current), (down_time, down_current)):
-        charge = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)])
-        load.append(numpy.interp(at + TUNE_CHARGE_AFTER_S, time, charge) - numpy.interp(at, time, charge))
+    window = [[at, at + TUNE_CHARGE_AFTER_S]]
+    load = [lock.current_charge(time, current, window)[0]
+            for time, current in ((up_time, up_current), (down_time, down_current))]
     capacitance = (load[0] - load[1]) / (2 * step)
     if not 0 < capacitance < 10e-12:
         raise ModelError(f"tune port load {capacitance:.3g} F is no oscillator's")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from model import noise_budget as budget
-from sim import spice
+from sim import lock, spice
 from sim.modes import MODES, REFERENCE_HZ, bits
 
 BAND_HZ = (10e3, 100e6)
@@ -193,11 +193,6 @@ def isf_run(job):
     return str(Path(folder) / "isf.dat")
 
 
-def rising_crossings(time_s, signal):
-    index = numpy.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    return time_s[index] - signal[index] * (time_s[index + 1] - time_s[index]) / (signal[index + 1] - signal[index])
-
-
 def kick_response(crossings, kick_times, charge, period, recovery=RECOVERY_CYCLES):
     """Phase of each kick in its cycle (rad from the rising zero crossing) and its phase step per
     charge (rad/C, positive where the kick advances the oscillator).
@@ -246,7 +241,7 @@ def isf_analysis(path, mode):
     spacing = float(params["probe_period"])
     kicks = SETTLE_S + spacing * numpy.arange(KICKS) + KICK_EDGE_S + KICK_WIDTH_S / 2
     charge = KICK_A * (KICK_WIDTH_S + KICK_EDGE_S)
-    crossings = rising_crossings(time_s, wave["vd"])
+    crossings = lock.crossings(time_s, wave["vd"], 0.0)
     if crossings.size < KICKS * SPACING_CYCLES:
         raise NoiseError(f"{path}: {crossings.size} oscillator cycles, the oscillator did not run")
     phases, steps = kick_response(crossings, kicks, charge, period)
