@@ -69,6 +69,12 @@ modes: $(ENV)
 build/bank/bank.gds: layout/bank.py
 	$(LAYOUT_PYTHON) layout/bank.py $@
 
+# The loop simulates the bank's extraction with each drawn transistor's parallel fingers as one
+# instance, which halves the CPU time of an oscillator run against Magic's one device a finger.
+build/bank/bank.spice: build/bank/bank.gds analog/bank.spice layout/merge_parallel.py signoff/bank.toml | $(ENV)
+	$(WITH_ENV) signoff extract signoff/bank.toml bank
+	$(PYTHON) layout/merge_parallel.py build/extracted/bank.spice $@
+
 doc/plots/bank_layout.png: build/bank/bank.gds layout/plot_bank.py | $(ENV)
 	$(PYTHON) layout/plot_bank.py $< $@
 
@@ -93,7 +99,7 @@ test: $(ENV)
 	$(WITH_ENV) $(PYTHON) -m pytest -q tests
 
 # signoff/bank.toml reads the drawn GDS, so the signoff target draws it first.
-signoff: build/bank/bank.gds | $(ENV)
+signoff: build/bank/bank.gds build/bank/bank.spice | $(ENV)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do $(WITH_ENV) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 

@@ -6,85 +6,111 @@ XRM1 vdd vm vss rppd w=0.5u l=100u b=0 $ 52k, 12 uA
 XRM2 vm vss vss rppd w=0.5u l=100u b=0
 XCM vm vss cap_cmim w=20u l=20u
 
-* Binary bank. Unit 11 fF a side (5.5 fF differential) with a 4 um switch, Q_on about 30 at 7.7 GHz.
-* An open switch rests at vm rather than vdd, so its drain stays under 1.32 V above the grounded gate.
-* The rest level comes through 52k of rppd ahead of the enable device, because a bare MOS
-* pull-up rectifies the swing and lifts the drains by 0.4 V.
+* Binary bank. Unit 12.2 fF a side (2.85 um MIM) with a 4 um switch, Q_on about 26 at 4.8 GHz.
+* Every unit carries the same devices on its switch node, so each step scales with its weight:
+* the switch, its MIM's bottom plate and a share of one rhigh rest head per unit group. A group
+* of g units has a head of g 16 um segments (b = g - 1), so its capacitance on the node and its
+* length grow with g. Bit 0 is one group, bits 1 to 4 two groups each, placed about bit 0,
+* and every group has its own switch nodes, so no node wire runs past another group.
+* The heads' far ends sit on a rest line per bit, at vm (mid-supply) while the bit is open, so
+* the open drain stays under 1.32 V above the grounded gate, and at ground while it is closed,
+* so the closed switch has the full supply as drive. The p and n heads of a bit share the line,
+* whose differential currents cancel, so the line stays quiet and needs no capacitor.
+* A head is a shunt loss on the open node: 16 um segments keep Q at code 0 near 35 at 4.8 GHz.
 
 * bit 0, weight 1
 XIN0 bn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP0 bn0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN0 bb0 bn0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP0 bb0 bn0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP0 p_p xp0 cap_cmim w=2.71u l=2.71u m=1
-XCN0 p_n xn0 cap_cmim w=2.71u l=2.71u m=1
+* group of one unit
+XCP0 p_p xp0 cap_cmim w=2.85u l=2.85u m=1
+XCN0 p_n xn0 cap_cmim w=2.85u l=2.85u m=1
 XS0 xp0 bb0 xn0 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XDP0 xp0 bb0 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XDN0 xn0 bb0 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XUP0 xp0 up0 vss rppd w=0.5u l=100u b=0
-XEP0 up0 bn0 vm vss sg13_lv_nmos w=0.5u l=0.13u
-XUN0 xn0 un0 vss rppd w=0.5u l=100u b=0
-XEN0 un0 bn0 vm vss sg13_lv_nmos w=0.5u l=0.13u
+XHP0 xp0 r0 vss rhigh w=0.5u l=16u b=0
+XHN0 xn0 r0 vss rhigh w=0.5u l=16u b=0
+XLP0 r0 bb0 vm vdd sg13_lv_pmos w=1u l=0.13u $ rest line at vm while open
+XLN0 r0 bb0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ and at ground while closed
 
 * bit 1, weight 2
 XIN1 bn1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP1 bn1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN1 bb1 bn1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP1 bb1 bn1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP1 p_p xp1 cap_cmim w=2.71u l=2.71u m=2
-XCN1 p_n xn1 cap_cmim w=2.71u l=2.71u m=2
-XS1 xp1 bb1 xn1 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=2
-XDP1 xp1 bb1 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XDN1 xn1 bb1 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XUP1 xp1 up1 vss rppd w=0.5u l=100u b=0
-XEP1 up1 bn1 vm vss sg13_lv_nmos w=0.5u l=0.13u
-XUN1 xn1 un1 vss rppd w=0.5u l=100u b=0
-XEN1 un1 bn1 vm vss sg13_lv_nmos w=0.5u l=0.13u
+* group a of one unit
+XCP1a p_p xp1a cap_cmim w=2.85u l=2.85u m=1
+XCN1a p_n xn1a cap_cmim w=2.85u l=2.85u m=1
+XS1a xp1a bb1 xn1a vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XHP1a xp1a r1 vss rhigh w=0.5u l=16u b=0
+XHN1a xn1a r1 vss rhigh w=0.5u l=16u b=0
+* group b of one unit
+XCP1b p_p xp1b cap_cmim w=2.85u l=2.85u m=1
+XCN1b p_n xn1b cap_cmim w=2.85u l=2.85u m=1
+XS1b xp1b bb1 xn1b vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XHP1b xp1b r1 vss rhigh w=0.5u l=16u b=0
+XHN1b xn1b r1 vss rhigh w=0.5u l=16u b=0
+XLP1 r1 bb1 vm vdd sg13_lv_pmos w=1u l=0.13u $ rest line at vm while open
+XLN1 r1 bb1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ and at ground while closed
 
 * bit 2, weight 4
 XIN2 bn2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP2 bn2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN2 bb2 bn2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP2 bb2 bn2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP2 p_p xp2 cap_cmim w=2.71u l=2.71u m=4
-XCN2 p_n xn2 cap_cmim w=2.71u l=2.71u m=4
-XS2 xp2 bb2 xn2 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=4
-XDP2 xp2 bb2 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XDN2 xn2 bb2 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XUP2 xp2 up2 vss rppd w=0.5u l=100u b=0
-XEP2 up2 bn2 vm vss sg13_lv_nmos w=0.5u l=0.13u
-XUN2 xn2 un2 vss rppd w=0.5u l=100u b=0
-XEN2 un2 bn2 vm vss sg13_lv_nmos w=0.5u l=0.13u
+* group a of two units
+XCP2a p_p xp2a cap_cmim w=2.85u l=2.85u m=2
+XCN2a p_n xn2a cap_cmim w=2.85u l=2.85u m=2
+XS2a xp2a bb2 xn2a vss sg13_lv_nmos w=4u l=0.13u ng=2 m=2
+XHP2a xp2a r2 vss rhigh w=0.5u l=16u b=1
+XHN2a xn2a r2 vss rhigh w=0.5u l=16u b=1
+* group b of two units
+XCP2b p_p xp2b cap_cmim w=2.85u l=2.85u m=2
+XCN2b p_n xn2b cap_cmim w=2.85u l=2.85u m=2
+XS2b xp2b bb2 xn2b vss sg13_lv_nmos w=4u l=0.13u ng=2 m=2
+XHP2b xp2b r2 vss rhigh w=0.5u l=16u b=1
+XHN2b xn2b r2 vss rhigh w=0.5u l=16u b=1
+XLP2 r2 bb2 vm vdd sg13_lv_pmos w=1u l=0.13u $ rest line at vm while open
+XLN2 r2 bb2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ and at ground while closed
 
 * bit 3, weight 8
 XIN3 bn3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP3 bn3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN3 bb3 bn3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP3 bb3 bn3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP3 p_p xp3 cap_cmim w=2.71u l=2.71u m=8
-XCN3 p_n xn3 cap_cmim w=2.71u l=2.71u m=8
-XS3 xp3 bb3 xn3 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=8
-XDP3 xp3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XDN3 xn3 bb3 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XUP3 xp3 up3 vss rppd w=0.5u l=100u b=0
-XEP3 up3 bn3 vm vss sg13_lv_nmos w=0.5u l=0.13u
-XUN3 xn3 un3 vss rppd w=0.5u l=100u b=0
-XEN3 un3 bn3 vm vss sg13_lv_nmos w=0.5u l=0.13u
+* group a of four units
+XCP3a p_p xp3a cap_cmim w=2.85u l=2.85u m=4
+XCN3a p_n xn3a cap_cmim w=2.85u l=2.85u m=4
+XS3a xp3a bb3 xn3a vss sg13_lv_nmos w=4u l=0.13u ng=2 m=4
+XHP3a xp3a r3 vss rhigh w=0.5u l=16u b=3
+XHN3a xn3a r3 vss rhigh w=0.5u l=16u b=3
+* group b of four units
+XCP3b p_p xp3b cap_cmim w=2.85u l=2.85u m=4
+XCN3b p_n xn3b cap_cmim w=2.85u l=2.85u m=4
+XS3b xp3b bb3 xn3b vss sg13_lv_nmos w=4u l=0.13u ng=2 m=4
+XHP3b xp3b r3 vss rhigh w=0.5u l=16u b=3
+XHN3b xn3b r3 vss rhigh w=0.5u l=16u b=3
+XLP3 r3 bb3 vm vdd sg13_lv_pmos w=1u l=0.13u $ rest line at vm while open
+XLN3 r3 bb3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ and at ground while closed
 
 * bit 4, weight 16
 XIN4 bn4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIP4 bn4 b4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XBN4 bb4 bn4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBP4 bb4 bn4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCP4 p_p xp4 cap_cmim w=2.71u l=2.71u m=16
-XCN4 p_n xn4 cap_cmim w=2.71u l=2.71u m=16
-XS4 xp4 bb4 xn4 vss sg13_lv_nmos w=4u l=0.13u ng=2 m=16
-XDP4 xp4 bb4 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XDN4 xn4 bb4 vss vss sg13_lv_nmos w=0.3u l=0.5u
-XUP4 xp4 up4 vss rppd w=0.5u l=100u b=0
-XEP4 up4 bn4 vm vss sg13_lv_nmos w=0.5u l=0.13u
-XUN4 xn4 un4 vss rppd w=0.5u l=100u b=0
-XEN4 un4 bn4 vm vss sg13_lv_nmos w=0.5u l=0.13u
+* group a of eight units
+XCP4a p_p xp4a cap_cmim w=2.85u l=2.85u m=8
+XCN4a p_n xn4a cap_cmim w=2.85u l=2.85u m=8
+XS4a xp4a bb4 xn4a vss sg13_lv_nmos w=4u l=0.13u ng=2 m=8
+XHP4a xp4a r4 vss rhigh w=0.5u l=16u b=7
+XHN4a xn4a r4 vss rhigh w=0.5u l=16u b=7
+* group b of eight units
+XCP4b p_p xp4b cap_cmim w=2.85u l=2.85u m=8
+XCN4b p_n xn4b cap_cmim w=2.85u l=2.85u m=8
+XS4b xp4b bb4 xn4b vss sg13_lv_nmos w=4u l=0.13u ng=2 m=8
+XHP4b xp4b r4 vss rhigh w=0.5u l=16u b=7
+XHN4b xn4b r4 vss rhigh w=0.5u l=16u b=7
+XLP4 r4 bb4 vm vdd sg13_lv_pmos w=1u l=0.13u $ rest line at vm while open
+XLN4 r4 bb4 vss vss sg13_lv_nmos w=0.5u l=0.13u $ and at ground while closed
 
 * mode control
 XMIN moden mode vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -94,7 +120,7 @@ XMBP modeb moden vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * Mode switch. The gate resistor lets the gate follow the secondary's common mode, so
 * Cgs and Cgd of the open switch sit in series across the secondary instead of to ground.
-XSW s_p gsw s_n vss sg13_lv_nmos w=300u l=0.13u ng=100 $ Ron about 2.2 ohm
+XSW s_p gsw s_n vss sg13_lv_nmos w=450u l=0.13u ng=150 $ Ron 1.4 to 2.0 ohm, sets the high mode's start-up at code 31
 XRG modeb gsw vss rppd w=0.5u l=20u b=0 $ 10k
 
 * Open switch rests at 0.63 vdd, so Vgs stays under -0.2 V and the drain under 1.32 V
@@ -107,7 +133,4 @@ XRUP s_p vsec vss rppd w=0.5u l=40u b=0 $ 21k, light load on the secondary
 XRUN s_n vsec vss rppd w=0.5u l=40u b=0
 XSDP s_p modeb vss vss sg13_lv_nmos w=1u l=0.13u
 XSDN s_n modeb vss vss sg13_lv_nmos w=1u l=0.13u
-
-* Secondary capacitance, with Cc it places the clamped mode 1.6 above the open one
-XCSEC s_p s_n cap_cmim w=5.7u l=5.7u $ 50 fF
 .ends bank

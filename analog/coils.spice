@@ -13,11 +13,11 @@ L1 p1a p1b 3.2n
 R1B p1b p_n {0.25*wc*3.2e-9/qc}
 R1P p_p p_n {2*wc*3.2e-9*qc}
 
-* secondary, 2.0 nH
-R2A s_p s2a {0.25*wc*2.0e-9/qc}
-L2 s2a s2b 2.0n
-R2B s2b s_n {0.25*wc*2.0e-9/qc}
-R2P s_p s_n {2*wc*2.0e-9*qc}
+* secondary, 1.8 nH, lifts the open mode over the drawn bank's load
+R2A s_p s2a {0.25*wc*1.8e-9/qc}
+L2 s2a s2b 1.8n
+R2B s2b s_n {0.25*wc*1.8e-9/qc}
+R2P s_p s_n {2*wc*1.8e-9*qc}
 
 * dots at p_p and s_p
 K12 L1 L2 0.78

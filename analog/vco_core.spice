@@ -94,9 +94,6 @@ XRG4N gvn4 vb4 vss rppd w=0.5u l=80u b=0
 XV4P vtune gvp4 vtune vss sg13_lv_nmos w=5u l=0.5u ng=5 rfmode=1 $ works on its subthreshold tail
 XV4N vtune gvn4 vtune vss sg13_lv_nmos w=5u l=0.5u ng=5 rfmode=1
 
-* fixed primary capacitance, centres both modes
-XCF p_p p_n cap_cmim w=2.7u l=2.7u $ 12 fF
-
 * primary to secondary coupling
 XCCP p_p s_p cap_cmim w=6.25u l=6.25u $ 60 fF
 XCCN p_n s_n cap_cmim w=6.25u l=6.25u

@@ -17,7 +17,7 @@ Vmode mode 0 0
 Vp drive_p 0 dc {vcm} ac 0.5
 Vn drive_n 0 dc {vcm} ac 0.5 180
 
-* estimated wiring to the bank, as in analog/vco.spice
+* estimated wiring to the bank, as in analog/vco.spice without the drawn paths inside the bank
 RWP drive_p bank_p r={0.5*res_rpara} tc1=0.00353
 RWN drive_n bank_n r={0.5*res_rpara} tc1=0.00353
 XCWP bank_p vss cparasitic c=8f

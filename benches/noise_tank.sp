@@ -27,12 +27,14 @@ Vtune vtune 0 {vtune}
 
 * tank and core
 XL p_p p_n s_p s_n coils
-XB bank_p bank_n s_p s_n b0 b1 b2 b3 b4 mode vdd vss bank
+XB bank_p bank_n bank_sp bank_sn b0 b1 b2 b3 b4 mode vdd vss bank
 XC p_p p_n s_p s_n vtune t0 t1 t2 t3 ibias vdd vss vco_core
 
-* estimated wiring to the bank, as in analog/vco.spice
-RWP p_p bank_p r={0.5*res_rpara} tc1=0.00353
-RWN p_n bank_n r={0.5*res_rpara} tc1=0.00353
+* wiring to the bank and its drawn paths, as in analog/vco.spice
+RWP p_p bank_p r={0.65*res_rpara} tc1=0.00353
+RWN p_n bank_n r={0.65*res_rpara} tc1=0.00353
+RSP s_p bank_sp r={0.26*res_rpara} tc1=0.00353
+RSN s_n bank_sn r={0.26*res_rpara} tc1=0.00353
 XCWP bank_p vss cparasitic c=8f
 XCWN bank_n vss cparasitic c=8f
 XCSP s_p vss cparasitic c=12f

@@ -82,16 +82,16 @@ let gate_source = gate - low_side
 let drain_gate = high_side - gate
 meas tran swvgs max gate_source from=$&tmeas
 meas tran swvdg max drain_gate from=$&tmeas
-meas tran bankmax max v(xosc.xvco.xb.xp4) from=$&tmeas
-meas tran bankmin min v(xosc.xvco.xb.xp4) from=$&tmeas
+meas tran bankmax max v(xosc.xvco.xb.xp4a) from=$&tmeas
+meas tran bankmin min v(xosc.xvco.xb.xp4a) from=$&tmeas
 
 * switch stress, mode and bit 4
 let mode_gate = v(xosc.xvco.xb.gsw)
 let mode_gate_source = abs(mode_gate - v(s_n))
 let mode_gate_drain = abs(mode_gate - v(s_p))
 let bank_gate = v(xosc.xvco.xb.bb4)
-let bank_drain = v(xosc.xvco.xb.xp4)
-let bank_source = v(xosc.xvco.xb.xn4)
+let bank_drain = v(xosc.xvco.xb.xp4a)
+let bank_source = v(xosc.xvco.xb.xn4a)
 let bank_gate_source = abs(bank_gate - bank_source)
 let bank_gate_drain = abs(bank_gate - bank_drain)
 meas tran mode_gate_source_max max mode_gate_source from=$&tmeas

@@ -82,8 +82,8 @@ let gate_source = gate - low_side
 let drain_gate = high_side - gate
 meas tran swvgs max gate_source from=$&tmeas
 meas tran swvdg max drain_gate from=$&tmeas
-meas tran bankmax max v(xvco.xb.xp4) from=$&tmeas
-meas tran bankmin min v(xvco.xb.xp4) from=$&tmeas
+meas tran bankmax max v(xvco.xb.xp4a) from=$&tmeas
+meas tran bankmin min v(xvco.xb.xp4a) from=$&tmeas
 let freq_ghz = ($&cycles - 1) / (tb - ta) / 1e9
 let amp_diff = (vdmax - vdmin) / 2
 let amp_sec = (vsmax - vsmin) / 2

@@ -29,7 +29,8 @@ class Tank:
 
     Capacitances are per side, to ground or to the other winding. mim scales every MIM
     capacitor, so the corner sweep moves Cc, the bank and the varactor coupling. The
-    defaults are fitted to the oscillator bench at tt (band edges of both modes)."""
+    defaults were fitted to the oscillator bench at tt before the bank was drawn; with the drawn
+    bank the blocks bench measures the band plan, and `bank` takes the bank's own table."""
 
     l1: float = 3.2e-9
     l2: float = 2.0e-9

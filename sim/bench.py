@@ -31,6 +31,14 @@ def oscillator_pump_and_model(folder, measured):
         found.update(pumped)
         benches = benches.result()
 
+    thresholds = (benches["vtmon"]["vtmon_lo_v"], benches["vtmon"]["vtmon_hi_v"])
+    jobs = [job for mode in MODES for job in osc.window_jobs(mode, thresholds)]
+    windows = osc.measure(folder / "window", jobs, count=count)
+    for mode in MODES:
+        share, upper, _ = osc.window_overlap(windows, mode, thresholds)
+        found[f"{mode}_window_overlap_pct"] = share
+        found[f"{mode}_window_overlap_code"] = upper
+
     fit.save(fitted, folder / "fit.json")
     params = model.parameters(folder / "model", fitted, pumped, benches)
     found.update(model.figures(folder / "model", params))

@@ -18,10 +18,14 @@ TUNE = (0.3, 0.6, 0.9)
 BAND_CODES = (0, 7, 8, 15, 16, 23, 24, 31)
 PAIRS = ((7, 8), (15, 16), (23, 24))
 SELECTION_CODES = (0, 16, 31)
+
+# Every carry of the bank, run with vtune at the vtmon thresholds, where pll_ctrl steps the band
+CARRIES = ((3, 4), (7, 8), (11, 12), (15, 16), (19, 20), (23, 24), (27, 28))
 STARTUP_CODES = (0, 31)
 
 # Kicked to about the settled swing, the frequency is within 0.05 % of its 30 ns value by 3 ns.
-STEADY = {"lo": {"tstop": "4.4n", "tmeas": "3n"},
+# The low mode's 1.7 ns after that hold the six periods down to 3.5 GHz.
+STEADY = {"lo": {"tstop": "4.7n", "tmeas": "3n"},
           "hi": {"tstop": "4n", "tmeas": "3n"}}
 STARTUP = {"swing": 0.1, "tstop": "7n", "tmeas": "4n"}
 MODE_SPLIT_GHZ = 6.2
@@ -129,6 +133,32 @@ def overlap(table, pairs=PAIRS):
         share = 100 * (lower[0.9] - upper[0.3]) / step
         if worst is None or share < worst[0]:
             worst = (share, low, high)
+    return worst
+
+
+def window_jobs(mode, thresholds):
+    """Both sides of every carry at the two vtmon thresholds (V, low then high)."""
+    return [osc_job(mode, code, vtune) for pair in CARRIES for code in pair for vtune in thresholds]
+
+
+def window_overlap(results, mode, thresholds):
+    """Smallest overlap of the bands at a carry between the vtmon thresholds, in % of their step,
+    and the pair that sets it.
+
+    For bands n and n+1 (n+1 lower), overlap is f_(n+1)(high) - f_n(low) over the step, the
+    mean of f_n - f_(n+1) at the two thresholds."""
+    low, high = thresholds
+    table = band_table(results, mode, codes=[code for pair in CARRIES for code in pair], tunes=thresholds)
+    worst = None
+    for upper_code, lower_code in CARRIES:
+        upper = {v: f for v, f, _ in table[upper_code]}
+        lower = {v: f for v, f, _ in table[lower_code]}
+        step = 0.5 * (upper[low] - lower[low] + upper[high] - lower[high])
+        if step <= 0:
+            raise ValueError(f"bands {upper_code} and {lower_code} do not step down in frequency")
+        share = 100 * (lower[high] - upper[low]) / step
+        if worst is None or share < worst[0]:
+            worst = (share, upper_code, lower_code)
     return worst
 
 

@@ -114,3 +114,50 @@ def test_settling_ratio_needs_both_runs():
     late = fit.settled_job("lo", 12)["name"]
     with pytest.raises(SimulationError):
         fit.settling_ratio({early: {"freq_ghz": 4.8}, late: {"amp_diff": 0.8}}, "lo", 12)
+
+
+def window_results(mode, thresholds, step, span, wide=None):
+    """Printed figures of every carry run: bands step down by step, each spans span (Hz) between
+    the thresholds, and the carry into wide steps by twice as much."""
+    results = {}
+    frequency = 5e9
+    for code in range(32):
+        if code:
+            frequency -= 2 * step if code == wide else step
+        for vtune in thresholds:
+            share = (vtune - thresholds[0]) / (thresholds[1] - thresholds[0])
+            name = osc.osc_job(mode, code, vtune)["name"]
+            results[name] = {"freq_ghz": (frequency + span * share) / 1e9, "amp_diff": 0.8}
+    return results
+
+
+def test_window_overlap_of_even_steps():
+    thresholds = (0.41, 0.77)
+    results = window_results("lo", thresholds, 20e6, 30e6)
+    share, upper, lower = osc.window_overlap(results, "lo", thresholds)
+    assert share == pytest.approx(50.0)
+    assert lower == upper + 1
+
+
+def test_window_overlap_finds_the_wide_carry():
+    thresholds = (0.41, 0.77)
+    results = window_results("hi", thresholds, 20e6, 30e6, wide=16)
+    share, upper, lower = osc.window_overlap(results, "hi", thresholds)
+    assert share == pytest.approx(-25.0)
+    assert (upper, lower) == (15, 16)
+
+
+def test_window_overlap_needs_every_carry():
+    thresholds = (0.41, 0.77)
+    results = window_results("lo", thresholds, 20e6, 30e6)
+    del results[osc.osc_job("lo", 27, 0.77)["name"]]
+    with pytest.raises(KeyError):
+        osc.window_overlap(results, "lo", thresholds)
+
+
+def test_window_jobs_cover_both_sides_of_every_carry():
+    jobs = osc.window_jobs("lo", (0.41, 0.77))
+    codes = {job["params"]["b0"] + 2 * job["params"]["b1"] + 4 * job["params"]["b2"]
+             + 8 * job["params"]["b3"] + 16 * job["params"]["b4"] for job in jobs}
+    assert codes == {3, 4, 7, 8, 11, 12, 15, 16, 19, 20, 23, 24, 27, 28}
+    assert len(jobs) == 28

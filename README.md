@@ -268,7 +268,7 @@ draws it the same way from `build/runs/tt/noise/budget_hi.json`).
 | `make budget` | Runs the noise budget at the typical corner (`python3 -m sim.noise`), prints the integrated jitter of both modes and each source's share, and draws `doc/plots/phase_noise_hi.png` from the same run. It fits the target bands and takes the codes that `pll_ctrl` stores, as the `loop` bench does. |
 | `make datasheet` | Writes `doc/datasheet.md` from `doc/datasheet.in.md` and the figures in `doc/results.toml` (`sim/datasheet.py`), each figure labelled model, schematic or extracted with its run. A figure without its label or run fails. |
 | `make crossings` | Runs each block's shortest bench once, on one worker, at the four crossings of `sim/crossings.toml` (slow and cold, fast and hot at low supply, and each transistor corner with the other corner's R, C and coil Q), and the benches without a limit also at tt, slow and fast, and writes `doc/crossings.md`. It exits non-zero where a block misses a limit or a bench stops. `CORNER` may name a crossing for the other targets too. |
-| `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS. |
+| `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS, and makes `build/bank/bank.spice`, the bank's extraction with each transistor's parallel fingers merged into one instance (`layout/merge_parallel.py`), which `signoff/pll.toml` simulates. |
 
 `make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.2 us at roughly 8 hours
 (low mode) and 12 hours (high mode) of one core.
@@ -388,45 +388,54 @@ deliberate test bug.
 | Band search stepping the wrong way | `tests/faults/logic_search_direction.patch` | one case of the logic bench (`python3 -m sim.logic --case cold_start_lo --strict`) |
 | The filter's C1 at half its value | `tests/faults/filter_c1_half.patch` | the model's bandwidth and phase margin rows at tt on a short band fit (`python3 -m sim.margin`), phase margin 50.3 / 51.2 degrees against 55 |
 | The mode switch's gate driven from the inverted mode line | `tests/faults/mode_gate_inverted.patch` | start-up in the wanted mode at tt (`python3 -m sim.osc --startup`), where the high mode starts at 4.95 GHz |
-| The bank's bit 4 capacitors drawn at 1.92 um instead of 2.71 um | `tests/faults/bank_msb_half.patch` | LVS in `signoff/bank.toml` |
+| The bank's bit 4 capacitors drawn at 2.02 um instead of 2.85 um | `tests/faults/bank_msb_half.patch` | LVS in `signoff/bank.toml` |
 
 The first three are short own checks rather than a rerun of the bench that holds the row, because
 signoff reruns that bench at every corner of the row, hours of CPU for the `blocks` bench.
 
 ### Drawn bank
 
-The bank and mode switch are the one drawn block. `layout/bank.py` places the kit's PCells for every
-device of `analog/bank.spice` and draws their wiring. The binary units stand in one column, each bit in
-two equal groups about bit 0 in the centre row, with the p and n sides mirrored about the switches. The
-estimated wiring to the bank (`RWP`, `RWN`, `XCWP`, `XCWN`, and `XCSP`, `XCSN` on the secondary) now sits
-in `analog/vco.spice` and `benches/tank_z.sp`, so the cell holds only drawn devices and the loop's
-flattened circuit is unchanged. `signoff/bank.toml` (kind analog, with the locked
-`signoff/bank.limits.toml`) runs DRC, LVS and extraction and the bench `bank_ac` (`benches/bank_ac.sp`).
-It drives the primary differentially at the tank's common mode through the estimated wiring, lets the
-bank's pull-downs set the secondary's bias, and reads the mode switch's resistance from a sweep of its own.
-It reads the low mode at every code, writes each code's capacitance and Q to `bank_ac.dat`, and prints
-the largest and smallest step from a code to the next over the mean step; `python3 -m model.tank --bank
-FILE` puts such a table into the tank equations in place of the binary units
-(`doc/notes/bank-steps-per-code.md`).
-The figures below are from `signoff run signoff/bank.toml` (extracted, capacitance only) and
-`signoff sim signoff/bank.toml bank_ac --schematic` on this revision.
+The bank and mode switch are the one drawn block, and every bench of `signoff/pll.toml` simulates its
+extraction (capacitance only). `layout/bank.py` places the kit's PCells for every device of
+`analog/bank.spice` and draws their wiring. A unit row is a p MIM, its 4 um switch and an n MIM, mirrored
+about the switch. The units of a group share their bottom plates, and the groups stand in one column in
+the order 4 3 2 1 0 1 2 3 4. Each group's switch nodes stay inside its own rows: the switch's staggered
+contacts rise straight to the group's Metal5 plate, and its rhigh rest heads lie beside that plate. Gate
+lines pass every unit alike under the p plates, and the channel beside the array carries only DC lines.
+The mode switch sits at the secondary's pins on TopMetal1 buses strapped to every diffusion strip. The
+estimated wiring from the core to the bank (`RWP`, `RWN`, `XCWP`, `XCWN`, and `XCSP`, `XCSN` on the
+secondary) and the drawn paths' resistance inside it, which extraction does not give yet, sit in
+`analog/vco.spice` (`doc/notes/bank-path-resistance.md`). Magic lists every finger of a transistor as a
+device of its own, so `signoff/pll.toml` simulates the extraction with each transistor's identical parallel
+fingers merged into one instance counted by `m` (`layout/merge_parallel.py`). That leaves every device
+and capacitor as extracted, and one oscillator run at tt took 5.8 CPU seconds on it against 11.1 on
+Magic's netlist and 4.4 on the schematic, with the same frequency to seven digits.
+
+`signoff/bank.toml` (kind analog, with the locked `signoff/bank.limits.toml`) runs DRC, LVS and extraction
+and the bench `bank_ac` (`benches/bank_ac.sp`). It drives the primary differentially at the tank's common
+mode through the estimated wiring, lets the bank's own devices set the secondary's bias, and reads the
+mode switch's resistance from a sweep of its own. It reads the low mode at every code, writes each code's
+capacitance and Q to `bank_ac.dat`, and prints the largest and smallest step from a code to the next over
+the mean step; `python3 -m model.tank --bank FILE` puts such a table into the tank equations in place of
+the binary units. The figures below are from `make bank` (extracted) and `signoff sim signoff/bank.toml
+bank_ac --schematic` on this revision.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Capacitance ratio, code 31 over 0, 4.8 GHz, extracted | 3.0 or more | 2.62 | 2.74 | 2.49 |
-| Same, schematic |  | 4.10 | 4.32 | 3.85 |
-| Code 0 / code 31 at 4.8 GHz, extracted (fF) |  | 72.6 / 190.3 | 75.7 / 207.4 | 69.4 / 172.9 |
-| Same, schematic (fF) |  | 44.2 / 181.2 | 45.9 / 198.4 | 42.6 / 163.8 |
-| Q, codes 0 / 31, 4.8 GHz, low mode, extracted |  | 106 / 29.9 | 102 / 19.9 | 105 / 40.1 |
-| Q, codes 0 / 31, 7.68 GHz, high mode, extracted |  | 113 / 18.7 | 102 / 12.5 | 119 / 25.0 |
-| Mode switch on resistance at 7.68 GHz, extracted (ohm) |  | 2.14 | 2.93 | 1.80 |
-| Largest / smallest step from a code to the next over the mean step, low mode, extracted |  | 2.61 / 0.46 | 2.53 / 0.47 | 2.70 / 0.44 |
-| Same, schematic |  | 2.03 / 0.77 | 1.96 / 0.78 | 2.11 / 0.76 |
+| Capacitance ratio, code 31 over 0, 4.8 GHz, extracted | 3.0 or more | 3.351 | 3.533 | 3.153 |
+| Same, schematic |  | 4.40 | 4.65 | 4.12 |
+| Code 0 / code 31 at 4.8 GHz, extracted (fF) |  | 62.6 / 209.9 | 64.7 / 228.7 | 60.5 / 190.7 |
+| Same, schematic (fF) |  | 45.4 / 199.6 | 47.0 / 218.4 | 43.8 / 180.4 |
+| Q, codes 0 / 31, 4.8 GHz, low mode, extracted |  | 50.8 / 26.5 | 50.7 / 17.6 | 46.9 / 35.5 |
+| Q, codes 0 / 31, 7.68 GHz, high mode, extracted |  | 59.5 / 16.6 | 59.2 / 11.0 | 56.1 / 22.2 |
+| Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 |
+| Largest / smallest step from a code to the next over the mean step, extracted |  | 1.066 / 0.966 | 1.063 / 0.969 | 1.069 / 0.964 |
+| Same, schematic |  | 1.023 / 0.997 | 1.019 / 0.996 | 1.029 / 0.996 |
 
-The layout measures 166.1 by 155.8 um (25,878 um2) and Magic extracts 1184 fF of wiring capacitance.
-DRC and LVS are clean, and the ratio row is not met (`signoff/pending`,
-`doc/notes/bank-extracted-capacitance-ratio.md`). Wire resistance is not extracted, so the switch's
-resistance above is that of its devices alone.
+The layout measures 152.8 by 147.5 um (22,532 um2) and Magic extracts 1059 fF of wiring capacitance.
+DRC and LVS are clean. The steps scale with weight because every unit carries the same devices on its
+switch node and each group's rest head grows with the group (`doc/notes/bank-even-steps.md`); the
+drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ![bank layout](doc/plots/bank_layout.png)
 

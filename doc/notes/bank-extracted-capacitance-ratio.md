@@ -20,10 +20,22 @@ With its switch open, a unit is its MIM in series with the capacitance of the sw
 
 What-if runs on the extracted netlist of attempt 3, with device sizes scaled in the netlist and the wiring left as drawn, show where a fix lies. A switch of 0.75 or 0.5 of today's width gives 2.80 or 3.01 at tt, with Q at code 31 and 4.8 GHz down from 29.9 to 23.0 or 15.6. Units of 1.3 or 1.5 times today's MIM area give 3.10 or 3.42 at tt and 2.93 or 3.23 at fast, with code 31 at 242 or 277 fF at tt instead of 190 fF, which changes the tank's band plan.
 
-## Still open
-Rest resistors of rhigh instead of rppd, staggered switch contacts and a larger MIM were tried in
-drawings that the repository does not hold, so their figures are not given here. The what-if runs
-above point the same way. The extracted bank of this revision also steps unevenly with code, and
-its mode switch reaches the secondary through thin Metal3 that capacitance-only extraction does not
-see (Design review, review of the calibrating loop), so the next drawing has to mend the steps, the
-switch's wiring and the ratio together, and the tank must then be fitted to that extraction.
+## Fix
+The drawing was made again for RF, with the schematic's steps scaled to weight
+(`doc/notes/bank-even-steps.md`). Every unit group has its own switch nodes, which stay inside the
+group's rows: the switch's staggered contacts rise straight to the group's shared Metal5 bottom plate,
+and the group's rest head lies beside that plate. Gate lines pass every unit alike on Metal2 under the p
+plates, and the column beside the array carries only DC lines. The two top-plate buses were moved
+apart (3.6 um from the switch's centre to the MIM), which lowers their coupling through the nodes. The
+unit grew from 2.71 to 2.85 um a side, which raises code 31 by 10 %. A 3.0 um unit gave more ratio, but
+put the high mode at code 31 too low for a clean start at slow (`doc/notes/bank-high-mode-startup.md`).
+
+`make bank` on this revision (extracted, capacitance only):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Capacitance ratio, code 31 over 0, 4.8 GHz | 3.351 | 3.533 | 3.153 |
+| Code 0 / code 31 (fF) | 62.6 / 209.9 | 64.7 / 228.7 | 60.5 / 190.7 |
+| Largest / smallest step over the mean step | 1.066 / 0.966 | 1.063 / 0.969 | 1.069 / 0.964 |
+
+The ratio row is met at every corner, 5 % over its limit at fast.

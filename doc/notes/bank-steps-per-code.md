@@ -32,11 +32,8 @@ weight, so a unit of bit 0 steps more capacitance per unit than one of bit 4, an
 more than the mean. The drawing adds its node tracks, which couple an open node to a closed one, so on
 the extraction the steps depend on the code as well.
 
-## Fix (not yet)
-The bank's steps are to be mended in the schematic and the drawing together. Until then the bench
-prints the figures at every corner, and the tank equations can take the measured bank in place of the
-binary units: `python3 -m model.tank --bank FILE` reads a `bank_ac.dat`. With the extracted table of tt
-they put the low mode's top at 4.910 GHz, 0.2 % over its target, and the smallest overlap at 66 %, where
-the binary units gave 5.375 GHz and 292 %. The tank's fixed primary capacitance still holds the
-estimated wiring that the extraction now carries, so the tank is to be centred again for the extracted
-bank before those figures count.
+## Fix
+The schematic's steps now scale with weight (`doc/notes/bank-even-steps.md`), and the drawing keeps each
+group's switch nodes inside the group's own rows, with only DC lines in the column. The tables above are
+of the bank before that change. The README (Drawn bank) gives this revision's figures, whose largest step
+is within 1.1 of the mean step on the extraction at every corner.
