@@ -6,17 +6,11 @@ XRM1 vdd vm vss rppd w=0.5u l=100u b=0 $ 52k, 12 uA
 XRM2 vm vss vss rppd w=0.5u l=100u b=0
 XCM vm vss cap_cmim w=20u l=20u
 
-* Binary bank. Unit 12.2 fF a side (2.85 um MIM) with a 4 um switch, Q_on about 26 at 4.8 GHz.
-* Every unit carries the same devices on its switch node, so each step scales with its weight:
-* the switch, its MIM's bottom plate and a share of one rhigh rest head per unit group. A group
-* of g units has a head of g 16 um segments (b = g - 1), so its capacitance on the node and its
-* length grow with g. Bit 0 is one group, bits 1 to 4 two groups each, placed about bit 0,
-* and every group has its own switch nodes, so no node wire runs past another group.
-* The heads' far ends sit on a rest line per bit, at vm (mid-supply) while the bit is open, so
-* the open drain stays under 1.32 V above the grounded gate, and at ground while it is closed,
-* so the closed switch has the full supply as drive. The p and n heads of a bit share the line,
-* whose differential currents cancel, so the line stays quiet and needs no capacitor.
-* A head is a shunt loss on the open node: 16 um segments keep Q at code 0 near 35 at 4.8 GHz.
+* Binary bank, 12.2 fF units (2.85 um MIM) with 4 um switches. Each unit group has its own
+* switch nodes and one rhigh rest head a side of g 16 um segments for g units, so every unit
+* carries the same load on its node and the steps scale with weight. The heads sit on a rest
+* line per bit, at vm while open (the drain stays under 1.32 V above the grounded gate) and at
+* ground while closed (full gate drive). The p and n heads share the line, so it stays quiet.
 
 * bit 0, weight 1
 XIN0 bn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -351,9 +351,13 @@ stand in ``signoff/pending`` with the part that mends them.
      - Bands 15 and 16 do not overlap between the vtmon thresholds at slow (-9.0 % low, -8.1 % high),
        so a target in the gap steps the band back and forth, dropping ``locked`` each time.
      - serious
-     - Open. Even carry steps in the bank (finding 31), and a step back to the band just left only
-       after a locked spell inside the window.
-     - ``signoff/pending`` (``window_overlap``).
+     - Even carry steps in the bank (finding 31). The ``blocks`` bench runs both sides of every carry
+       (3 to 4 up to 27 to 28) with vtune at the two vtmon thresholds, and the smallest overlap is a
+       project row at every corner in both modes. The logic's rule for a step back to the band just
+       left is open with the other logic findings.
+     - ``blocks``: ``window_overlap_low`` and ``window_overlap_high`` (30 % or more);
+       ``tests/test_osc.py`` (even steps, a wide carry, a missing run); ``signoff/pending``
+       (``logic_status``).
    * - 30
      - The logic's 120 MHz clock, the reference divided by 2, exists only in the settling run's wrapper.
      - serious
@@ -364,32 +368,35 @@ stand in ``signoff/pending`` with the part that mends them.
        so the carry into bit 4 is 2.07 times the mean step, and the tank model takes the bank as exactly
        binary.
      - serious
-     - Open. Rest heads that scale with weight and the pull-downs off the RF node. The bank's bench now
-       reads every code and prints the largest step over the mean (2.03 schematic, 2.61 extracted at
-       tt), and the tank equations can take its table (``python3 -m model.tank --bank``); the tank is
-       not yet centred on it.
-     - ``signoff/pending`` (``bank_layout``, ``window_overlap``); ``tests/test_bank.py`` (a known
-       table in either order, steps, a missing, repeated or garbled code, the tank on a table);
-       ``doc/notes/bank-steps-per-code.md``.
+     - Each unit group has its own switch nodes and an rhigh rest head a side that grows with the
+       group, on a per-bit rest line driven to vm while open and to ground while closed; the pull-downs
+       are gone. The bank's bench reads every code and prints the largest step over the mean, and the
+       tank equations can take its table (``python3 -m model.tank --bank``). The band plan with the
+       drawn bank is measured by the ``blocks`` bench.
+     - ``bank_ac`` at every corner (largest step within 1.07 of the mean extracted, 1.03 schematic);
+       ``tests/test_bank.py``; ``doc/notes/bank-even-steps.md``.
    * - 32
      - The drawn bank's node tracks run side by side at 0.65 um pitch, so each step depends on the code
        (7 to 8 is 2.32 times the mean step).
      - serious
-     - Open. Switch nodes kept local to their groups.
-     - ``signoff/pending`` (``bank_layout``).
+     - Switch nodes kept inside their groups' rows, only DC lines in the column, and every bench of
+       ``signoff/pll.toml`` on the extraction.
+     - ``bank_ac`` on the extraction at every corner; the ``blocks`` and ``loop`` rows.
    * - 33
      - The drawn mode switch reaches the secondary through 0.39 um Metal3, about 15 to 18 ohm against its
        own 2.14 ohm, which capacitance-only extraction does not see.
      - blocker
-     - Open. The switch at the secondary's pins on wide top-metal buses, and the drawn paths' estimated
-       resistance in ``vco.spice``.
-     - ``signoff/pending`` (``bank_layout``).
+     - The switch at the secondary's pins on 2.5 um TopMetal1 buses strapped to every diffusion strip,
+       0.26 ohm a side on average, and the drawn paths' estimated resistance in ``vco.spice``.
+     - ``doc/notes/bank-path-resistance.md``; the range, mode-selection and start-up rows of
+       ``blocks`` on the extracted bank.
    * - 34
      - ``layout/bank.py`` carries a general placer, router and checker, which put findings 32 and 33 into
        the drawing.
      - minor
-     - Open. A short script for this block alone.
-     - ``signoff/pending`` (``bank_layout``).
+     - A script for this block alone: the unit, the groups, the mode switch and a channel for DC
+       lines, with no placer, router or checker of its own.
+     - ``layout/bank.py``; signoff's DRC and LVS.
    * - 35
      - Notes and the pending list cited a branch and a commit that the repository does not hold, the
        crossings document held an absolute path and a cut error, and the README said nothing was

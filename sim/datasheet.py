@@ -12,7 +12,7 @@ TEMPLATE = DOC / "datasheet.in.md"
 FIGURES = DOC / "results.toml"
 OUTPUT = DOC / "datasheet.md"
 
-SOURCES = ("model", "schematic", "extracted")
+SOURCES = ("model", "schematic", "bank extracted", "extracted")
 SLOT = re.compile(r"^\{\{\s*(table|plot|runs)\s*(\w*)\s*\}\}$")
 
 

@@ -210,7 +210,7 @@ def holding(fitted, wanted, workdir, count=None):
     return assembled(tables, ratios)
 
 
-def plot(result, mode, path):
+def plot(result, mode, path, netlist="schematic"):
     """Frequency against vtune for every measured band of one mode."""
     import matplotlib
     matplotlib.use("Agg")
@@ -224,7 +224,7 @@ def plot(result, mode, path):
     axes.axhline(entry["target_hz"] / 1e9, color="black", linestyle=":", linewidth=1)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"{mode} mode bands, sim.fit (osc.sp), schematic, {result['corner']}",
+    axes.set_title(f"{mode} mode bands, sim.fit (osc.sp), {netlist}, {result['corner']}",
                    fontsize=9)
     axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left",
                 bbox_to_anchor=(1, 0.5))

@@ -47,13 +47,21 @@ again whenever a circuit, a bench or the fit's code is newer), `make model`, `ma
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by `signoff run signoff/pll.toml` inside
-`.ci/run` on a clean clone of commit bc35ed8, whose circuits and benches are this revision's. That run
-ended SIGNOFF PASS, with every row met. Rows marked
-model come from the real-number loop and the loop equations, fitted to block benches of the same bench
-at the same corner. The flow's rows are of the routed layout of `pll_ctrl` with parasitics extracted by
-OpenRCX. The bank is drawn and its own figures are extracted (Drawn bank, below), but the loop still
-simulates its schematic. A limit is the specification's unless it says project.
+Every figure in the table below is from the schematic, simulated in ngspice by `signoff run
+signoff/pll.toml` inside `.ci/run` on a clean clone of commit bc35ed8, before the bank was drawn into the
+loop. That run ended SIGNOFF PASS, with every row met. Rows marked model come from the real-number loop
+and the loop equations, fitted to block benches of the same bench at the same corner. The flow's rows
+are of the routed layout of `pll_ctrl` with parasitics extracted by OpenRCX. A limit is the
+specification's unless it says project.
+
+Since then the bank has been drawn again and every bench of `signoff/pll.toml` simulates its extraction
+(Drawn bank, below), with the coils and the core changed to suit it. In the clean-clone run of `.ci/run`
+on commit 1f32193 every `blocks` row held at every corner on the extracted bank, including the new rows
+on the bands' overlap at every carry between the vtmon thresholds (60.9 % low and 59.7 % high at slow,
+the worst). Three rows missed at the fast corner and stand in `signoff/pending`: the high mode's settling
+run drifted 6.72 ps against the 5 ps tolerance of the lock verdict (`lock_high`), its wander was 3.24 ps
+rms against 3 (`settle_wander_high`), and the bit 4 switch saw 1.347 V across its oxide against 1.32
+(`bank_switch_oxide`). The table is to be recorded again from a run that meets them.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -441,15 +449,15 @@ drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit dfb75de, on this machine's 8 cores, took 51 minutes (3064 s) from
-start to verdict: one and a half minutes of tests, 45 minutes for the sign-off's benches and 4 minutes for
-the three planted faults of `signoff/pll.toml`, which run side by side. The machine counted about 367
-CPU minutes for it. That is over the specification's aim of 30 minutes, and a machine with two cores
-would need about three hours, over CI's limit (`ci_time` in `signoff/pending`). The same run of
-bc35ed8, whose figures the results above are, took 57 minutes and about 412 CPU minutes with a few short
-runs of the bank's bench beside it, and the run of 0aebd8f 48 minutes and about 335 CPU minutes. Since
-0aebd8f each bench that builds the model's parameters also runs the pump's pulse train and the tune
-steps (about 4 CPU minutes each time it runs alone, eight times in all).
+`.ci/run` on a clean clone of commit 1f32193, the first with the bank's extraction in every loop
+bench, on this machine's 8 cores, took 58 minutes (3482 s) from start to verdict: one and a half minutes
+of tests, 53 minutes for the sign-off's benches and 4 minutes for the three planted faults of
+`signoff/pll.toml`, which run side by side. The machine counted about 423 CPU minutes for it. That is
+over the specification's aim of 30 minutes, and a machine with two cores would need about three and a
+half hours, over CI's limit (`ci_time` in `signoff/pending`). The run of dfb75de, on the schematic bank,
+took 51 minutes and about 367 CPU minutes. The extraction made each oscillator run dearer (5.8 CPU
+seconds against 4.4 on the schematic for one run at tt, with parallel fingers merged), and the `blocks`
+bench now also runs both sides of every carry at the vtmon thresholds.
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
 the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 20
@@ -458,18 +466,18 @@ With more runs than cores, each run's own CPU time grows too.
 
 | Bench | CPU minutes at tt | slow | fast | Runs |
 |---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 61.1 | 58.5 | 63.0 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, the model's block benches, model with `pll_ctrl`, dividers and buffer | 23.3 | 22.0 | 24.9 | 1 a corner |
-| `noise`, at tt alone | 21.0 | | | 1 |
-| `flow`, `pll_ctrl` through the stock flow on two threads | 13.6 | | | 1 |
-| `logic` | 6.1 | | | 1 |
-| `bank_stress`, at fast alone | | | 1.5 | 1 |
-| `pfd_cp`, 20 samples a corner, with the faults, the tests and `signoff/bank.toml` | about 72 in all | | | 60 samples |
+| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 64.0 | 62.2 | 67.2 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 35.6 | 34.2 | 38.0 | 1 a corner |
+| `noise`, at tt alone | 24.0 | | | 1 |
+| `flow`, `pll_ctrl` through the stock flow on two threads | none printed in this run (13.6 in the run of dfb75de) | | | 1 |
+| `logic` | 5.9 | | | 1 |
+| `bank_stress`, at fast alone | | | 1.7 | 1 |
+| `pfd_cp`, 20 samples a corner, with the faults, the tests, `signoff/bank.toml` and `flow` | about 90 in all | | | 60 samples |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
 started). The deck bench `pfd_cp` prints none, so its line is the machine's count less the others. When
 the `loop` bench ran at tt beside the same bench at fast and nothing else (`python3 -m sim.bench loop`
-with `CORNER` set, this revision), it took 24 minutes of wall time and 61 CPU minutes: about 15 minutes
+with `CORNER` set, on the schematic bank), it took 24 minutes of wall time and 61 CPU minutes: about 15 minutes
 for each settling run and 6.2 and 9.4 minutes for the low and high ten-cycle runs. The settling runs are
 the lever that is left. A grid of breakpoints around
 the compared edges with a looser step passed the half-step check at fast for about 12 minutes a run
@@ -484,7 +492,7 @@ but not at slow, where the pump pulses run past the grid (`doc/notes/settle-half
 | `sim/` | ngspice runner, measurements, oscillator fit, lock runs, the mode table (`modes.py`) |
 | `model/` | tank equations, loop equations, the real-number loop in SystemVerilog, the noise budget and its plot |
 | `rtl/`, `rtl/tb/` | `pll_ctrl` and its testbenches |
-| `layout/` | the bank's KLayout script and the script that draws `doc/plots/bank_layout.png` from its GDS |
+| `layout/` | the bank's KLayout script, the merge of its extraction's parallel fingers (`merge_parallel.py`) and the script that draws `doc/plots/bank_layout.png` from its GDS |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet with its template and figures, design review, notes on design failures, plots and their scripts |

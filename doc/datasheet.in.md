@@ -140,11 +140,12 @@ vtune low or high is shown.
 ## Results
 
 Every figure below says whether it comes from the real-number model fitted to block benches of the same
-run and corner (model), from the schematic simulated in ngspice (schematic), or from an extracted layout
-(extracted). For `pll_ctrl` the RTL takes the place of a schematic, and its routed layout with OpenRCX
-parasitics is the extracted one. A limit is the specification's unless it says project, stretch or
-repair goal. A cell in bold holds a value that misses its limit. The loop still simulates the bank's
-schematic, so no loop figure is extracted.
+run and corner (model), from the schematic simulated in ngspice (schematic), from the schematic with the
+bank's extraction in place of its own (bank extracted), or from an extracted layout (extracted). The
+bank is the one drawn analog block, and its extraction holds capacitance only, with the drawn paths'
+resistance estimated in the oscillator's netlist. For `pll_ctrl` the RTL takes the place of a schematic,
+and its routed layout with OpenRCX parasitics is the extracted one. A limit is the specification's
+unless it says project, stretch or repair goal. A cell in bold holds a value that misses its limit.
 
 {{table results}}
 
@@ -164,12 +165,13 @@ pulse gain and the tune port.
 
 {{table parameters}}
 
-The bank and mode switch are the one drawn block, signed off on their own.
+The bank and mode switch are the one drawn block, signed off on their own as well as simulated in every
+loop bench.
 
 {{table bank}}
 
 DRC and LVS of the bank are clean. Wire resistance is not extracted, so the switch's resistance is that
-of its devices alone.
+of its devices alone. Its drawn path adds about 0.26 ohm a side, which the oscillator's netlist carries.
 
 ### Area
 
@@ -200,9 +202,6 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 No release is cut while any of these stands.
 
-- The extracted bank misses its capacitance ratio of 3.0 at every corner, where its schematic meets it
-  (run 3093b47). Its unit, its steps and the mode switch's wiring are to be drawn again together.
-- The loop simulates the bank's schematic, not its extracted layout.
 - The pump gives 0.84 (slow) to 0.91 (fast) of its forced current over a train of detector pulses
   into the free filter, because its dump node falls behind vtune. The calibration counts the forced
   current, so the loop runs 9 to 16 % under the bandwidth that its gain target aims at (2.3 to 3.0 MHz
@@ -211,10 +210,15 @@ No release is cut while any of these stands.
   the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
   of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
   without mismatch, against 30 (schematic, `make crossings` on commit c53aa94).
-- At the slow corner bands 15 and 16, at the carry into bit 4, do not overlap between the vtmon
-  thresholds, so a target there can need vtune just outside the window. The bank's step at that carry
-  is about twice its mean step.
+- On the drawn bank three rows miss at the fast corner (clean-clone run of 1f32193): the high mode's
+  settling run drifts 6.72 ps against the lock verdict's 5 ps and wanders 3.24 ps rms against 3, and the
+  closed bit 4 switch sees 1.347 V across its oxide against 1.32. The results above are of the
+  schematic bank (run bc35ed8), where every row was met.
+- With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands about 1 % over the 4.90 GHz
+  that the range row needs at the fast corner (4.968 GHz), and the high mode's start-up at code 31 at
+  slow reaches 0.27 and 0.24 V of swing (the two kicks) against the bench's 0.2 V. The ratio row makes the bank span more than
+  the targets need, so the low-mode target sits near code 4.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI takes 51 minutes on 8 cores and about 367 CPU minutes (`.ci/run` on a clean clone of commit
-  dfb75de), against the specification's aim of 30 minutes.
+- CI takes 58 minutes on 8 cores and about 423 CPU minutes (`.ci/run` on a clean clone of commit
+  1f32193), against the specification's aim of 30 minutes.

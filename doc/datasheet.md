@@ -141,11 +141,12 @@ vtune low or high is shown.
 ## Results
 
 Every figure below says whether it comes from the real-number model fitted to block benches of the same
-run and corner (model), from the schematic simulated in ngspice (schematic), or from an extracted layout
-(extracted). For `pll_ctrl` the RTL takes the place of a schematic, and its routed layout with OpenRCX
-parasitics is the extracted one. A limit is the specification's unless it says project, stretch or
-repair goal. A cell in bold holds a value that misses its limit. The loop still simulates the bank's
-schematic, so no loop figure is extracted.
+run and corner (model), from the schematic simulated in ngspice (schematic), from the schematic with the
+bank's extraction in place of its own (bank extracted), or from an extracted layout (extracted). The
+bank is the one drawn analog block, and its extraction holds capacitance only, with the drawn paths'
+resistance estimated in the oscillator's netlist. For `pll_ctrl` the RTL takes the place of a schematic,
+and its routed layout with OpenRCX parasitics is the extracted one. A limit is the specification's
+unless it says project, stretch or repair goal. A cell in bold holds a value that misses its limit.
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
@@ -214,30 +215,34 @@ pulse gain and the tune port.
 | Oscillator's load on vtune, 5 ns after a step (fF) | 163 | schematic | `tune_step`, blocks_bc35ed8 |
 | Varactors' lag: share of a fast vtune step lost at first / its return time constant (ns) | 0.169 / 5.39 | schematic | `tune_step`, blocks_bc35ed8 |
 
-The bank and mode switch are the one drawn block, signed off on their own.
+The bank and mode switch are the one drawn block, signed off on their own as well as simulated in every
+loop bench.
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Capacitance ratio, code 31 over 0, 4.8 GHz | 3.0 or more | **2.62** | **2.74** | **2.49** | extracted | `bank_ac`, 3093b47 |
-| Capacitance ratio, code 31 over 0, 4.8 GHz |  | 4.10 | 4.32 | 3.85 | schematic | `bank_ac`, 3093b47 |
-| Code 0 / code 31 at 4.8 GHz (fF) |  | 72.6 / 190.3 | 75.7 / 207.4 | 69.4 / 172.9 | extracted | `bank_ac`, 3093b47 |
-| Code 0 / code 31 at 4.8 GHz (fF) |  | 44.2 / 181.2 | 45.9 / 198.4 | 42.6 / 163.8 | schematic | `bank_ac`, 3093b47 |
-| Q, codes 0 / 31, 4.8 GHz, low mode |  | 106 / 29.9 | 102 / 19.9 | 105 / 40.1 | extracted | `bank_ac`, 3093b47 |
-| Q, codes 0 / 31, 7.68 GHz, high mode |  | 113 / 18.7 | 102 / 12.5 | 119 / 25.0 | extracted | `bank_ac`, 3093b47 |
-| Mode switch on resistance at 7.68 GHz (ohm) |  | 2.14 | 2.93 | 1.80 | extracted | `bank_ac`, 3093b47 |
-| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 2.61 / 0.46 | 2.53 / 0.47 | 2.70 / 0.44 | extracted | `bank_ac`, bank_steps |
-| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 2.03 / 0.77 | 1.96 / 0.78 | 2.11 / 0.76 | schematic | `bank_ac`, bank_steps |
+| Capacitance ratio, code 31 over 0, 4.8 GHz | 3.0 or more | 3.35 | 3.53 | 3.15 | extracted | `bank_ac`, bank_1f32193 |
+| Capacitance ratio, code 31 over 0, 4.8 GHz |  | 4.40 | 4.65 | 4.12 | schematic | `bank_ac`, bank_sch_1f32193 |
+| Code 0 / code 31 at 4.8 GHz (fF) |  | 62.6 / 209.9 | 64.7 / 228.7 | 60.5 / 190.7 | extracted | `bank_ac`, bank_1f32193 |
+| Code 0 / code 31 at 4.8 GHz (fF) |  | 45.4 / 199.6 | 47.0 / 218.4 | 43.8 / 180.4 | schematic | `bank_ac`, bank_sch_1f32193 |
+| Q, codes 0 / 31, 4.8 GHz, low mode |  | 50.8 / 26.5 | 50.7 / 17.6 | 46.9 / 35.5 | extracted | `bank_ac`, bank_1f32193 |
+| Q, codes 0 / 31, 4.8 GHz, low mode |  | 36.0 / 26.6 | 36.5 / 17.6 | 32.3 / 35.6 | schematic | `bank_ac`, bank_sch_1f32193 |
+| Q, codes 0 / 31, 7.68 GHz, high mode |  | 59.5 / 16.6 | 59.2 / 11.0 | 56.1 / 22.2 | extracted | `bank_ac`, bank_1f32193 |
+| Q, codes 0 / 31, 7.68 GHz, high mode |  | 44.1 / 16.6 | 45.2 / 11.0 | 40.0 / 22.3 | schematic | `bank_ac`, bank_sch_1f32193 |
+| Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 | extracted | `bank_ac`, bank_1f32193 |
+| Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 | schematic | `bank_ac`, bank_sch_1f32193 |
+| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 1.066 / 0.966 | 1.063 / 0.969 | 1.069 / 0.964 | extracted | `bank_ac`, bank_1f32193 |
+| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 1.023 / 0.997 | 1.019 / 0.996 | 1.029 / 0.996 | schematic | `bank_ac`, bank_sch_1f32193 |
 
 DRC and LVS of the bank are clean. Wire resistance is not extracted, so the switch's resistance is that
-of its devices alone.
+of its devices alone. Its drawn path adds about 0.26 ohm a side, which the oscillator's netlist carries.
 
 ### Area
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Bank and mode switch, drawn (um2) | 25,878 (166.1 by 155.8 um) | extracted | `make bank`, 3093b47 |
+| Bank and mode switch, drawn (um2) | 22,532 (152.8 by 147.5 um) | extracted | `make bank`, bank_1f32193 |
 | `pll_ctrl`, standard cells without fill, 4070 cells (um2) | 53,327 | extracted | `make flow`, 20c5765 |
-| Bank and logic cells together (um2) | 79,205 | extracted | `make bank`, `make flow`, 3093b47, 20c5765 |
+| Bank and logic cells together (um2) | 75,859 | extracted | `make bank`, `make flow`, bank_1f32193, 20c5765 |
 | Whole macro | not estimated (no drawn size of the coils or of the other analog blocks) |  |  |
 
 The macro's area is not estimated yet. The coils and every analog block other than the bank have no
@@ -245,15 +250,15 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 ### Runs
 
-- 3093b47: `signoff run signoff/bank.toml` (DRC, LVS, extraction of capacitance only, `bank_ac` on the extracted netlist) and `signoff sim signoff/bank.toml bank_ac --schematic`, recorded at commit 3093b47. The bank has not changed since.
+- bank_1f32193: `signoff run signoff/bank.toml` (DRC, LVS, extraction of capacitance only, `bank_ac` on the extracted netlist) inside `.ci/run` on a clean clone of commit 1f32193, SIGNOFF PASS.
+- bank_sch_1f32193: `signoff sim signoff/bank.toml bank_ac --schematic` on the circuits of commit 1f32193.
 - 20c5765: `make flow` (the stock OpenROAD flow, OpenRCX extraction), recorded at commit 20c5765. The logic and the flow's configuration have not changed since.
 - model_tt: `make model CORNER=tt` on commit 4f01e8a, on an oscillator fit at tt made earlier and not refitted. It ran the step runs and then stopped, because no loop run at tt had left transistor records for the deviation.
-- settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The circuits have not changed since.
+- settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The bank, the coils and the oscillator's core have changed since (README, Drawn bank).
 - budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of bc35ed8.
 - bc35ed8: `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit bc35ed8, SIGNOFF PASS: every row met. The jitter is an estimate from simulated sensitivities and device noise.
-- bank_steps: `make bank` and `signoff sim signoff/bank.toml bank_ac --schematic` with the bank bench that sweeps every code, on the circuits and drawing of commit d85b44c (`doc/notes/bank-steps-per-code.md`).
 - blocks_bc35ed8: `sim.model.block_benches` run alone at each corner on the circuits of commit bc35ed8 (`doc/notes/model-pump-gain-and-tune-port.md`).
-- fit_0aebd8f: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 0aebd8f.
+- fit_1f32193: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 1f32193, with the bank's extraction.
 
 ## Plots
 
@@ -267,15 +272,15 @@ Phase error per reference cycle of the settling run at tt in the low mode, with 
 
 ![tuning lo](plots/tuning_lo.png)
 
-Frequency against vtune of the measured low-mode bands at tt (schematic, run fit_0aebd8f).
+Frequency against vtune of the measured low-mode bands at tt (bank extracted, run fit_1f32193).
 
 ![tuning hi](plots/tuning_hi.png)
 
-Frequency against vtune of the measured high-mode bands at tt (schematic, run fit_0aebd8f).
+Frequency against vtune of the measured high-mode bands at tt (bank extracted, run fit_1f32193).
 
 ![bank layout](plots/bank_layout.png)
 
-Layout of the bank and mode switch, drawn by `layout/plot_bank.py` from the GDS of `layout/bank.py` (extracted, run 3093b47).
+Layout of the bank and mode switch, drawn by `layout/plot_bank.py` from the GDS of `layout/bank.py` (extracted, run bank_1f32193).
 
 ![phase noise hi](plots/phase_noise_hi.png)
 
@@ -285,9 +290,6 @@ Phase noise of the high mode at tt, estimated from .noise and the impulse sensit
 
 No release is cut while any of these stands.
 
-- The extracted bank misses its capacitance ratio of 3.0 at every corner, where its schematic meets it
-  (run 3093b47). Its unit, its steps and the mode switch's wiring are to be drawn again together.
-- The loop simulates the bank's schematic, not its extracted layout.
 - The pump gives 0.84 (slow) to 0.91 (fast) of its forced current over a train of detector pulses
   into the free filter, because its dump node falls behind vtune. The calibration counts the forced
   current, so the loop runs 9 to 16 % under the bandwidth that its gain target aims at (2.3 to 3.0 MHz
@@ -296,10 +298,15 @@ No release is cut while any of these stands.
   the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
   of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
   without mismatch, against 30 (schematic, `make crossings` on commit c53aa94).
-- At the slow corner bands 15 and 16, at the carry into bit 4, do not overlap between the vtmon
-  thresholds, so a target there can need vtune just outside the window. The bank's step at that carry
-  is about twice its mean step.
+- On the drawn bank three rows miss at the fast corner (clean-clone run of 1f32193): the high mode's
+  settling run drifts 6.72 ps against the lock verdict's 5 ps and wanders 3.24 ps rms against 3, and the
+  closed bit 4 switch sees 1.347 V across its oxide against 1.32. The results above are of the
+  schematic bank (run bc35ed8), where every row was met.
+- With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands about 1 % over the 4.90 GHz
+  that the range row needs at the fast corner (4.968 GHz), and the high mode's start-up at code 31 at
+  slow reaches 0.27 and 0.24 V of swing (the two kicks) against the bench's 0.2 V. The ratio row makes the bank span more than
+  the targets need, so the low-mode target sits near code 4.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI takes 51 minutes on 8 cores and about 367 CPU minutes (`.ci/run` on a clean clone of commit
-  dfb75de), against the specification's aim of 30 minutes.
+- CI takes 58 minutes on 8 cores and about 423 CPU minutes (`.ci/run` on a clean clone of commit
+  1f32193), against the specification's aim of 30 minutes.
