@@ -116,6 +116,12 @@ XMRNS5 rn5 c5 vss vss sg13_lv_nmos w=2u l=0.13u m=16
 XCRP rp vss cparasitic c=10f
 XCRN rn vss cparasitic c=10f
 
+* replica loop compensation
+* The OTA drives the gates of every up source (about 7 pF), and without a split pole the loop
+* crossed unity near 30 MHz with under 20 degrees of margin and rang at tt and fast.
+XMRC vrep rz cap_cmim w=44.7u l=44.7u $ 3 pF Miller across the replica leg
+XMRZ rz vbp vss rppd w=1u l=7.86u b=0 $ 2 kohm, moves the Miller zero into the left half-plane
+
 * OTA tail bias
 XMBN vbo iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit for the PMOS bias
 XMBP vbo vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ PMOS tail reference
