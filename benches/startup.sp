@@ -3,9 +3,9 @@ oscillator start-up from a small kick on the primary or the secondary
 .include cells.spice
 .include params.spice
 
-* params: mode b0-b4 t0-t3 vtune kick swing load tstep tstop tmeas cycles
+* params: mode b0-b4 t0-t3 vtune kick swing load tstep tstop tmeas tprior cycles
 .option method=trap reltol=1e-4
-.csparam tstep={tstep} tstop={tstop} tmeas={tmeas} cycles={cycles} vsupply={vdd}
+.csparam tstep={tstep} tstop={tstop} tmeas={tmeas} tprior={tprior} cycles={cycles} vsupply={vdd}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -69,6 +69,9 @@ meas tran ta when vd=0 rise=1 from=$&tmeas
 meas tran tb when vd=0 rise=$&cycles from=$&tmeas
 meas tran vdmax max vd from=$&tmeas
 meas tran vdmin min vd from=$&tmeas
+* swing in the 2 ns before the judged window, for the flatness check
+meas tran vdmax0 max vd from=$&tprior to=$&tmeas
+meas tran vdmin0 min vd from=$&tprior to=$&tmeas
 meas tran vsmax max vs from=$&tmeas
 meas tran vsmin min vs from=$&tmeas
 meas tran spmin min v(s_p) from=$&tmeas
@@ -86,6 +89,7 @@ meas tran bankmax max v(xvco.xb.xp4a) from=$&tmeas
 meas tran bankmin min v(xvco.xb.xp4a) from=$&tmeas
 let freq_ghz = ($&cycles - 1) / (tb - ta) / 1e9
 let amp_diff = (vdmax - vdmin) / 2
+let amp_before = (vdmax0 - vdmin0) / 2
 let amp_sec = (vsmax - vsmin) / 2
 let cm_pri = ppavg
 let sec_min = spmin
@@ -95,7 +99,7 @@ let switch_vgs_max = swvgs
 let switch_vdg_max = swvdg
 let bank_drain_max = bankmax
 let bank_drain_min = bankmin
-print freq_ghz amp_diff amp_sec cm_pri sec_min sec_max power_mw
+print freq_ghz amp_diff amp_before amp_sec cm_pri sec_min sec_max power_mw
 print switch_vgs_max switch_vdg_max bank_drain_max bank_drain_min
 wrdata startup.dat vd vs
 .endc

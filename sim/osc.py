@@ -27,8 +27,17 @@ STARTUP_CODES = (0, 31)
 # The low mode's 1.7 ns after that hold the six periods down to 3.5 GHz.
 STEADY = {"lo": {"tstop": "4.7n", "tmeas": "3n"},
           "hi": {"tstop": "4n", "tmeas": "3n"}}
-STARTUP = {"swing": 0.1, "tstop": "7n", "tmeas": "4n"}
 MODE_SPLIT_GHZ = 6.2
+
+# start-up runs
+# A run stops 4 ns after the slowest envelope of its mode went flat (4.9 ns low, 9.8 ns high at
+# code 31 at slow), so the judged window and the one before it both lie on a settled swing.
+# Six periods fit in the last 2 ns down to 3.5 GHz.
+STARTUP_KICK = 0.1
+STARTUP_WINDOW = 2e-9
+STARTUP_STOP = {"lo": 9e-9, "hi": 14e-9}
+STARTUP_CYCLES = 7
+FLAT_SHARE = 0.05
 
 # The divider's flip-flops defeat gmin stepping, and ngspice then finds the operating point
 # by source stepping. Only that message is let through.
@@ -51,8 +60,11 @@ def osc_job(mode, code, vtune, **extra):
 
 
 def startup_job(mode, code, kick):
-    params = dict(codes(mode, code), vtune=0.6, kick=kick, load=1, tstep="2p",
-                  cycles=10, **STARTUP)
+    stop = STARTUP_STOP[mode]
+    params = dict(codes(mode, code), vtune=0.6, kick=kick, swing=STARTUP_KICK, load=1, tstep="2p",
+                  cycles=STARTUP_CYCLES, tstop=f"{stop * 1e9:g}n",
+                  tmeas=f"{(stop - STARTUP_WINDOW) * 1e9:g}n",
+                  tprior=f"{(stop - 2 * STARTUP_WINDOW) * 1e9:g}n")
     return {"deck": "startup.sp", "name": f"startup_{mode}_{code}_{kick}", "params": params}
 
 
@@ -162,11 +174,28 @@ def window_overlap(results, mode, thresholds):
     return worst
 
 
+def growth(figures, name):
+    """Swing over the last 2 ns of a start-up run over the swing in the 2 ns before, less one."""
+    swing = checked(figures, name, "amp_diff")
+    before = checked(figures, name, "amp_before")
+    if before <= 0:
+        raise spice.SimulationError(f"{name}: no swing before the judged window")
+    return swing / before - 1
+
+
 def startup_ok(figures, mode, name):
+    """Wanted mode, full swing and a flat envelope. A run whose swing still grows or dies fails,
+    because its swing would then pass or fail on the stop time rather than on the design."""
     frequency = checked(figures, name, "freq_ghz")
     swing = checked(figures, name, "amp_diff")
+    flat = abs(growth(figures, name)) <= FLAT_SHARE
     wanted = frequency < MODE_SPLIT_GHZ if mode == "lo" else frequency > MODE_SPLIT_GHZ
-    return bool(wanted and swing >= MIN_SWING)
+    return bool(wanted and swing >= MIN_SWING and flat)
+
+
+def largest_growth(results, names):
+    """Growth furthest from flat over the named start-up runs, signed."""
+    return max((growth(results[name], name) for name in names), key=abs)
 
 
 def selection(results, mode):
@@ -212,6 +241,7 @@ def figures(workdir, results=None):
         found[f"{mode}_single_resonance"] = float(single)
         runs = [startup_job(mode, code, kick)["name"] for code in STARTUP_CODES for kick in (1, 2)]
         found[f"{mode}_startup_ok"] = float(all(startup_ok(results[n], mode, n) for n in runs))
+        found[f"{mode}_startup_growth_pct"] = 100 * largest_growth(results, runs)
         for code, row in table.items():
             centre, slope = band_fit(row)
             found[f"{mode}_b{code}_f0_ghz"] = centre / 1e9
@@ -231,6 +261,7 @@ def startup_check(workdir, codes=(0,), kicks=(1, 2)):
         mode = "lo" if job["params"]["mode"] == TABLE["lo"].mode else "hi"
         found[f"{name}_freq_ghz"] = checked(results[name], name, "freq_ghz")
         found[f"{name}_amp_diff"] = checked(results[name], name, "amp_diff")
+        found[f"{name}_growth"] = growth(results[name], name)
         if not startup_ok(results[name], mode, name):
             wrong.append(name)
     return found, wrong
@@ -242,7 +273,7 @@ def main(argv):
         for key, value in found.items():
             print(f"{key} = {value:.6g}")
         if wrong:
-            print(f"start-up in the wrong mode or without swing: {' '.join(wrong)}")
+            print(f"start-up in the wrong mode or without swing, or still growing: {' '.join(wrong)}")
             return 1
         print("start-up in the wanted mode: every run")
         return 0

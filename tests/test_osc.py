@@ -50,14 +50,62 @@ def test_bands_in_the_wrong_order_raise():
         osc.overlap(table, ((0, 1),))
 
 
+def started(frequency, swing, before=None):
+    return {"freq_ghz": frequency, "amp_diff": swing, "amp_before": swing if before is None else before}
+
+
 def test_startup_judges_the_mode_and_the_swing():
-    assert osc.startup_ok({"freq_ghz": 4.8, "amp_diff": 0.8}, "lo", "run")
-    assert not osc.startup_ok({"freq_ghz": 7.7, "amp_diff": 0.8}, "lo", "run")
-    assert osc.startup_ok({"freq_ghz": 7.7, "amp_diff": 0.8}, "hi", "run")
-    assert not osc.startup_ok({"freq_ghz": 4.8, "amp_diff": 0.8}, "hi", "run")
-    assert not osc.startup_ok({"freq_ghz": 7.7, "amp_diff": 0.05}, "hi", "run")
+    assert osc.startup_ok(started(4.8, 0.8), "lo", "run")
+    assert not osc.startup_ok(started(7.7, 0.8), "lo", "run")
+    assert osc.startup_ok(started(7.7, 0.8), "hi", "run")
+    assert not osc.startup_ok(started(4.8, 0.8), "hi", "run")
+    assert not osc.startup_ok(started(7.7, 0.05), "hi", "run")
     with pytest.raises(SimulationError):
-        osc.startup_ok({"amp_diff": 0.8}, "hi", "run")
+        osc.startup_ok({"amp_diff": 0.8, "amp_before": 0.8}, "hi", "run")
+
+
+def test_growth_of_a_known_envelope():
+    assert osc.growth(started(6.6, 0.30, 0.25), "run") == pytest.approx(0.2)
+    assert osc.growth(started(6.6, 0.30, 0.15), "run") == pytest.approx(1.0)
+    assert osc.growth(started(6.6, 0.25, 0.30), "run") == pytest.approx(-1 / 6)
+
+
+def test_growing_envelope_fails_and_flat_one_passes():
+    # slow, high mode, code 31, kicked on the secondary: judged at 7 ns and at 14 ns
+    assert not osc.startup_ok(started(6.59, 0.241, 0.170), "hi", "run")
+    assert osc.startup_ok(started(6.63, 0.281, 0.280), "hi", "run")
+    assert osc.startup_ok(started(6.63, 0.300, 0.288), "hi", "run")
+    assert not osc.startup_ok(started(6.63, 0.300, 0.282), "hi", "run")
+    # a dying envelope is not flat either
+    assert not osc.startup_ok(started(6.63, 0.282, 0.300), "hi", "run")
+
+
+def test_growth_needs_both_swings():
+    with pytest.raises(SimulationError):
+        osc.startup_ok({"freq_ghz": 6.6, "amp_diff": 0.28}, "hi", "run")
+    with pytest.raises(SimulationError):
+        osc.growth({"freq_ghz": 6.6, "amp_before": 0.28}, "run")
+    with pytest.raises(SimulationError):
+        osc.growth(started(6.6, 0.28, float("nan")), "run")
+    with pytest.raises(SimulationError):
+        osc.growth(started(6.6, 0.28, 0.0), "run")
+
+
+def test_largest_growth_in_either_order():
+    runs = {"a": started(6.6, 0.28, 0.27), "b": started(6.6, 0.28, 0.20), "c": started(6.6, 0.20, 0.28)}
+    assert osc.largest_growth(runs, ["a", "b"]) == pytest.approx(0.4)
+    assert osc.largest_growth(runs, ["b", "a"]) == pytest.approx(0.4)
+    assert osc.largest_growth(runs, ["a", "c"]) == pytest.approx(-2 / 7)
+    assert osc.largest_growth(runs, ["c", "a"]) == pytest.approx(-2 / 7)
+
+
+def test_startup_runs_are_judged_over_their_last_two_nanoseconds():
+    for mode in osc.MODES:
+        params = osc.startup_job(mode, 31, 2)["params"]
+        stop, judged, before = (float(params[key].rstrip("n")) for key in ("tstop", "tmeas", "tprior"))
+        assert stop == pytest.approx(1e9 * osc.STARTUP_STOP[mode])
+        assert (stop - judged, judged - before) == (pytest.approx(2.0), pytest.approx(2.0))
+    assert osc.STARTUP_STOP["hi"] > osc.STARTUP_STOP["lo"]
 
 
 def test_band_table_raises_on_missing_or_dead_runs():
@@ -161,3 +209,16 @@ def test_window_jobs_cover_both_sides_of_every_carry():
              + 8 * job["params"]["b3"] + 16 * job["params"]["b4"] for job in jobs}
     assert codes == {3, 4, 7, 8, 11, 12, 15, 16, 19, 20, 23, 24, 27, 28}
     assert len(jobs) == 28
+
+
+def test_startup_check_names_a_run_still_growing(monkeypatch, tmp_path):
+    def measure(workdir, jobs, count=None):
+        results = {job["name"]: started(4.95 if job["params"]["mode"] == 0 else 7.7, 0.7) for job in jobs}
+        results["startup_hi_0_2"] = started(7.7, 0.7, 0.6)
+        return results
+
+    monkeypatch.setattr(osc, "measure", measure)
+    found, wrong = osc.startup_check(tmp_path)
+    assert wrong == ["startup_hi_0_2"]
+    assert found["startup_hi_0_2_growth"] == pytest.approx(1 / 6)
+    assert found["startup_lo_0_1_growth"] == pytest.approx(0.0)

@@ -126,7 +126,8 @@ def test_startup_check_names_the_runs_in_the_other_mode(monkeypatch, tmp_path):
         results = {}
         for job in jobs:
             low = job["params"]["mode"] == osc.TABLE["lo"].mode
-            results[job["name"]] = {"freq_ghz": 4.95, "amp_diff": 1.0 if not low else 0.35}
+            swing = 1.0 if not low else 0.35
+            results[job["name"]] = {"freq_ghz": 4.95, "amp_diff": swing, "amp_before": swing}
         return results
 
     monkeypatch.setattr(osc, "measure", measure)
