@@ -14,6 +14,7 @@ Vb4 b4 0 0
 Vmode mode 0 0
 
 * primary driven differentially at the common mode
+* The admittance is read from both sides, because the drawn n side carries more capacitance than the p side.
 Vp drive_p 0 dc {vcm} ac 0.5
 Vn drive_n 0 dc {vcm} ac 0.5 180
 
@@ -56,7 +57,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vb3 dc = $&level3
   alter vb4 dc = $&level4
   ac lin 1 4.8g 4.8g
-  let y = -i(vp) / (v(drive_p) - v(drive_n))
+  let y = (i(vn) - i(vp)) / 2 / (v(drive_p) - v(drive_n))
   let cp = imag(y) / (2 * pi * real(frequency))
   let qp = imag(y) / real(y)
   set c_0_{$code} = "$&cp"
@@ -85,7 +86,7 @@ foreach code 0 31
   alter vb3 dc = $&level
   alter vb4 dc = $&level
   ac lin 1 7.68g 7.68g
-  let y = -i(vp) / (v(drive_p) - v(drive_n))
+  let y = (i(vn) - i(vp)) / 2 / (v(drive_p) - v(drive_n))
   let qp = imag(y) / real(y)
   set q_1_{$code} = "$&qp"
 end

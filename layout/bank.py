@@ -111,9 +111,18 @@ for strip, rows, bottom, upper in ((0.66, (3, 4, 5), 1.04, 2.06), (0.15, (0, 1, 
     for row in rows:
         cut("Cont", strip, 0.15 + 0.34 * row, switch, 0.16)
     box("Metal1", strip - 0.105, bottom, strip + 0.105, upper, switch)
-box("GatPoly", 0.34, -0.50, 0.98, -0.15, switch)
+box("GatPoly", 0.34, -0.50, 1.46, -0.15, switch)
 cut("Cont", 0.66, -0.33, switch, 0.16)
 box("Metal1", 0.53, -0.46, 0.79, -0.20, switch)
+
+# node hold under the gate strap
+# A tongue of the right n diffusion crosses the strap to a source below the unit, so the hold
+# adds a 0.15 um tongue to the n node and no contact or metal. The p node has none, because Magic
+# gives each of the middle diffusion's three devices half its area and so counts it one and a half
+# times. The closed switch holds the p node through the n node.
+box("Activ", 1.11, -0.73, 1.26, 0, switch)
+box("Activ", 1.035, -1.03, 1.335, -0.73, switch)
+cut("Cont", 1.185, -0.88, switch, 0.16)
 
 # unit of switch and node stacks
 UNIT = 2.85
@@ -125,6 +134,10 @@ box("Metal5", -INNER + 0.6, 1.855, 0.2, 2.555, unit)
 for x in (-0.51, 0.51):
     stack("Metal1", "Metal5", x, 0.66, 2, unit)
 box("Metal5", -0.66, 0.515, INNER - 0.6, 1.215, unit)
+
+# hold source to its vss column
+HOLD_COLUMN = 2.6     # switch centre to the column, away from the n node's stacks
+box("Metal1", 0.395, -0.51, HOLD_COLUMN + 0.145, -0.25, unit)
 
 # array of groups about bit 0
 # Units of a group share their bottom plates, and each group's nodes end at its own heads.
@@ -187,6 +200,11 @@ for side in (-1, 1):
     place("ptap1", {"w": 0.78, "l": array_top - ARRAY}, side * TIE_X - 0.39, ARRAY)
     stack("Metal1", "Metal4", side * TIE_X, ARRAY + 0.4)
     descend("vss", side * TIE_X, ARRAY + 0.4)
+
+# vss column of the holds
+vline("Metal1", HOLD_COLUMN, ARRAY - 0.2, array_top)
+stack("Metal1", "Metal4", HOLD_COLUMN, ARRAY)
+descend("vss", HOLD_COLUMN, ARRAY)
 
 
 def bar(x, length, upper, lower):

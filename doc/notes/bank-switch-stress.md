@@ -1,7 +1,7 @@
 # Voltages across the mode switch and the bank switches
 
 ## Seen
-`python3 -m sim.stress` runs the oscillator bench (`benches/osc.sp`, kicked on the primary) in both modes at codes 0 and 31 and vtune 0.3 and 0.9 V, and reads the mode switch and the bit 4 switch from 3 to 8 ns. The bulk of both is vss at 0 V. Figures are from the schematic, one run at each corner.
+`python3 -m sim.stress` runs the oscillator bench (`benches/osc.sp`, kicked on the primary) in both modes at codes 0 and 31 and vtune 0.3 and 0.9 V, and reads the mode switch and the bit 4 switch from 3 to 8 ns. The bulk of both is vss at 0 V. Figures are from the schematic of the bank before it was drawn again, with a pull-down on every switch node, one run at each corner. The drawn bank's figures are in the Fix section of Closed bank switch nodes held at ground.
 
 | Figure (V) | tt | slow | fast |
 |---|---|---|---|
