@@ -60,7 +60,7 @@ XMA oa vs ot vss sg13_lv_nmos w=4u l=1u $ 4u/1u pair
 XMB pr vq ot vss sg13_lv_nmos w=4u l=1u
 XMLA oa oa vdd vdd sg13_lv_pmos w=4u l=2u $ long load for gain
 XMLB pr oa vdd vdd sg13_lv_pmos w=4u l=2u
-XCC pr vdd cap_cmim w=10u l=10u $ 150 fF dominant pole
+XCC pr vdd cap_cmim w=30u l=30u $ about 1.35 pF, dominant pole under the mirror pole at XMLA
 
 * reference resistor, ten quarters of the filter resistor
 XMX vs pr vdd vdd sg13_lv_pmos w=8u l=1u $ drives the reference resistor

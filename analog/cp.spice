@@ -176,5 +176,7 @@ XMBW3 ds3 c3 vss vss sg13_lv_nmos w=2u l=0.13u m=4
 XMBW4 ds4 c4 vss vss sg13_lv_nmos w=2u l=0.13u m=8
 XMBW5 ds5 c5 vss vss sg13_lv_nmos w=2u l=0.13u m=16
 XMBC bo1 bz cap_cmim w=20u l=20u $ 0.6 pF Miller
-XMBR bz dump vss rppd w=1u l=7.86u b=0 $ 2 kohm zero
+* The zero sits near the loop's unity frequency against the lag of the pairs' mirrors, which left
+* the loop 25 degrees of margin at fast with 2 kohm.
+XMBR bz dump vss rppd w=1u l=60.8u b=0 $ about 16 kohm, zero near 17 MHz
 .ends cp
