@@ -331,3 +331,91 @@ def step_verdict(table, osc_per_fb, charge, ratio, gain_sign=1, lock_error=0.0, 
     result["locked"] = (bool(numpy.all(single)) and bool(numpy.all(osc_per_fb == ratio))
                         and result["charge_sign"] == 1 and result["shrinks"])
     return result
+
+
+def _integral_at(time, signal, points):
+    """Integral of the piecewise-linear signal from the first sample to each point."""
+    cumulative = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    index = numpy.clip(numpy.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    value = numpy.interp(points, time, signal)
+    return cumulative[index] + (points - time[index]) * (signal[index] + value) / 2
+
+
+def cycle_means(time, signal, bounds):
+    """Mean of a signal over each window (one row of start and stop a cycle), integrated on the
+    signal's own time grid."""
+    time, signal = _series(time, signal)
+    bounds = numpy.asarray(bounds, dtype=float)
+    if bounds.ndim != 2 or bounds.shape[1] != 2 or bounds.shape[0] == 0:
+        raise MeasurementError(f"windows of shape {bounds.shape}, not one start and stop a cycle")
+    if numpy.any(bounds[:, 1] <= bounds[:, 0]):
+        raise MeasurementError("a window ends before it starts")
+    if bounds.min() < time[0] or bounds.max() > time[-1]:
+        raise MeasurementError("window outside the waveform")
+    area = numpy.diff(_integral_at(time, signal, bounds.ravel()).reshape(bounds.shape), axis=1)[:, 0]
+    return area / (bounds[:, 1] - bounds[:, 0])
+
+
+# A tone below about 3 bins over the window is the settling's own trend, which the straight
+# line leaves behind and the Hann window's main lobe (two bins either side) spreads over the
+# lowest bins, so only bins from LOWEST_TONE_BIN up are taken as tones.
+LOWEST_TONE_BIN = 3
+SHORTEST_TONE_SERIES = 16
+
+
+def largest_tone(times, values, lowest=LOWEST_TONE_BIN):
+    """Frequency and amplitude of the largest tone in an evenly spaced series (one value a
+    reference cycle), after taking off the mean and a straight-line trend.
+
+    The series is Hann windowed. The tone is the largest bin from bin lowest up that stands above
+    both neighbours, and its frequency and amplitude are read between bins from the ratio of the
+    peak bin to its larger neighbour, so a tone between bins loses no amplitude. Where no bin
+    stands out the spectrum falls from bin lowest, and that bin is given."""
+    times, values = _series(times, values, "series")
+    if times.size < SHORTEST_TONE_SERIES:
+        raise MeasurementError(f"{times.size} values, a tone needs at least {SHORTEST_TONE_SERIES}")
+    steps = numpy.diff(times)
+    spacing = numpy.median(steps)
+    if spacing <= 0 or numpy.max(numpy.abs(steps - spacing)) > 0.05 * spacing:
+        raise MeasurementError("the series is not evenly spaced")
+
+    # trend off, Hann window
+    count = times.size
+    index = numpy.arange(count)
+    residual = values - numpy.polyval(numpy.polyfit(index, values, 1), index)
+    window = 0.5 - 0.5 * numpy.cos(2 * numpy.pi * index / count)
+    spectrum = numpy.abs(numpy.fft.rfft(residual * window)) * 2 / numpy.sum(window)
+    if count % 2 == 0:
+        spectrum[-1] /= 2
+    if spectrum.size < lowest + 2:
+        raise MeasurementError(f"{count} values leave no bin above bin {lowest}")
+
+    # A bin on the flank of a lower peak is no tone, so the peak must stand above both neighbours.
+    padded = numpy.concatenate([spectrum, [0.0]])
+    peaks = [k for k in range(lowest, spectrum.size)
+             if padded[k] >= padded[k - 1] and padded[k] >= padded[k + 1]]
+    place, amplitude = float(lowest), float(spectrum[lowest])
+
+    # peak between bins
+    if peaks:
+        peak = max(peaks, key=lambda k: spectrum[k])
+        above = peak + 1 < spectrum.size and spectrum[peak + 1] >= spectrum[peak - 1]
+        neighbour = peak + 1 if above else peak - 1
+        ratio = spectrum[neighbour] / spectrum[peak] if spectrum[peak] > 0 else 0.0
+        offset = max((2 * ratio - 1) / (ratio + 1), 0.0)
+        amplitude = spectrum[peak]
+        if offset > 0:
+            amplitude *= numpy.pi * offset * (1 - offset ** 2) / numpy.sin(numpy.pi * offset)
+        place = peak + offset * (neighbour - peak)
+    return {"frequency": float(place / (count * spacing)), "amplitude": float(amplitude),
+            "bin": float(place), "resolution": float(1 / (count * spacing))}
+
+
+def fm_sideband_dbc(gain, amplitude, frequency):
+    """Sideband of a tone of amplitude (V) at frequency (Hz) on the tune voltage of an oscillator
+    of gain (Hz/V), narrowband FM, in dBc."""
+    if not frequency > 0:
+        raise MeasurementError(f"tone frequency {frequency} Hz")
+    if not (numpy.isfinite(gain) and numpy.isfinite(amplitude) and amplitude >= 0):
+        raise MeasurementError(f"gain {gain} Hz/V, amplitude {amplitude} V")
+    return float(20 * numpy.log10(abs(gain) * amplitude / (2 * frequency)))

@@ -13,8 +13,6 @@ from sim import fit, lock, spice
 from sim.modes import MODES, PUMP_NOMINAL, REFERENCE_HZ as REFERENCE, bits
 
 SETTLE_ERROR = 100e-12
-SETTLE_MAX_STEP = 25e-12
-SETTLE_TRTOL = 7
 TEN_CYCLE_STEP = 300e-12
 SETTLE_TIME = 2.2e-6
 SETTLE_WINDOW = 0.44e-6
@@ -25,6 +23,29 @@ QUIET = ("gmin stepping failed",)
 
 class LockError(RuntimeError):
     pass
+
+
+# The settling run's maximum step and trtol by corner. Each is kept where a high-mode run at half
+# of it (half the step, a quarter of trtol and at least 1) gives the same rms and drift within
+# 0.5 ps and the same final error within 1 ps. At trtol 7 the final error moved by 3 to 10 ps.
+SETTLE_STEPS = {"tt": (25e-12, 1), "slow": (25e-12, 1), "fast": (25e-12, 1)}
+
+
+def settle_step(name=None):
+    """Maximum step and trtol of the settling run at a corner. A crossing, which has no pair of
+    its own, takes the finest of the signoff corners' settings."""
+    name = spice.corner_name() if name is None else name
+    if name in SETTLE_STEPS:
+        return SETTLE_STEPS[name]
+    if name not in spice.crossings():
+        raise LockError(f"no settling step for corner {name!r}")
+    return min(SETTLE_STEPS.values(), key=lambda setting: (setting[1], setting[0]))
+
+
+def chosen_step(max_step, trtol):
+    """The given maximum step and trtol, each the corner's where it is None."""
+    corner_step, corner_trtol = settle_step()
+    return (corner_step if max_step is None else max_step, corner_trtol if trtol is None else trtol)
 
 
 # oscillator model
@@ -146,7 +167,8 @@ def codes(mode, model, pump):
     return values
 
 
-def settle_params(mode, model, pump, offset, stop, max_step=SETTLE_MAX_STEP, trtol=SETTLE_TRTOL):
+def settle_params(mode, model, pump, offset, stop, max_step=None, trtol=None):
+    max_step, trtol = chosen_step(max_step, trtol)
     if trtol > 1 and trtol != round(trtol):
         raise LockError(f"trtol {trtol}: above 1 the deck can only pass a whole number")
     vlock = lock_voltage(model, MODES[mode].target_hz)
@@ -187,14 +209,30 @@ def settle_table(folder, vdd, start, window=None):
     return table, run_time, vtune, logic
 
 
-def settle(folder, mode, fitted, chosen, stop=SETTLE_TIME, max_step=SETTLE_MAX_STEP, trtol=SETTLE_TRTOL):
+def settle_tone(table, run_time, vtune, model):
+    """Largest tone of vtune's cycle means over the judged window, and its estimated spur on
+    the oscillator at the lock point (sim.lock.largest_tone, sim.lock.fm_sideband_dbc)."""
+    judged = table["bounds"][:, 0] >= run_time[-1] - SETTLE_WINDOW
+    try:
+        means = lock.cycle_means(run_time, vtune, table["bounds"][judged])
+        tone = lock.largest_tone(table["ref_edges"][judged], means)
+        spur = lock.fm_sideband_dbc(gain(model, float(numpy.mean(means))), tone["amplitude"], tone["frequency"])
+    except lock.MeasurementError as error:
+        raise LockError(f"no tone reading of vtune: {error}") from error
+    return {"settle_tone_mhz": tone["frequency"] * 1e-6, "settle_tone_mv": tone["amplitude"] * 1e3,
+            "settle_tone_dbc": spur}
+
+
+def settle(folder, mode, fitted, chosen, stop=SETTLE_TIME, max_step=None, trtol=None):
     """Settling run from the lock voltage and a 100 ps phase error, with pll_ctrl watching it
     from Acquire through d_cosim. chosen holds the band and pump code that pll_ctrl stored.
 
     The deck ends the run SETTLE_WINDOW after locked rose, or at stop where it never rises, and
-    the verdict judges the last SETTLE_WINDOW of the run."""
+    the verdict judges the last SETTLE_WINDOW of the run. The maximum step and trtol are the
+    corner's (settle_step) where they are not given."""
     from sim import logic
 
+    max_step, trtol = chosen_step(max_step, trtol)
     folder = Path(folder)
     pump = chosen["pump"]
     model = oscillator(mode, fitted, chosen["band"])
@@ -229,6 +267,7 @@ def settle(folder, mode, fitted, chosen, stop=SETTLE_TIME, max_step=SETTLE_MAX_S
         raise LockError(f"pll_ctrl started on band {watched['band']}, the run's band is {model['band']}")
     verdict = lock.settled(table, since=run_time[-1] - SETTLE_WINDOW)
     write_record(folder, table, mode, model, pump, params["vstart"], verdict["final_phase_error"])
+    tone = settle_tone(table, run_time, vtune, model)
     return {
         "settle_locked": int(verdict["locked"] and watched["locked"] == 1 and watched["band_steps"] == 0
                              and watched["wide_at_end"] == 0),
@@ -249,6 +288,9 @@ def settle(folder, mode, fitted, chosen, stop=SETTLE_TIME, max_step=SETTLE_MAX_S
         "settle_cycles": int(table["phase_error"].size),
         "settle_run_us": float(run_time[-1]) * 1e6,
         "settle_points": int(run_time.size),
+        "settle_max_step_ps": max_step * 1e12,
+        "settle_trtol": trtol,
+        **tone,
         "settle_pump_code": pump,
         "settle_band": model["band"],
     }

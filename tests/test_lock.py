@@ -390,3 +390,134 @@ def test_free_running_feedback_from_the_oscillator_edges():
     # a wrong division ratio shows as a drift of whole oscillator periods
     drift, _ = loop.free_running(time, 0.6 + swing, 0.6 - swing, table, 35e-9, 31)
     assert numpy.mean(drift) == pytest.approx(-1 / 7.68e9, rel=0.01)
+
+
+def uneven_run(wave, length=0.5e-6, seed=4):
+    """A waveform on a grid of random steps from 5 to 40 ps, and one window a reference cycle."""
+    steps = numpy.random.default_rng(seed).uniform(5e-12, 40e-12, int(length / 5e-12))
+    time = numpy.concatenate([[0.0], numpy.cumsum(steps)])
+    time = time[time <= length]
+    starts = 2e-9 + numpy.arange(106) * PERIOD
+    bounds = numpy.column_stack([starts, starts + PERIOD])
+    return time, wave(time), bounds
+
+
+def tone_of(wave):
+    time, signal, bounds = uneven_run(wave)
+    return lock.largest_tone(bounds.mean(axis=1), lock.cycle_means(time, signal, bounds))
+
+
+def sine(amplitude, frequency, phase=0.4):
+    return lambda time: amplitude * numpy.sin(2 * numpy.pi * frequency * time + phase)
+
+
+def test_cycle_means_on_an_uneven_grid():
+    time, signal, bounds = uneven_run(lambda time: 0.6 + 0.1 * time / 1e-6)
+    means = lock.cycle_means(time, signal, bounds)
+    assert means == pytest.approx(0.6 + 0.1 * bounds.mean(axis=1) / 1e-6, abs=1e-9)
+
+
+def test_tone_of_a_sine_on_an_uneven_grid():
+    # a cycle mean takes sinc(f / fref) off the tone, 1.8 % at 31.7 MHz
+    frequency = 31.7e6
+    found = tone_of(lambda time: 0.6 + sine(2e-3, frequency)(time))
+    expected = 2e-3 * numpy.sinc(frequency * PERIOD)
+    assert found["frequency"] == pytest.approx(frequency, rel=2e-3)
+    assert found["amplitude"] == pytest.approx(expected, rel=0.01)
+
+    # 400 MHz/V: 400e6 * 1.964e-3 / (2 * 31.7e6) gives a sideband of 0.0124, or -38.23 dBc
+    dbc = lock.fm_sideband_dbc(-400e6, found["amplitude"], found["frequency"])
+    assert dbc == pytest.approx(-38.23, abs=0.1)
+    assert lock.fm_sideband_dbc(400e6, 1e-4, 30e6) == pytest.approx(-63.52, abs=0.01)
+
+
+def test_tone_beside_a_ramp():
+    # a 60 mV ramp over the window, 30 times the tone
+    frequency = 18.4e6
+    found = tone_of(lambda time: 0.5 + 0.12 * time / 1e-6 + sine(2e-3, frequency)(time))
+    assert found["frequency"] == pytest.approx(frequency, rel=2e-3)
+    assert found["amplitude"] == pytest.approx(2e-3 * numpy.sinc(frequency * PERIOD), rel=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_larger_of_two_tones_is_taken(low, high):
+    found = tone_of(lambda time: 0.6 + sine(low, 20.3e6)(time) + sine(high, 47.1e6, 1.1)(time))
+    frequency = 20.3e6 if low > high else 47.1e6
+    assert found["frequency"] == pytest.approx(frequency, rel=3e-3)
+    assert found["amplitude"] == pytest.approx(2e-3 * numpy.sinc(frequency * PERIOD), rel=0.02)
+
+
+def test_settling_below_three_bins_is_no_tone():
+    # Taken from bin 1, the settling's residual would read 2.4 mV near 0.9 MHz.
+    found = tone_of(lambda time: 0.6 + 40e-3 * numpy.exp(-time / 300e-9) + sine(1e-3, 25e6)(time))
+    assert found["frequency"] == pytest.approx(25e6, rel=2e-3)
+    assert found["amplitude"] == pytest.approx(1e-3 * numpy.sinc(25e6 * PERIOD), rel=0.02)
+
+
+def test_tone_refuses_short_or_garbled_input():
+    edges = numpy.arange(40) * PERIOD
+    values = 1e-3 * numpy.sin(2 * numpy.pi * 30e6 * edges)
+    with pytest.raises(lock.MeasurementError):
+        lock.largest_tone([], [])
+    with pytest.raises(lock.MeasurementError):
+        lock.largest_tone(edges[:10], values[:10])
+    with pytest.raises(lock.MeasurementError):
+        lock.largest_tone(edges, values[:-1])
+    broken = values.copy()
+    broken[7] = numpy.nan
+    with pytest.raises(lock.MeasurementError):
+        lock.largest_tone(edges, broken)
+    with pytest.raises(lock.MeasurementError):
+        lock.largest_tone(numpy.delete(edges, 12), numpy.delete(values, 12))
+    time, signal, bounds = uneven_run(lambda time: 0.6 + 0 * time)
+    with pytest.raises(lock.MeasurementError):
+        lock.cycle_means(time, signal, bounds + 1e-6)
+    with pytest.raises(lock.MeasurementError):
+        lock.cycle_means(time, signal, bounds[:, ::-1])
+    with pytest.raises(lock.MeasurementError):
+        lock.cycle_means(time, signal, bounds[:0])
+    with pytest.raises(lock.MeasurementError):
+        lock.fm_sideband_dbc(400e6, 1e-3, 0.0)
+    with pytest.raises(lock.MeasurementError):
+        lock.fm_sideband_dbc(400e6, float("nan"), 30e6)
+
+
+def test_settling_run_reads_the_tone_of_its_judged_window():
+    from sim import loop
+
+    # 0.6 us run, tone on vtune only in the judged window, oscillator of 400 MHz/V
+    model = {"f0": 7.64e9, "v0": 0.6, "k1": 400e6, "k2": 0.0, "k3": 0.0}
+    time, _, _ = uneven_run(lambda time: time, length=0.6e-6)
+    ref = 1e-9 + numpy.arange(143) * PERIOD
+    table = lock.cycle_table(ref, ref + 5e-12, 0, time[-1])
+    judged = time[-1] - loop.SETTLE_WINDOW
+    vtune = 0.7 + 3e-3 * numpy.sin(2 * numpy.pi * 27e6 * time) * (time >= judged)
+    found = loop.settle_tone(table, time, vtune, model)
+    amplitude = 3e-3 * numpy.sinc(27e6 * PERIOD)
+    assert found["settle_tone_mhz"] == pytest.approx(27, rel=2e-3)
+    assert found["settle_tone_mv"] == pytest.approx(amplitude * 1e3, rel=0.02)
+    assert found["settle_tone_dbc"] == pytest.approx(20 * numpy.log10(400e6 * amplitude / 54e6), abs=0.2)
+
+    # a run shorter than the window leaves too few cycles
+    with pytest.raises(loop.LockError, match="tone"):
+        loop.settle_tone(lock.cycle_table(ref[:12], ref[:12] + 5e-12, 0, ref[11] + PERIOD), time, vtune, model)
+
+
+def test_settling_step_by_corner():
+    from sim import loop
+
+    assert set(loop.SETTLE_STEPS) == {"tt", "slow", "fast"}
+    for name, setting in loop.SETTLE_STEPS.items():
+        assert loop.settle_step(name) == setting
+    finest = min(loop.SETTLE_STEPS.values(), key=lambda setting: (setting[1], setting[0]))
+    assert loop.settle_step("fast_hot") == finest
+    with pytest.raises(loop.LockError):
+        loop.settle_step("nominal")
+
+
+def test_flank_of_a_tone_below_three_bins_is_no_tone():
+    # Bin 3 holds half of the 10 mV tone at bin 2, more than the 1 mV tone at 25 MHz.
+    window = 106 * PERIOD
+    found = tone_of(lambda time: 0.6 + sine(10e-3, 2 / window)(time - 2e-9) + sine(1e-3, 25e6)(time))
+    assert found["frequency"] == pytest.approx(25e6, rel=5e-3)
+    assert found["amplitude"] == pytest.approx(1e-3 * numpy.sinc(25e6 * PERIOD), rel=0.05)

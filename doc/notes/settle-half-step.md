@@ -94,7 +94,9 @@ A pair of runs with a grid to 1.8 ns has not been made, and the grid is not in t
 
 ## Result
 No setting that we tried was cheaper than the fixed 25 ps step at `trtol=7` and passed the half-step
-check at both corners, so the run keeps that step (`SETTLE_MAX_STEP`, `SETTLE_TRTOL`). The finer run
+check at both corners, so the run kept that step. It has since moved to 25 ps with `trtol=1` at
+every corner, where a final error within 1 ps of the half run is also asked (see the note Settling
+run: the time step of each corner from half-step pairs). The finer run
 that we compared it with (25 ps, `trtol=1`, about 11 ps steps at the edges) gave the same drift
 within 0.13 ps at slow and 0.04 ps at fast, and the same rms within 0.33 ps at slow but not at fast,
 where the rms differed by 0.74 ps. That difference matches the reference edge's scatter above (1.41
@@ -102,7 +104,7 @@ ps rms at 25 ps and `trtol=7`), and the wander row of 3 ps still holds with 1.39
 error moved by up to 6.4 ps between a setting and its half, as it did before, so the settling run's
 final error is no figure of the pump's.
 
-With the new start and end, the run at the kept step takes 67686 to 71660 time points and 14.6 to
+With the new start and end, the run at 25 ps and `trtol=7` took 67686 to 71660 time points and 14.6 to
 17.6 minutes of one core here in both modes. The old 2.2 us run took 103,789 points and 30 minutes
 (mobius-duplex architecture, Verification). That is still above the budget of 15 minutes. The grid
 with a 100 ps cap and `trtol=8` took 11.4 to 11.9 minutes. A grid that also covers the pump pulses
