@@ -1,5 +1,6 @@
 """Run ngspice benches at a corner, inside or outside signoff."""
 
+import multiprocessing
 import os
 import re
 import resource
@@ -214,8 +215,12 @@ def workers():
 
 
 def parallel(function, jobs, count=None):
-    """Map a picklable function over jobs on nproc/3 processes, in order."""
-    with ProcessPoolExecutor(max_workers=count or workers()) as pool:
+    """Map a picklable function over jobs on nproc/3 processes, in order.
+
+    The workers are spawned, not forked, because the benches start pools from several threads
+    at once, and a child forked while another thread held a lock hung a whole bench."""
+    with ProcessPoolExecutor(max_workers=count or workers(),
+                             mp_context=multiprocessing.get_context("spawn")) as pool:
         return list(pool.map(function, jobs))
 
 
