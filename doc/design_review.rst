@@ -28,7 +28,7 @@ First review
        p_p and s_p, at Q 10 and 12, MIM capacitance 10 % up and down and two loss splits.
      - ``make tank``; ``make fit``; the range rows of the ``blocks`` bench at every corner.
    * - 2
-     - In the clamped mode the largest |Z| within 10 % of 4.8 GHz is only 4 to 7 dB under the wanted
+     - In the clamped mode the largest impedance magnitude within 10 % of 4.8 GHz is only 4 to 7 dB under the wanted
        peak, because it tracks the clamped Q of about 2.5, so a window metric fails or passes by tenths of a dB.
      - serious
      - Mode selection is taken at resonances (falling zero crossings of the impedance phase). The window
@@ -438,3 +438,90 @@ stand in ``signoff/pending`` with the part that mends them.
      - Open. A make target that writes the files from the current design, and cases for both failure
        paths.
      - ``signoff/pending`` (``logic_cases``).
+
+Review of the drawn bank in the loop
+------------------------------------
+
+The loop with the drawn bank's extraction in every bench was read as a design review: the bank's
+netlist, layout script and extraction, the core, coils and pump netlists, the settling runs'
+waveforms at every corner, the start-up and stress runs, and a clean-clone run of ``.ci/run``.
+Findings 40, 41, 43 and 45 are mended, except the beta multiplier's gain margin, which the stability
+benches of finding 40 found short. Findings 42, 44 and 46 are open. In the clean-clone run of 590bdb1
+every row that these findings name was met at every corner, and the high mode's model agreement at
+slow was missed (21.2 % against 20), which is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The pump's replica loop rang. After a 20 uA, 1 ns kick into vtune at fast, ``vrep`` grew 1.6
+       times every 50 ns at 37 MHz, and the settling runs carried the limit cycle on vtune (3.0 mV at
+       36 MHz at fast in the high mode, a spur near -38 dBc that no row saw). No bench measured a loop
+       inside a block.
+     - blocker
+     - A 3 pF Miller capacitor with a 2 kohm nulling resistor across the replica leg
+       (``doc/notes/pump-replica-compensation.md``). Every loop inside the blocks has a stability
+       bench: loop gain by double injection at a 0 V opening, phase and gain margin, and a kick whose
+       decay is printed. The benches found the dump buffer at 25 degrees and the bias reference
+       amplifier at 35 degrees at fast, mended with a 16 kohm zero resistor and a 1.35 pF dominant
+       pole, and the beta multiplier 5.3 dB under unity at DC, which is its own DC gain in moderate
+       inversion and needs a redesign of the bias block (``doc/notes/loop-stability.md``). The
+       settling run prints the largest tone on vtune's cycle means as an estimated spur.
+     - ``stability`` at every corner, with phase margin and gain margin rows for each loop; the fault
+       ``pump_miller_removed``; the ``loop`` rows ``settle_tone_low`` and ``settle_tone_high``;
+       ``signoff/pending`` (``bias_beta_gain_margin``). The stability benches have not been run at
+       the crossings.
+   * - 41
+     - The settling run's step failed its own half-step rule at fast: 25 ps with ``trtol=7`` and its
+       half differed by 0.74 ps rms and 5.8 ps of final error, and the kept setting gave the
+       ``lock_high`` miss.
+     - serious
+     - Each corner's setting is accepted by a high-mode pair at the setting and at half of it, within
+       0.5 ps on rms and drift and 1 ps on the final error. 25 ps with ``trtol=7`` failed at every
+       corner with the pump stable, and 25 ps with ``trtol=1`` passed at every corner
+       (``doc/notes/settle-step-pairs.md``).
+     - The pairs in that note; ``loop``: ``lock_high`` and ``settle_wander_high`` at every corner.
+   * - 42
+     - The coils carry no capacitance, which would take the low mode's top, 1.4 % over its row at
+       fast, under it.
+     - serious
+     - Open. Both coils as pi models with their capacitance, and the tank centred again with 3 % at
+       every corner and crossing.
+     - Not covered yet.
+   * - 43
+     - At fast the closed bit 4 switch saw 1.347 V across its oxide, because a closed node rested at
+       ground only through its group's rest head.
+     - serious
+     - Every unit has a hold from its n node to vss, a tongue of the switch's own diffusion under its
+       gate strap, on only while the bit is closed (``doc/notes/bank-closed-node-hold.md``). The bank's
+       bench now reads the admittance from both sides, because the drawn n side carries more
+       capacitance than the p side.
+     - ``bank_stress``: ``bank_switch_oxide`` at fast; ``signoff/bank.toml``: the ratio and the largest
+       step over the mean.
+   * - 44
+     - An open rest line's weak driver leaves a just-opened node at 0.036 V at the end of the count
+       settling at slow and cold.
+     - minor
+     - Open. A rest-line driver that settles within the count settling.
+     - Not covered yet.
+   * - 45
+     - The high mode's start-up at code 31, slow, passed on a swing that was still growing through the
+       judged window.
+     - minor
+     - The start-up runs last until the envelope is flat (9 ns low, 14 ns high) and are judged over
+       their last 2 ns, and a run whose swing moved over 5 % against the 2 ns before fails
+       (``doc/notes/oscillator-startup-window.md``).
+     - ``blocks``: ``lo_startup_ok``, ``hi_startup_ok`` and the printed growth; the fault
+       ``mode_gate_inverted``.
+   * - 46
+     - The crossings were last run before the bank was drawn again and the coils, core and pump changed.
+     - serious
+     - Open. Each block's shortest bench, the stability benches and the bank's benches run again at
+       the four crossings.
+     - ``signoff/pending`` (``crossings``).

@@ -47,75 +47,78 @@ again whenever a circuit, a bench or the fit's code is newer), `make model`, `ma
 
 ## Results
 
-Every figure in the table below is from the schematic, simulated in ngspice by `signoff run
-signoff/pll.toml` inside `.ci/run` on a clean clone of commit bc35ed8, before the bank was drawn into the
-loop. That run ended SIGNOFF PASS, with every row met. Rows marked model come from the real-number loop
-and the loop equations, fitted to block benches of the same bench at the same corner. The flow's rows
+Every figure in the table below comes from `signoff run signoff/pll.toml` inside `.ci/run` on a clean
+clone of commit 590bdb1, with every bench simulating the bank's extraction (bank extracted) and the
+other blocks as schematics, except the jitter, which comes from the `noise` bench run alone on d076afa,
+because the noise bench of that run hung in a process pool and was stopped (d076afa spawns the workers
+instead). The design of the two commits is the same. Rows marked model come from the real-number loop
+and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_ctrl` with parasitics extracted by OpenRCX. A limit is the
-specification's unless it says project.
+specification's unless it says project, and a value in bold misses its limit.
 
-Since then the bank has been drawn again and every bench of `signoff/pll.toml` simulates its extraction
-(Drawn bank, below), with the coils and the core changed to suit it. In the clean-clone run of `.ci/run`
-on commit 1f32193 every `blocks` row held at every corner on the extracted bank, including the new rows
-on the bands' overlap at every carry between the vtmon thresholds (60.9 % low and 59.7 % high at slow,
-the worst). Three rows missed at the fast corner and stand in `signoff/pending`: the high mode's settling
-run drifted 6.72 ps against the 5 ps tolerance of the lock verdict (`lock_high`), its wander was 3.24 ps
-rms against 3 (`settle_wander_high`), and the bit 4 switch saw 1.347 V across its oxide against 1.32
-(`bank_switch_oxide`). The table is to be recorded again from a run that meets them.
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.112 to 4.998 | 4.040 to 5.005 | 4.176 to 4.965 | bank extracted | `blocks` |
+| High-mode range (GHz) | covers 7.52 to 7.84 | 6.744 to 8.532 | 6.531 to 8.488 | 6.894 to 8.489 | bank extracted | `blocks` |
+| Band overlap, low / high (% of a step) | 30 or more | 201.1 / 189.3 | 155.6 / 155.7 | 254.1 / 239.6 | bank extracted | `blocks` |
+| Band overlap between the vtmon thresholds at every carry, low / high (% of a step) | 30 or more (project) | 89.2 / 84.7 | 62.5 / 61.3 | 115.9 / 112.0 | bank extracted | `blocks` |
+| Mode selection, low / high (dB) | 6 or more | 16.6 / 40 | 16.5 / 40 | 16.6 / 40 | bank extracted | `blocks` |
+| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | bank extracted | `blocks` |
+| Bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.83 / 2.87 | 2.67 / 2.55 | 2.94 / 3.09 | model | `blocks` |
+| Phase margin there, low / high (deg) | 55 or more | 61.4 / 61.4 | 61.4 / 61.5 | 60.8 / 61.0 | model | `blocks` |
+| Bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.63 to 2.85 | 2.44 to 2.73 | 2.61 to 2.95 | model | `blocks` |
+| Bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.83 to 2.99 | 2.55 to 2.83 | 2.95 to 3.13 | model | `blocks` |
+| Worst phase margin over the window, low / high (deg) | 55 or more (project) | 61.3 / 61.4 | 61.4 / 61.3 | 60.2 / 60.9 | model | `blocks` |
+| Pump code that `pll_ctrl` stored, low / high | 20 to 63 | 26 / 24 | 26 / 23 | 27 / 24 | model | `blocks` |
+| Lock time through both mode changes (us) | 10 or less | 2.05 | 1.80 | 2.20 | model | `blocks` |
+| Reference spur (dBc) | -42 or lower, slow | -69.2 | -63.1 | -67.8 | bank extracted | `blocks` |
+| Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks` |
+| Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks` |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 3.0 to 22.2 | 6.0 to 24.2 | 2.3 to 18.2 | schematic | `pfd_cp` |
+| Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp` |
+| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop` |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop` |
+| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.17 / 0.19 | 0.49 / 0.46 | 0.15 / 0.21 | bank extracted | `loop` |
+| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 0.34 / 0.23 | 0.81 / 0.59 | 0.06 / 0.19 | bank extracted | `loop` |
+| Settling run's largest tone on vtune as a spur, low / high (dBc) | -50 or lower (project) | -102.2 / -70.9 | -71.4 / -87.2 | -77.7 / -71.1 | bank extracted | `loop` |
+| Ten-cycle correction over prediction, low / high (ps) | half or more (project) | 78/90 / 67/83 | 51/74 / 56/73 | 86/89 / 83/93 | bank extracted | `loop` |
+| Loop's oscillator against the fit, low / high (%) |  | -0.004 / -0.006 | 0.025 / 0.005 | -0.018 / -0.023 | bank extracted | `loop` |
+| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 9.0 / 13.9 | 12.4 / 20.0 | bank extracted | `loop` |
+| Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.62** | bank extracted | `loop` |
+| Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop` |
+| Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability` |
+| Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability` |
+| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.92 |  |  | schematic | `noise` |
+| Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress` |
+| Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.021 / 0.048 | bank extracted | `bank_stress` |
+| Failures of the self-checking bench around the model | 0 | 0 |  |  | model | `logic` |
+| Unknown outputs after reset, RTL in Icarus | 0 | 0 |  |  | schematic | `logic` |
+| Routing and antenna violations | 0, 0 | 0, 0 |  |  | extracted | `flow` |
+| Worst setup / hold slack, slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 |  |  | extracted | `flow` |
+| Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | extracted | `flow` |
+| Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 4.33 / 6.65 |  |  | extracted | `flow` |
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.253 to 5.181 | 4.170 to 5.166 | 4.325 to 5.177 | `blocks` |
-| High-mode range (GHz) | covers 7.52 to 7.84 | 6.893 to 8.654 | 6.676 to 8.604 | 7.039 to 8.614 | `blocks` |
-| Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | `blocks` |
-| Mode selection, low / high (dB) | 6 or more | 17.6 / 40 | 17.2 / 40 | 17.9 / 40 | `blocks` |
-| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | `blocks` |
-| Bandwidth at the calibrated lock point, low / high (MHz), model | 2.25 to 3.75 | 2.48 / 2.79 | 2.50 / 2.56 | 2.78 / 2.89 | `blocks` |
-| Phase margin there, low / high (deg), model | 55 or more | 61.1 / 61.4 | 61.5 / 61.5 | 60.9 / 61.1 | `blocks` |
-| Bandwidth over the lock window, low (MHz), model | 2.25 to 3.75 (project) | 2.48 to 2.69 | 2.33 to 2.60 | 2.52 to 2.80 | `blocks` |
-| Bandwidth over the lock window, high (MHz), model | 2.25 to 3.75 (project) | 2.68 to 2.85 | 2.45 to 2.72 | 2.81 to 2.96 | `blocks` |
-| Worst phase margin over the window, low / high (deg), model | 55 or more (project) | 61.1 / 61.3 | 61.4 / 61.3 | 60.2 / 60.9 | `blocks` |
-| Band and pump code that `pll_ctrl` stored, low / high, model | pump 20 to 63 (project) | 11, 25 / 15, 24 | 9, 26 / 12, 23 | 13, 23 / 16, 24 | `blocks` |
-| Lock time through both mode changes (us), model | 10 or less | 2.12 | 1.90 | 2.23 | `blocks` |
-| Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | `blocks` |
-| Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | `blocks` |
-| Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | `blocks` |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.8 to 21.7 | 5.2 to 23.1 | 1.4 to 18.0 | `pfd_cp` |
-| Wide flag in lock, over the samples | never (project) | never | never | never | `pfd_cp` |
-| Band and pump code of the lock runs, low / high, model | | 11, 25 / 15, 23 | 9, 26 / 12, 23 | 13, 23 / 16, 24 | `loop` |
-| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | `loop` |
-| `locked` of `pll_ctrl` rose in the settling run, low / high (us) | | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | `loop` |
-| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.65 / 0.21 | 0.20 / 0.17 | 1.69 / 2.02 | `loop` |
-| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 1.56 / 0.12 | 0.51 / 0.43 | 2.31 / 2.94 | `loop` |
-| Ten-cycle correction / prediction, low (ps) | half or more (project) | 61.3 / 83.9 | 50.5 / 72.9 | 74.6 / 87.7 | `loop` |
-| Ten-cycle correction / prediction, high (ps) | half or more (project) | 63.4 / 85.6 | 52.7 / 77.3 | 77.1 / 91.5 | `loop` |
-| Ten-cycle oscillator against the fit, low / high (%) | | 0.005 / 0.002 | 0.019 / 0.015 | -0.024 / -0.020 | `loop` |
-| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.5 | 9.0 / 13.9 | 12.1 / 20.0 | `loop` |
-| Low over high power | 0.60 or less (stretch) | 0.63 | 0.64 | 0.61 | `loop` |
-| Model against transistors, low / high (%) | 20 or less | 15.5 / 10.7 | 8.8 / 9.9 | 11.5 / 7.6 | `loop` |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | `logic` |
-| `pll_ctrl` through the stock flow: routing and antenna violations | 0, 0 | 0, 0 |  |  | `flow` |
-| Its worst setup / hold slack at the slow Liberty corner (ns), extracted | 0 or more | 0.283 / 0.305 |  |  | `flow` |
-| Its worst setup / hold slack at the fast Liberty corner (ns), extracted | 0 or more | 1.302 / 0.096 |  |  | `flow` |
-| Integrated jitter, high mode, estimate (ps rms) | 1.5 or less (1.2 stretch) | 0.92 |  |  | `noise` |
-| Mode switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 | `bank_stress` |
-| Bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.28 | `bank_stress` |
-| Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.028 / 0.060 | `bank_stress` |
+Two rows miss. The high mode's settling run at slow deviates from the model by 21.2 % against 20, and
+the beta multiplier's loop gain stays 5.3 dB under unity at DC against the project's 10 dB. Both stand
+in `signoff/pending` with their causes as far as they are known, and the low-over-high power ratio
+misses its stretch goal. The model's deviation is the worst of the settling and ten-cycle runs. The
+real-number loop (`model/pll_loop.sv`) has three parts of the transistors, each measured by a block
+bench at its corner (`sim.model.block_benches`): the pump's charge over a train of 300 ps pulses into
+the free filter, the oscillator's load on vtune, and the varactors' lag behind a fast vtune step
+(`doc/notes/model-pump-gain-and-tune-port.md`). At slow the settling run's transistors correct its
+100 ps step faster than the model, and the pump gives more of its forced charge for the short pulses
+late in that step than for 300 ps pulses (`signoff/pending`). The `blocks` and `loop` benches each fit
+the oscillator and run `pll_ctrl` around their own model, so their stored codes can differ where the
+calibration sits on a rounding edge.
 
-No binding row is missed; the low-over-high power ratio misses its stretch goal. The model's deviation is the worst of the settling and ten-cycle runs. The
-transistors correct 0.68 to 0.85 of what the loop equations with the forced pump current predict over the
-ten cycles. The real-number loop (`model/pll_loop.sv`) has the three parts of the transistors that account for
-most of that shortfall, each measured by a block bench at its corner (`sim.model.block_benches`): the pump's
-charge over a train of pulses into the free filter, the oscillator's load on vtune, and the varactors'
-lag behind a fast vtune step (`doc/notes/model-pump-gain-and-tune-port.md`). The `blocks` and
-`loop` benches each fit the oscillator and run `pll_ctrl` around their own model, so their stored codes
-can differ where the calibration sits on a rounding edge, as the high mode's pump code does at tt (24
-on the whole fit, 23 on the target bands).
+The band overlap row takes the bands at codes 7 and 8, 15 and 16, and 23 and 24 over vtune 0.3 to 0.9 V,
+and the project's row between the vtmon thresholds takes every carry with vtune inside the thresholds
+only, which is the overlap that the band step of `pll_ctrl` relies on.
 
 Mode selection is the wanted resonance's impedance over the largest other local maximum of |Z| between 1
 and 25 GHz, which also finds a damped mode whose phase never crosses zero, such as the low mode's
 secondary near 15 GHz, and reads 40 dB only where there is none, as in the high mode. The ratio to the largest impedance within 10 % of the
-other mode's frequency is printed beside it without a limit (10.7 dB low and 6.2 dB high at tt, 10.5 dB low and 5.1 dB high at slow, 10.8 dB low and 7.1 dB high at fast). The spur is taken with the largest
+other mode's frequency is printed beside it without a limit (12.1 dB low and 5.5 dB high at tt, 11.6 dB low and 4.4 dB high at slow, 12.4 dB low and 6.5 dB high at fast, in the same run). The spur is taken with the largest
 oscillator gain of any measured band. The static phase error is the worst of pump codes 28 and 20 (the
 lowest that calibration accepts) and of vtune 0.32, 0.6 and 0.72 V, which spans the vtmon window at every
 corner, each taken at the skew where the pump's net charge cancels.
@@ -123,8 +126,9 @@ corner, each taken at the skew where the pump's net charge cancels.
 The bandwidth and phase margin come from the loop equations at the lock point of the band and pump code
 that `pll_ctrl`'s own calibration stored, running around the model at the corner. The equations take the
 pump's charge per detector pulse, not its forced current: over a train of pulses into the free filter
-the pump gives 0.84 (slow) to 0.91 (fast) of its forced current times the width, because its dump node
-falls behind vtune (`doc/notes/model-pump-gain-and-tune-port.md`). C2 includes the oscillator's load on
+the pump gives 0.88 (slow) to 0.96 (fast) of its forced current times the width, because its dump node
+falls behind vtune (`doc/notes/model-pump-gain-and-tune-port.md`, with the figures of the stable pump in
+`doc/notes/loop-stability.md`). C2 includes the oscillator's load on
 vtune. The calibration's gain target counts the forced current, so the loop runs that much under the
 bandwidth the target aims at. The calibration's
 arithmetic in Python (`sim.model.calibrate`, with the unit current and resistance that the logic's
@@ -148,10 +152,14 @@ dividers as a phase integrator fitted to the oscillator bench at the same corner
 (`doc/notes/settle-reference-start.md`). `pll_ctrl` runs inside it in Icarus through ngspice's d_cosim
 (`benches/behav/pll_ctrl_cosim.sv`), started in Acquire with the run's codes, so its lock detector sees
 the transistor detector's `wide` flag and the feedback edges. The run starts with vtune and vint at the
-fitted lock voltage and a 100 ps phase error, at a maximum step of 25 ps, and ends 0.44 us (106
-reference cycles) after `locked` rises, or at 2.2 us where it never rises. It passes when the block means
-of those 0.44 us agree within 5 ps (project) with no slip, `locked` held high in every cycle of them,
-the band never moved and `wide` stayed low (`doc/notes/settle-half-step.md`).
+fitted lock voltage and a 100 ps phase error, at a maximum step of 25 ps with `trtol=1`, and ends 0.44 us
+(106 reference cycles) after `locked` rises, or at 2.2 us where it never rises. It passes when the block
+means of those 0.44 us agree within 5 ps (project) with no slip, `locked` held high in every cycle of
+them, the band never moved and `wide` stayed low (`doc/notes/settle-half-step.md`). The step is set per
+corner in `sim.loop` and kept where a high-mode run at half of it agrees within 0.5 ps on rms and drift
+and within 1 ps on the final error (`doc/notes/settle-step-pairs.md`). The run also gives the largest
+tone on vtune's cycle means over those 0.44 us as an estimated spur, the oscillator's gain times the
+tone's amplitude over twice its frequency, which a limit cycle anywhere in the loop would raise.
 
 The ten-cycle run has every block in transistors and a true 240 MHz reference that starts at mid-supply,
 so the receiver's input coupling starts at its running bias. Its tank is started by the oscillator
@@ -171,7 +179,7 @@ mode, at the middle fitted band and vtune 0.6 V, reads the settled frequency aft
 scales every band of that mode by its ratio to the same run read at 6 ns (`sim/fit.py`).
 
 The plots `doc/plots/tuning_lo.png` and `doc/plots/tuning_hi.png` are drawn by `sim.fit.plot` from the
-fit that the `blocks` bench made at tt in the clean-clone run of 0aebd8f.
+fit that the `blocks` bench made at tt in the clean-clone run of 590bdb1, with the bank extracted.
 
 ### Noise budget
 
@@ -380,15 +388,17 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 | `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
 | `noise` | command (`python3 -m sim.noise`), typical corner | integrated jitter of both modes from 10 kHz to 100 MHz and each source's share, an estimate from simulated sensitivities and device noise (Noise budget, above) |
+| `stability` | command (`python3 -m sim.stability`) | loop gain of every feedback loop inside the blocks (the pump's replica loop and dump buffer at pump codes 20 and 63 and vtune 0.32 and 0.72 V, the mid-supply follower with the filter on it, the bias block's reference amplifier and beta multiplier) by double injection at a 0 V opening: unity frequency, phase and gain margin, and the decay of a kick per 50 ns (`doc/notes/loop-stability.md`) |
 | `bank_stress` | command (`python3 -m sim.stress`), fast corner | largest gate-source or gate-drain voltage and largest forward and reverse junction bias of the mode switch and of the bit 4 switch, both modes, codes 0 and 31, vtune 0.3 and 0.9 V, over a short run of the oscillator bench |
 
 Beside the locked rows, the configuration holds the project's own rows: bandwidth and phase margin over
-the whole lock window in both modes, the settling run's rms (3 ps at most), `wide_in_lock` at every
-corner, and the bank's switches at the fast corner (gate oxide 1.32 V at most, forward junction bias
+the whole lock window in both modes, the settling run's rms (3 ps at most) and its tone on vtune (-50 dBc
+or lower), `wide_in_lock` at every corner, a phase margin of 45 degrees and a gain margin of 10 dB for
+every loop inside the blocks at every corner, and the bank's switches at the fast corner (gate oxide 1.32 V at most, forward junction bias
 0.3 V at most). The oxide rows take gate-source and gate-drain, because a closed switch's gate rises
 above its bulk with an inverted channel under it (doc/notes/bank-switch-stress.md).
 
-Four planted faults are configured, each a patch applied to a copy whose first lines say it is a
+Five planted faults are configured, each a patch applied to a copy whose first lines say it is a
 deliberate test bug.
 
 | Fault | Patch | Caught by |
@@ -396,9 +406,10 @@ deliberate test bug.
 | Band search stepping the wrong way | `tests/faults/logic_search_direction.patch` | one case of the logic bench (`python3 -m sim.logic --case cold_start_lo --strict`) |
 | The filter's C1 at half its value | `tests/faults/filter_c1_half.patch` | the model's bandwidth and phase margin rows at tt on a short band fit (`python3 -m sim.margin`), phase margin 50.3 / 51.2 degrees against 55 |
 | The mode switch's gate driven from the inverted mode line | `tests/faults/mode_gate_inverted.patch` | start-up in the wanted mode at tt (`python3 -m sim.osc --startup`), where the high mode starts at 4.95 GHz |
+| The pump's replica loop without its Miller capacitor and nulling resistor | `tests/faults/pump_miller_removed.patch` | the replica loop's margin rows at tt (`python3 -m sim.stability --only cp_replica`), phase margin -11.3 degrees against 45 |
 | The bank's bit 4 capacitors drawn at 2.02 um instead of 2.85 um | `tests/faults/bank_msb_half.patch` | LVS in `signoff/bank.toml` |
 
-The first three are short own checks rather than a rerun of the bench that holds the row, because
+The first four are short own checks rather than a rerun of the bench that holds the row, because
 signoff reruns that bench at every corner of the row, hours of CPU for the `blocks` bench.
 
 ### Drawn bank
@@ -410,6 +421,9 @@ about the switch. The units of a group share their bottom plates, and the groups
 the order 4 3 2 1 0 1 2 3 4. Each group's switch nodes stay inside its own rows: the switch's staggered
 contacts rise straight to the group's Metal5 plate, and its rhigh rest heads lie beside that plate. Gate
 lines pass every unit alike under the p plates, and the channel beside the array carries only DC lines.
+Every unit's n node has a hold to vss, a tongue of the switch's own diffusion under its gate strap,
+which conducts only while the bit is closed, so a closed node stays at ground when the oscillator
+starts (`doc/notes/bank-closed-node-hold.md`).
 The mode switch sits at the secondary's pins on TopMetal1 buses strapped to every diffusion strip. The
 estimated wiring from the core to the bank (`RWP`, `RWN`, `XCWP`, `XCWN`, and `XCSP`, `XCSN` on the
 secondary) and the drawn paths' resistance inside it, which extraction does not give yet, sit in
@@ -421,26 +435,30 @@ Magic's netlist and 4.4 on the schematic, with the same frequency to seven digit
 
 `signoff/bank.toml` (kind analog, with the locked `signoff/bank.limits.toml`) runs DRC, LVS and extraction
 and the bench `bank_ac` (`benches/bank_ac.sp`). It drives the primary differentially at the tank's common
-mode through the estimated wiring, lets the bank's own devices set the secondary's bias, and reads the
+mode through the estimated wiring, reads the admittance from both sides' currents, lets the bank's own devices set the secondary's bias, and reads the
 mode switch's resistance from a sweep of its own. It reads the low mode at every code, writes each code's
 capacitance and Q to `bank_ac.dat`, and prints the largest and smallest step from a code to the next over
 the mean step; `python3 -m model.tank --bank FILE` puts such a table into the tank equations in place of
-the binary units. The figures below are from `make bank` (extracted) and `signoff sim signoff/bank.toml
-bank_ac --schematic` on this revision.
+the binary units. The figures below are from `signoff run signoff/bank.toml` in the clean-clone run of 590bdb1
+(extracted) and `signoff sim signoff/bank.toml bank_ac --schematic` on the same commit.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Capacitance ratio, code 31 over 0, 4.8 GHz, extracted | 3.0 or more | 3.351 | 3.533 | 3.153 |
-| Same, schematic |  | 4.40 | 4.65 | 4.12 |
-| Code 0 / code 31 at 4.8 GHz, extracted (fF) |  | 62.6 / 209.9 | 64.7 / 228.7 | 60.5 / 190.7 |
-| Same, schematic (fF) |  | 45.4 / 199.6 | 47.0 / 218.4 | 43.8 / 180.4 |
-| Q, codes 0 / 31, 4.8 GHz, low mode, extracted |  | 50.8 / 26.5 | 50.7 / 17.6 | 46.9 / 35.5 |
-| Q, codes 0 / 31, 7.68 GHz, high mode, extracted |  | 59.5 / 16.6 | 59.2 / 11.0 | 56.1 / 22.2 |
+| Capacitance ratio, code 31 over 0, 4.8 GHz, extracted | 3.0 or more | 3.188 | 3.341 | 3.015 |
+| Same, schematic |  | 4.08 | 4.27 | 3.85 |
+| Code 0 / code 31 at 4.8 GHz, extracted (fF) |  | 65.8 / 209.9 | 68.5 / 228.7 | 63.3 / 190.7 |
+| Same, schematic (fF) |  | 49.0 / 199.6 | 51.1 / 218.4 | 46.9 / 180.4 |
+| Q, codes 0 / 31, 4.8 GHz, low mode, extracted |  | 63.2 / 27.1 | 61.5 / 18.0 | 58.3 / 36.4 |
+| Q, codes 0 / 31, 7.68 GHz, high mode, extracted |  | 72.1 / 17.0 | 68.9 / 11.3 | 68.9 / 22.7 |
 | Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 |
-| Largest / smallest step from a code to the next over the mean step, extracted |  | 1.066 / 0.966 | 1.063 / 0.969 | 1.069 / 0.964 |
-| Same, schematic |  | 1.023 / 0.997 | 1.019 / 0.996 | 1.029 / 0.996 |
+| Largest / smallest step from a code to the next over the mean step, extracted |  | 1.059 / 0.966 | 1.056 / 0.968 | 1.062 / 0.964 |
+| Same, schematic |  | 1.010 / 0.998 | 1.008 / 0.998 | 1.013 / 0.997 |
 
-The layout measures 152.8 by 147.5 um (22,532 um2) and Magic extracts 1059 fF of wiring capacitance.
+Reading the admittance from both sides lowered the extracted ratio by about 0.12 against the p side
+alone, which the earlier figures used, because the drawn n side carries more capacitance than the p
+side. The fast corner keeps 0.5 % over its row.
+
+The layout measures 152.8 by 147.5 um (22,532 um2) and Magic extracts 1063 fF of wiring capacitance.
 DRC and LVS are clean. The steps scale with weight because every unit carries the same devices on its
 switch node and each group's rest head grows with the group (`doc/notes/bank-even-steps.md`); the
 drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.

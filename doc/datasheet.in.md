@@ -202,23 +202,28 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 No release is cut while any of these stands.
 
-- The pump gives 0.84 (slow) to 0.91 (fast) of its forced current over a train of detector pulses
-  into the free filter, because its dump node falls behind vtune. The calibration counts the forced
-  current, so the loop runs 9 to 16 % under the bandwidth that its gain target aims at (2.3 to 3.0 MHz
-  over the lock window against the target's 3 MHz, within the 2.25 to 3.75 MHz rows).
+- The high mode's settling run at slow deviates from the model by 21.2 % against the 20 % row, while
+  its ten-cycle run reads 8.3 % (model against bank extracted, run ci_590bdb1). The transistors correct
+  the settling run's 100 ps step faster than the model, whose pump gain comes from 300 ps pulses at
+  pump code 28. At the stored code and for pulses of 25 to 50 ps the pump gives about 1.05 of its forced
+  charge against the model's 0.88.
+- The beta multiplier's positive loop gain stays 5.3 to 5.8 dB under unity at DC, against the project's
+  10 dB. That is its own DC gain in moderate inversion, and a multiplier in weak inversion is a redesign
+  of the bias block.
+- The calibration counts the pump's forced current, while over a train of detector pulses the pump
+  gives 0.88 (slow) to 0.96 (fast) of it, so the loop runs somewhat under the bandwidth that its gain
+  target aims at (2.44 to 3.13 MHz over the lock window against the target's 3 MHz, within the 2.25 to
+  3.75 MHz rows).
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
   the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
   of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
-  without mismatch, against 30 (schematic, `make crossings` on commit c53aa94).
-- On the drawn bank three rows miss at the fast corner (clean-clone run of 1f32193): the high mode's
-  settling run drifts 6.72 ps against the lock verdict's 5 ps and wanders 3.24 ps rms against 3, and the
-  closed bit 4 switch sees 1.347 V across its oxide against 1.32. The results above are of the
-  schematic bank (run bc35ed8), where every row was met.
-- With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands about 1 % over the 4.90 GHz
-  that the range row needs at the fast corner (4.968 GHz), and the high mode's start-up at code 31 at
-  slow reaches 0.27 and 0.24 V of swing (the two kicks) against the bench's 0.2 V. The ratio row makes the bank span more than
-  the targets need, so the low-mode target sits near code 4.
+  without mismatch, against 30 (schematic, `make crossings` on commit c53aa94). The crossings have not
+  been run on the drawn bank, the stable pump or the stability benches.
+- With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
+  the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
+  row makes the bank span more than the targets need, so the low-mode target sits near code 4.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI takes 58 minutes on 8 cores and about 423 CPU minutes (`.ci/run` on a clean clone of commit
-  1f32193), against the specification's aim of 30 minutes.
+- CI took about 75 minutes on 8 cores in the clean-clone run of 590bdb1, whose noise bench hung and
+  was stopped (the CI time section of the README gives the run of d076afa where it finished), against the
+  specification's aim of 30 minutes.

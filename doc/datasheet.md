@@ -150,35 +150,39 @@ unless it says project, stretch or repair goal. A cell in bold holds a value tha
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.253 to 5.181 | 4.170 to 5.166 | 4.325 to 5.177 | schematic | `blocks`, bc35ed8 |
-| High-mode range (GHz) | covers 7.52 to 7.84 | 6.893 to 8.654 | 6.676 to 8.604 | 7.039 to 8.614 | schematic | `blocks`, bc35ed8 |
-| Band overlap, low / high (% of a step) | 30 or more | 66.7 / 64.8 | 47.8 / 52.5 | 86.5 / 85.0 | schematic | `blocks`, bc35ed8 |
-| Mode selection, low / high (dB) | 6 or more | 17.6 / 40 | 17.2 / 40 | 17.9 / 40 | schematic | `blocks`, bc35ed8 |
-| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | schematic | `blocks`, bc35ed8 |
-| Bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.48 / 2.79 | 2.50 / 2.56 | 2.78 / 2.89 | model | `blocks`, bc35ed8 |
-| Phase margin there, low / high (deg) | 55 or more | 61.1 / 61.4 | 61.5 / 61.5 | 60.9 / 61.1 | model | `blocks`, bc35ed8 |
-| Bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.48 to 2.69 | 2.33 to 2.60 | 2.52 to 2.80 | model | `blocks`, bc35ed8 |
-| Bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.68 to 2.85 | 2.45 to 2.72 | 2.81 to 2.96 | model | `blocks`, bc35ed8 |
-| Worst phase margin over the window, low / high (deg) | 55 or more (project) | 61.1 / 61.3 | 61.4 / 61.3 | 60.2 / 60.9 | model | `blocks`, bc35ed8 |
-| Pump code that `pll_ctrl` stored, low / high | 20 to 63 | 25 / 24 | 26 / 23 | 23 / 24 | model | `blocks`, bc35ed8 |
-| Lock time through both mode changes (us) | 10 or less | 2.12 | 1.90 | 2.23 | model | `blocks`, bc35ed8 |
-| Reference spur (dBc) | -42 or lower, slow | -68.9 | -62.9 | -67.9 | schematic | `blocks`, bc35ed8 |
-| Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | schematic | `blocks`, bc35ed8 |
-| Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | schematic | `blocks`, bc35ed8 |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 1.8 to 21.7 | 5.2 to 23.1 | 1.4 to 18.0 | schematic | `pfd_cp`, bc35ed8 |
-| Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp`, bc35ed8 |
-| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | schematic | `loop`, bc35ed8 |
-| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | schematic | `loop`, bc35ed8 |
-| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.65 / 0.21 | 0.20 / 0.17 | 1.69 / 2.02 | schematic | `loop`, bc35ed8 |
-| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 1.56 / 0.12 | 0.51 / 0.43 | 2.31 / 2.94 | schematic | `loop`, bc35ed8 |
-| Ten-cycle correction over prediction, low / high (ps) | half or more (project) | 61/84 / 63/86 | 50/73 / 53/77 | 75/88 / 77/91 | schematic | `loop`, bc35ed8 |
-| Loop's oscillator against the fit, low / high (%) |  | 0.005 / 0.002 | 0.019 / 0.015 | -0.024 / -0.020 | schematic | `loop`, bc35ed8 |
-| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.5 | 9.0 / 13.9 | 12.1 / 20.0 | schematic | `loop`, bc35ed8 |
-| Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.61** | schematic | `loop`, bc35ed8 |
-| Model against transistors, low / high (%) | 20 or less | **15.5 / 10.7** | **8.8 / 9.9** | **11.5 / 7.6** | model | `loop`, bc35ed8 |
+| Low-mode range (GHz) | covers 4.70 to 4.90 | 4.112 to 4.998 | 4.040 to 5.005 | 4.176 to 4.965 | bank extracted | `blocks`, ci_590bdb1 |
+| High-mode range (GHz) | covers 7.52 to 7.84 | 6.744 to 8.532 | 6.531 to 8.488 | 6.894 to 8.489 | bank extracted | `blocks`, ci_590bdb1 |
+| Band overlap, low / high (% of a step) | 30 or more | 201.1 / 189.3 | 155.6 / 155.7 | 254.1 / 239.6 | bank extracted | `blocks`, ci_590bdb1 |
+| Band overlap between the vtmon thresholds at every carry, low / high (% of a step) | 30 or more (project) | 89.2 / 84.7 | 62.5 / 61.3 | 115.9 / 112.0 | bank extracted | `blocks`, ci_590bdb1 |
+| Mode selection, low / high (dB) | 6 or more | 16.6 / 40 | 16.5 / 40 | 16.6 / 40 | bank extracted | `blocks`, ci_590bdb1 |
+| Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | bank extracted | `blocks`, ci_590bdb1 |
+| Bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.83 / 2.87 | 2.67 / 2.55 | 2.94 / 3.09 | model | `blocks`, ci_590bdb1 |
+| Phase margin there, low / high (deg) | 55 or more | 61.4 / 61.4 | 61.4 / 61.5 | 60.8 / 61.0 | model | `blocks`, ci_590bdb1 |
+| Bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.63 to 2.85 | 2.44 to 2.73 | 2.61 to 2.95 | model | `blocks`, ci_590bdb1 |
+| Bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.83 to 2.99 | 2.55 to 2.83 | 2.95 to 3.13 | model | `blocks`, ci_590bdb1 |
+| Worst phase margin over the window, low / high (deg) | 55 or more (project) | 61.3 / 61.4 | 61.4 / 61.3 | 60.2 / 60.9 | model | `blocks`, ci_590bdb1 |
+| Pump code that `pll_ctrl` stored, low / high | 20 to 63 | 26 / 24 | 26 / 23 | 27 / 24 | model | `blocks`, ci_590bdb1 |
+| Lock time through both mode changes (us) | 10 or less | 2.05 | 1.80 | 2.20 | model | `blocks`, ci_590bdb1 |
+| Reference spur (dBc) | -42 or lower, slow | -69.2 | -63.1 | -67.8 | bank extracted | `blocks`, ci_590bdb1 |
+| Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks`, ci_590bdb1 |
+| Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks`, ci_590bdb1 |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 3.0 to 22.2 | 6.0 to 24.2 | 2.3 to 18.2 | schematic | `pfd_cp`, ci_590bdb1 |
+| Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp`, ci_590bdb1 |
+| Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop`, ci_590bdb1 |
+| `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop`, ci_590bdb1 |
+| Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.17 / 0.19 | 0.49 / 0.46 | 0.15 / 0.21 | bank extracted | `loop`, ci_590bdb1 |
+| Settling run's drift of block means, low / high (ps) | 5 or less (project) | 0.34 / 0.23 | 0.81 / 0.59 | 0.06 / 0.19 | bank extracted | `loop`, ci_590bdb1 |
+| Settling run's largest tone on vtune as a spur, low / high (dBc) | -50 or lower (project) | -102.2 / -70.9 | -71.4 / -87.2 | -77.7 / -71.1 | bank extracted | `loop`, ci_590bdb1 |
+| Ten-cycle correction over prediction, low / high (ps) | half or more (project) | 78/90 / 67/83 | 51/74 / 56/73 | 86/89 / 83/93 | bank extracted | `loop`, ci_590bdb1 |
+| Loop's oscillator against the fit, low / high (%) |  | -0.004 / -0.006 | 0.025 / 0.005 | -0.018 / -0.023 | bank extracted | `loop`, ci_590bdb1 |
+| Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 9.0 / 13.9 | 12.4 / 20.0 | bank extracted | `loop`, ci_590bdb1 |
+| Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.62** | bank extracted | `loop`, ci_590bdb1 |
+| Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop`, ci_590bdb1 |
+| Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability`, ci_590bdb1 |
+| Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability`, ci_590bdb1 |
 | Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.92 |  |  | schematic | `noise`, bc35ed8 |
-| Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | schematic | `bank_stress`, bc35ed8 |
-| Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.028 / 0.060 | schematic | `bank_stress`, bc35ed8 |
+| Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress`, ci_590bdb1 |
+| Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.021 / 0.048 | bank extracted | `bank_stress`, ci_590bdb1 |
 
 The lock rows use two runs of each mode. The settling run keeps the reference, detector, pump, filter
 and bias in transistors, with the oscillator and dividers as a phase integrator fitted to the oscillator
@@ -190,11 +194,11 @@ wander of a noiseless run and is no jitter figure. Power is the average supply p
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| Failures of the self-checking bench around the model | 0 | 0 | model | `logic`, bc35ed8 |
-| Unknown outputs after reset, RTL in Icarus | 0 | 0 | schematic | `logic`, bc35ed8 |
-| Routing and antenna violations | 0, 0 | 0, 0 | extracted | `flow`, bc35ed8 |
-| Worst setup / hold slack, slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 | extracted | `flow`, bc35ed8 |
-| Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 | extracted | `flow`, bc35ed8 |
+| Failures of the self-checking bench around the model | 0 | 0 | model | `logic`, ci_590bdb1 |
+| Unknown outputs after reset, RTL in Icarus | 0 | 0 | schematic | `logic`, ci_590bdb1 |
+| Routing and antenna violations | 0, 0 | 0, 0 | extracted | `flow`, ci_590bdb1 |
+| Worst setup / hold slack, slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 | extracted | `flow`, ci_590bdb1 |
+| Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 | extracted | `flow`, ci_590bdb1 |
 | Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 4.33 / 6.65 | extracted | `flow`, 20c5765 |
 
 The model takes these block parameters from benches at its own corner. The figures are those of the
@@ -211,27 +215,27 @@ pulse gain and the tune port.
 | vtmon thresholds, low / high (V) | 0.342 / 0.679 | schematic | `vtmon_dc`, model_tt |
 | Detector reset overlap at zero skew (ns) | 0.479 | schematic | `pfd_timing`, model_tt |
 | `wide` threshold, midway between the skews of 0.30 ns that left it low and 0.45 ns that raised it (ns) | 0.375 | schematic | `pfd_timing`, model_tt |
-| Pump charge over forced current times width, pulse train of 300 ps into the free filter, cycles 1 to 10 | 0.875 | schematic | `pump_charge`, blocks_bc35ed8 |
-| Oscillator's load on vtune, 5 ns after a step (fF) | 163 | schematic | `tune_step`, blocks_bc35ed8 |
-| Varactors' lag: share of a fast vtune step lost at first / its return time constant (ns) | 0.169 / 5.39 | schematic | `tune_step`, blocks_bc35ed8 |
+| Pump charge over forced current times width, pulse train of 300 ps into the free filter, cycles 1 to 10 | 0.922 | bank extracted | `pump_charge`, ci_590bdb1 |
+| Oscillator's load on vtune, 5 ns after a step (fF) | 153 | bank extracted | `tune_step`, ci_590bdb1 |
+| Varactors' lag: share of a fast vtune step lost at first / its return time constant (ns) | 0.171 / 5.35 | bank extracted | `tune_step`, ci_590bdb1 |
 
 The bank and mode switch are the one drawn block, signed off on their own as well as simulated in every
 loop bench.
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Capacitance ratio, code 31 over 0, 4.8 GHz | 3.0 or more | 3.35 | 3.53 | 3.15 | extracted | `bank_ac`, bank_1f32193 |
-| Capacitance ratio, code 31 over 0, 4.8 GHz |  | 4.40 | 4.65 | 4.12 | schematic | `bank_ac`, bank_sch_1f32193 |
-| Code 0 / code 31 at 4.8 GHz (fF) |  | 62.6 / 209.9 | 64.7 / 228.7 | 60.5 / 190.7 | extracted | `bank_ac`, bank_1f32193 |
-| Code 0 / code 31 at 4.8 GHz (fF) |  | 45.4 / 199.6 | 47.0 / 218.4 | 43.8 / 180.4 | schematic | `bank_ac`, bank_sch_1f32193 |
-| Q, codes 0 / 31, 4.8 GHz, low mode |  | 50.8 / 26.5 | 50.7 / 17.6 | 46.9 / 35.5 | extracted | `bank_ac`, bank_1f32193 |
-| Q, codes 0 / 31, 4.8 GHz, low mode |  | 36.0 / 26.6 | 36.5 / 17.6 | 32.3 / 35.6 | schematic | `bank_ac`, bank_sch_1f32193 |
-| Q, codes 0 / 31, 7.68 GHz, high mode |  | 59.5 / 16.6 | 59.2 / 11.0 | 56.1 / 22.2 | extracted | `bank_ac`, bank_1f32193 |
-| Q, codes 0 / 31, 7.68 GHz, high mode |  | 44.1 / 16.6 | 45.2 / 11.0 | 40.0 / 22.3 | schematic | `bank_ac`, bank_sch_1f32193 |
-| Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 | extracted | `bank_ac`, bank_1f32193 |
-| Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 | schematic | `bank_ac`, bank_sch_1f32193 |
-| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 1.066 / 0.966 | 1.063 / 0.969 | 1.069 / 0.964 | extracted | `bank_ac`, bank_1f32193 |
-| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 1.023 / 0.997 | 1.019 / 0.996 | 1.029 / 0.996 | schematic | `bank_ac`, bank_sch_1f32193 |
+| Capacitance ratio, code 31 over 0, 4.8 GHz | 3.0 or more | 3.19 | 3.34 | 3.02 | extracted | `bank_ac`, ci_590bdb1 |
+| Capacitance ratio, code 31 over 0, 4.8 GHz |  | 4.08 | 4.27 | 3.85 | schematic | `bank_ac`, bank_sch_590bdb1 |
+| Code 0 / code 31 at 4.8 GHz (fF) |  | 65.8 / 209.9 | 68.5 / 228.7 | 63.3 / 190.7 | extracted | `bank_ac`, ci_590bdb1 |
+| Code 0 / code 31 at 4.8 GHz (fF) |  | 49.0 / 199.6 | 51.1 / 218.4 | 46.9 / 180.4 | schematic | `bank_ac`, bank_sch_590bdb1 |
+| Q, codes 0 / 31, 4.8 GHz, low mode |  | 63.2 / 27.1 | 61.5 / 18.0 | 58.3 / 36.4 | extracted | `bank_ac`, ci_590bdb1 |
+| Q, codes 0 / 31, 4.8 GHz, low mode |  | 43.8 / 27.2 | 44.2 / 18.1 | 39.1 / 36.5 | schematic | `bank_ac`, bank_sch_590bdb1 |
+| Q, codes 0 / 31, 7.68 GHz, high mode |  | 72.1 / 17.0 | 68.9 / 11.3 | 68.9 / 22.7 | extracted | `bank_ac`, ci_590bdb1 |
+| Q, codes 0 / 31, 7.68 GHz, high mode |  | 53.2 / 17.0 | 53.7 / 11.3 | 48.3 / 22.8 | schematic | `bank_ac`, bank_sch_590bdb1 |
+| Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 | extracted | `bank_ac`, ci_590bdb1 |
+| Mode switch on resistance at 7.68 GHz, without its drawn path (ohm) |  | 1.43 | 1.96 | 1.20 | schematic | `bank_ac`, bank_sch_590bdb1 |
+| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 1.059 / 0.966 | 1.056 / 0.968 | 1.062 / 0.964 | extracted | `bank_ac`, ci_590bdb1 |
+| Largest / smallest step from a code to the next over the mean step, low mode, 4.8 GHz |  | 1.010 / 0.998 | 1.008 / 0.998 | 1.013 / 0.997 | schematic | `bank_ac`, bank_sch_590bdb1 |
 
 DRC and LVS of the bank are clean. Wire resistance is not extracted, so the switch's resistance is that
 of its devices alone. Its drawn path adds about 0.26 ohm a side, which the oscillator's netlist carries.
@@ -240,9 +244,9 @@ of its devices alone. Its drawn path adds about 0.26 ohm a side, which the oscil
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| Bank and mode switch, drawn (um2) | 22,532 (152.8 by 147.5 um) | extracted | `make bank`, bank_1f32193 |
+| Bank and mode switch, drawn (um2) | 22,532 (152.8 by 147.5 um) | extracted | `make bank`, ci_590bdb1 |
 | `pll_ctrl`, standard cells without fill, 4070 cells (um2) | 53,327 | extracted | `make flow`, 20c5765 |
-| Bank and logic cells together (um2) | 75,859 | extracted | `make bank`, `make flow`, bank_1f32193, 20c5765 |
+| Bank and logic cells together (um2) | 75,859 | extracted | `make bank`, `make flow`, ci_590bdb1, 20c5765 |
 | Whole macro | not estimated (no drawn size of the coils or of the other analog blocks) |  |  |
 
 The macro's area is not estimated yet. The coils and every analog block other than the bank have no
@@ -250,15 +254,14 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 ### Runs
 
-- bank_1f32193: `signoff run signoff/bank.toml` (DRC, LVS, extraction of capacitance only, `bank_ac` on the extracted netlist) inside `.ci/run` on a clean clone of commit 1f32193, SIGNOFF PASS.
-- bank_sch_1f32193: `signoff sim signoff/bank.toml bank_ac --schematic` on the circuits of commit 1f32193.
+- ci_590bdb1: `.ci/run` on a clean clone of commit 590bdb1, with an empty HOME on 8 cores: `signoff run signoff/bank.toml` SIGNOFF PASS (DRC, LVS, extraction of capacitance only, `bank_ac` on the extracted netlist), and `signoff run signoff/pll.toml` with every bench on the extracted bank. That run ended SIGNOFF FAIL: the noise bench hung in a process pool and was stopped, which d076afa mends, the high mode's model agreement missed at slow (now listed), and the listed beta multiplier row. Every other row was met. The design of 590bdb1 and d076afa is the same.
+- bank_sch_590bdb1: `signoff sim signoff/bank.toml bank_ac --schematic` on the circuits of commit 590bdb1.
 - 20c5765: `make flow` (the stock OpenROAD flow, OpenRCX extraction), recorded at commit 20c5765. The logic and the flow's configuration have not changed since.
 - model_tt: `make model CORNER=tt` on commit 4f01e8a, on an oscillator fit at tt made earlier and not refitted. It ran the step runs and then stopped, because no loop run at tt had left transistor records for the deviation.
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The bank, the coils and the oscillator's core have changed since (README, Drawn bank).
 - budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of bc35ed8.
 - bc35ed8: `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit bc35ed8, SIGNOFF PASS: every row met. The jitter is an estimate from simulated sensitivities and device noise.
-- blocks_bc35ed8: `sim.model.block_benches` run alone at each corner on the circuits of commit bc35ed8 (`doc/notes/model-pump-gain-and-tune-port.md`).
-- fit_1f32193: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 1f32193, with the bank's extraction.
+- fit_590bdb1: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 590bdb1, with the bank's extraction.
 
 ## Plots
 
@@ -272,15 +275,15 @@ Phase error per reference cycle of the settling run at tt in the low mode, with 
 
 ![tuning lo](plots/tuning_lo.png)
 
-Frequency against vtune of the measured low-mode bands at tt (bank extracted, run fit_1f32193).
+Frequency against vtune of the measured low-mode bands at tt (bank extracted, run fit_590bdb1).
 
 ![tuning hi](plots/tuning_hi.png)
 
-Frequency against vtune of the measured high-mode bands at tt (bank extracted, run fit_1f32193).
+Frequency against vtune of the measured high-mode bands at tt (bank extracted, run fit_590bdb1).
 
 ![bank layout](plots/bank_layout.png)
 
-Layout of the bank and mode switch, drawn by `layout/plot_bank.py` from the GDS of `layout/bank.py` (extracted, run bank_1f32193).
+Layout of the bank and mode switch, drawn by `layout/plot_bank.py` from the GDS of `layout/bank.py` (extracted, run ci_590bdb1).
 
 ![phase noise hi](plots/phase_noise_hi.png)
 
@@ -290,23 +293,28 @@ Phase noise of the high mode at tt, estimated from .noise and the impulse sensit
 
 No release is cut while any of these stands.
 
-- The pump gives 0.84 (slow) to 0.91 (fast) of its forced current over a train of detector pulses
-  into the free filter, because its dump node falls behind vtune. The calibration counts the forced
-  current, so the loop runs 9 to 16 % under the bandwidth that its gain target aims at (2.3 to 3.0 MHz
-  over the lock window against the target's 3 MHz, within the 2.25 to 3.75 MHz rows).
+- The high mode's settling run at slow deviates from the model by 21.2 % against the 20 % row, while
+  its ten-cycle run reads 8.3 % (model against bank extracted, run ci_590bdb1). The transistors correct
+  the settling run's 100 ps step faster than the model, whose pump gain comes from 300 ps pulses at
+  pump code 28. At the stored code and for pulses of 25 to 50 ps the pump gives about 1.05 of its forced
+  charge against the model's 0.88.
+- The beta multiplier's positive loop gain stays 5.3 to 5.8 dB under unity at DC, against the project's
+  10 dB. That is its own DC gain in moderate inversion, and a multiplier in weak inversion is a redesign
+  of the bias block.
+- The calibration counts the pump's forced current, while over a train of detector pulses the pump
+  gives 0.88 (slow) to 0.96 (fast) of it, so the loop runs somewhat under the bandwidth that its gain
+  target aims at (2.44 to 3.13 MHz over the lock window against the target's 3 MHz, within the 2.25 to
+  3.75 MHz rows).
 - At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
   the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
   of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
-  without mismatch, against 30 (schematic, `make crossings` on commit c53aa94).
-- On the drawn bank three rows miss at the fast corner (clean-clone run of 1f32193): the high mode's
-  settling run drifts 6.72 ps against the lock verdict's 5 ps and wanders 3.24 ps rms against 3, and the
-  closed bit 4 switch sees 1.347 V across its oxide against 1.32. The results above are of the
-  schematic bank (run bc35ed8), where every row was met.
-- With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands about 1 % over the 4.90 GHz
-  that the range row needs at the fast corner (4.968 GHz), and the high mode's start-up at code 31 at
-  slow reaches 0.27 and 0.24 V of swing (the two kicks) against the bench's 0.2 V. The ratio row makes the bank span more than
-  the targets need, so the low-mode target sits near code 4.
+  without mismatch, against 30 (schematic, `make crossings` on commit c53aa94). The crossings have not
+  been run on the drawn bank, the stable pump or the stability benches.
+- With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
+  the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
+  row makes the bank span more than the targets need, so the low-mode target sits near code 4.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI takes 58 minutes on 8 cores and about 423 CPU minutes (`.ci/run` on a clean clone of commit
-  1f32193), against the specification's aim of 30 minutes.
+- CI took about 75 minutes on 8 cores in the clean-clone run of 590bdb1, whose noise bench hung and
+  was stopped (the CI time section of the README gives the run of d076afa where it finished), against the
+  specification's aim of 30 minutes.
