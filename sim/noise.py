@@ -258,7 +258,10 @@ def isf_analysis(path, mode):
              "common_mode_v": float(numpy.mean((wave["vpp"][window] + wave["vpn"][window]) / 2)),
              "divider_a_cm_v": float(numpy.mean((wave["vhp"][window] + wave["vhn"][window]) / 2))}
     wave["vh"] = wave["vhp"] - wave["vhn"]
-    long_window = (time_s > 2e-9) & (time_s < SETTLE_S)
+    # The converter's output starts toggling only after about 4.3 ns in the low mode at tt, so the
+    # slews are read over the run after SETTLE_S, where every stage runs. The kicks are too small
+    # to move a slew.
+    long_window = time_s > SETTLE_S
     for name, level in (("vh", 0.0), ("vq", 0.0), ("vo", 0.0), ("clk4", None)):
         signal = wave[name][long_window]
         if level is None:

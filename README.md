@@ -49,9 +49,10 @@ again whenever a circuit, a bench or the fit's code is newer), `make model`, `ma
 
 Every figure in the table below comes from `signoff run signoff/pll.toml` inside `.ci/run` on a clean
 clone of commit 590bdb1, with every bench simulating the bank's extraction (bank extracted) and the
-other blocks as schematics, except the jitter, which comes from the `noise` bench run alone on d076afa,
+other blocks as schematics, except the jitter, which comes from the `noise` bench run on d076afa,
 because the noise bench of that run hung in a process pool and was stopped (d076afa spawns the workers
-instead). The design of the two commits is the same. Rows marked model come from the real-number loop
+instead). That noise run wrote the high mode's budget and stopped in the low mode on the converter's
+slew, which later commits read over the steady part of the run. The design of the two commits is the same. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_ctrl` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
@@ -88,7 +89,7 @@ specification's unless it says project, and a value in bold misses its limit.
 | Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop` |
 | Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability` |
 | Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability` |
-| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.92 |  |  | schematic | `noise` |
+| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.85 |  |  | bank extracted | `noise` |
 | Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress` |
 | Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.021 / 0.048 | bank extracted | `bank_stress` |
 | Failures of the self-checking bench around the model | 0 | 0 |  |  | model | `logic` |
@@ -185,7 +186,9 @@ fit that the `blocks` bench made at tt in the clean-clone run of 590bdb1, with t
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an
 estimate from simulated sensitivities and device noise (`python3 -m sim.noise`, `make budget`). The jitter
-figures here come from the `noise` bench at tt in the clean-clone run of bc35ed8, from the schematic:
+figures here come from the `noise` bench at tt in the clean-clone run of bc35ed8, from the schematic,
+before the bank was drawn into the loop and the pump was made stable. On d076afa, with the bank extracted,
+the same bench gave 0.85 ps in the high mode (results table). The figures of bc35ed8 were:
 0.92 ps in the high mode and 1.02 ps in the low mode. The bench fits the target bands itself, and the
 loop is the fitted model of the bandwidth rows (the fit, the filter and pump benches, the pump's pulse
 gain, the tune port's load and the detector's reset overlap at the corner), with the band and pump code that `pll_ctrl` stores around it: band 15 and
