@@ -470,30 +470,29 @@ drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 1f32193, the first with the bank's extraction in every loop
-bench, on this machine's 8 cores, took 58 minutes (3482 s) from start to verdict: one and a half minutes
-of tests, 53 minutes for the sign-off's benches and 4 minutes for the three planted faults of
-`signoff/pll.toml`, which run side by side. The machine counted about 423 CPU minutes for it. That is
-over the specification's aim of 30 minutes, and a machine with two cores would need about three and a
-half hours, over CI's limit (`ci_time` in `signoff/pending`). The run of dfb75de, on the schematic bank,
-took 51 minutes and about 367 CPU minutes. The extraction made each oscillator run dearer (5.8 CPU
-seconds against 4.4 on the schematic for one run at tt, with parallel fingers merged), and the `blocks`
-bench now also runs both sides of every carry at the vtmon thresholds.
+`.ci/run` on a clean clone of commit 590bdb1 took 81 minutes (4849 s) on this machine's 8 cores, from
+start to verdict. Its noise bench hung in a process pool with no CPU for over an hour and was stopped
+at about 77 minutes, so that run's time is a bound from below on a run whose noise bench finishes (about
+24 CPU minutes more at normal load). The machine counted about 585 CPU minutes over it, of which about 65
+were other runs of ours beside it at the lowest priority. That is over the specification's aim of 30
+minutes and 220 CPU minutes, and a machine with two cores would exceed CI's limit (`ci_time` in
+`signoff/pending`). The run of 1f32193 took 58 minutes and about 423 CPU minutes. The settling runs at
+`trtol=1` take 20 to 30 minutes each instead of 13 to 17, the stability bench adds about 10 CPU minutes,
+the start-up runs are longer, and the bank's holds add devices to every oscillator run.
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
-the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 20
-to 26 minutes of wall time with every run competing for a core, and its settling runs 21 to 25 more.
-With more runs than cores, each run's own CPU time grows too.
+the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 35
+minutes of wall time with every run competing for a core, and its settling runs 27 to 33 more.
 
 | Bench | CPU minutes at tt | slow | fast | Runs |
 |---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 64.0 | 62.2 | 67.2 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 35.6 | 34.2 | 38.0 | 1 a corner |
-| `noise`, at tt alone | 24.0 | | | 1 |
-| `flow`, `pll_ctrl` through the stock flow on two threads | none printed in this run (13.6 in the run of dfb75de) | | | 1 |
-| `logic` | 5.9 | | | 1 |
-| `bank_stress`, at fast alone | | | 1.7 | 1 |
-| `pfd_cp`, 20 samples a corner, with the faults, the tests, `signoff/bank.toml` and `flow` | about 90 in all | | | 60 samples |
+| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 84.9 | 81.2 | 92.2 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 39.4 | 37.5 | 41.8 | 1 a corner |
+| `stability` | 3.3 | 3.3 | 3.3 | 1 a corner |
+| `noise`, at tt alone | stopped (24.0 in the run of 1f32193) | | | 1 |
+| `logic` | 6.5 | | | 1 |
+| `bank_stress`, at fast alone | | | 1.9 | 1 |
+| `flow`, `pfd_cp` with 20 samples a corner, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count | | | |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
 started). The deck bench `pfd_cp` prints none, so its line is the machine's count less the others. When

@@ -315,6 +315,5 @@ No release is cut while any of these stands.
   row makes the bank span more than the targets need, so the low-mode target sits near code 4.
 - The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
   state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
-- CI took about 75 minutes on 8 cores in the clean-clone run of 590bdb1, whose noise bench hung and
-  was stopped (the CI time section of the README gives the run of d076afa where it finished), against the
-  specification's aim of 30 minutes.
+- CI took 81 minutes and about 585 CPU minutes on 8 cores in the clean-clone run of 590bdb1, whose
+  noise bench hung and was stopped, against the specification's aim of 30 minutes.
