@@ -100,3 +100,18 @@ not corrected for it.
 The project rows `settle_tone_low` and `settle_tone_high` hold the spur at -50 dBc or lower at every
 corner. On the kept setting the high mode read -71.7 to -80.6 dBc in the runs above. At 25 ps with
 `trtol=7` it read -45.3 dBc at fast, which is the solver's wander described above.
+
+## The kept setting on the committed design
+The clean-clone run of 590bdb1, with the dump buffer's and the bias reference amplifier's mends and the
+bank's holds in place, made the high mode's settling run at 25 ps with `trtol=1` on the codes that
+`pll_ctrl` stored there (band 12 and pump 23 at tt, 10 and 23 at slow, 13 and 24 at fast). Its figures
+lie within 0.1 ps of the kept runs above on rms, drift and final error at every corner.
+
+| Corner | rms (ps) | Drift (ps) | Final error (ps) | Spur (dBc) | Time points |
+|---|---|---|---|---|---|
+| tt | 0.19 | 0.23 | -1.67 | -70.9 | 104496 |
+| slow | 0.46 | 0.59 | 5.15 | -87.2 | 91673 |
+| fast | 0.21 | 0.19 | -1.76 | -71.1 | 112436 |
+
+Runs at half of it on the same fit and codes were started beside that run at the lowest priority and
+had not finished when this was written, so the pairs above remain those of the earlier pumps.
