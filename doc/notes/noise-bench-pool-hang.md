@@ -27,3 +27,12 @@ two crossings. The slews are now read over the run after 5 ns, where every stage
 waveforms this gives 10.8, 7.7, 4.6 and 20.7 V/ns for divider A, divider B, the buffer and the
 converter in the low mode, and 12.1, 10.3, 8.5 and 21.7 V/ns in the high mode. The kicks of 3 fC move
 no slew.
+
+## Output buffer's operating point in the low mode
+A run of the bench on 3562d08 got through both modes' impulse sensitivity and every deck of the low
+mode up to the output buffer's `.noise`. There ngspice warned of a singular matrix at an internal
+node of the bias block's reference resistor, and then found the operating point by gmin stepping.
+The runner takes any "singular" line as a failure. The output buffer's deck now lets that warning
+through, as the stability bench does for the same resistors. The deck then ran alone on the same
+run's low-mode waveforms and gave its noise over the whole grid. The whole bench has not been run
+again since.
