@@ -52,7 +52,8 @@ clone of commit 590bdb1, with every bench simulating the bank's extraction (bank
 other blocks as schematics, except the jitter, which comes from the `noise` bench run on d076afa,
 because the noise bench of that run hung in a process pool and was stopped (d076afa spawns the workers
 instead). That noise run wrote the high mode's budget and stopped in the low mode on the converter's
-slew, which later commits read over the steady part of the run. The design of the two commits is the same. Rows marked model come from the real-number loop
+slew, which later commits read over the steady part of the run, and on the output buffer's first
+singular Newton step, which they let through (`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_ctrl` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
