@@ -49,11 +49,11 @@ again whenever a circuit, a bench or the fit's code is newer), `make model`, `ma
 
 Every figure in the table below comes from `signoff run signoff/pll.toml` inside `.ci/run` on a clean
 clone of commit 590bdb1, with every bench simulating the bank's extraction (bank extracted) and the
-other blocks as schematics, except the jitter, which comes from the `noise` bench run on d076afa,
-because the noise bench of that run hung in a process pool and was stopped (d076afa spawns the workers
-instead). That noise run wrote the high mode's budget and stopped in the low mode on the converter's
-slew, which later commits read over the steady part of the run, and on the output buffer's first
-singular Newton step, which they let through (`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same. Rows marked model come from the real-number loop
+other blocks as schematics, except the jitter, which comes from the `noise` bench run on 42fb069,
+because the noise bench of that run hung in a process pool and was stopped. The benches now spawn their
+workers, and the noise bench reads the converter's slew after the oscillator has settled and lets the
+output buffer's deck through the bias resistors' first singular Newton step
+(`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_ctrl` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
@@ -188,8 +188,8 @@ fit that the `blocks` bench made at tt in the clean-clone run of 590bdb1, with t
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter row is an
 estimate from simulated sensitivities and device noise (`python3 -m sim.noise`, `make budget`). The jitter
 figures here come from the `noise` bench at tt in the clean-clone run of bc35ed8, from the schematic,
-before the bank was drawn into the loop and the pump was made stable. On d076afa, with the bank extracted,
-the same bench gave 0.85 ps in the high mode (results table). The figures of bc35ed8 were:
+before the bank was drawn into the loop and the pump was made stable. On 42fb069, with the bank extracted,
+the same bench gave 0.85 ps in the high mode and 1.26 ps in the low mode (1171 CPU seconds). The figures of bc35ed8 were:
 0.92 ps in the high mode and 1.02 ps in the low mode. The bench fits the target bands itself, and the
 loop is the fitted model of the bandwidth rows (the fit, the filter and pump benches, the pump's pulse
 gain, the tune port's load and the detector's reset overlap at the corner), with the band and pump code that `pll_ctrl` stores around it: band 15 and

@@ -180,7 +180,7 @@ unless it says project, stretch or repair goal. A cell in bold holds a value tha
 | Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop`, ci_590bdb1 |
 | Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability`, ci_590bdb1 |
 | Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability`, ci_590bdb1 |
-| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.85 |  |  | bank extracted | `noise`, noise_d076afa |
+| Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.85 |  |  | bank extracted | `noise`, noise_42fb069 |
 | Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress`, ci_590bdb1 |
 | Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.021 / 0.048 | bank extracted | `bank_stress`, ci_590bdb1 |
 
@@ -256,7 +256,7 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 - ci_590bdb1: `.ci/run` on a clean clone of commit 590bdb1, with an empty HOME on 8 cores: `signoff run signoff/bank.toml` SIGNOFF PASS (DRC, LVS, extraction of capacitance only, `bank_ac` on the extracted netlist), and `signoff run signoff/pll.toml` with every bench on the extracted bank. That run ended SIGNOFF FAIL: the noise bench hung in a process pool and was stopped, which d076afa mends, the high mode's model agreement missed at slow (now listed), and the listed beta multiplier row. Every other row was met. The design of 590bdb1 and d076afa is the same.
 - bank_sch_590bdb1: `signoff sim signoff/bank.toml bank_ac --schematic` on the circuits of commit 590bdb1.
-- noise_d076afa: `signoff sim signoff/pll.toml noise --corner tt` on commit d076afa, run beside the clean-clone run of d076afa. The high mode's budget was written. The low mode's stopped on the converter's slew, because its output toggles only from 4.3 ns and the slews were read from 2 to 5 ns. Later commits read them after 5 ns. The jitter is an estimate from simulated sensitivities and device noise.
+- noise_42fb069: `signoff sim signoff/pll.toml noise --corner tt` on commit 42fb069, run beside the clean-clone run of d076afa, which had the same design. The jitter is an estimate from simulated sensitivities and device noise.
 - 20c5765: `make flow` (the stock OpenROAD flow, OpenRCX extraction), recorded at commit 20c5765. The logic and the flow's configuration have not changed since.
 - model_tt: `make model CORNER=tt` on commit 4f01e8a, on an oscillator fit at tt made earlier and not refitted. It ran the step runs and then stopped, because no loop run at tt had left transistor records for the deviation.
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The bank, the coils and the oscillator's core have changed since (README, Drawn bank).
