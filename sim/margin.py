@@ -39,18 +39,6 @@ def rows(path=spice.LIMITS, names=ROWS):
             for name in names]
 
 
-def misses(found, limits):
-    """Rows whose figure is missing or outside its bounds, with the value."""
-    result = []
-    for name, figure, low, high in limits:
-        value = found.get(figure)
-        if value is None or value != value:
-            result.append(f"{name} (no {figure})")
-        elif (low is not None and value < low) or (high is not None and value > high):
-            result.append(f"{name} ({figure} = {value:.4g})")
-    return result
-
-
 def run_job(job):
     kind, argument = job
     if kind == "osc":
@@ -80,7 +68,7 @@ def main():
     print(f"corner = {spice.corner_name()}")
     for key, value in found.items():
         print(f"{key} = {value:.6g}")
-    missed = misses(found, rows())
+    missed = spice.row_misses(found, rows())
     if missed:
         print(f"model rows missed at {spice.corner_name()}: {', '.join(missed)}")
         return 1

@@ -418,10 +418,8 @@ def reference_buffer_source(folder):
 def output_buffer_source(folder, mode, common_mode_v, slew_v_s):
     """Timing density at the output from the output buffer, both edges of the half-rate clock."""
     run = Path(folder) / "outbuf"
-    # In the low mode the kit's resistors in the bias block leave the first Newton step singular,
-    # and gmin stepping then finds the operating point, so that warning is let through.
     spice.run("noise_outbuf.sp", run, params={"vcm": f"{common_mode_v:.5f}", "mode": MODES[mode].mode},
-              may_fail=STEPPING + ("singular matrix",))
+              may_fail=STEPPING)
     vectors = read_raw(run / "noise_outbuf.raw")
     density = group_density(vectors, lambda path: path.startswith("xout.") or path.startswith("xbias."))
     return sampled_timing(vectors["frequency"], density, slew_v_s, MODES[mode].target_hz)

@@ -1,5 +1,6 @@
 """Run ngspice benches at a corner, inside or outside signoff."""
 
+import math
 import multiprocessing
 import os
 import re
@@ -7,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -177,21 +179,89 @@ def run(deck, folder, params=None, levels=(), may_fail=(), timeout=HANG_S):
     target = folder / source.name
     shutil.copy(source, target)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", target.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{target}: timed out after {timeout} s") from error
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"\berror\b|failed|no such vector|singular|timestep too small",
-                             line, re.IGNORECASE)
-                and not any(name in line.lower() for name in may_fail)]
-    if done.returncode != 0 or problems:
+    returncode, stdout, log = measured_run(["ngspice", "-b", target.name], folder, env, timeout)
+    problems = log_problems(log, may_fail)
+    if returncode != 0 or problems:
         shown = "\n".join(problems[:8]) or log[-2000:]
-        raise SimulationError(f"{target} (exit {done.returncode}):\n{shown}")
-    return parse_figures(done.stdout)
+        raise SimulationError(f"{target} (exit {returncode}):\n{shown}")
+    return parse_figures(stdout)
+
+
+STEPPING_NOTE = re.compile(r"^(Note: (Starting .*stepping|.*stepping completed)|Warning: .*stepping failed)$")
+
+
+def log_problems(log, may_fail=()):
+    """Lines of a tool's log that fail its run, less those holding a name in may_fail.
+
+    A singular matrix at the operating point is let through where ngspice's stepping that
+    follows it completes, because that step then finds the point from a solvable matrix."""
+    lines = [line.strip() for line in log.splitlines()]
+    problems = []
+    for index, line in enumerate(lines):
+        if not re.search(r"\berror\b|failed|no such vector|singular|timestep too small", line, re.IGNORECASE):
+            continue
+        if any(name in line.lower() for name in may_fail):
+            continue
+        if "singular matrix" in line.lower() and recovered(lines[index + 1:]):
+            continue
+        problems.append(line)
+    return problems
+
+
+def recovered(after):
+    """Whether the stepping notes right after a warning end in a completed stepping."""
+    for line in after:
+        if not line:
+            continue
+        if not STEPPING_NOTE.match(line):
+            return False
+        if line.endswith("stepping completed"):
+            return True
+    return False
+
+
+def measured_run(command, folder, env, timeout):
+    """Run a tool in folder with its output in files: (exit code, stdout, whole log).
+
+    The log ends with the run's own CPU seconds, read from the kernel when the run is reaped,
+    so a bench's time can be split by run while other runs share the machine."""
+    folder = Path(folder)
+    expired = threading.Event()
+    with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
+        process = subprocess.Popen(command, cwd=folder, env=env, stdout=out, stderr=err)
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, expire)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        finally:
+            timer.cancel()
+    stdout = (folder / "stdout.txt").read_text(errors="replace")
+    log = stdout + (folder / "stderr.txt").read_text(errors="replace")
+    (folder / "stdout.txt").unlink()
+    (folder / "stderr.txt").unlink()
+    seconds = usage.ru_utime + usage.ru_stime
+    (folder / "ngspice.log").write_text(log + f"\nrun_cpu_s = {seconds:.1f}\n")
+    if expired.is_set():
+        raise SimulationError(f"{folder / command[-1]}: timed out after {timeout} s")
+    return process.returncode, stdout, log
+
+
+def row_misses(found, limits):
+    """Rows of (name, figure, min, max) whose figure is missing, not finite or out of bounds."""
+    result = []
+    for name, figure, low, high in limits:
+        value = found.get(figure)
+        if value is None or not math.isfinite(value):
+            result.append(f"{name} (no {figure})")
+        elif (low is not None and value < low) or (high is not None and value > high):
+            result.append(f"{name} ({figure} = {value:.4g})")
+    return result
 
 
 def cpu_seconds():

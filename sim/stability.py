@@ -1,7 +1,6 @@
 """Margins of the feedback loops inside the analog blocks, by double injection, and a kick of each."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -27,10 +26,6 @@ WINDOW = 50e-9
 # Windows whose envelope has fallen under this share of the first one are noise, not decay.
 ENVELOPE_FLOOR = 0.01
 ENVELOPE_LEAST_V = 1e-4
-
-# From all zeros the kit's resistors leave the first Newton step singular in some runs, and
-# ngspice then finds the operating point by gmin stepping. Only that warning is let through.
-SOLVER_WARNINGS = ("singular matrix",)
 
 
 @dataclass(frozen=True)
@@ -332,7 +327,7 @@ def run_job(job):
     # spice.run takes its cells from SIGNOFF_NETLIST, so each run is pointed at a copy of
     # the netlist with its loop's opened block added.
     os.environ["SIGNOFF_NETLIST"] = job["netlist"]
-    spice.run(job["deck"], job["folder"], params=job["params"], may_fail=SOLVER_WARNINGS)
+    spice.run(job["deck"], job["folder"], params=job["params"])
     frequency, gain = read_injections(job["folder"])
     found = margins(frequency, gain, positive=LOOPS[job["loop"]].positive)
     period = 1 / found["unity_hz"] if "unity_hz" in found else 0.0
@@ -388,17 +383,6 @@ def rows(names, path=spice.CONFIG):
             for row in table if row["figure"].startswith(prefixes)]
 
 
-def misses(found, limits):
-    result = []
-    for name, figure, low, high in limits:
-        value = found.get(figure)
-        if value is None or not math.isfinite(value):
-            result.append(f"{name} (no {figure})")
-        elif (low is not None and value < low) or (high is not None and value > high):
-            result.append(f"{name} ({figure} = {value:.4g})")
-    return result
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sim.stability")
     parser.add_argument("--only", nargs="+", choices=sorted(LOOPS),
@@ -409,6 +393,8 @@ def main(argv=None):
     names = args.only or list(LOOPS)
     points = [(int(code), vtune) for code, vtune in args.pump or []]
 
+    # short runs, served before the loop bench's long ones
+    spice.hurry(10)
     folder = Path(spice.workdir()) / "stability"
     write_netlists(folder, names)
     work = jobs(folder, names, points)
@@ -431,7 +417,7 @@ def main(argv=None):
         if not limits:
             print(f"no rows in {spice.CONFIG} read {', '.join(names)}")
             return 1
-        missed = misses(found, limits)
+        missed = spice.row_misses(found, limits)
         if missed:
             print(f"stability rows missed at {spice.corner_name()}: {', '.join(missed)}")
             return 1

@@ -17,6 +17,28 @@ def test_garbled_value_is_not_a_figure():
 def test_known_divider(tmp_path):
     figures = spice.run(CASES / "divider.sp", tmp_path / "run", params={"vin": 2.0})
     assert figures["vb"] == pytest.approx(0.5, rel=1e-6)
+    assert "run_cpu_s" not in figures
+    last = (tmp_path / "run" / "ngspice.log").read_text().splitlines()[-1]
+    assert 0 <= spice.parse_figures(last)["run_cpu_s"] < 60
+
+
+def test_a_busy_run_counts_its_own_cpu(tmp_path):
+    spin = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\nprint('x = 1')\n"
+    (tmp_path / "spin.py").write_text(spin)
+    code, out, _ = spice.measured_run(["python3", "spin.py"], tmp_path, None, 60)
+    seconds = spice.parse_figures((tmp_path / "ngspice.log").read_text())["run_cpu_s"]
+    assert code == 0 and out.strip() == "x = 1"
+    assert 0.25 <= seconds < 1.0
+
+
+def test_a_hung_run_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        spice.measured_run(["sleep", "30"], tmp_path, None, 0.3)
+
+
+def test_a_failing_tool_gives_its_code(tmp_path):
+    code, _, _ = spice.measured_run(["python3", "-c", "raise SystemExit(3)"], tmp_path, None, 60)
+    assert code == 3
 
 
 def test_missing_subcircuit_fails(tmp_path):
@@ -51,3 +73,24 @@ def test_a_wrong_corner_gets_one_line(capsys):
     assert len(lines) == 1
     assert "'nokit'" in lines[0] and "ss or slow" in lines[0] and "ff or fast" in lines[0]
     assert spice.main(["spice", "ff"]) == 0
+
+
+RECOVERED = ("Warning: singular matrix:  check node xcp.bz\n\nNote: Starting dynamic gmin stepping\n"
+             "Note: Dynamic gmin stepping completed\n")
+STUCK = ("Warning: singular matrix:  check node xcp.bz\n\nNote: Starting dynamic gmin stepping\n"
+         "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n")
+
+
+def test_a_singular_matrix_that_stepping_solves_passes():
+    assert spice.log_problems(RECOVERED) == []
+    assert spice.log_problems(RECOVERED.replace("completed", "failed")) != []
+
+
+def test_a_singular_matrix_that_stepping_leaves_fails():
+    assert spice.log_problems(STUCK, ("stepping failed",)) == ["Warning: singular matrix:  check node xcp.bz"]
+    assert "Warning: singular matrix:  check node xcp.bz" in spice.log_problems(STUCK)
+
+
+def test_a_singular_matrix_in_the_transient_fails():
+    log = "Warning: singular matrix:  check node a\ndoAnalyses: TRAN:  Timestep too small\n"
+    assert len(spice.log_problems(log)) == 2

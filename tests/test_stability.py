@@ -355,10 +355,10 @@ def test_rows_of_the_configuration_and_their_misses(tmp_path):
                       '[[spec]]\nname = "other"\nfigure = "blocks.lo_bw_min_mhz"\nmin = 2\n')
     rows = stability.rows(["cp_replica"], config)
     assert rows == [("a_pm", "cp_replica_pm_min_deg", 45, None)]
-    assert stability.misses({"cp_replica_pm_min_deg": 50.0}, rows) == []
-    assert stability.misses({"cp_replica_pm_min_deg": 17.6}, rows) == ["a_pm (cp_replica_pm_min_deg = 17.6)"]
-    assert stability.misses({}, rows) == ["a_pm (no cp_replica_pm_min_deg)"]
-    assert stability.misses({"cp_replica_pm_min_deg": float("nan")}, rows) == ["a_pm (no cp_replica_pm_min_deg)"]
+    assert spice.row_misses({"cp_replica_pm_min_deg": 50.0}, rows) == []
+    assert spice.row_misses({"cp_replica_pm_min_deg": 17.6}, rows) == ["a_pm (cp_replica_pm_min_deg = 17.6)"]
+    assert spice.row_misses({}, rows) == ["a_pm (no cp_replica_pm_min_deg)"]
+    assert spice.row_misses({"cp_replica_pm_min_deg": float("nan")}, rows) == ["a_pm (no cp_replica_pm_min_deg)"]
 
 
 def test_every_loop_has_rows_in_the_configuration():

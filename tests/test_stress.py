@@ -83,15 +83,16 @@ def test_rows_are_read_from_the_locked_limits():
 
 
 def test_misses_of_known_figures():
-    assert margin.misses({"lo_pm_deg": 62.1, "lo_bw_mhz": 2.8}, LIMITS) == []
-    assert margin.misses({"lo_pm_deg": 50.3, "lo_bw_mhz": 2.8}, LIMITS) == ["phase_margin_low (lo_pm_deg = 50.3)"]
-    assert margin.misses({"lo_pm_deg": 62.1, "lo_bw_mhz": 3.9}, LIMITS) == ["bandwidth_low (lo_bw_mhz = 3.9)"]
-    assert margin.misses({"lo_pm_deg": 62.1, "lo_bw_mhz": 2.0}, LIMITS) == ["bandwidth_low (lo_bw_mhz = 2)"]
+    assert spice.row_misses({"lo_pm_deg": 62.1, "lo_bw_mhz": 2.8}, LIMITS) == []
+    assert spice.row_misses({"lo_pm_deg": 50.3, "lo_bw_mhz": 2.8}, LIMITS) == ["phase_margin_low (lo_pm_deg = 50.3)"]
+    assert spice.row_misses({"lo_pm_deg": 62.1, "lo_bw_mhz": 3.9}, LIMITS) == ["bandwidth_low (lo_bw_mhz = 3.9)"]
+    assert spice.row_misses({"lo_pm_deg": 62.1, "lo_bw_mhz": 2.0}, LIMITS) == ["bandwidth_low (lo_bw_mhz = 2)"]
 
 
 def test_missing_figure_is_a_miss():
-    assert margin.misses({"lo_bw_mhz": 2.8}, LIMITS) == ["phase_margin_low (no lo_pm_deg)"]
-    assert margin.misses({"lo_pm_deg": float("nan"), "lo_bw_mhz": 2.8}, LIMITS) == ["phase_margin_low (no lo_pm_deg)"]
+    assert spice.row_misses({"lo_bw_mhz": 2.8}, LIMITS) == ["phase_margin_low (no lo_pm_deg)"]
+    assert spice.row_misses({"lo_pm_deg": float("nan"), "lo_bw_mhz": 2.8}, LIMITS) == ["phase_margin_low (no lo_pm_deg)"]
+    assert spice.row_misses({"lo_pm_deg": float("inf"), "lo_bw_mhz": 2.8}, LIMITS) == ["phase_margin_low (no lo_pm_deg)"]
 
 
 def band_runs(swing=0.8):
