@@ -5,13 +5,12 @@
 XMI1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMI2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* beta multiplier, 5 uA a branch
-XMN1 gn gn vss vss sg13_lv_nmos w=32u l=1u ng=16 $ weak inversion at 5 uA, 2 um fingers as XMN2
-XMN2 gp gn src vss sg13_lv_nmos w=32u l=1u ng=16 m=24 $ loop gain about 0.23 at DC
-XRS src rt vss rppd w=1u l=57u b=0 $ about 15 kohm
-XRT rt vss vss rsil w=0.5u l=400u b=0 $ about 5.6 kohm, offsets the thermal voltage's rise
-XMP1 gn gp vdd vdd sg13_lv_pmos w=2u l=1u $ 1:1 mirror
-XMP2 gp gp vdd vdd sg13_lv_pmos w=2u l=1u
+* beta multiplier, 10 uA a branch
+XMN1 gn gn vss vss sg13_lv_nmos w=2u l=1u $ 10 uA in moderate inversion
+XMN2 gp gn src vss sg13_lv_nmos w=2u l=1u m=4 $ four times XMN1
+XRS src vss vss rppd w=1u l=38u b=0 $ about 10 kohm, sets 10 uA
+XMP1 gn gp vdd vdd sg13_lv_pmos w=4u l=1u $ 1:1 mirror
+XMP2 gp gp vdd vdd sg13_lv_pmos w=4u l=1u
 XCN gn vss cparasitic c=10f
 XCP gp vss cparasitic c=10f
 
@@ -20,29 +19,22 @@ XCP gp vss cparasitic c=10f
 XMEP gp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMEN gn enb vss vss sg13_lv_nmos w=1u l=0.13u
 XMS1 kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u $ weak pull-up, under 1 uA
-XMS2 kick gn vss vss sg13_lv_nmos w=32u l=1u ng=16 $ copy of XMN1, 5 uA against XMS1
+XMS2 kick gn vss vss sg13_lv_nmos w=2u l=0.5u
 XMS3 kick enb vss vss sg13_lv_nmos w=1u l=0.13u
 XMS4 gp kick gn vss sg13_lv_nmos w=1u l=0.5u $ kick into the multiplier
 
-* sink branch, 10 uA into a diode in moderate inversion
-* The NMOS outputs copy XMND, not XMN1. A copy of XMN1 at the core's drain voltage carries about
-* 30 % over its ratio, because the drain's pull on the threshold acts exponentially in weak inversion.
-XMPN gsink gp vdd vdd sg13_lv_pmos w=2u l=1u m=2 $ 10 uA
-XMND gsink gsink vss vss sg13_lv_nmos w=2u l=1u
-XMEG gsink enb vss vss sg13_lv_nmos w=1u l=0.13u
-
 * core tail reference, sinks 50 uA
-XMNC ib_core gsink vss vss sg13_lv_nmos w=2u l=1u m=5 $ 5x XMND, 50 uA sink
+XMNC ib_core gn vss vss sg13_lv_nmos w=2u l=1u m=5 $ 5x XMN1, 50 uA sink
 
 * mode inverter
 XMI3 modeb mode vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMI4 modeb mode vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* divider, converter and buffer references, 50 uA each in the high mode, 5 uA units of XMP2
+* divider, converter and buffer references, 50 uA each in the high mode, 5 uA units
 * The low mode drops the switched legs. Divider A then keeps 20 uA, divider B and the buffer 25 uA
 * and the converter 30 uA, about the least that keeps divider B dividing at the slow corner and the
 * output swing 10 % above its row.
-XMPA ib_diva gp vdd vdd sg13_lv_pmos w=2u l=1u m=4
+XMPA ib_diva gp vdd vdd sg13_lv_pmos w=2u l=1u m=4 $ half-width units of XMP2
 XMPB ib_divb gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
 XMPC ib_c2c gp vdd vdd sg13_lv_pmos w=2u l=1u m=6
 XMPD ib_buf gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
@@ -63,7 +55,7 @@ XRL2 vq lbot vss rppd w=0.5u l=190u b=0
 XMLS lbot en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * OTA forcing vdd/2 across the reference resistor
-XMT ot gsink vss vss sg13_lv_nmos w=2u l=1u $ 10 uA tail
+XMT ot gn vss vss sg13_lv_nmos w=2u l=1u $ 10 uA tail
 XMA oa vs ot vss sg13_lv_nmos w=4u l=1u $ 4u/1u pair
 XMB pr vq ot vss sg13_lv_nmos w=4u l=1u
 XMLA oa oa vdd vdd sg13_lv_pmos w=4u l=2u $ long load for gain

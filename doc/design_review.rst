@@ -445,8 +445,8 @@ Review of the drawn bank in the loop
 The loop with the drawn bank's extraction in every bench was read as a design review: the bank's
 netlist, layout script and extraction, the core, coils and pump netlists, the settling runs'
 waveforms at every corner, the start-up and stress runs, and a clean-clone run of ``.ci/run``.
-Findings 40, 41, 43 and 45 are mended. The beta multiplier's gain margin, which the stability
-benches of finding 40 found short, is mended by a multiplier in weak inversion. Findings 42, 44 and 46 are open. In the clean-clone run of 590bdb1
+Findings 40, 41, 43 and 45 are mended, except the beta multiplier's gain margin, which the stability
+benches of finding 40 found short. Findings 42, 44 and 46 are open. In the clean-clone run of 590bdb1
 every row that these findings name was met at every corner, and the high mode's model agreement at
 slow was missed (21.2 % against 20), which is listed in ``signoff/pending``.
 
@@ -470,13 +470,12 @@ slow was missed (21.2 % against 20), which is listed in ``signoff/pending``.
        bench: loop gain by double injection at a 0 V opening, phase and gain margin, and a kick whose
        decay is printed. The benches found the dump buffer at 25 degrees and the bias reference
        amplifier at 35 degrees at fast, mended with a 16 kohm zero resistor and a 1.35 pF dominant
-       pole, and the beta multiplier 5.3 dB under unity at DC, its own DC gain in moderate
-       inversion. The multiplier now runs in weak inversion with a width ratio of 24 and reads 12.7 dB
-       at every corner (``doc/notes/bias-beta-weak-inversion.md``, ``doc/notes/loop-stability.md``). The
+       pole, and the beta multiplier 5.3 dB under unity at DC, which is its own DC gain in moderate
+       inversion and needs a redesign of the bias block (``doc/notes/loop-stability.md``). The
        settling run prints the largest tone on vtune's cycle means as an estimated spur.
      - ``stability`` at every corner, with phase margin and gain margin rows for each loop; the fault
        ``pump_miller_removed``; the ``loop`` rows ``settle_tone_low`` and ``settle_tone_high``;
-       ``bias_beta_gain_margin`` and ``bias_beta_under_unity``. The stability benches have not been run at
+       ``signoff/pending`` (``bias_beta_gain_margin``). The stability benches have not been run at
        the crossings.
    * - 41
      - The settling run's step failed its own half-step rule at fast: 25 ps with ``trtol=7`` and its

@@ -89,7 +89,7 @@ specification's unless it says project, and a value in bold misses its limit.
 | Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.62** | bank extracted | `loop` |
 | Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop` |
 | Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability` |
-| Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | 12.74 | 12.77 | 12.76 | schematic | `stability` |
+| Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability` |
 | Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.85 |  |  | bank extracted | `noise` |
 | Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress` |
 | Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.021 / 0.048 | bank extracted | `bank_stress` |
@@ -100,12 +100,10 @@ specification's unless it says project, and a value in bold misses its limit.
 | Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | extracted | `flow` |
 | Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 4.33 / 6.65 |  |  | extracted | `flow` |
 
-One row misses. The high mode's settling run at slow deviates from the model by 21.2 % against 20,
-because the pump's dump node lags vtune while vtune moves (`doc/notes/model-agreement-slow-high.md`).
-It stands in `signoff/pending`, and the low-over-high power ratio misses its stretch goal. The beta
-multiplier's row comes from the stability bench on the work tree after 651770e, after the multiplier
-moved to weak inversion (`doc/notes/bias-beta-weak-inversion.md`); the other rows are from the
-clean-clone run of 590bdb1, with the earlier bias block. The model's deviation is the worst of the settling and ten-cycle runs. The
+Two rows miss. The high mode's settling run at slow deviates from the model by 21.2 % against 20, and
+the beta multiplier's loop gain stays 5.3 dB under unity at DC against the project's 10 dB. Both stand
+in `signoff/pending` with their causes as far as they are known, and the low-over-high power ratio
+misses its stretch goal. The model's deviation is the worst of the settling and ten-cycle runs. The
 real-number loop (`model/pll_loop.sv`) has three parts of the transistors, each measured by a block
 bench at its corner (`sim.model.block_benches`): the pump's charge over a train of 300 ps pulses into
 the free filter, the oscillator's load on vtune, and the varactors' lag behind a fast vtune step

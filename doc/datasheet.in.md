@@ -204,9 +204,12 @@ No release is cut while any of these stands.
 
 - The high mode's settling run at slow deviates from the model by 21.2 % against the 20 % row, while
   its ten-cycle run reads 8.3 % (model against bank extracted, run ci_590bdb1). The transistors correct
-  the settling run's 100 ps step faster than the model, whose pump gain comes from the first ten of
-  a train of 300 ps pulses. The pump's dump node lags vtune while vtune moves, and the pump's charge
-  per cycle climbs from about 0.8 to 1.1 of its forced charge over 20 held cycles at slow.
+  the settling run's 100 ps step faster than the model, whose pump gain comes from 300 ps pulses at
+  pump code 28. At the stored code and for pulses of 25 to 50 ps the pump gives about 1.05 of its forced
+  charge against the model's 0.88.
+- The beta multiplier's positive loop gain stays 5.3 to 5.8 dB under unity at DC, against the project's
+  10 dB. That is its own DC gain in moderate inversion, and a multiplier in weak inversion is a redesign
+  of the bias block.
 - The calibration counts the pump's forced current, while over a train of detector pulses the pump
   gives 0.88 (slow) to 0.96 (fast) of it, so the loop runs somewhat under the bandwidth that its gain
   target aims at (2.44 to 3.13 MHz over the lock window against the target's 3 MHz, within the 2.25 to

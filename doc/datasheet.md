@@ -179,7 +179,7 @@ unless it says project, stretch or repair goal. A cell in bold holds a value tha
 | Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.62** | bank extracted | `loop`, ci_590bdb1 |
 | Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop`, ci_590bdb1 |
 | Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability`, ci_590bdb1 |
-| Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | 12.74 | 12.77 | 12.76 | schematic | `stability`, stability_bias |
+| Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability`, ci_590bdb1 |
 | Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.85 |  |  | bank extracted | `noise`, noise_42fb069 |
 | Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress`, ci_590bdb1 |
 | Largest junction forward bias, mode switch / bit 4 switch (V) | 0.3 or less, fast (project) |  |  | 0.021 / 0.048 | bank extracted | `bank_stress`, ci_590bdb1 |
@@ -254,7 +254,6 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 ### Runs
 
-- stability_bias: `signoff sim signoff/pll.toml stability` at tt, slow and fast on the work tree after 651770e with the beta multiplier in weak inversion (doc/notes/bias-beta-weak-inversion.md). Every stability row was met at every corner, and the other loops read as in ci_590bdb1 within 0.3 degrees and 0.2 dB. The blocks bench at tt on the same tree (schematic bank) met its 26 rows. No clean-clone run was made of this design.
 - ci_590bdb1: `.ci/run` on a clean clone of commit 590bdb1, with an empty HOME on 8 cores: `signoff run signoff/bank.toml` SIGNOFF PASS (DRC, LVS, extraction of capacitance only, `bank_ac` on the extracted netlist), and `signoff run signoff/pll.toml` with every bench on the extracted bank. That run ended SIGNOFF FAIL: the noise bench hung in a process pool and was stopped, which d076afa mends, the high mode's model agreement missed at slow (now listed), and the listed beta multiplier row. Every other row was met. The design of 590bdb1 and d076afa is the same.
 - bank_sch_590bdb1: `signoff sim signoff/bank.toml bank_ac --schematic` on the circuits of commit 590bdb1.
 - noise_42fb069: `signoff sim signoff/pll.toml noise --corner tt` on commit 42fb069, run beside the clean-clone run of d076afa, which had the same design. The jitter is an estimate from simulated sensitivities and device noise.
@@ -296,9 +295,12 @@ No release is cut while any of these stands.
 
 - The high mode's settling run at slow deviates from the model by 21.2 % against the 20 % row, while
   its ten-cycle run reads 8.3 % (model against bank extracted, run ci_590bdb1). The transistors correct
-  the settling run's 100 ps step faster than the model, whose pump gain comes from the first ten of
-  a train of 300 ps pulses. The pump's dump node lags vtune while vtune moves, and the pump's charge
-  per cycle climbs from about 0.8 to 1.1 of its forced charge over 20 held cycles at slow.
+  the settling run's 100 ps step faster than the model, whose pump gain comes from 300 ps pulses at
+  pump code 28. At the stored code and for pulses of 25 to 50 ps the pump gives about 1.05 of its forced
+  charge against the model's 0.88.
+- The beta multiplier's positive loop gain stays 5.3 to 5.8 dB under unity at DC, against the project's
+  10 dB. That is its own DC gain in moderate inversion, and a multiplier in weak inversion is a redesign
+  of the bias block.
 - The calibration counts the pump's forced current, while over a train of detector pulses the pump
   gives 0.88 (slow) to 0.96 (fast) of it, so the loop runs somewhat under the bandwidth that its gain
   target aims at (2.44 to 3.13 MHz over the lock window against the target's 3 MHz, within the 2.25 to

@@ -1,4 +1,13 @@
-# Beta multiplier moved to weak inversion for its gain margin
+# Beta multiplier in weak inversion, kept out of the netlist
+
+This design was made on a copy of `analog/bias.spice` and is not in the netlist. Where the note says
+"now", it means that copy. With it, `signoff sim signoff/pll.toml pfd_cp --corner slow` gave a
+static phase error of 43.2 ps in slow sample 1 and 31.3 ps in slow sample 17 against the 30 ps row,
+where the same samples gave 15.3 and 11.5 ps with the old bias block (clean-clone run of d076afa).
+Every one of the 20 samples moved. The added devices likely change the mismatch draw of every device
+after them, which was not checked. The row stays listed until the pump's static error holds with this
+block. The stability, blocks (tt) and loop (slow, schematic bank) benches passed with it, apart from
+the listed model agreement row.
 
 ## Seen
 The beta multiplier's positive loop gain was 0.52 to 0.54 at DC, so the stability bench read 5.31 dB
@@ -125,5 +134,31 @@ sink leaks 0.36 uA at fast_hot and under 0.05 uA elsewhere.
 4. A mirror ratio M of 2 with XMN1 at twice the current read 1 dB less than M of 1 on a bare copy of
    the multiplier at tt, because XMN1 moved toward moderate inversion. M stayed at 1.
 
-The noise, `pfd_cp`, `blocks` and `loop` benches have not been run on the new bias block, and no
-mismatch samples of it have been run.
+Besides the runs named at the top of this note, the noise bench and the crossings have not been run
+with this block.
+
+## Netlist of the copy
+
+The lines that differ from `analog/bias.spice`, from the work tree after 651770e:
+
+```
+* beta multiplier, 5 uA a branch
+XMN1 gn gn vss vss sg13_lv_nmos w=32u l=1u ng=16 $ weak inversion at 5 uA, 2 um fingers as XMN2
+XMN2 gp gn src vss sg13_lv_nmos w=32u l=1u ng=16 m=24 $ loop gain about 0.23 at DC
+XRS src rt vss rppd w=1u l=57u b=0 $ about 15 kohm
+XRT rt vss vss rsil w=0.5u l=400u b=0 $ about 5.6 kohm, offsets the thermal voltage's rise
+XMP1 gn gp vdd vdd sg13_lv_pmos w=2u l=1u $ 1:1 mirror
+XMP2 gp gp vdd vdd sg13_lv_pmos w=2u l=1u
+XMS2 kick gn vss vss sg13_lv_nmos w=32u l=1u ng=16 $ copy of XMN1, 5 uA against XMS1
+* sink branch, 10 uA into a diode in moderate inversion
+* The NMOS outputs copy XMND, not XMN1. A copy of XMN1 at the core's drain voltage carries about
+* 30 % over its ratio, because the drain's pull on the threshold acts exponentially in weak inversion.
+XMPN gsink gp vdd vdd sg13_lv_pmos w=2u l=1u m=2 $ 10 uA
+XMND gsink gsink vss vss sg13_lv_nmos w=2u l=1u
+XMEG gsink enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+XMNC ib_core gsink vss vss sg13_lv_nmos w=2u l=1u m=5 $ 5x XMND, 50 uA sink
+* divider, converter and buffer references, 50 uA each in the high mode, 5 uA units of XMP2
+XMPA ib_diva gp vdd vdd sg13_lv_pmos w=2u l=1u m=4
+XMT ot gsink vss vss sg13_lv_nmos w=2u l=1u $ 10 uA tail
+```

@@ -11,7 +11,7 @@ given, so the operating point and the loading on both sides stay those of the cl
 | `cp_dump` | pump, dump buffer XMB1 to XMB10 with XMBC, XMBR | `dump`, between the node and the inputs XMB5 and XLF2 | `dump` | as above |
 | `vmid` | mid-supply follower, hold high, with the filter's C1 and R, the pump and vtmon behind it | `vmid`, at the gate of XM1 | `vint` (C1) | one |
 | `bias_reference` | bias, amplifier XMT, XMA, XMB, XMLA, XMLB, XCC driving XMX | `vs`, at the gate of XMA | `vs` | both modes |
-| `bias_beta` | bias, beta multiplier XMN1, XMN2, XRS, XRT, XMP1, XMP2 | `gn`, at the gate of XMN2 | `gn` | both modes |
+| `bias_beta` | bias, beta multiplier XMN1, XMN2, XRS, XMP1, XMP2 | `gn`, at the gate of XMN2 | `gn` | both modes |
 
 The decks are `benches/stability_cp.sp`, `benches/stability_vmid.sp` and `benches/stability_bias.sp`.
 The pump's benches hold vtune with a source and keep the pump idle, with the bias block and its
@@ -77,8 +77,8 @@ phase margin at code 20 and vtune 0.72 V at every corner.
 The rows ask for 45 degrees and 10 dB. The pump's loops, the follower and the bias block's reference
 amplifier meet them at every corner, the amplifier with XCC at 30 um (Bias block, below, whose rows
 come from `python3 -m sim.stability --only bias_reference` at each corner on the work tree after
-e000b08). In that run the beta multiplier missed its gain margin row at every corner. It now runs
-in weak inversion and reads 12.7 dB (Bias block, below). The bench took
+e000b08). The beta multiplier misses its gain margin row at every corner and stands in
+`signoff/pending`. The bench took
 192, 213 and 181 CPU seconds at tt, slow and fast, on two ngspice processes.
 
 Before 61641dc the replica loop had no compensation. The same bench on the pump of 2c2df1b, which
@@ -141,30 +141,18 @@ the same output currents to four digits at every corner and in both modes.
 | Least phase margin over the corners (deg) | 34.6 | 40.0 | 46.2 | 52.5 | 58.3 |
 | Least gain margin (dB) | 20.0 | 23.6 | 26.9 | 29.9 | 32.6 |
 
-The beta multiplier's loop gain at DC is its own, set by its operating point, and no compensation
-part moves it. In weak inversion it is 1 / (1 + ln(K M)) for a width ratio K and a mirror ratio M,
-and in strong inversion it never falls under one half. With XMN1 at 10 uA and 2 by 1 um, in moderate
-inversion, it was 0.52 to 0.54 and the bench read 5.31 to 5.76 dB. Copies with K of 8 and 16, with
-wider devices, or with a resistor in the source of XMP1 reached at most 9.5 dB.
-
-The multiplier now runs at 5 uA a branch, with XMN1 of 32 by 1 um in 2 um fingers, XMN2 24 of them
-and M of 1, so the equation gives 0.239. Its resistor is rppd in series with rsil, whose share holds
-the outputs over the corners, and the core's sink and the amplifier's tail copy a new diode in
-moderate inversion. The note "Beta multiplier moved to weak inversion for its gain margin" gives the
-reasons, the output currents and the start-up. The figures below are from
-`python3 -m sim.stability --only bias_beta bias_reference` at each corner on the work tree after
-651770e, schematic, the worse of the two modes.
-
-| Corner | Beta gain margin (dB) | Beta kick decay per 50 ns | Reference unity (MHz) | Reference phase margin (deg) | Reference gain margin (dB) |
-|---|---|---|---|---|---|
-| tt | 12.74 | 0.40 | 26.9 | 64.4 | 34.2 |
-| slow | 12.77 | 0.45 | 17.0 | 71.3 | 36.2 |
-| fast | 12.76 | 0.35 | 38.6 | 57.8 | 32.1 |
-
-The loop gain of 0.230 is a little under the equation's, because the drain voltage of XMN2 lowers its
-threshold and adds to the drop across the resistor. The kick decays more slowly than the old 0.12 to
-0.18, since `gn` now carries about 830 um of gate width. The bench took 37, 34 and 36 CPU seconds at
-tt, slow and fast for these two loops.
+The beta multiplier's loop gain at DC is 0.52 to 0.54, and the bench reads 5.3 to 5.8 dB. That is the
+loop's own DC gain, set by its operating point, and no compensation part moves it. In weak inversion
+it is 1 / (1 + ln K) for a width ratio K, and in strong inversion it never falls under one half.
+XMN1 carries 10 uA at 2 by 1 um, in moderate inversion. On copies at tt, with XRS set again for the
+same branch current, K of 8 gave 6.8 dB and K of 16 gave 7.7 dB, and XMN1, XMN2, XMNC and XMT four
+times wider with K of 16 gave 9.5 dB at tt and 9.3 dB at slow, with the core's current 33 % high at
+fast. Eight times wider, the start-up's sense device XMS2 no longer turned the kick off and the core
+took 110 uA. A 10 or 20 kohm resistor in the source of XMP1 gave 7.0 and 7.5 dB. None of these is
+in analog/bias.spice. Reaching 10 dB takes a multiplier in weak inversion, whose current then goes
+as the thermal voltage over the resistor. Every bias output would follow a new temperature law, so
+the change belongs with a redesign of the bias block that is run through every bench again, and the
+row stays listed with its best figure of 5.31 dB.
 
 The benches have not been run on the extracted layout, since none of these blocks is drawn. The
 vmid bench leaves out the oscillator's varactor load on vtune, which sits behind the filter's R, and
