@@ -10,13 +10,14 @@ static error of +5.5 ps over about 300 cycles, which the model does not do.
 
 The charge into the filter per reference cycle, read from the settling run's vint and vtune with
 the filter's C1 and C2, is 0.79 to 0.83 of the pump current times the phase error in the first
-cycles and 1.1 to 1.4 of it from cycle 14 to 30. The model takes one pump gain, 0.879 at slow, the
+cycles and 1.05 to 1.19 of it from cycle 12 to 30. The model takes one pump gain, 0.879 at slow, the
 mean over the first ten cycles of a train of 300 ps pulses at code 28.
 
 ## Cause
 The pump's dump node lags vtune while vtune moves. The runs of `python3 -m sim.pump 23 0.59 HOLD --free`
 (`sim.pump.charge_hold`, read per cycle) at slow, the stored code and lock point, schematic, on the
-work tree after 651770e, hold the feedback late and early for 20 cycles with the filter let go. The charge ratio climbs over the cycles:
+work tree after 651770e, hold the feedback late and early for 20 cycles with the filter let go. The
+charge ratio climbs over the cycles:
 
 | Hold (ps) | Ratio, cycles 1 to 5 | Ratio, cycles 16 to 20 |
 |---|---|---|
