@@ -123,13 +123,23 @@ def divider_chain(folder, found):
     return figures
 
 
+SOURCE_STEPPING_ONLY = " gminsteps=0"
+
+
 def detector_and_pump(folder, found):
     """benches/pfd_cp.sp once, without mismatch, with the includes that signoff would add."""
     lines = (spice.ROOT / "benches" / "pfd_cp.sp").read_text().split("\n", 1)
     deck = folder.with_name(folder.name + "_deck") / "pfd_cp.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
+    # Source stepping alone finds no operating point at slow_cold, where gmin stepping does, so
+    # this copy of the deck lets ngspice fall back to gmin stepping. The signoff corners keep the
+    # deck's faster setting.
+    body = lines[1]
+    if SOURCE_STEPPING_ONLY not in body:
+        raise CrossingError(f"benches/pfd_cp.sp no longer sets {SOURCE_STEPPING_ONLY!r}")
+    body = body.replace(SOURCE_STEPPING_ONLY, "")
     deck.write_text(lines[0] + "\n.include header.spice\n.include cells.spice\n.include params.spice\n"
-                    + lines[1])
+                    + body)
     # The deck's title holds the word "error", which the runner takes for a failure when ngspice
     # echoes it as the circuit's name.
     printed = spice.run(deck, folder, may_fail=STEPPING + ("circuit: static phase error",))
