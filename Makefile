@@ -21,7 +21,7 @@ CHECK_CORNER = @$(PYTHON) -m sim.spice $(CORNER)
 FIT_SOURCES := $(wildcard analog/*.spice) benches/osc.sp sim/fit.py sim/osc.py sim/modes.py \
 	sim/spice.py signoff/pll.toml signoff/pll.limits.toml
 
-.PHONY: env loop fit tank model logic modes flow crossings budget bank datasheet test check signoff clean
+.PHONY: env loop fit tank model logic logic-cases modes flow crossings budget bank datasheet test check signoff clean
 
 env: $(ENV)
 
@@ -52,6 +52,15 @@ model: $(ENV)
 
 logic: $(ENV)
 	$(PYTHON) -m sim.logic
+
+# The logic bench's parameter files come from the model's parameters at slow, made from the
+# circuits on two workers at a lowered priority.
+LOGIC_MODEL := build/logic/slow.params
+$(LOGIC_MODEL): $(FIT_SOURCES) $(wildcard benches/*.sp) sim/model.py sim/pump.py | $(ENV)
+	CORNER=slow nice -n 5 $(PYTHON) -m sim.logic --parameters $@
+
+logic-cases: $(LOGIC_MODEL) | $(ENV)
+	$(PYTHON) -m sim.logic --cases $<
 
 # pll_ctrl through the stock OpenROAD flow, into build/flow
 flow:

@@ -1,6 +1,7 @@
 """Logic bench: pll_ctrl's self-checking testbench around the loop model, and its reset test."""
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -23,6 +24,8 @@ PARAMS = {
     "params": CASES / "logic_slow.params",
     "stale": CASES / "logic_stale.params",
     "unreachable": CASES / "logic_unreachable.params",
+    "gap": CASES / "logic_gap.params",
+    "flat": CASES / "logic_flat.params",
 }
 
 # gain calibration
@@ -85,24 +88,109 @@ def check_packages():
 
 # test parameter files
 
+# the model's parameter path, run beside other work
+CASE_WORKERS = 2
+
 SCALED = {"stale": 1.018, "unreachable": 0.85}
 
+# The gap case opens the carry into bit 4 of the low mode around its target, so that band 15's
+# window lies GAP_MARGIN over the target and band 16's the same under it.
+GAP_CARRY = 15
+GAP_MARGIN = 0.003
 
-def write_cases(source):
-    """Writes the bench's parameter files from the model's slow-corner parameter file."""
+
+def revision():
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.SubprocessError) as error:
+        raise LogicError(f"git describe did not run: {error}") from error
+    if done.returncode != 0 or not done.stdout.strip():
+        raise LogicError(f"git describe failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def model_parameters(target):
+    """The model's parameter file at the corner in CORNER, from the circuits on CASE_WORKERS
+    workers, copied to target. A whole fit in build/fit that is current is used as it is."""
+    from sim import fit, model
+    folder = workdir() / "parameters"
+    fitted = fit.path()
+    if fit.current(fitted):
+        result = json.loads(fitted.read_text())
+    else:
+        result = fit.fit(folder / "fit", count=CASE_WORKERS)
+        fit.save(result)
+    jobs = [(name, folder / name) for name in model.BLOCK_BENCHES]
+    runs = spice.parallel(model.bench_job, jobs, count=CASE_WORKERS)
+    benches = model.block_figures(dict(zip(model.BLOCK_BENCHES, runs)))
+    written = model.parameters(folder, result, model.pump_figures_at(folder / "pump"), benches)
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(written, target)
+    return target
+
+
+def scaled_curves(curves, factor):
+    """Every band's f(vtune) times factor(side, code)."""
+    return {side: {code: {"v": curve["v"], "f": curve["f"] * factor(side, code),
+                          "d": curve["d"] * factor(side, code)}
+                   for code, curve in bands.items()}
+            for side, bands in curves.items()}
+
+
+def flat_curves(curves, vmid):
+    """Every band held at its frequency at vmid, whatever vtune."""
+    from sim import model
+    return {side: {code: {"v": curve["v"], "f": curve["f"] * 0 + model.curve_frequency(curve, vmid),
+                          "d": curve["d"] * 0}
+                   for code, curve in bands.items()}
+            for side, bands in curves.items()}
+
+
+def gap_factors(values, curves):
+    """Factors of the bands up to GAP_CARRY and of those above it in the low mode."""
+    from sim import model
+    target = values["reference_hz"] * values["ratio_lo"]
+    fast = model.curve_frequency(curves["lo"][GAP_CARRY], values["vtmon_lo_v"])
+    slow = model.curve_frequency(curves["lo"][GAP_CARRY + 1], values["vtmon_hi_v"])
+    if not fast > 0 or not slow > 0:
+        raise LogicError(f"bands {GAP_CARRY} and {GAP_CARRY + 1} have no frequency at the thresholds")
+    return target * (1 + GAP_MARGIN) / fast, target * (1 - GAP_MARGIN) / slow
+
+
+def case_files(values, curves):
+    """The bench's parameter files from the model's, each with what was done to its curves."""
+    below, above = gap_factors(values, curves)
+    return {
+        "params": ("the model's parameter file of the slow corner (sim.model.parameters: "
+                   "oscillator fit, filter, pump, vtmon and detector benches)", curves),
+        "stale": (f"logic_slow.params with every band's f(vtune) times {SCALED['stale']}",
+                  scaled_curves(curves, lambda side, code: SCALED["stale"])),
+        "unreachable": (f"logic_slow.params with every band's f(vtune) times {SCALED['unreachable']}",
+                        scaled_curves(curves, lambda side, code: SCALED["unreachable"])),
+        "gap": (f"logic_slow.params with the low mode's bands 0 to {GAP_CARRY} times {below:.6f} "
+                f"and the rest times {above:.6f}, so that band {GAP_CARRY} at the low threshold "
+                f"runs {GAP_MARGIN:.1%} over the target and band {GAP_CARRY + 1} at the high one "
+                f"{GAP_MARGIN:.1%} under it",
+                scaled_curves(curves, lambda side, code: 1.0 if side == "hi"
+                              else below if code <= GAP_CARRY else above)),
+        "flat": ("logic_slow.params with every band's f(vtune) held at its value at vmid, so the "
+                 "gain calibration counts no difference",
+                 flat_curves(curves, values["vmid_v"])),
+    }
+
+
+def write_cases(source, made_from=None):
+    """Writes the bench's parameter files from a model parameter file."""
     from sim import model
     values, curves = model.read_parameters(source)
-    values = {key: value for key, value in values.items() if not key.startswith("osc_")}
-    model.write_parameters(PARAMS["params"], values, curves, comment=(
-        "made by `python3 -m sim.logic --cases FILE` from the model's parameter file of the slow "
-        "corner (sim.model.parameters: oscillator fit, filter, pump, vtmon and detector benches)"))
-    for name, factor in SCALED.items():
-        scaled = {side: {code: {"v": curve["v"], "f": curve["f"] * factor, "d": curve["d"] * factor}
-                         for code, curve in bands.items()}
-                  for side, bands in curves.items()}
-        model.write_parameters(PARAMS[name], values, scaled, comment=(
-            f"made by `python3 -m sim.logic --cases FILE`: every band's f(vtune) of "
-            f"logic_slow.params times {factor}"))
+    made_from = made_from or revision()
+    for name, (what, changed) in case_files(values, curves).items():
+        lines = [f"# Generated by `make logic-cases` (python3 -m sim.logic --cases) from {what}.",
+                 f"# revision {made_from}"]
+        lines += model.parameter_lines(values, changed)
+        PARAMS[name].write_text("\n".join(lines) + "\n")
 
 
 # running
@@ -269,6 +357,8 @@ def lock_run(params_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sim.logic", description=__doc__)
     parser.add_argument("--package", action="store_true", help="write rtl/pll_cal_pkg.sv")
+    parser.add_argument("--parameters", metavar="FILE",
+                        help="write the model's parameter file at the corner in CORNER from the circuits")
     parser.add_argument("--cases", metavar="PARAMS", help="write the bench's parameter files from a model file")
     parser.add_argument("--case", help="run one case of the bench")
     parser.add_argument("--strict", action="store_true", help="exit 1 where a case misses")
@@ -277,6 +367,9 @@ def main(argv=None):
         if options.package:
             PACKAGE.write_text(package_text())
             print(f"written {PACKAGE}")
+            return 0
+        if options.parameters:
+            print(f"written {model_parameters(options.parameters)}")
             return 0
         if options.cases:
             write_cases(Path(options.cases))
@@ -291,7 +384,7 @@ def main(argv=None):
         folder = workdir()
         unknown = run_reset(folder)
         result = run_bench(folder, PARAMS, options.case)
-    except (LogicError, OSError, subprocess.SubprocessError) as error:
+    except (RuntimeError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print(f"failures = {result['failures']}")
