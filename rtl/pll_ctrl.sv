@@ -2,6 +2,8 @@
 // the mode's stored codes or searches for the band by counting feedback edges and calibrates
 // the pump against the oscillator's gain. It then releases the filter and declares lock by
 // phase, steps the band while locked when the host allows it, and searches again after a slip.
+// A step back to the band just left waits until the loop has been locked with vtune inside the
+// window since that step, so a target in a gap between two bands cannot make them take turns.
 
 module pll_ctrl (
   input  logic       clk_i,
@@ -45,6 +47,7 @@ module pll_ctrl (
   localparam logic [13:0] FineCycles    = 14'd1024;
   localparam logic [13:0] GainCycles    = 14'd8192;
   localparam logic [7:0]  LockCycles    = 8'd128;
+  localparam logic [10:0] ReturnCycles  = 11'd1024;
   localparam logic [1:0]  MaxAttempts   = 2'd3;
 
   // feedback edges expected in a window at the target
@@ -80,8 +83,13 @@ module pll_ctrl (
   logic        search_request_d, search_request_q;
   logic        enter, counting, measured, slip;
 
+  // band-step memory
+  logic        stepped_d, stepped_q, raised_d, raised_q;
+  logic [10:0] inside_d, inside_q;
+  logic        withheld;
+
   // events from the sequencer to the registers
-  logic        band_write, pump_write, cal_start, cal_done, cal_failed, lock_lost;
+  logic        band_write, pump_write, cal_start, cal_done, cal_failed, lock_lost, reported;
   logic [4:0]  band_value;
   logic [5:0]  pump_value;
 
@@ -92,6 +100,7 @@ module pll_ctrl (
   logic [5:0] pump_lo_d, pump_lo_q, pump_hi_d, pump_hi_q;
   logic [3:0] tail_lo_d, tail_lo_q, tail_hi_d, tail_hi_q;
   logic       lost_flag_d, lost_flag_q, done_flag_d, done_flag_q, fail_flag_d, fail_flag_q;
+  logic       pending_d, pending_q;
   logic       start_request, step_request, calibrating;
   logic [7:0] rdata_d, rdata_q;
 
@@ -184,6 +193,11 @@ module pll_ctrl (
   assign band_stored = mode_q ? band_hi_q : band_lo_q;
   assign pump_stored = mode_q ? pump_hi_q : pump_lo_q;
 
+  // a step that would undo the last one, before its wait has ended
+  assign withheld = state_q == Locked && stepped_q &&
+                    ((raised_q && vtune_high && band_stored != 5'd0) ||
+                     (!raised_q && vtune_low && band_stored != 5'd31));
+
   // sequencer
   always_comb begin
     state_d          = state_q;
@@ -198,6 +212,9 @@ module pll_ctrl (
     attempts_d       = attempts_q;
     mode_d           = mode_q;
     search_request_d = search_request_q | start_request;
+    stepped_d        = stepped_q;
+    raised_d         = raised_q;
+    inside_d         = inside_q;
     enter            = 1'b0;
     band_write       = 1'b0;
     band_value       = band_stored;
@@ -230,10 +247,11 @@ module pll_ctrl (
           enter   = 1'b1;
         end
 
+      // A request written in this very cycle is kept and brings the sequencer back here.
       Mode: begin
         mode_d           = ctrl_mode_q;
         attempts_d       = '0;
-        search_request_d = 1'b0;
+        search_request_d = start_request;
         enter            = 1'b1;
         if (stored_q && !search_request_q) begin
           state_d = Settle;
@@ -367,15 +385,21 @@ module pll_ctrl (
           end else begin
             state_d = Acquire;
           end
-        end else if (step_request && vtune_high && band_stored != 5'd0) begin
+        end else if (step_request && vtune_high && band_stored != 5'd0 && !withheld) begin
           state_d    = Step;
           band_write = 1'b1;
           band_value = band_stored - 5'd1;
+          stepped_d  = 1'b1;
+          raised_d   = 1'b0;
+          inside_d   = '0;
           enter      = 1'b1;
-        end else if (step_request && vtune_low && band_stored != 5'd31) begin
+        end else if (step_request && vtune_low && band_stored != 5'd31 && !withheld) begin
           state_d    = Step;
           band_write = 1'b1;
           band_value = band_stored + 5'd1;
+          stepped_d  = 1'b1;
+          raised_d   = 1'b1;
+          inside_d   = '0;
           enter      = 1'b1;
         end
 
@@ -403,6 +427,15 @@ module pll_ctrl (
       count_d = '0;
       clean_d = '0;
     end
+
+    // Step holds vint at vmid, inside the window, so only locked cycles count towards the wait.
+    if (stepped_q && state_q == Locked && !vtune_low && !vtune_high) begin
+      inside_d = inside_q + 11'd1;
+      if (inside_d == ReturnCycles) stepped_d = 1'b0;
+    end
+    if (state_q == Mode || cal_start) stepped_d = 1'b0;
+
+    reported = enter && (state_d == Locked || state_d == Failed);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni)
@@ -422,6 +455,9 @@ module pll_ctrl (
       anchor_q         <= '0;
       mode_q           <= pll_modes_pkg::ModeLo;
       search_request_q <= 1'b0;
+      stepped_q        <= 1'b0;
+      raised_q         <= 1'b0;
+      inside_q         <= '0;
     end else begin
       state_q          <= state_d;
       timer_q          <= timer_d;
@@ -438,6 +474,9 @@ module pll_ctrl (
       anchor_q         <= anchor_d;
       mode_q           <= mode_d;
       search_request_q <= search_request_d;
+      stepped_q        <= stepped_d;
+      raised_q         <= raised_d;
+      inside_q         <= inside_d;
     end
 
   // register port
@@ -461,6 +500,7 @@ module pll_ctrl (
     lost_flag_d = lost_flag_q | lock_lost;
     done_flag_d = done_flag_q;
     fail_flag_d = fail_flag_q;
+    pending_d   = pending_q;
 
     // The search and the calibration own the codes of the mode they run in, so the host's
     // writes to those two registers are dropped until they end.
@@ -496,8 +536,17 @@ module pll_ctrl (
       done_flag_d = 1'b0;
       fail_flag_d = 1'b0;
     end
-    if (cal_done)   done_flag_d = 1'b1;
-    if (cal_failed) fail_flag_d = 1'b1;
+    if (state_q == Mode) fail_flag_d = 1'b0;
+    if (cal_done) done_flag_d = 1'b1;
+    if (cal_failed) begin
+      done_flag_d = 1'b0;
+      fail_flag_d = 1'b1;
+    end
+
+    // From the cycle after a write that starts a calibration or changes the mode, STATUS reads
+    // neither locked, done nor failed until the new sequence reports.
+    if (reported) pending_d = 1'b0;
+    if (we_i && addr_i == AddrCtrl && (wdata_i[2] || wdata_i[1] != mode_q)) pending_d = 1'b1;
 
     unique case (addr_i)
       AddrCtrl:   rdata_d = {3'd0, research_q, stored_q, 1'b0, ctrl_mode_q, enable_q};
@@ -507,8 +556,9 @@ module pll_ctrl (
       AddrPumpHi: rdata_d = {2'd0, pump_hi_q};
       AddrBiasLo: rdata_d = {4'd0, tail_lo_q};
       AddrBiasHi: rdata_d = {4'd0, tail_hi_q};
-      AddrStatus: rdata_d = {2'd0, fail_flag_q, done_flag_q, vtune_high, vtune_low, lost_flag_q,
-                             locked_q && !lost};
+      AddrStatus: rdata_d = {1'b0, withheld && !pending_q, fail_flag_q && !pending_q,
+                             done_flag_q && !pending_q, vtune_high, vtune_low, lost_flag_q,
+                             state_q == Locked && !lost && !pending_q};
       default:    rdata_d = '0;
     endcase
   end
@@ -528,6 +578,7 @@ module pll_ctrl (
       lost_flag_q <= 1'b0;
       done_flag_q <= 1'b0;
       fail_flag_q <= 1'b0;
+      pending_q   <= 1'b0;
       rdata_q     <= '0;
     end else begin
       enable_q    <= enable_d;
@@ -543,6 +594,7 @@ module pll_ctrl (
       lost_flag_q <= lost_flag_d;
       done_flag_q <= done_flag_d;
       fail_flag_q <= fail_flag_d;
+      pending_q   <= pending_d;
       rdata_q     <= rdata_d;
     end
 
@@ -553,7 +605,7 @@ module pll_ctrl (
     pfd_en_d   = (state_q == Acquire || state_q == Locked);
     force_up_d = (state_q == GainUp);
     force_dn_d = (state_q == GainDown);
-    locked_d   = (state_q == Locked);
+    locked_d   = (state_q == Locked) && !pending_d;
     tail_d     = mode_q ? tail_hi_q : tail_lo_q;
     pump_d     = (force_up_d || force_dn_d) ? pll_cal_pkg::CalUnits : pump_stored;
     unique case (state_q)

@@ -151,6 +151,9 @@ def flat_curves(curves, vmid):
 def gap_factors(values, curves):
     """Factors of the bands up to GAP_CARRY and of those above it in the low mode."""
     from sim import model
+    missing = [key for key in ("reference_hz", "ratio_lo", "vtmon_lo_v", "vtmon_hi_v") if key not in values]
+    if missing:
+        raise LogicError(f"the model's parameters hold no {', '.join(missing)}")
     target = values["reference_hz"] * values["ratio_lo"]
     fast = model.curve_frequency(curves["lo"][GAP_CARRY], values["vtmon_lo_v"])
     slow = model.curve_frequency(curves["lo"][GAP_CARRY + 1], values["vtmon_hi_v"])

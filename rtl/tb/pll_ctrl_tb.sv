@@ -17,6 +17,7 @@ module pll_ctrl_tb;
 
   localparam logic [7:0] Enable   = 8'h01;
   localparam logic [7:0] High     = 8'h02;
+  localparam logic [7:0] Start    = 8'h04;
   localparam logic [7:0] Stored   = 8'h08;
   localparam logic [7:0] Research = 8'h10;
   localparam logic [7:0] StepBand = 8'h20;
@@ -27,12 +28,15 @@ module pll_ctrl_tb;
   localparam int StatusHigh   = 3;
   localparam int StatusDone   = 4;
   localparam int StatusFailed = 5;
+  localparam int StatusWithheld = 6;
 
   // limits of the cases
   localparam real CalibrationUs = 700.0;
   localparam real LockRowUs     = 10.0;
   localparam real SettledError  = 20e-12;
   localparam real FalseLockError = 1e-9;
+  localparam real BounceUs      = 200.0;
+  localparam int  MaxGapSteps   = 2;
 
   logic       clk, rst_n, fb, fb_seen, wide, vt_lo, vt_hi, reference;
   logic [3:0] addr;
@@ -87,6 +91,25 @@ module pll_ctrl_tb;
     fb_seen <= #(delay) fb;
   end
 
+  // calibrations, band changes and phase kicks that the cases count
+  int force_up_edges = 0;
+  realtime force_dn_at = -1;
+  int band_changes = 0;
+  bit kicking = 0;
+  always @(posedge force_up) force_up_edges++;
+  always @(posedge force_dn) force_dn_at = $realtime;
+  always @(band) band_changes++;
+
+  // the sequencer's state at the edge that takes each CTRL write
+  string write_state = "";
+  always @(posedge clk) if (we && addr == AddrCtrl) write_state = u_ctrl.state_q.name();
+
+  // A feedback that slips every 0.4 us while the detector runs, so Acquire never sees a clean run.
+  initial forever begin
+    #(400e3);
+    if (kicking && pfd_en) u_loop.kick_phase(1.5 / u_loop.reference_hz);
+  end
+
   // false lock monitor
   int false_locks = 0;
   always @(posedge fb) begin
@@ -99,7 +122,7 @@ module pll_ctrl_tb;
   int failures = 0;
   int cases = 0;
   string only;
-  string stale_file, unreachable_file, baseline_file;
+  string stale_file, unreachable_file, gap_file, flat_file, baseline_file;
   real lock_time_us = -1.0;
   int cal_band_lo = -1, cal_pump_lo = -1, cal_band_hi = -1, cal_pump_hi = -1;
 
@@ -133,6 +156,27 @@ module pll_ctrl_tb;
     addr = address;
     @(negedge clk);
     data = rdata;
+  endtask
+
+  // A CTRL write with STATUS addressed in the next cycle, the earliest a host can read it.
+  task automatic write_then_status(input logic [7:0] data, output logic [7:0] status);
+    @(negedge clk);
+    addr  = AddrCtrl;
+    wdata = data;
+    we    = 1'b1;
+    @(negedge clk);
+    we    = 1'b0;
+    addr  = AddrStatus;
+    @(negedge clk);
+    status = rdata;
+  endtask
+
+  // Reads STATUS until it shows locked or failed, as a host does after a write.
+  task automatic poll_outcome(input real limit_us, inout logic [7:0] status);
+    realtime end_time;
+    end_time = $realtime + limit_us * 1e6;
+    while ($realtime < end_time && !status[StatusLocked] && !status[StatusFailed])
+      read_reg(AddrStatus, status);
   endtask
 
   function automatic logic [7:0] ctrl_word(input bit high, input bit stored, input bit research);
@@ -650,6 +694,162 @@ module pll_ctrl_tb;
       end
       verdict("lock_time", why == "", why);
     end
+
+    // STATUS in the cycle after a mode change and after a calibration request, each from lock
+    // with done set
+    if (selected("status_after_write")) begin
+      why = "";
+      reset_logic();
+      write_reg(AddrCtrl, ctrl_word(0, 0, 1));
+      wait_us(1.0);
+      wait_locked(CalibrationUs, ok);
+      read_reg(AddrStatus, status);
+      if (!ok || !status[StatusDone]) $sformat(why, "no lock and done after the low mode's calibration (STATUS %02h)", status);
+      else begin
+        store_codes(1);
+        write_then_status(ctrl_word(1, 1, 1), status);
+        if (status[StatusLocked] || status[StatusDone])
+          $sformat(why, "STATUS %02h in the cycle after a mode change", status);
+      end
+      if (why == "") begin
+        wait_us(1.0);
+        wait_locked(40.0, ok);
+        read_reg(AddrStatus, status);
+        if (!ok || !status[StatusLocked] || !status[StatusDone])
+          $sformat(why, "no lock with done in the high mode (STATUS %02h)", status);
+        else begin
+          write_then_status(ctrl_word(1, 1, 1) | Start, status);
+          if (status[StatusLocked] || status[StatusDone])
+            $sformat(why, "STATUS %02h in the cycle after a calibration request", status);
+        end
+      end
+      verdict("status_after_write", why == "", why);
+    end
+
+    // CTRL 0x1B then 0x1F two cycles apart, so that the request lands in the Mode state
+    if (selected("start_in_mode_state")) begin
+      why = "";
+      reset_logic();
+      write_reg(AddrCtrl, ctrl_word(0, 0, 1));
+      wait_us(1.0);
+      wait_locked(CalibrationUs, ok);
+      if (!ok) why = "no lock after the low mode's calibration";
+      else begin
+        first_us = $realtime / 1e6;
+        write_reg(AddrCtrl, ctrl_word(1, 1, 1));
+        write_reg(AddrCtrl, ctrl_word(1, 1, 1) | Start);
+        flag = (write_state == "Mode");
+        status = '0;
+        steps = 0;
+        while ($realtime / 1e6 < first_us + CalibrationUs && !status[StatusLocked] && !status[StatusFailed]) begin
+          read_reg(AddrStatus, status);
+          if (status[StatusDone] && force_dn_at / 1e6 < first_us) steps++;
+        end
+        if (!flag) why = "the second write did not land in the Mode state";
+        else if (force_dn_at / 1e6 < first_us) why = "no calibration after the request";
+        else if (steps > 0) $sformat(why, "done read set %0d times before the calibration", steps);
+        else if (!status[StatusLocked] || !status[StatusDone])
+          $sformat(why, "STATUS %02h after the calibration", status);
+        $display("note: start_in_mode_state ends %0.1f us after the writes, STATUS %02h",
+                 $realtime / 1e6 - first_us, status);
+      end
+      verdict("start_in_mode_state", why == "", why);
+    end
+
+    // a mode change on stored codes, with the host polling for locked or failed from the next cycle
+    if (selected("poll_after_mode_change")) begin
+      why = "";
+      start_locked(1, 1, ok);
+      store_codes(0);
+      if (!ok) why = "no lock in the high mode before the change";
+      else begin
+        first_us = $realtime / 1e6;
+        write_then_status(ctrl_word(0, 1, 1), status);
+        poll_outcome(40.0, status);
+        second_us = $realtime / 1e6 - first_us;
+        if (!status[StatusLocked]) $sformat(why, "STATUS %02h when the poll ended", status);
+        else if (!locked || mode)
+          $sformat(why, "the poll ended on the old lock after %0.3f us", second_us);
+        else begin
+          wait_us(3.0);
+          hold_check(1.0, worst, stayed);
+          if (!stayed || worst > SettledError)
+            $sformat(why, "phase error %0.1f ps after the reported lock", worst * 1e12);
+        end
+        $display("note: poll_after_mode_change read locked %0.2f us after the write", second_us);
+      end
+      verdict("poll_after_mode_change", why == "", why);
+    end
+
+    // a target in the gap between two bands at a carry, with a host that authorises a step on
+    // every vtune flag
+    if (selected("gap_at_carry")) begin
+      why = "";
+      if (gap_file == "") $fatal(1, "gap_at_carry needs a +gap= file");
+      u_loop.reload(gap_file);
+      reset_logic();
+      start_locked(0, 1, ok);
+      code = band;
+      if (!ok) $sformat(why, "no lock on band %0d of the gap file", code);
+      else begin
+        start_false = band_changes;
+        flag = 0;
+        first_us = $realtime / 1e6;
+        while ($realtime / 1e6 < first_us + BounceUs) begin
+          read_reg(AddrStatus, status);
+          if (status[StatusWithheld]) flag = 1;
+          if (status[StatusLow] || status[StatusHigh]) write_reg(AddrCtrl, ctrl_word(0, 1, 1) | StepBand);
+          wait_us(0.5);
+        end
+        steps = band_changes - start_false;
+        if (steps > MaxGapSteps) $sformat(why, "the band changed %0d times in %0.0f us", steps, BounceUs);
+        else if (!flag) why = "STATUS never showed a withheld step";
+        else if (!locked) why = "not locked at the end";
+        $display("note: gap_at_carry went from low band %0d to %0d in %0d steps, vtune %0.3f V",
+                 code, band, steps, u_loop.vtune_v);
+      end
+      u_loop.reload(baseline_file);
+      verdict("gap_at_carry", why == "", why);
+    end
+
+    // an oscillator whose frequency does not rise with vtune fails the gain calibration
+    if (selected("gain_failure")) begin
+      why = "";
+      if (flat_file == "") $fatal(1, "gain_failure needs a +flat= file");
+      u_loop.reload(flat_file);
+      reset_logic();
+      first_us = $realtime / 1e6;
+      write_reg(AddrCtrl, ctrl_word(0, 0, 1));
+      wait_outcome(CalibrationUs, is_locked, is_failed);
+      read_reg(AddrStatus, status);
+      if (is_locked) why = "locked on an oscillator without gain";
+      else if (!is_failed) why = "no failed flag";
+      else if (force_dn_at / 1e6 < first_us) why = "the calibration failed before it forced the pump down";
+      else if (status[StatusDone]) $sformat(why, "done and failed both set (STATUS %02h)", status);
+      else if (!hold || pfd_en) why = "the filter is not held after the failed calibration";
+      u_loop.reload(baseline_file);
+      verdict("gain_failure", why == "", why);
+    end
+
+    // a feedback that slips through every Acquire: three timeouts, each after a new calibration
+    if (selected("third_timeout")) begin
+      why = "";
+      reset_logic();
+      steps = force_up_edges;
+      kicking = 1;
+      write_reg(AddrCtrl, ctrl_word(0, 0, 1));
+      wait_outcome(2 * CalibrationUs, is_locked, is_failed);
+      kicking = 0;
+      read_reg(AddrStatus, status);
+      steps = force_up_edges - steps;
+      if (is_locked) why = "locked while the feedback slipped";
+      else if (!is_failed) why = "no failed flag";
+      else if (steps != 3) $sformat(why, "%0d calibrations before the failure, not 3", steps);
+      else if (status[StatusDone] || !status[StatusFailed])
+        $sformat(why, "STATUS %02h after the third timeout", status);
+      else if (!hold || pfd_en) why = "the filter is not held after the third timeout";
+      verdict("third_timeout", why == "", why);
+    end
   endtask
 
   initial begin
@@ -662,6 +862,8 @@ module pll_ctrl_tb;
     if (!$value$plusargs("params=%s", baseline_file)) $fatal(1, "no +params= file");
     if (!$value$plusargs("stale=%s", stale_file)) stale_file = "";
     if (!$value$plusargs("unreachable=%s", unreachable_file)) unreachable_file = "";
+    if (!$value$plusargs("gap=%s", gap_file)) gap_file = "";
+    if (!$value$plusargs("flat=%s", flat_file)) flat_file = "";
     #(200e3);
     rst_n = 1'b1;
     run_cases();

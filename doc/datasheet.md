@@ -79,12 +79,18 @@ the mode table (`sim/modes.py`), which writes `rtl/pll_modes_pkg.sv`.
 | 4 | PUMP_HI | 5:0 pump code, high mode | 28 |
 | 5 | BIAS_LO | 3:0 tail code, low mode | 3 |
 | 6 | BIAS_HI | 3:0 tail code, high mode | 15 |
-| 7 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 vtune low, 3 vtune high, 4 calibration done, 5 calibration failed | 0x00 |
+| 7 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 vtune low, 3 vtune high, 4 calibration done, 5 calibration failed, 6 band step withheld | 0x00 |
 
 A write to CTRL sets every field at once, so the host always writes the whole word. The search and the
 calibration own the band and pump registers of the mode they run in, and host writes to those two
 registers are dropped until they end. The calibration writes its results into the same registers, where
 the host can read them or overwrite them later.
+
+A CTRL write that starts a calibration, or whose mode differs from the running one, begins a new
+sequence. From the next clock cycle STATUS reads locked, calibration done, calibration failed and band
+step withheld as 0, and `locked_o` is low, until that sequence reaches lock or fails. Calibration done
+stays as the last calibration left it through a mode change on stored codes, because no calibration
+runs then, and it is cleared whenever calibration failed is set.
 
 ## Start-up and operation
 
@@ -103,9 +109,9 @@ at 120 MHz.
 
 CTRL resets to 0x19 (enabled, low mode, stored codes, automatic re-search), so after reset the loop
 acquires the low mode on the mode table's codes without a write. An Acquire that times out starts a
-search, and the third timeout in a row ends in failure. A calibration fails when the search ends at
-code 0 or 31 still more than one band step off, when the count does not rise with vtune, or when the
-pump code it needs is under 20 or over 63.
+search, and the third timeout in a row ends in failure, with calibration done cleared. A calibration
+fails when the search ends at code 0 or 31 still more than one band step off, when the count does not
+rise with vtune, or when the pump code it needs is under 20 or over 63.
 
 While locked, a slip sets loss of lock. With automatic re-search the logic then searches and calibrates
 again, and otherwise it returns to Acquire. When the reference stops, `locked_o` falls at once, because
@@ -113,6 +119,14 @@ the feedback domain counts its own edges since the logic clock last ticked. When
 between the vtmon thresholds, STATUS shows vtune low or high. A write of CTRL with bit 5 then steps the
 band by one code towards the window, which clears `locked` for the hold, the 0.5 us settle and a new
 acquisition, and writes the new code back to the mode's band register.
+
+A step back to the band just left waits until the loop has spent 1024 clock cycles (8.5 us) locked with
+vtune inside the window since that step. Only locked cycles count, because the settle holds vtune at
+`vmid`, inside the window. Until then STATUS shows band step withheld, and bit 5 steps nothing. The rule
+matters where the target falls in a gap between two adjacent bands whose ranges between the thresholds
+do not meet. The loop then stays locked on one of them with vtune outside the window, instead of
+stepping back and forth and dropping `locked` at every step. A new search, or a mode change, clears the
+memory of the last step.
 
 ## Integration
 
@@ -131,12 +145,14 @@ side). In the whole-loop decks the analog outputs that feed the logic (`ref`, `f
 `vt_hi`) were loaded by one `sg13g2_inv_1` each, and the flow times the logic's outputs into 10 fF.
 
 **After reset.** The host releases `rst_ni` synchronously to `clk_i`, which must run from the reference
-before that. To calibrate both modes once, it writes CTRL = 0x1D (low mode, start calibration), waits for
-STATUS to show calibration done and locked, then writes CTRL = 0x1F (high mode, start calibration) and
-waits again. A calibration takes about 164 us of counting. From then on a mode change is a write of
-CTRL = 0x19 or 0x1B, which skips the calibration and locks on the stored codes within the lock-time row.
-The host watches STATUS for calibration failed and for loss of lock, and authorises band steps when
-vtune low or high is shown.
+before that. To calibrate both modes once, it writes CTRL = 0x1D (low mode, start calibration), polls
+STATUS until it shows locked or calibration failed, and expects calibration done with locked. It then
+writes CTRL = 0x1F (high mode, start calibration) and polls in the same way. A calibration takes about
+164 us of counting. From then on a mode change is a write of CTRL = 0x19 or 0x1B, which skips the
+calibration and locks on the stored codes within the lock-time row. After it the host polls for locked
+or calibration failed, never for calibration done, which no calibration sets then. The host watches
+STATUS for calibration failed and for loss of lock, and authorises a band step when vtune low or high is
+shown and band step withheld is not.
 
 ## Results
 
