@@ -1,4 +1,4 @@
-* beta-multiplier bias with start-up, and the vdd/R pump reference
+* beta-multiplier bias with start-up, and the vdd/R reference for the pump and the output buffer
 .subckt bias en mode ib_core ib_diva ib_divb ib_c2c ib_buf iref vdd vss
 
 * enable inverter
@@ -30,24 +30,20 @@ XMNC ib_core gn vss vss sg13_lv_nmos w=2u l=1u m=5 $ 5x XMN1, 50 uA sink
 XMI3 modeb mode vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMI4 modeb mode vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* divider, converter and buffer references, 50 uA each in the high mode, 5 uA units
-* The low mode drops the switched legs. Divider A then keeps 20 uA, divider B and the buffer 25 uA
-* and the converter 30 uA, about the least that keeps divider B dividing at the slow corner and the
-* output swing 10 % above its row.
+* divider and converter references, 50 uA each in the high mode, 5 uA units
+* The low mode drops the switched legs. Divider A then keeps 20 uA, divider B 25 uA and the
+* converter 30 uA, about the least that keeps divider B dividing at the slow corner.
 XMPA ib_diva gp vdd vdd sg13_lv_pmos w=2u l=1u m=4 $ half-width units of XMP2
 XMPB ib_divb gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
 XMPC ib_c2c gp vdd vdd sg13_lv_pmos w=2u l=1u m=6
-XMPD ib_buf gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
 
 * high-mode legs, switched in the drain so the mirror keeps its source and gate
 XMPA2 leg_a gp vdd vdd sg13_lv_pmos w=2u l=1u m=6
 XMPB2 leg_b gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
 XMPC2 leg_c gp vdd vdd sg13_lv_pmos w=2u l=1u m=4
-XMPD2 leg_d gp vdd vdd sg13_lv_pmos w=2u l=1u m=5
 XMSA ib_diva modeb leg_a vdd sg13_lv_pmos w=2u l=0.13u
 XMSB ib_divb modeb leg_b vdd sg13_lv_pmos w=2u l=0.13u
 XMSC ib_c2c modeb leg_c vdd sg13_lv_pmos w=2u l=0.13u
-XMSD ib_buf modeb leg_d vdd sg13_lv_pmos w=2u l=0.13u
 
 * vdd/2 tap
 XRL1 vdd vq vss rppd w=0.5u l=190u b=0 $ about 100 kohm, 6 uA ladder
@@ -78,4 +74,11 @@ XRR10 rr9 vss vss rppd w=1u l=7.86u b=0
 * pump reference out, sources about 29 uA
 XMPO iref pr vdd vdd sg13_lv_pmos w=8u l=1u $ copy of XMX, about 29 uA
 XMPEN pr en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* output buffer reference, about 25 uA in the low mode and 50 uA in the high mode
+* The buffer's swing is its current times rppd loads, so its current is copied from the vdd/2
+* reference rather than the beta multiplier, which falls as R rises.
+XMPD ib_buf pr vdd vdd sg13_lv_pmos w=7u l=1u $ 7/8 of XMX, about 25 uA
+XMPD2 leg_d pr vdd vdd sg13_lv_pmos w=7u l=1u $ high-mode leg, another 25 uA
+XMSD ib_buf modeb leg_d vdd sg13_lv_pmos w=2u l=0.13u
 .ends bias

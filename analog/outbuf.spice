@@ -10,14 +10,14 @@ XCREF ibias vss cap_cmim w=20u l=20u
 * pre-amplifier, keeps the divider's load small
 XM1 an in_p tail1 vss sg13_lv_nmos w=12u l=0.13u ng=4
 XM2 ap in_n tail1 vss sg13_lv_nmos w=12u l=0.13u ng=4
-XR1 vdd ap vss rppd w=2u l=3u b=0 $ about 420 ohm
-XR2 vdd an vss rppd w=2u l=3u b=0
+XR1 vdd ap vss rppd w=2u l=4u b=0 $ about 550 ohm, steers XM3 and XM4 fully at slow
+XR2 vdd an vss rppd w=2u l=4u b=0
 
 * output stage
 XM3 on ap tail2 vss sg13_lv_nmos w=30u l=0.13u ng=12
 XM4 op an tail2 vss sg13_lv_nmos w=30u l=0.13u ng=12
-XR3 vdd op vss rppd w=4u l=2.3u b=0 $ about 165 ohm
-XR4 vdd on vss rppd w=4u l=2.3u b=0
+XR3 vdd op vss rppd w=4u l=2.8u b=0 $ about 200 ohm
+XR4 vdd on vss rppd w=4u l=2.8u b=0
 
 * wiring
 * The kit's Rparasitic written out (same value, res_rpara and tc1), because signoff 1.6c does not

@@ -409,8 +409,10 @@ stand in ``signoff/pending`` with the part that mends them.
      - At slow and cold the output buffer gives 274 mVppd against 400, because the beta multiplier's
        reference falls there while the buffer's loads rise with R.
      - serious
-     - Open. The buffer's current from a reference of the pump's kind.
-     - ``signoff/pending`` (``crossing_output_swing``).
+     - The buffer's current is copied from the vdd/2 reference across rppd, and its loads were raised so
+       that the slow corner keeps its margin. The divider chain gives 482 mVppd there. The crossings
+       document has not been made again.
+     - ``doc/notes/outbuf-slow-cold-swing.md``; ``signoff/pending`` (``crossing_output_swing``).
    * - 37
      - At fast and hot the detector and pump give 32.7 ps of static phase error at code 20 and vtune
        0.32 V without mismatch, and the bench never counts the filter's own leakage.

@@ -21,7 +21,7 @@ interference" (Delft, 2024) is a good introduction to dual-mode tanks.
                 |        div58 <- cml2cmos <- div2_cml (B) <- div2_cml_a (A) -> outbuf -> half-rate clock
                 v        (/5 or /8)                /2              /2
  clk 120 MHz -> pll_ctrl: sequencer, mode and codes, band search, gain calibration, lock, registers
- bias: beta multiplier for the core, dividers and buffer; a vdd/R reference for the pump
+ bias: beta multiplier for the core and dividers; a vdd/R reference for the pump and buffer
 ```
 
 The varactor is split into four sections whose gates rest 0.3 V apart, so the oscillator gain stays within
