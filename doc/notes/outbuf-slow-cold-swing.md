@@ -40,4 +40,4 @@ The buffer's supply current at tt falls from 2.17 to 2.08 mA in the low mode and
 
 The bias block's reference amplifier now also drives the buffer legs' gates. Its phase margin goes from 64.6 to 66.1 degrees at tt, 70.7 to 71.8 at slow and 58.3 to 60.1 at fast, and its gain margin stays 33 dB or more (`stability` bench through `signoff sim`, schematic, before at tt on 64e49ea and at slow and fast by `sim.stability --only bias_reference` on 64e49ea). The pump reference reads 28.98 uA at tt in both modes as before, and the buffer's reference reaches 90 % in 0.91 us against 0.86 us (`bias_start.sp` at tt with the buffer's start added, run outside signoff).
 
-The larger loads raise the buffer's own noise at the output. In `noise_outbuf.sp` at tt (input common mode 0.88 V, run outside signoff on both designs) the output noise from 10 kHz to 100 MHz goes from 77 to 102 uV rms in the low mode and from 128 to 174 uV rms in the high mode. The larger swing steepens the edges by about the same share in the low mode and by 11 % in the high mode, so the buffer's timing noise should grow by about 1.5 times in power at most. The noise bench, where the buffer gave 0.025 ps of the high mode's jitter, has not been run on this design.
+The larger loads raise the buffer's own noise at the output. In `noise_outbuf.sp` at tt (input common mode 0.88 V, run outside signoff on both designs) the output noise from 10 kHz to 100 MHz goes from 77 to 102 uV rms in the low mode and from 128 to 174 uV rms in the high mode. The larger swing steepens the edges by about 23 % in the low mode and 11 % in the high mode, so the buffer's timing noise should grow by about 1.2 and 1.5 times in power. The noise bench, where the buffer gave 0.025 ps of the high mode's jitter, has not been run on this design.
