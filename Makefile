@@ -53,7 +53,7 @@ model: $(ENV)
 logic: $(ENV)
 	$(PYTHON) -m sim.logic
 
-# pll_ctrl through the stock OpenROAD flow, into build/flow
+# pll_logic through the stock OpenROAD flow, into build/flow
 flow:
 	./flow/run.sh
 

@@ -56,7 +56,7 @@ XMc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=0.13u
 XMbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=0.13u
 
 * control logic in Icarus through d_cosim, observed only
-* The codes stay static. The logic's clock is the reference divided by 2 inside the wrapper.
+* The codes stay static. The logic's clock is the reference divided by 2 inside pll_logic.
 Asense [ref fb wide vt_lo vt_hi] [ref_d fb_d wide_d vt_lo_d vt_hi_d] sense
 Alogic [ref_d fb_d wide_d vt_lo_d vt_hi_d] [locked_d band4_d band3_d band2_d band1_d band0_d] logic
 Aobserve [locked_d band4_d band3_d band2_d band1_d band0_d] [locked band4 band3 band2 band1 band0] observe

@@ -361,8 +361,11 @@ stand in ``signoff/pending`` with the part that mends them.
    * - 30
      - The logic's 120 MHz clock, the reference divided by 2, exists only in the settling run's wrapper.
      - serious
-     - Open. The divider built as part of the IP, timed in the flow and used by the settling run.
-     - ``signoff/pending`` (``logic_clock``).
+     - Fixed. ``pll_logic`` divides ``ref_i`` by 2 in a flip-flop held low by reset, so the logic
+       clock rises one clock-to-q after every second reference edge. The flow times it as a generated
+       clock, and the settling run uses it.
+     - ``logic``: the reset test on ``pll_logic``, which also counts the logic clock; ``flow``: the
+       slack at slow and fast; ``loop``: the settling runs.
    * - 31
      - Every bit of the bank's schematic carries one rest resistor and one pull-down whatever its weight,
        so the carry into bit 4 is 2.07 times the mean step, and the tank model takes the bank as exactly

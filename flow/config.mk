@@ -1,19 +1,20 @@
-# pll_ctrl on the stock flow, platform ihp-sg13g2
+# pll_logic on the stock flow, platform ihp-sg13g2
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 RTL_DIR := $(abspath $(FLOW_DIR)/../rtl)
 
-export DESIGN_NAME = pll_ctrl
+export DESIGN_NAME = pll_logic
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(RTL_DIR)/pll_modes_pkg.sv $(RTL_DIR)/pll_cal_pkg.sv \
-                       $(RTL_DIR)/pll_fb_counter.sv $(RTL_DIR)/pll_ctrl.sv
+                       $(RTL_DIR)/pll_fb_counter.sv $(RTL_DIR)/pll_ctrl.sv \
+                       $(RTL_DIR)/pll_logic.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE = $(FLOW_DIR)/pll_ctrl.sdc
+export SDC_FILE = $(FLOW_DIR)/pll_logic.sdc
 # The platform takes synthesis's period from the SDC with sed, which cannot evaluate the SDC's expression.
 export ABC_CLOCK_PERIOD_IN_PS = 8333
 
 # The flow unsets SDC_FILE before clock tree synthesis, so the hook finds the SDC by this name.
-export PLL_CTRL_SDC = $(FLOW_DIR)/pll_ctrl.sdc
+export PLL_LOGIC_SDC = $(FLOW_DIR)/pll_logic.sdc
 
 # corners
 export CORNERS = slow fast

@@ -10,6 +10,10 @@ proc append_line {file text} {
   close $stream
 }
 
+# The timer carries no activity through the divider flop, so the logic clock's is set at its buffer.
+set_power_activity -pins [get_pins clock_buffer/X] -duty 0.5 \
+  -density [expr {2.0 / [get_property [get_clocks clk] period]}]
+
 foreach corner $::env(CORNERS) {
   append_line $report "corner $corner"
   append_line $report "setup"

@@ -1,6 +1,6 @@
 # Port delays count from the built tree, so the SDC is read again before timing repair.
 set ::clock_tree_built 1
-source $::env(PLL_CTRL_SDC)
+source $::env(PLL_LOGIC_SDC)
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

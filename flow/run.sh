@@ -1,5 +1,5 @@
 #!/bin/sh
-# pll_ctrl through the stock flow, into build/flow or $SIGNOFF_DIR/flow
+# pll_logic through the stock flow, into build/flow or $SIGNOFF_DIR/flow
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)

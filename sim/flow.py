@@ -1,4 +1,4 @@
-"""Flow bench: pll_ctrl through the stock OpenROAD flow, with figures read from its reports."""
+"""Flow bench: the loop's logic through the stock OpenROAD flow, with figures read from its reports."""
 
 import argparse
 import os
@@ -12,9 +12,11 @@ from sim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
+CONFIG = ROOT / "flow" / "config.mk"
 CORNERS = ("slow", "fast")
 
 NUMBER = spice.NUMBER
+DESIGN_NAME = re.compile(r"^export\s+DESIGN_NAME\s*:?=\s*(\w+)\s*$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 ROUTE_DONE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
@@ -30,8 +32,18 @@ def workdir():
     return Path(base) / "flow" if base else ROOT / "build" / "flow"
 
 
+def design_name(text):
+    """The top module that the flow's configuration names, which also names its report folders."""
+    names = [found.group(1) for found in map(DESIGN_NAME.match, text.splitlines()) if found]
+    if len(names) != 1:
+        raise FlowError(f"the flow's configuration sets DESIGN_NAME {len(names)} times, not once")
+    return names[0]
+
+
 def stage_files(work):
-    stage = ("ihp-sg13g2", "pll_ctrl", "base")
+    if not CONFIG.is_file():
+        raise FlowError(f"no flow configuration at {CONFIG}")
+    stage = ("ihp-sg13g2", design_name(CONFIG.read_text()), "base")
     reports = work.joinpath("reports", *stage)
     logs = work.joinpath("logs", *stage)
     return {

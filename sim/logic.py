@@ -16,7 +16,8 @@ RTL = ROOT / "rtl"
 PACKAGE = RTL / "pll_cal_pkg.sv"
 MODEL = ROOT / "model" / "pll_loop.sv"
 CASES = ROOT / "tests" / "cases"
-DESIGN = [RTL / "pll_modes_pkg.sv", PACKAGE, RTL / "pll_fb_counter.sv", RTL / "pll_ctrl.sv"]
+DESIGN = [RTL / "pll_modes_pkg.sv", PACKAGE, RTL / "pll_fb_counter.sv", RTL / "pll_ctrl.sv",
+          RTL / "pll_logic.sv"]
 BENCH = RTL / "tb" / "pll_ctrl_tb.sv"
 RESET_BENCH = RTL / "tb" / "pll_ctrl_reset_tb.sv"
 PARAMS = {

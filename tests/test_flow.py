@@ -147,3 +147,46 @@ def test_run_without_flow_home_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(flow.FlowError, match="FLOW_HOME"):
         flow.run_flow(tmp_path / "flow")
+
+
+def test_reports_follow_the_configured_top():
+    assert flow.design_name(flow.CONFIG.read_text()) == "pll_logic"
+    files = flow.stage_files(Path("work"))
+    assert files["corners"] == Path("work/reports/ihp-sg13g2/pll_logic/base/6_corners.rpt")
+    assert files["route_log"] == Path("work/logs/ihp-sg13g2/pll_logic/base/5_2_route.log")
+
+
+def test_design_name_is_read():
+    text = "export PLATFORM = ihp-sg13g2\nexport DESIGN_NAME = top_a\n"
+    assert flow.design_name(text) == "top_a"
+    assert flow.design_name("export DESIGN_NAME := top_b\n") == "top_b"
+
+
+@pytest.mark.parametrize("text", ["export PLATFORM = ihp-sg13g2\n", "# export DESIGN_NAME = top_a\n",
+                                  "export DESIGN_NAME = top_a\nexport DESIGN_NAME = top_b\n",
+                                  "export DESIGN_NAME =\n"])
+def test_missing_or_repeated_design_name_fails(text):
+    with pytest.raises(flow.FlowError, match="DESIGN_NAME"):
+        flow.design_name(text)
+
+
+def test_missing_configuration_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "CONFIG", tmp_path / "config.mk")
+    with pytest.raises(flow.FlowError, match="no flow configuration"):
+        flow.stage_files(tmp_path)
+
+
+def test_constraints_name_the_top_ports_and_divider():
+    root = flow.ROOT
+    design = flow.design_name(flow.CONFIG.read_text())
+    source = (root / "rtl" / f"{design}.sv").read_text()
+    constraints = (root / "flow" / f"{design}.sdc").read_text()
+    ports = set(re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[[^]]+\]\s+)?(\w+)", source, flags=re.M))
+    named = set()
+    for group in re.findall(r"get_ports \{?([^]}]+)\}?\]", constraints):
+        named.update(name.split("[")[0] for name in group.split())
+    assert "ref_i" in ports and "clk_i" not in ports
+    assert named and named <= ports
+    generated = re.search(r"create_generated_clock -name clk -source \[get_ports ref_i\] -divide_by 2 "
+                          r"\[get_pins (\w+)/X\]", constraints)
+    assert generated and re.search(rf"sg13g2_buf_\d+ {generated.group(1)} \(", source)

@@ -1,4 +1,4 @@
-// pll_ctrl inside the settling run, loaded by ngspice's d_cosim (testbench only)
+// pll_logic inside the settling run, loaded by ngspice's d_cosim (testbench only)
 //
 // The control logic starts in Acquire with the run's codes, so its lock detector watches the
 // transistor detector from the first compared edge. d_cosim maps the first listed node to the
@@ -17,7 +17,6 @@ module pll_ctrl_cosim #(
 );
 
   logic ref_edge, fb, wide, vt_lo, vt_hi;
-  logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic locked;
   logic [4:0] band;
@@ -25,11 +24,8 @@ module pll_ctrl_cosim #(
   assign {ref_edge, fb, wide, vt_lo, vt_hi} = sense;
   assign observe = {locked, band};
 
-  // logic clock, the reference divided by 2
-  always_ff @(posedge ref_edge) clk <= ~clk;
-
-  pll_ctrl dut (
-    .clk_i      (clk),
+  pll_logic dut (
+    .ref_i      (ref_edge),
     .rst_ni     (rst_n),
     .fb_i       (fb),
     .wide_i     (wide),
@@ -54,28 +50,33 @@ module pll_ctrl_cosim #(
   // Reset, then load Acquire and the run's codes into the flops while reset is still low, so
   // the first clock edge starts from them. The reset path leaves them alone until a
   // falling reset edge, and the whole sequence ends before the first reference edge at 1 ns.
+  // The buffered reference is high from the operating point, so the logic has always seen a
+  // rising edge at time zero. The divider is set high ahead of the loads, whose values its
+  // rising clock would otherwise reset, so the edge at 1 ns takes the clock low and the next
+  // one raises it, as in every earlier run.
   initial begin
     #10 rst_n = 1'b0;
-    #10;
-    dut.state_q     = dut.Acquire;
-    dut.timer_q     = dut.AcquireCycles - 14'd1;
-    dut.mode_q      = Mode;
-    dut.ctrl_mode_q = Mode;
-    dut.mode_out_q  = Mode;
+    #5 dut.clock_q = 1'b1;
+    #5;
+    dut.control.state_q     = dut.control.Acquire;
+    dut.control.timer_q     = dut.control.AcquireCycles - 14'd1;
+    dut.control.mode_q      = Mode;
+    dut.control.ctrl_mode_q = Mode;
+    dut.control.mode_out_q  = Mode;
     if (Mode) begin
-      dut.band_hi_q = Band;
-      dut.tail_hi_q = Tail;
-      dut.pump_hi_q = Pump;
+      dut.control.band_hi_q = Band;
+      dut.control.tail_hi_q = Tail;
+      dut.control.pump_hi_q = Pump;
     end else begin
-      dut.band_lo_q = Band;
-      dut.tail_lo_q = Tail;
-      dut.pump_lo_q = Pump;
+      dut.control.band_lo_q = Band;
+      dut.control.tail_lo_q = Tail;
+      dut.control.pump_lo_q = Pump;
     end
-    dut.band_q   = Band;
-    dut.tail_q   = Tail;
-    dut.pump_q   = Pump;
-    dut.hold_q   = 1'b0;
-    dut.pfd_en_q = 1'b1;
+    dut.control.band_q   = Band;
+    dut.control.tail_q   = Tail;
+    dut.control.pump_q   = Pump;
+    dut.control.hold_q   = 1'b0;
+    dut.control.pfd_en_q = 1'b1;
     #10 rst_n = 1'b1;
   end
 

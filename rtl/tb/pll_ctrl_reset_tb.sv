@@ -1,19 +1,20 @@
-// Reset test of pll_ctrl: counts output bits that are X or Z during and after reset.
+// Reset test of pll_logic: counts output bits, and the logic clock, that are X or Z during and
+// after reset.
 
 `timescale 1ps / 1fs
 
 module pll_ctrl_reset_tb;
 
-  logic       clk = 1'b0, fb = 1'b0, rst_n;
+  logic       reference = 1'b0, fb = 1'b0, rst_n;
   logic [7:0] rdata;
   logic       bias_en, mode, hold, pfd_en, force_up, force_dn, locked;
   logic [4:0] band;
   logic [3:0] tail;
   logic [5:0] pump;
-  logic [44:0] outputs, unknown;
+  logic [45:0] outputs, unknown;
 
-  pll_ctrl u_ctrl (
-    .clk_i      (clk),
+  pll_logic dut (
+    .ref_i      (reference),
     .rst_ni     (rst_n),
     .fb_i       (fb),
     .wide_i     (1'b0),
@@ -35,12 +36,14 @@ module pll_ctrl_reset_tb;
     .locked_o   (locked)
   );
 
-  // 120 MHz logic clock and a 240 MHz feedback clock off its edges
-  always #4167 clk = ~clk;
+  // 240 MHz reference, and a feedback clock of the same rate off its edges
+  always #2083 reference = ~reference;
   always #2083 fb = ~fb;
 
-  assign outputs = {rdata, bias_en, mode, band, tail, pump, hold, pfd_en, force_up, force_dn,
-                    locked};
+  // A divider left at X would stop pll_ctrl with every output still known, so the logic clock
+  // is counted too.
+  assign outputs = {dut.clock, rdata, bias_en, mode, band, tail, pump, hold, pfd_en, force_up,
+                    force_dn, locked};
 
   task automatic collect();
     for (int i = 0; i < $bits(outputs); i++)
@@ -57,10 +60,10 @@ module pll_ctrl_reset_tb;
     #50e3;
     collect();
     rst_n = 1'b1;
-    repeat (2) @(posedge clk);
+    repeat (4) @(posedge reference);
     #1;
     collect();
-    repeat (300) @(posedge clk);
+    repeat (600) @(posedge reference);
     #1;
     collect();
     count = 0;

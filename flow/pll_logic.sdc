@@ -1,10 +1,16 @@
-# pll_ctrl at 120 MHz, with the 240 MHz feedback clock
+# pll_logic on the reference divided by 2, with the 240 MHz feedback clock
 source /opt/signoff/sdc.tcl
 
 # clocks
+# The divided clock is defined at the buffer after the divider flop, because the tree builder
+# stops on a generated clock at the flop's own output. The buffer is kept through the flow.
 set reference_period [expr {1000.0 / 240.0}]
-create_clock -name clk -period [expr {2 * $reference_period}] [get_ports clk_i]
+create_clock -name reference -period $reference_period [get_ports ref_i]
+create_generated_clock -name clk -source [get_ports ref_i] -divide_by 2 [get_pins clock_buffer/X]
 create_clock -name fb -period $reference_period [get_ports fb_i]
+if {[info commands set_dont_touch] ne ""} {
+  set_dont_touch [get_cells clock_buffer]
+}
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }

@@ -55,7 +55,7 @@ workers, and the noise bench reads the converter's slew after the oscillator has
 output buffer's deck through the bias resistors' first singular Newton step
 (`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
-are of the routed layout of `pll_ctrl` with parasitics extracted by OpenRCX. A limit is the
+are of the routed layout of `pll_logic` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
 
 | Row | Limit | tt | slow | fast | Source | Bench |
@@ -284,7 +284,7 @@ draws it the same way from `build/runs/tt/noise/budget_hi.json`).
 | `make tank` | Prints the tank design table from the four-node model. |
 | `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
 | `make bank` | Draws the bank into `build/bank/bank.gds` (`layout/bank.py`, run with `$PYTHON_EXE`, which holds KLayout and the kit's PCells), runs `signoff run signoff/bank.toml` (DRC with the kit's deck, LVS, extraction, `bank_ac` at every corner on the extracted netlist) and prints the area and the extracted wiring capacitance. |
-| `make flow` | Takes `pll_ctrl` through the stock OpenROAD flow into `build/flow/`. `python3 -m sim.flow` runs the same script and prints the figures read from the flow's reports, and `--reports DIR` reads those of an earlier run. |
+| `make flow` | Takes `pll_logic` through the stock OpenROAD flow into `build/flow/`. `python3 -m sim.flow` runs the same script and prints the figures read from the flow's reports, and `--reports DIR` reads those of an earlier run. |
 | `make budget` | Runs the noise budget at the typical corner (`python3 -m sim.noise`), prints the integrated jitter of both modes and each source's share, and draws `doc/plots/phase_noise_hi.png` from the same run. It fits the target bands and takes the codes that `pll_ctrl` stores, as the `loop` bench does. |
 | `make datasheet` | Writes `doc/datasheet.md` from `doc/datasheet.in.md` and the figures in `doc/results.toml` (`sim/datasheet.py`), each figure labelled model, schematic or extracted with its run. A figure without its label or run fails. |
 | `make crossings` | Runs each block's shortest bench once, on one worker, at the four crossings of `sim/crossings.toml` (slow and cold, fast and hot at low supply, and each transistor corner with the other corner's R, C and coil Q), and the benches without a limit also at tt, slow and fast, and writes `doc/crossings.md`. It exits non-zero where a block misses a limit or a bench stops. `CORNER` may name a crossing for the other targets too. |
@@ -300,7 +300,8 @@ held at VTUNE through 1 kohm, or with `--free` let go at 1 ns so that vtune move
 
 ## Control logic
 
-`pll_ctrl` runs at 120 MHz, the reference divided by 2. After reset it enables the bias, sets the mode and
+`pll_ctrl` runs at 120 MHz, the reference divided by 2 in a flip-flop of the logic's top, `pll_logic`
+(`rtl/pll_logic.sv`), whose clock rises one clock-to-q after every second rising reference edge. After reset it enables the bias, sets the mode and
 either loads the mode's stored codes or searches for the band (a successive approximation on 256-cycle
 counts of the feedback clock, then codes c and c+1 compared over 2048 cycles) and calibrates the pump (vint
 held at vmid, the pump forced up and then down by two units, 16384-cycle counts). It then releases the
@@ -327,7 +328,7 @@ is asynchronous to the 120 MHz clock.
 ### Flow
 
 `flow/run.sh` runs OpenROAD-flow-scripts from `$FLOW_HOME` (platform ihp-sg13g2) on `flow/config.mk` and
-`flow/pll_ctrl.sdc`, on two cores, in `build/flow/`, or in `$SIGNOFF_DIR/flow/` under signoff. The flow repairs
+`flow/pll_logic.sdc`, on two cores, in `build/flow/`, or in `$SIGNOFF_DIR/flow/` under signoff. The flow repairs
 and times both Liberty corners, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), with a 5 % derate on cells
 and nets, early and late. Timing repair runs once the clock tree is built, after the SDC has been read
 again, so that port delays count from the mean clock arrival at the registers. The final timing uses one
@@ -512,7 +513,7 @@ but not at slow, where the pump pulses run past the grid (`doc/notes/settle-half
 | `benches/` | ngspice decks; `benches/behav/` holds the behavioural oscillator and dividers of the settling run and the wrapper that runs `pll_ctrl` in it through d_cosim |
 | `sim/` | ngspice runner, measurements, oscillator fit, lock runs, the mode table (`modes.py`) |
 | `model/` | tank equations, loop equations, the real-number loop in SystemVerilog, the noise budget and its plot |
-| `rtl/`, `rtl/tb/` | `pll_ctrl` and its testbenches |
+| `rtl/`, `rtl/tb/` | `pll_ctrl`, the logic's top `pll_logic` with its clock divider, and their testbenches |
 | `layout/` | the bank's KLayout script, the merge of its extraction's parallel fingers (`merge_parallel.py`) and the script that draws `doc/plots/bank_layout.png` from its GDS |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest tests, with the inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |

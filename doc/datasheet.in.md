@@ -12,8 +12,8 @@ the control logic `pll_ctrl` searches for the band, calibrates the pump current 
 gain so that the loop holds the specification's bandwidth of 3 MHz, and detects lock. The loop is type II and third
 order, with a tristate detector, a current-steering pump of 6-bit code and a second-order filter.
 
-The macro consists of the analog level `pll` (`analog/pll.spice`) and the logic `pll_ctrl`
-(`rtl/pll_ctrl.sv`). The coils are pi models outside the drawn block, and only the bank with its mode
+The macro consists of the analog level `pll` (`analog/pll.spice`) and the logic `pll_logic`
+(`rtl/pll_logic.sv`), which holds the logic's clock divider and `pll_ctrl` (`rtl/pll_ctrl.sv`). The coils are pi models outside the drawn block, and only the bank with its mode
 switch is drawn so far.
 
 ## Ports
@@ -25,17 +25,17 @@ These are the ports that the chip connects. Every analog port is referred to `vs
 | `ref_in` | input | `pll` | 240 MHz reference, AC-coupled inside the receiver |
 | `out_p`, `out_n` | output | `pll` | half-rate CML clock, 2.4 or 3.84 GHz, to the serializer |
 | `vdd`, `vss` | supply | both | 1.2 V ±5 % |
-| `clk_i` | input | `pll_ctrl` | 120 MHz logic clock, the buffered reference `ref` divided by 2 |
-| `rst_ni` | input | `pll_ctrl` | reset, active low, asserted asynchronously |
-| `addr_i[3:0]`, `wdata_i[7:0]`, `we_i` | input | `pll_ctrl` | register port, synchronous to `clk_i` |
-| `rdata_o[7:0]` | output | `pll_ctrl` | read data of the address given one clock cycle earlier |
-| `locked_o` | output | `pll_ctrl` | high while the loop is locked |
+| `rst_ni` | input | `pll_logic` | reset, active low, asserted asynchronously |
+| `addr_i[3:0]`, `wdata_i[7:0]`, `we_i` | input | `pll_logic` | register port, synchronous to the logic clock |
+| `rdata_o[7:0]` | output | `pll_logic` | read data of the address given one clock cycle earlier |
+| `locked_o` | output | `pll_logic` | high while the loop is locked |
 
 The two levels are wired to each other as follows. The analog control inputs are static between the
 logic's steps.
 
-| `pll_ctrl` | `pll` | Meaning |
+| `pll_logic` | `pll` | Meaning |
 |---|---|---|
+| `ref_i` | `ref` | buffered 240 MHz reference, which clocks the logic's divider |
 | `band_o[4:0]` | `b4` to `b0` | band code of the bank, a higher code gives a lower frequency |
 | `mode_o` | `mode` | mode switch and divider ratio (1 closes the switch and divides by 8) |
 | `tail_o[3:0]` | `t3` to `t0` | core tail current, planned as (1 + code) × 250 uA |
@@ -44,14 +44,16 @@ logic's steps.
 | `bias_en_o` | `bias_en` | enables the bias and `vmid` |
 | `pfd_en_o` | `pfd_en` | enables the phase detector |
 | `force_up_o`, `force_dn_o` | `force_up`, `force_dn` | force the pump during the gain calibration |
-| `fb_i` | `fb` | 240 MHz feedback clock, asynchronous to `clk_i` |
+| `fb_i` | `fb` | 240 MHz feedback clock, asynchronous to the logic clock |
 | `wide_i` | `wide` | the detector saw up without dn, or dn without up, for longer than its threshold |
 | `vt_lo_i`, `vt_hi_i` | `vt_lo`, `vt_hi` | vtune below the low or above the high vtmon threshold |
 
-The divide-by-2 that makes `clk_i` from `ref` belongs to neither level in this revision. In the settling
-run it is a flip-flop in the wrapper around `pll_ctrl` (`benches/behav/pll_ctrl_cosim.sv`), clocked on
-the rising edge of `ref`. The logic relies on that phase, because its feedback counter changes on the
-falling feedback edge to stay clear of the reference edge that clocks it.
+The logic clock is `ref` divided by 2 in a flip-flop of `pll_logic`, 120 MHz. Reset holds it low, and
+its rising edge follows every second rising edge of `ref`, from the first one after `rst_ni` is
+released, by the flip-flop's clock-to-q and the clock tree. The logic relies on that phase, because its
+feedback counter changes on the falling feedback edge to stay clear of the reference edge that clocks
+it. The clock has no port, so a host that drives the register port takes the same phase from the
+reference and the reset release. The flow times it as a clock generated from `ref_i`.
 
 ## Modes
 
@@ -222,7 +224,7 @@ No release is cut while any of these stands.
 - With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
   the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
   row makes the bank span more than the targets need, so the low-mode target sits near code 4.
-- The logic's STATUS reads stale for a cycle after a CTRL write, a calibration request in the Mode
-  state is lost, and the logic's 120 MHz clock divider is not part of the IP yet.
+- The logic's STATUS reads stale for a cycle after a CTRL write, and a calibration request in the
+  Mode state is lost.
 - CI took 81 minutes and about 585 CPU minutes on 8 cores in the clean-clone run of 590bdb1, whose
   noise bench hung and was stopped, against the specification's aim of 30 minutes.

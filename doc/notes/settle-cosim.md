@@ -1,9 +1,9 @@
 # Settling run: pll_ctrl through d_cosim
 
 ## How it runs
-The settling run (`benches/settle.sp`) carries `pll_ctrl` in Icarus through ngspice's d_cosim. The
-wrapper `benches/behav/pll_ctrl_cosim.sv` divides the buffered reference by 2 for the logic's clock
-and feeds the logic `fb`, `wide`, `vt_lo` and `vt_hi` of the transistor blocks. The codes of the deck
+The settling run (`benches/settle.sp`) carries the logic in Icarus through ngspice's d_cosim. The
+wrapper `benches/behav/pll_ctrl_cosim.sv` feeds `pll_logic` the buffered reference, whose own divider
+makes the logic's clock, and `fb`, `wide`, `vt_lo` and `vt_hi` of the transistor blocks. The codes of the deck
 stay static, and the logic's outputs are only observed. `sim.loop.settle` compiles the wrapper with
 the run's mode, band, tail and pump codes (`iverilog -g2012`) into the run folder before the runs.
 
