@@ -62,7 +62,7 @@ $(LOGIC_MODEL): $(FIT_SOURCES) $(wildcard benches/*.sp) sim/model.py sim/pump.py
 logic-cases: $(LOGIC_MODEL) | $(ENV)
 	$(PYTHON) -m sim.logic --cases $<
 
-# pll_ctrl through the stock OpenROAD flow, into build/flow
+# pll_logic through the stock OpenROAD flow, into build/flow
 flow:
 	./flow/run.sh
 
