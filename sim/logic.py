@@ -1,4 +1,4 @@
-"""Logic bench: pll_ctrl's self-checking testbench around the loop model, and its reset test."""
+"""Logic bench: the self-checking testbench of pll_logic (pll_ctrl on its own clock divider) around the loop model, and its reset test."""
 
 import argparse
 import json

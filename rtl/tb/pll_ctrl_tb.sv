@@ -1,4 +1,4 @@
-// Self-checking testbench of pll_ctrl with its loops closed around the real-number loop model.
+// Self-checking testbench of pll_ctrl, on the IP's own clock divider, with its loops closed around the real-number loop model.
 // The cases run in one simulation and act as a host would, through the register port, reset
 // and the model's hooks. The model's phase error and oscillator curves judge the outcome.
 
@@ -47,18 +47,21 @@ module pll_ctrl_tb;
   logic [3:0] tail;
   logic [5:0] pump;
 
+  assign clk = u_logic.clock;
+
   pll_loop u_loop (
     .bias_en, .mode, .hold, .pfd_en, .force_up, .force_dn, .band, .tail, .pump,
     .ref_o   (reference),
-    .clk_o   (clk),
+    .clk_o   (),
     .fb_o    (fb),
     .wide_o  (wide),
     .vt_lo_o (vt_lo),
     .vt_hi_o (vt_hi)
   );
 
-  pll_ctrl u_ctrl (
-    .clk_i      (clk),
+  // The logic runs on the IP's own divider, and the host side of the bench on the same clock.
+  pll_logic u_logic (
+    .ref_i      (reference),
     .rst_ni     (rst_n),
     .fb_i       (fb_seen),
     .wide_i     (wide),
@@ -102,7 +105,7 @@ module pll_ctrl_tb;
 
   // the sequencer's state at the edge that takes each CTRL write
   string write_state = "";
-  always @(posedge clk) if (we && addr == AddrCtrl) write_state = u_ctrl.state_q.name();
+  always @(posedge clk) if (we && addr == AddrCtrl) write_state = u_logic.control.state_q.name();
 
   // A feedback that slips every 0.4 us while the detector runs, so Acquire never sees a clean run.
   initial forever begin
@@ -612,7 +615,7 @@ module pll_ctrl_tb;
       reset_logic();
       write_reg(AddrCtrl, ctrl_word(0, 0, 1));
       wait_us(8.0);
-      if (!u_ctrl.calibrating || force_up || force_dn) why = "the search was not running at 8 us";
+      if (!u_logic.control.calibrating || force_up || force_dn) why = "the search was not running at 8 us";
       rst_n = 1'b0;
       #20e3;
       if (!(bias_en && hold && !pfd_en && !force_up && !force_dn && !locked &&
@@ -638,7 +641,7 @@ module pll_ctrl_tb;
       reset_logic();
       write_reg(AddrCtrl, ctrl_word(0, 0, 1));
       wait_us(40.0);
-      if (!u_ctrl.force_up_o && !u_ctrl.force_dn_o) why = "the gain calibration was not running at 40 us";
+      if (!u_logic.control.force_up_o && !u_logic.control.force_dn_o) why = "the gain calibration was not running at 40 us";
       write_reg(AddrPumpLo, 8'd5);
       write_reg(AddrBandHi, 8'd7);
       write_reg(AddrBiasHi, 8'd9);
