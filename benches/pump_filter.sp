@@ -50,11 +50,12 @@ echo filter_c1_pf = $&c1_pf
 echo filter_c2_pf = $&c2_pf
 echo filter_zero_mhz = $&zero_mhz
 echo filter_pole_mhz = $&pole_mhz
-let v0 = v(hv)
-set vheld = "$&v0"
-alter ihold dc = 28u
-op
-let hold_ohm = (v(hv) - $vheld) / 28e-6
+
+* The loaded point comes from a sweep that starts at the idle one. An operating point searched
+* from zero with 28 uA forced into vint broke down on a singular matrix at fast_high_rc.
+dc ihold 0 28u 28u
+let held = v(hv)
+let hold_ohm = (held[1] - held[0]) / 28e-6
 echo hold_ohm = $&hold_ohm
 .endc
 .end
