@@ -86,8 +86,16 @@ foreach code 28 20
     set vv = $vtunes[$n]
     alter vs dc = $vv
 
-    * pump currents, forced with the detector disabled and vtune held hard
+    * filter leakage with the pump idle
+    * The meter sits between the pump and the held vtune node, so the filter's own leakage (the
+    * hold switch into vmid, the capacitors) returns through the holding source unmetered. In lock
+    * the pump has to make it up, so the charge of each cycle takes it off.
     alter rs = 1
+    op
+    let current = i(vam) - i(vs)
+    set leak = "$&current"
+
+    * pump currents, forced with the detector disabled and vtune held hard
     alter vfu dc = $vsupply
     op
     let current = i(vam)
@@ -125,7 +133,7 @@ foreach code 28 20
         meas tran tref when v(ref)=0.6 rise=1
         meas tran tfb when v(fb)=0.6 rise=1
         meas tran widepeak max v(wide) from=0.4n to=4.56667n
-        let qnet = qend - qstart
+        let qnet = qend - qstart - $leak * 4.16667e-9
         let icp = ($iup + $idn) / 2
         let skew = tfb - tref
         if $pass > 1
@@ -138,7 +146,7 @@ foreach code 28 20
         let shift = qnet / ($share * icp)
         let error = 1e12 * (shift - skew)
         let mismatch = 100 * ($iup - $idn) / icp
-        echo code $code vtune $vv pass $pass up_a $iup dn_a $idn mismatch_pct $&mismatch qnet $&qnet skew $&skew share $share error_ps $&error
+        echo code $code vtune $vv pass $pass up_a $iup dn_a $idn mismatch_pct $&mismatch leak_a $leak qnet $&qnet skew $&skew share $share error_ps $&error
         if widepeak > $vsupply / 2
           set wide_seen = 1
         end

@@ -24,8 +24,11 @@ detector run now lets that one line through. The run at slow_cold had not finish
 minutes in the crossings run.
 
 ## Cause
-Not found yet. The error grows at the lowest code and the lowest vtune, where the up switch's PMOS has
-the least headroom, and at the hot corner, where leakage is largest.
+The dump buffer's offset at low vtune. At fast_hot and 0.32 V its NMOS pair is off and the output
+device of its PMOS pair runs in triode, so the dump node sat 14.9 mV above vtune at code 20 and
+5.4 mV at code 28, about 0.33 fC of charge a millivolt (see the note on the pump at fast and hot).
+The pump's idle current at 0.32 V is under 1 nA and worth 0.02 ps.
 
 ## Fix
-None yet. The case stays listed in `signoff/pending` (`crossing_static_phase_error`).
+The dump buffer's PMOS pair is now 8u/4u, which gives 12.5 ps at code 20 and 3.4 ps at code 28 at
+fast_hot and 0.32 V (detector deck at 0.32 V alone, no mismatch, schematic).

@@ -1,0 +1,68 @@
+# Pump static phase error at fast and hot
+
+## Seen
+At the crossing fast_hot (ff, 125 C, 1.14 V) the detector and pump deck gave 33.1 ps of static phase
+error at code 20 and vtune 0.32 V and 10.2 ps at code 28, without mismatch (`benches/pfd_cp.sp` at
+0.32 V alone, with a 0 V meter on every pump terminal that touches vtune, on the working tree based
+on 64e49ea, schematic). A constant leak would give 23 ps at code 28, so the charge depended on the
+code.
+
+## Cause
+The pump's idle current is not it. With up and dn low and vtune held at 0.32 V the pump gives
+0.73 nA at code 28 and 0.68 nA at code 20 (same run, DC operating point), worth 0.015 and 0.020 ps.
+
+| Path into vtune, idle | Code 28 (nA) | Code 20 (nA) |
+|---|---|---|
+| Up switch XMSU, channel and drain junction | 0.29 | 0.25 |
+| Down switch XMSD | -0.01 | -0.01 |
+| Up dummy XMSUX, junctions to sp | 0.26 | 0.22 |
+| Down dummy XMSDX | 0.06 | 0.06 |
+| Gates of XLF1, XMA6 and XMB6 | 0.13 | 0.16 |
+| Whole pump | 0.73 | 0.68 |
+
+The off code segments of the sources leak into sp and sn, so they are part of the forced currents,
+which agree within 0.18 % at both codes. The replica sits 6.8 mV above vtune at both codes, so it
+does not follow the code either. The charge comes through the two switches during the pulses (58.9
+and -58.7 fC at code 20), and what sets their difference is the dump node, 5.4 mV above vtune at
+code 28 and 14.9 mV at code 20. At 0.32 V the dump buffer's NMOS pair is off, and the PMOS pair's
+output device XMB6 has only 0.12 V (code 28) and 0.085 V (code 20) from source to drain, which is
+triode at 125 C. Code 20 leaves XMB9 less current, so bo1 rises and the margin is smaller.
+
+Moving the dump offset moved the figure by 2.2 ps a millivolt at code 20 and 1.7 ps at code 28,
+about 0.33 fC a millivolt, and the line through both points passes within 1 ps of zero at no
+offset. The dump offset therefore accounts for the whole error.
+
+## Fix
+The PMOS pair of the dump buffer (XMB5, XMB6) is 8u/4u in two fingers instead of 16u/2u in four.
+The area, and with it the offset spread, stays the same, and the higher source voltage bt2 gives
+XMB6 0.19 V at fast_hot, code 20 and 0.32 V. The dump offset there falls to 5.7 mV at code 20 and
+1.4 mV at code 28, and the figure to 12.5 and 3.4 ps (same deck and run as above).
+
+The cost is at high vtune, where the higher bt2 leaves the pair's tail less headroom. Over the
+lock range (0.32 to 0.72 V, codes 20 and 28, idle operating point) the worst dump offset moved as
+below.
+
+| Corner | Before (mV) | After (mV) |
+|---|---|---|
+| tt | +3.4 | +4.2 |
+| slow | -2.5 | -3.3 |
+| fast | +7.7 | +8.2 |
+| fast_hot | +14.9 | +5.7 |
+| slow_cold | -2.6 | -3.2 |
+| slow_low_rc | -3.1 | -3.9 |
+| fast_high_rc | +11.1 | +10.1 |
+
+## Attempts
+Each row gives the worst dump offset over the lock range at the idle operating point, and the
+fast_hot figure at code 20 and 0.32 V from the same deck (schematic, working tree based on 64e49ea).
+
+| Change | fast_hot figure | fast_hot (mV) | slow (mV) | fast (mV) |
+|---|---|---|---|---|
+| none | 33.1 ps | +14.9 | -2.5 | +7.7 |
+| XMB9 8u/0.26u, bo1 lower | 8.2 ps | -4.1 | -5.0 | +5.0 |
+| pair 8u/4u | 12.5 ps | +5.7 | -3.3 | +8.2 |
+| pair 12u/3u and XMB9 10u/0.26u | 11.6 ps | +5.3 | -4.0 | +6.3 |
+
+A narrower XMB9 lowers bo1 at every vtune, and at 0.85 V it left the NMOS pair 0.10 V at fast_hot
+(-8.5 mV at code 28) and doubled the negative offset at slow, so the longer pair, which leaves bo1
+where it was, was kept.
