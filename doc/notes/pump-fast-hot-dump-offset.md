@@ -66,3 +66,28 @@ fast_hot figure at code 20 and 0.32 V from the same deck (schematic, working tre
 A narrower XMB9 lowers bo1 at every vtune, and at 0.85 V it left the NMOS pair 0.10 V at fast_hot
 (-8.5 mV at code 28) and doubled the negative offset at slow, so the longer pair, which leaves bo1
 where it was, was kept.
+
+## Runs after the fix
+Every figure below is schematic, on the pump of e953ece.
+
+The detector deck at fast_hot with its three vtune values (`sim.crossings.detector_and_pump`, one run
+without mismatch, 66 CPU s) gives 3.4, -0.9 and -1.6 ps at code 28 and 12.5, 2.6 and 3.2 ps at code
+20 for 0.32, 0.6 and 0.72 V, against 10.5, -0.2, -0.3 and 32.7, 2.7, 4.4 ps in the crossings run of
+c53aa94. `wide` was never raised.
+
+With 20 mismatch samples (`signoff sim signoff/pll.toml pfd_cp --corner C`, which also counts the
+filter's leakage) the worst case of each sample is 3.4 to 22.0 ps at tt, 5.5 to 25.9 ps at slow and
+2.7 to 17.7 ps at fast, and `wide_in_lock` is 0 in all 60 samples. The clean-clone run of the pump
+before gave 1.8 to 21.9, 6.0 to 21.8 and 1.1 to 17.5 ps. Slow sample 10 moved from 21.8 to 25.9 ps
+(-26.5 ps at code 28 and 0.72 V), in line with the larger negative offset at high vtune above. The
+three runs took 13 to 14 minutes each on two cores of a shared machine.
+
+The pump's forced currents (`pump_currents.sp`, code 28) do not move, since the pair carries none of
+them. The pump gain of the model (`pump_charge.sp`, code 28, vtune 0.55 V, 300 ps late and early,
+free filter) falls from 0.922 to 0.902 at tt, 0.879 to 0.858 at slow and 0.958 to 0.947 at fast
+(the same two runs on the cp of 64e49ea and on the working tree, 200 to 275 CPU s each).
+
+The stability bench (`signoff sim signoff/pll.toml stability --corner C`) gives the dump buffer's loop
+59.7, 53.4 and 58.3 degrees and 19.5, 23.4 and 15.1 dB at tt, slow and fast, the least being code 20
+at 0.32 V at slow, and the replica loop 74.2, 74.5 and 69.4 degrees and 20.1, 20.7 and 18.9 dB. Both
+meet the project's 45 degrees and 10 dB. The loop bench and the crossings were not run on this pump.
