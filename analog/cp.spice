@@ -154,7 +154,7 @@ XMB3 ba1 ba1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ long load, ba1 near bo1 for a
 XMB4 bo1 ba1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 XMBT2 bt2 vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ one unit tail
 XMB5 bb1 dump bt2 vdd sg13_lv_pmos w=8u l=4u ng=2 $ long pair, bt2 high enough for XMB6 at fast, hot and low vtune
-XMB6 bo1 vtune bt2 vdd sg13_lv_pmos w=8u l=4u ng=2 $ same area as 16u/2u, same offset spread
+XMB6 bo1 vtune bt2 vdd sg13_lv_pmos w=8u l=4u ng=2 $ 32 um2 a device for matching
 XMB7 bb1 bb1 vss vss sg13_lv_nmos w=6u l=16u $ long load, wide so the offset stays small with bo1 low at slow
 XMB8 bo1 bb1 vss vss sg13_lv_nmos w=6u l=16u
 XMB9 dump bo1 vdd vdd sg13_lv_pmos w=12u l=0.26u ng=4 $ bo1 about 0.1 V below bt2 at fast and low vtune, so the PMOS pair stays saturated
