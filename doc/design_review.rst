@@ -338,26 +338,30 @@ stand in ``signoff/pending`` with the part that mends them.
        ``locked`` and ``done`` from the sequence before. After the third Acquire timeout ``done`` and
        ``failed`` are set together.
      - serious
-     - Open. ``locked`` and ``done`` masked from the write until the new sequence reports, ``done``
-       cleared when ``failed`` is set.
-     - ``signoff/pending`` (``logic_status``).
+     - Fixed. From the cycle after such a write STATUS reads ``locked``, ``done``, ``failed`` and
+       ``step withheld`` as 0, and ``locked_o`` is low, until the new sequence reaches Locked or Failed.
+       ``failed`` clears ``done``. The datasheet's host sequence polls for locked or failed.
+     - ``logic``: ``status_after_write``, ``poll_after_mode_change``, ``third_timeout``;
+       ``doc/notes/logic-status-after-write.md``.
    * - 28
      - A start-calibration write that lands in the one-cycle Mode state is lost, so CTRL 0x1B and then
        0x1F two cycles apart ends in Settle on stale codes.
      - serious
-     - Open. Mode keeps a request that arrives in its own cycle.
-     - ``signoff/pending`` (``logic_status``).
+     - Fixed. Mode keeps a request that arrives in its own cycle, and the sequencer returns to Mode and
+       searches.
+     - ``logic``: ``start_in_mode_state``; ``doc/notes/logic-start-in-mode-state.md``.
    * - 29
      - Bands 15 and 16 do not overlap between the vtmon thresholds at slow (-9.0 % low, -8.1 % high),
        so a target in the gap steps the band back and forth, dropping ``locked`` each time.
      - serious
      - Even carry steps in the bank (finding 31). The ``blocks`` bench runs both sides of every carry
        (3 to 4 up to 27 to 28) with vtune at the two vtmon thresholds, and the smallest overlap is a
-       project row at every corner in both modes. The logic's rule for a step back to the band just
-       left is open with the other logic findings.
+       project row at every corner in both modes. A step back to the band just left waits for 1024
+       locked cycles with vtune inside the window since that step, and STATUS bit 6 shows a withheld
+       step.
      - ``blocks``: ``window_overlap_low`` and ``window_overlap_high`` (30 % or more);
-       ``tests/test_osc.py`` (even steps, a wide carry, a missing run); ``signoff/pending``
-       (``logic_status``).
+       ``tests/test_osc.py`` (even steps, a wide carry, a missing run); ``logic``: ``gap_at_carry``;
+       ``doc/notes/logic-band-bounce.md``.
    * - 30
      - The logic's 120 MHz clock, the reference divided by 2, exists only in the settling run's wrapper.
      - serious
@@ -420,9 +424,12 @@ stand in ``signoff/pending`` with the part that mends them.
      - At fast and hot the detector and pump give 32.7 ps of static phase error at code 20 and vtune
        0.32 V without mismatch, and the bench never counts the filter's own leakage.
      - serious
-     - Open. The pump's idle current found path by path and mended, and the filter node's leakage added
-       to the charge that the bench integrates.
-     - ``signoff/pending`` (``crossing_static_phase_error``).
+     - The pump's idle current into vtune is 0.7 nA, worth 0.02 ps. The error came from the dump
+       buffer's offset at low vtune, where its PMOS pair ran in triode at 125 C, and the pair is now
+       8u/4u at the same area (12.5 ps in a run of the deck alone at fast_hot). The detector deck adds
+       the filter node's leakage to the charge it integrates.
+     - ``pfd_cp`` at every corner; ``doc/notes/pump-fast-hot-dump-offset.md``,
+       ``doc/notes/pfd-cp-filter-leakage.md``; ``doc/crossings.md``.
    * - 38
      - ``make loop CORNER=ss MODE=hi`` stopped with "unknown corner 'ss'", ``make bank`` had no
        ``PYTHON_EXE``, the README had no two-command start, and ``.ci/run`` installed into the system
@@ -440,9 +447,10 @@ stand in ``signoff/pending`` with the part that mends them.
        and the fit's scaling changed, and no case reaches the gain calibration's failure or the third
        Acquire timeout.
      - minor
-     - Open. A make target that writes the files from the current design, and cases for both failure
-       paths.
-     - ``signoff/pending`` (``logic_cases``).
+     - Fixed. ``make logic-cases`` writes the files from the model's parameters at slow, made from the
+       circuits, and each names its revision. Cases for both failure paths.
+     - ``logic``: ``gain_failure``, ``third_timeout``; ``tests/test_logic.py`` (the files' headers and
+       transforms).
 
 Review of the drawn bank in the loop
 ------------------------------------

@@ -34,8 +34,10 @@ set_input_delay {*}$outside -max 2.0 $host_inputs
 set_input_delay {*}$outside -min 0.1 $host_inputs
 set_input_delay {*}$outside -max 0.0 $analog_inputs
 set_input_delay {*}$outside -min 0.0 $analog_inputs
-set_output_delay {*}$outside -max 2.0 [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
+set data_outputs [get_ports {rdata_o[*] bias_en_o mode_o band_o[*] tail_o[*] pump_o[*] hold_o
+  pfd_en_o force_up_o force_dn_o locked_o}]
+set_output_delay {*}$outside -max 2.0 $data_outputs
+set_output_delay {*}$outside -min 0.0 $data_outputs
 
 # The comparator flags and the detector's wide flag have no clock and enter two-flop
 # synchronisers, so they keep a bound of a quarter period and no hold check.

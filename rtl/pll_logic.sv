@@ -22,7 +22,8 @@ module pll_logic (
   output logic       pfd_en_o,
   output logic       force_up_o,
   output logic       force_dn_o,
-  output logic       locked_o
+  output logic       locked_o,
+  output logic       clk_o
 );
 
   logic clock_q, clock;
@@ -44,6 +45,9 @@ module pll_logic (
 `else
   assign clock = clock_q;
 `endif
+
+  // the register port's clock, for the host
+  assign clk_o = clock;
 
   pll_ctrl control (
     .clk_i      (clock),

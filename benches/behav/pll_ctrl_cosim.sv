@@ -44,7 +44,8 @@ module pll_ctrl_cosim #(
     .pfd_en_o   (),
     .force_up_o (),
     .force_dn_o (),
-    .locked_o   (locked)
+    .locked_o   (locked),
+    .clk_o      ()
   );
 
   // Reset, then load Acquire and the run's codes into the flops while reset is still low, so

@@ -7,7 +7,7 @@ module pll_ctrl_reset_tb;
 
   logic       reference = 1'b0, fb = 1'b0, rst_n;
   logic [7:0] rdata;
-  logic       bias_en, mode, hold, pfd_en, force_up, force_dn, locked;
+  logic       bias_en, mode, hold, pfd_en, force_up, force_dn, locked, clock;
   logic [4:0] band;
   logic [3:0] tail;
   logic [5:0] pump;
@@ -33,16 +33,16 @@ module pll_ctrl_reset_tb;
     .pfd_en_o   (pfd_en),
     .force_up_o (force_up),
     .force_dn_o (force_dn),
-    .locked_o   (locked)
+    .locked_o   (locked),
+    .clk_o      (clock)
   );
 
   // 240 MHz reference, and a feedback clock of the same rate off its edges
   always #2083 reference = ~reference;
   always #2083 fb = ~fb;
 
-  // A divider left at X would stop pll_ctrl with every output still known, so the logic clock
-  // is counted too.
-  assign outputs = {dut.clock, rdata, bias_en, mode, band, tail, pump, hold, pfd_en, force_up,
+  // A divider left at X would stop pll_ctrl with every other output still known.
+  assign outputs = {clock, rdata, bias_en, mode, band, tail, pump, hold, pfd_en, force_up,
                     force_dn, locked};
 
   task automatic collect();

@@ -47,8 +47,6 @@ module pll_ctrl_tb;
   logic [3:0] tail;
   logic [5:0] pump;
 
-  assign clk = u_logic.clock;
-
   pll_loop u_loop (
     .bias_en, .mode, .hold, .pfd_en, .force_up, .force_dn, .band, .tail, .pump,
     .ref_o   (reference),
@@ -80,7 +78,8 @@ module pll_ctrl_tb;
     .pfd_en_o   (pfd_en),
     .force_up_o (force_up),
     .force_dn_o (force_dn),
-    .locked_o   (locked)
+    .locked_o   (locked),
+    .clk_o      (clk)
   );
 
   // Feedback as the logic sees it. The skew sweep delays it by a reference period plus the

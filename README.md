@@ -280,7 +280,7 @@ draws it the same way from `build/runs/tt/noise/budget_hi.json`).
 | `make loop` | Runs the loop at one corner and mode (defaults `CORNER=tt MODE=hi`; `CORNER` is tt, ss or slow, ff or fast, `MODE` lo or hi) and prints lock and each figure. It fits the target bands, stores the codes that `pll_ctrl` calibrates around the model, and then makes the settling and ten-cycle runs side by side, with a line at each start and end giving its minutes. `FULL=1` runs the whole loop in transistors to settled lock instead of the two-run form. `python3 -m sim.loop --control` makes the ten-cycle run's control run, with the detector never enabled. |
 | `make fit` | Writes the whole oscillator fit, the gain per band and the mode frequencies, to `build/fit/CORNER.json`. It is made again whenever a circuit, a bench or the fit's code is newer, and every reader checks the same. |
 | `make model` | Runs the real-number loop on parameters from block benches at the corner and the whole fit, against a phase and a frequency step on the codes that `pll_ctrl` stores, prints bandwidth, phase margin and lock time, and its deviation from the transistor runs that `make loop` left at that corner. |
-| `make logic` | Runs the self-checking bench of `pll_ctrl` around the model, and the reset test in Icarus. |
+| `make logic` | Runs the self-checking bench of `pll_logic` around the model, each case in its own Icarus run, and the reset test. `make logic-cases` writes the bench's parameter files in `tests/cases/` from the model's parameters at slow, made from the circuits, each naming its revision. |
 | `make tank` | Prints the tank design table from the four-node model. |
 | `make modes` | Writes `rtl/pll_modes_pkg.sv`, the logic's reset codes, from the mode table `sim/modes.py`. |
 | `make bank` | Draws the bank into `build/bank/bank.gds` (`layout/bank.py`, run with `$PYTHON_EXE`, which holds KLayout and the kit's PCells), runs `signoff run signoff/bank.toml` (DRC with the kit's deck, LVS, extraction, `bank_ac` at every corner on the extracted netlist) and prints the area and the extracted wiring capacitance. |
@@ -301,8 +301,8 @@ held at VTUNE through 1 kohm, or with `--free` let go at 1 ns so that vtune move
 ## Control logic
 
 `pll_ctrl` runs at 120 MHz, the reference divided by 2 in a flip-flop of the logic's top, `pll_logic`
-(`rtl/pll_logic.sv`), whose clock rises one clock-to-q after every second rising reference edge. After reset it enables the bias, sets the mode and
-either loads the mode's stored codes or searches for the band (a successive approximation on 256-cycle
+(`rtl/pll_logic.sv`), whose clock rises one clock-to-q after every second rising reference edge and
+leaves on `clk_o` for the host. After reset it enables the bias, sets the mode and either loads the mode's stored codes or searches for the band (a successive approximation on 256-cycle
 counts of the feedback clock, then codes c and c+1 compared over 2048 cycles) and calibrates the pump (vint
 held at vmid, the pump forced up and then down by two units, 16384-cycle counts). It then releases the
 filter and declares lock after 256 reference cycles with no `wide` flag and no slip of the running count of
@@ -319,11 +319,16 @@ edge, because in lock the rising one meets the reference edge that clocks the lo
 | 4 | PUMP_HI | 5:0 pump code, high mode | from the mode table |
 | 5 | BIAS_LO | 3:0 tail code, low mode | from the mode table |
 | 6 | BIAS_HI | 3:0 tail code, high mode | from the mode table |
-| 7 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 vtune low, 3 vtune high, 4 calibration done, 5 calibration failed | 0x00 |
+| 7 | STATUS | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 vtune low, 3 vtune high, 4 calibration done, 5 calibration failed, 6 band step withheld | 0x00 |
 
 Host writes to the band and pump registers of the mode being calibrated are dropped until the calibration
 ends. The port is synchronous (addr[3:0], wdata[7:0], we, rdata[7:0]). `fb_i` clocks the Gray counter and
 is asynchronous to the 120 MHz clock.
+
+From the cycle after a CTRL write that starts a calibration or changes the mode, STATUS reads locked,
+done, failed and step withheld as 0 until the new sequence locks or fails, and failed clears done. A step
+back to the band just left waits for 1024 locked cycles with vtune inside the window since that step, so
+a target in a gap between two bands cannot make them take turns.
 
 ### Flow
 

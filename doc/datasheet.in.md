@@ -29,6 +29,7 @@ These are the ports that the chip connects. Every analog port is referred to `vs
 | `addr_i[3:0]`, `wdata_i[7:0]`, `we_i` | input | `pll_logic` | register port, synchronous to the logic clock |
 | `rdata_o[7:0]` | output | `pll_logic` | read data of the address given one clock cycle earlier |
 | `locked_o` | output | `pll_logic` | high while the loop is locked |
+| `clk_o` | output | `pll_logic` | 120 MHz logic clock, for the host's side of the register port |
 
 The two levels are wired to each other as follows. The analog control inputs are static between the
 logic's steps.
@@ -52,8 +53,8 @@ The logic clock is `ref` divided by 2 in a flip-flop of `pll_logic`, 120 MHz. Re
 its rising edge follows every second rising edge of `ref`, from the first one after `rst_ni` is
 released, by the flip-flop's clock-to-q and the clock tree. The logic relies on that phase, because its
 feedback counter changes on the falling feedback edge to stay clear of the reference edge that clocks
-it. The clock has no port, so a host that drives the register port takes the same phase from the
-reference and the reset release. The flow times it as a clock generated from `ref_i`.
+it. The clock leaves on `clk_o`, so the host can run its side of the register port on it. The flow
+times it as a clock generated from `ref_i`.
 
 ## Modes
 
@@ -145,8 +146,8 @@ reference as clean, with a floor of -150 dBc/Hz.
 side). In the whole-loop decks the analog outputs that feed the logic (`ref`, `fb`, `wide`, `vt_lo`,
 `vt_hi`) were loaded by one `sg13g2_inv_1` each, and the flow times the logic's outputs into 10 fF.
 
-**After reset.** The host releases `rst_ni` synchronously to `clk_i`, which must run from the reference
-before that. To calibrate both modes once, it writes CTRL = 0x1D (low mode, start calibration), polls
+**After reset.** The host releases `rst_ni` while the reference runs, and then drives the register port
+on `clk_o`. To calibrate both modes once, it writes CTRL = 0x1D (low mode, start calibration), polls
 STATUS until it shows locked or calibration failed, and expects calibration done with locked. It then
 writes CTRL = 0x1F (high mode, start calibration) and polls in the same way. A calibration takes about
 164 us of counting. From then on a mode change is a write of CTRL = 0x19 or 0x1B, which skips the
@@ -240,7 +241,5 @@ No release is cut while any of these stands.
 - With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
   the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
   row makes the bank span more than the targets need, so the low-mode target sits near code 4.
-- The logic's STATUS reads stale for a cycle after a CTRL write, and a calibration request in the
-  Mode state is lost.
 - CI took 81 minutes and about 585 CPU minutes on 8 cores in the clean-clone run of 590bdb1, whose
   noise bench hung and was stopped, against the specification's aim of 30 minutes.
