@@ -342,23 +342,25 @@ OpenRCX extraction (the platform's `rcx_patterns.rules`) for both corners. A hoo
 
 | Constraint | Value |
 |---|---|
-| `clk_i`, `fb_i` | 8.333 ns and 4.167 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
+| `ref_i`, `fb_i` | 4.167 ns each, uncertainty 0.2 ns setup and 0.05 ns hold |
+| `clk`, generated from `ref_i` | divided by 2 at the buffer after the divider flop, 8.333 ns |
 | Host port and `rst_ni` | input 0.1 to 2.0 ns from the clock's mean arrival |
-| Outputs | 0.0 to 2.0 ns, 10 fF load |
+| Outputs other than `clk_o` | 0.0 to 2.0 ns, 10 fF load |
 | `wide_i`, `vt_lo_i`, `vt_hi_i` | at most 2.0 ns into their synchronisers, no hold check |
-| Crossings between `clk_i` and `fb_i` | at most 4.0 ns, no hold check |
+| Crossings between `clk` and `fb` | at most 4.0 ns, no hold check |
 
-| Figure (extracted layout, OpenRCX, one flow run on this revision) | Slow | Fast |
+| Figure (extracted layout, OpenRCX, flow bench on ee27cb5) | Slow | Fast |
 |---|---|---|
 | Routing violations | 0 | |
 | Antenna violations | 0 | |
-| Worst setup slack | 0.283 ns | 1.302 ns |
-| Worst hold slack | 0.305 ns | 0.096 ns |
-| Power, with the timer's default switching activity | 4.33 mW | 6.65 mW |
-| Cell area without fill (4070 cells) | 53,327 um2 | |
+| Worst setup slack | 0.056 ns | 0.787 ns |
+| Worst hold slack | 0.304 ns | 0.097 ns |
+| Power, with the timer's default switching activity | 3.77 mW | 5.79 mW |
+| Cell area without fill (4088 cells) | 54,060 um2 | |
 
-The least setup slack at slow is the reset into the feedback counter, under the 4.0 ns crossing bound. One
-run took 21 minutes on two cores (2130 CPU seconds), 14 of them in detailed routing.
+The figures are from the flow bench on commit ee27cb5. The least setup slack at slow is in the path-delay
+group, the crossings under the 4.0 ns bound, and the reset's recovery has 0.069 ns. The timer gives the
+divided clock no switching activity of its own, so the power report sets it to 120 MHz first.
 
 The stock flow's `make lvs` checks nothing on this platform. The platform names no `KLAYOUT_LVS_FILE`, so
 the target writes "LVS not supported on this platform" into `6_lvs.lvsdb` and exits 0. Pointed at the

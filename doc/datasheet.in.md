@@ -134,8 +134,8 @@ memory of the last step.
 
 **Supply.** One supply of 1.2 V ±5 % feeds the analog level and the logic. At tt the whole loop draws
 10.3 mW in the low mode and 16.5 mW in the high mode (schematic, run bc35ed8). The flow gives the logic
-4.33 mW at its slow corner and 6.65 mW at its fast corner (extracted, run 20c5765), with the timer's
-default switching activity rather than one measured on this logic.
+3.77 mW at its slow corner and 5.79 mW at its fast corner (extracted, run flow_ee27cb5), with the
+timer's default switching activity on the data nets rather than one measured on this logic.
 
 **Reference.** The reference enters an AC-coupled, self-biased receiver (600 fF coupling, about
 100 kohm of self-bias). The benches drive it through 50 ohm, the loop runs with a 0 to vdd pulse of

@@ -30,6 +30,7 @@ These are the ports that the chip connects. Every analog port is referred to `vs
 | `addr_i[3:0]`, `wdata_i[7:0]`, `we_i` | input | `pll_logic` | register port, synchronous to the logic clock |
 | `rdata_o[7:0]` | output | `pll_logic` | read data of the address given one clock cycle earlier |
 | `locked_o` | output | `pll_logic` | high while the loop is locked |
+| `clk_o` | output | `pll_logic` | 120 MHz logic clock, for the host's side of the register port |
 
 The two levels are wired to each other as follows. The analog control inputs are static between the
 logic's steps.
@@ -53,8 +54,8 @@ The logic clock is `ref` divided by 2 in a flip-flop of `pll_logic`, 120 MHz. Re
 its rising edge follows every second rising edge of `ref`, from the first one after `rst_ni` is
 released, by the flip-flop's clock-to-q and the clock tree. The logic relies on that phase, because its
 feedback counter changes on the falling feedback edge to stay clear of the reference edge that clocks
-it. The clock has no port, so a host that drives the register port takes the same phase from the
-reference and the reset release. The flow times it as a clock generated from `ref_i`.
+it. The clock leaves on `clk_o`, so the host can run its side of the register port on it. The flow
+times it as a clock generated from `ref_i`.
 
 ## Modes
 
@@ -134,8 +135,8 @@ memory of the last step.
 
 **Supply.** One supply of 1.2 V ±5 % feeds the analog level and the logic. At tt the whole loop draws
 10.3 mW in the low mode and 16.5 mW in the high mode (schematic, run bc35ed8). The flow gives the logic
-4.33 mW at its slow corner and 6.65 mW at its fast corner (extracted, run 20c5765), with the timer's
-default switching activity rather than one measured on this logic.
+3.77 mW at its slow corner and 5.79 mW at its fast corner (extracted, run flow_ee27cb5), with the
+timer's default switching activity on the data nets rather than one measured on this logic.
 
 **Reference.** The reference enters an AC-coupled, self-biased receiver (600 fF coupling, about
 100 kohm of self-bias). The benches drive it through 50 ohm, the loop runs with a 0 to vdd pulse of
@@ -146,8 +147,8 @@ reference as clean, with a floor of -150 dBc/Hz.
 side). In the whole-loop decks the analog outputs that feed the logic (`ref`, `fb`, `wide`, `vt_lo`,
 `vt_hi`) were loaded by one `sg13g2_inv_1` each, and the flow times the logic's outputs into 10 fF.
 
-**After reset.** The host releases `rst_ni` synchronously to `clk_i`, which must run from the reference
-before that. To calibrate both modes once, it writes CTRL = 0x1D (low mode, start calibration), polls
+**After reset.** The host releases `rst_ni` while the reference runs, and then drives the register port
+on `clk_o`. To calibrate both modes once, it writes CTRL = 0x1D (low mode, start calibration), polls
 STATUS until it shows locked or calibration failed, and expects calibration done with locked. It then
 writes CTRL = 0x1F (high mode, start calibration) and polls in the same way. A calibration takes about
 164 us of counting. From then on a mode change is a write of CTRL = 0x19 or 0x1B, which skips the
@@ -212,12 +213,12 @@ wander of a noiseless run and is no jitter figure. Power is the average supply p
 
 | Figure | Limit | Value | Source | Run |
 |---|---|---|---|---|
-| Failures of the self-checking bench around the model | 0 | 0 | model | `logic`, ci_590bdb1 |
-| Unknown outputs after reset, RTL in Icarus | 0 | 0 | schematic | `logic`, ci_590bdb1 |
-| Routing and antenna violations | 0, 0 | 0, 0 | extracted | `flow`, ci_590bdb1 |
-| Worst setup / hold slack, slow Liberty corner (ns) | 0 or more | 0.283 / 0.305 | extracted | `flow`, ci_590bdb1 |
-| Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 | extracted | `flow`, ci_590bdb1 |
-| Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 4.33 / 6.65 | extracted | `flow`, 20c5765 |
+| Failures of the self-checking bench around the model | 0 | 0 | model | `logic`, logic_ee27cb5 |
+| Unknown outputs after reset, RTL in Icarus | 0 | 0 | schematic | `logic`, logic_ee27cb5 |
+| Routing and antenna violations | 0, 0 | 0, 0 | extracted | `flow`, flow_ee27cb5 |
+| Worst setup / hold slack, slow Liberty corner (ns) | 0 or more | 0.056 / 0.304 | extracted | `flow`, flow_ee27cb5 |
+| Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 0.787 / 0.097 | extracted | `flow`, flow_ee27cb5 |
+| Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 3.77 / 5.79 | extracted | `flow`, flow_ee27cb5 |
 
 The model takes these block parameters from benches at its own corner. The figures are those of the
 model run at tt behind the model's plot below, and of the block benches run alone at tt for the pump's
@@ -263,8 +264,8 @@ of its devices alone. Its drawn path adds about 0.26 ohm a side, which the oscil
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | Bank and mode switch, drawn (um2) | 22,532 (152.8 by 147.5 um) | extracted | `make bank`, ci_590bdb1 |
-| `pll_ctrl`, standard cells without fill, 4070 cells (um2) | 53,327 | extracted | `make flow`, 20c5765 |
-| Bank and logic cells together (um2) | 75,859 | extracted | `make bank`, `make flow`, ci_590bdb1, 20c5765 |
+| `pll_logic`, standard cells without fill, 4088 cells (um2) | 54,060 | extracted | `flow`, flow_ee27cb5 |
+| Bank and logic cells together (um2) | 76,592 | extracted | `make bank`, `flow`, ci_590bdb1, flow_ee27cb5 |
 | Whole macro | not estimated (no drawn size of the coils or of the other analog blocks) |  |  |
 
 The macro's area is not estimated yet. The coils and every analog block other than the bank have no
@@ -275,7 +276,8 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 - ci_590bdb1: `.ci/run` on a clean clone of commit 590bdb1, with an empty HOME on 8 cores: `signoff run signoff/bank.toml` SIGNOFF PASS (DRC, LVS, extraction of capacitance only, `bank_ac` on the extracted netlist), and `signoff run signoff/pll.toml` with every bench on the extracted bank. That run ended SIGNOFF FAIL: the noise bench hung in a process pool and was stopped, which d076afa mends, the high mode's model agreement missed at slow (now listed), and the listed beta multiplier row. Every other row was met. The design of 590bdb1 and d076afa is the same.
 - bank_sch_590bdb1: `signoff sim signoff/bank.toml bank_ac --schematic` on the circuits of commit 590bdb1.
 - noise_42fb069: `signoff sim signoff/pll.toml noise --corner tt` on commit 42fb069, run beside the clean-clone run of d076afa, which had the same design. The jitter is an estimate from simulated sensitivities and device noise.
-- 20c5765: `make flow` (the stock OpenROAD flow, OpenRCX extraction), recorded at commit 20c5765. The logic and the flow's configuration have not changed since.
+- logic_ee27cb5: `python3 -m sim.logic` on the logic of commit ee27cb5: 20 cases around the model, each in its own Icarus run, and the reset test.
+- flow_ee27cb5: `signoff sim signoff/pll.toml flow` (the stock OpenROAD flow, OpenRCX extraction) on commit ee27cb5, with the logic clock divided from `ref_i` inside `pll_logic`.
 - model_tt: `make model CORNER=tt` on commit 4f01e8a, on an oscillator fit at tt made earlier and not refitted. It ran the step runs and then stopped, because no loop run at tt had left transistor records for the deviation.
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The bank, the coils and the oscillator's core have changed since (README, Drawn bank).
 - budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of bc35ed8.
@@ -331,7 +333,5 @@ No release is cut while any of these stands.
 - With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
   the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
   row makes the bank span more than the targets need, so the low-mode target sits near code 4.
-- The logic's STATUS reads stale for a cycle after a CTRL write, and a calibration request in the
-  Mode state is lost.
 - CI took 81 minutes and about 585 CPU minutes on 8 cores in the clean-clone run of 590bdb1, whose
   noise bench hung and was stopped, against the specification's aim of 30 minutes.
