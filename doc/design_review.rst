@@ -267,8 +267,9 @@ The calibrating loop was read as a design review: netlists, benches, the lock ru
 verdicts, the logic and the model, the layout script and the documents, with a clean-clone run of
 ``.ci/run``. Findings 23 to 26, 35 and 38 are mended. The corrected ten-cycle run of finding 25 showed
 the model agreement rows to be missed; the model then gained the pump's pulse gain and the tune port
-from block benches, and the rows are met in the clean-clone run of bc35ed8. The others are open and
-stand in ``signoff/pending`` with the part that mends them.
+from block benches, and the rows are met in the clean-clone run of bc35ed8. Findings 27 to 30 and 39,
+on the logic and its clock, are mended, and so are the causes of findings 36 and 37. The crossings that
+judge those two are in ``doc/crossings.md``. Findings 31 to 34 are mended with the drawn bank.
 
 .. list-table::
    :header-rows: 1
