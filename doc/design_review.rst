@@ -268,8 +268,8 @@ verdicts, the logic and the model, the layout script and the documents, with a c
 ``.ci/run``. Findings 23 to 26, 35 and 38 are mended. The corrected ten-cycle run of finding 25 showed
 the model agreement rows to be missed; the model then gained the pump's pulse gain and the tune port
 from block benches, and the rows are met in the clean-clone run of bc35ed8. Findings 27 to 30 and 39,
-on the logic and its clock, are mended, and so are the causes of findings 36 and 37. The crossings that
-judge those two are in ``doc/crossings.md``. Findings 31 to 34 are mended with the drawn bank.
+on the logic and its clock, are mended, and so are findings 36 and 37, whose rows hold at every crossing
+in ``doc/crossings.md``. Findings 31 to 34 are mended with the drawn bank.
 
 .. list-table::
    :header-rows: 1
@@ -418,16 +418,16 @@ judge those two are in ``doc/crossings.md``. Findings 31 to 34 are mended with t
        reference falls there while the buffer's loads rise with R.
      - serious
      - The buffer's current is copied from the vdd/2 reference across rppd, and its loads were raised so
-       that the slow corner keeps its margin. The divider chain gives 482 mVppd there. The crossings
-       document has not been made again.
-     - ``doc/notes/outbuf-slow-cold-swing.md``; ``signoff/pending`` (``crossing_output_swing``).
+       that the slow corner keeps its margin. The crossings run of 6c32499 gives 482 mVppd there and
+       456 mVppd or more at every crossing.
+     - ``doc/notes/outbuf-slow-cold-swing.md``; ``doc/crossings.md``; ``blocks``: ``output_swing``.
    * - 37
      - At fast and hot the detector and pump give 32.7 ps of static phase error at code 20 and vtune
        0.32 V without mismatch, and the bench never counts the filter's own leakage.
      - serious
      - The pump's idle current into vtune is 0.7 nA, worth 0.02 ps. The error came from the dump
        buffer's offset at low vtune, where its PMOS pair ran in triode at 125 C, and the pair is now
-       8u/4u at the same area (12.5 ps in a run of the deck alone at fast_hot). The detector deck adds
+       8u/4u at the same area (12.5 ps at fast_hot in the crossings run of 6c32499). The detector deck adds
        the filter node's leakage to the charge it integrates.
      - ``pfd_cp`` at every corner; ``doc/notes/pump-fast-hot-dump-offset.md``,
        ``doc/notes/pfd-cp-filter-leakage.md``; ``doc/crossings.md``.

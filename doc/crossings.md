@@ -11,7 +11,7 @@ The signoff corners pair slow transistors with hot, low supply and high R and C,
 | `slow_low_rc` | ss | 1.14 | 125 | bcs | 12 |
 | `fast_high_rc` | ff | 1.26 | -40 | wcs | 10 |
 
-Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit c53aa94 on one worker, which took 41 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
+Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit 6c32499 on one worker, which took 30 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
 
 ## Oscillator
 
@@ -19,16 +19,16 @@ Cells vco_core, coils, bank. Bench: `osc.sp` at code 31 and 0.3 V and at code 0 
 
 | Figure | Limit | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Low-mode bottom (GHz) | 4.7 or less | 4.187 | 4.320 | 4.400 | 4.117 |
-| Low-mode top (GHz) | 4.9 or more | 5.211 | 5.164 | 5.274 | 5.097 |
-| High-mode bottom (GHz) | 7.52 or less | 6.717 | 7.037 | 7.172 | 6.605 |
-| High-mode top (GHz) | 7.84 or more | 8.627 | 8.682 | 8.909 | 8.389 |
-| Mode selection, low (dB) | 6 or more | 17.6 | 16.9 | 17.2 | 17.9 |
+| Low-mode bottom (GHz) | 4.7 or less | 4.201 | 4.322 | 4.402 | 4.133 |
+| Low-mode top (GHz) | 4.9 or more | 5.422 | 5.333 | 5.435 | 5.304 |
+| High-mode bottom (GHz) | 7.52 or less | 6.655 | 6.977 | 7.108 | 6.546 |
+| High-mode top (GHz) | 7.84 or more | 8.808 | 8.821 | 9.061 | 8.553 |
+| Mode selection, low (dB) | 6 or more | 18.8 | 17.8 | 18.0 | 19.2 |
 | Mode selection, high (dB) | 6 or more | 40.0 | 40.0 | 40.0 | 40.0 |
 | Start-up in the low mode | every run | yes | yes | yes | yes |
 | Start-up in the high mode | every run | yes | yes | yes | yes |
-| Smaller swing of the low-mode edges (V) | 0.2 or more (project) | 0.505 | 0.741 | 0.786 | 0.625 |
-| Smaller swing of the high-mode edges (V) | 0.2 or more (project) | 0.459 | 0.643 | 0.563 | 0.648 |
+| Smaller swing of the low-mode edges (V) | 0.2 or more (project) | 0.486 | 0.732 | 0.772 | 0.610 |
+| Smaller swing of the high-mode edges (V) | 0.2 or more (project) | 0.439 | 0.620 | 0.531 | 0.628 |
 | Verdict | | works | works | works | works |
 
 ## Dividers and output buffer
@@ -39,12 +39,10 @@ Cells div2_cml_a, div2_cml, cml2cmos, div58, outbuf. Bench: `div2.sp` at each mo
 |---|---|---|---|---|---|
 | Every stage divides, at target and top | every run (project) | yes | yes | yes | yes |
 | Divider by 5 or 8 leaves its start states | every run (project) | yes | yes | yes | yes |
-| High-mode top plus 5 % (GHz) |  | 9.058 | 9.116 | 9.355 | 8.809 |
-| Output swing, worse mode (mVppd) | 400 or more | **274** | 664 | 526 | 414 |
-| Output duty error, worse mode (%) | 3 or less | 0.24 | 0.13 | 0.15 | 0.25 |
-| Verdict | | misses | works | works | works |
-
-At `slow_cold` the block misses: Output swing, worse mode (mVppd).
+| High-mode top plus 5 % (GHz) |  | 9.249 | 9.262 | 9.515 | 8.980 |
+| Output swing, worse mode (mVppd) | 400 or more | 482 | 541 | 456 | 644 |
+| Output duty error, worse mode (%) | 3 or less | 0.31 | 0.13 | 0.16 | 0.29 |
+| Verdict | | works | works | works | works |
 
 ## Pump currents
 
@@ -63,14 +61,12 @@ Cells lpf, vmid. Bench: `pump_filter.sp`.
 
 | Figure | tt, slow, fast | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| R (kohm) | 7.50 to 9.32 | 9.10 | 7.67 | 7.67 | none |
-| C1 (pF) | 36.1 to 44.1 | 44.1 | 36.1 | 36.1 | none |
-| C2 (pF) | 2.37 to 2.89 | 2.89 | 2.37 | 2.37 | none |
-| Zero (MHz) | 0.387 to 0.588 | 0.397 | 0.574 | 0.574 | none |
-| Third pole (MHz) | 6.29 to 9.53 | 6.45 | 9.31 | 9.31 | none |
-| Verdict | | works | works | works | fails |
-
-At `fast_high_rc` the block fails: build/runs/fast_high_rc/crossings/filter_values/pump_filter.sp (exit 0): Warning: singular matrix:  check node n.xhold.xr2.nr1#i1.
+| R (kohm) | 7.50 to 9.32 | 9.10 | 7.67 | 7.67 | 9.10 |
+| C1 (pF) | 36.1 to 44.1 | 44.1 | 36.1 | 36.1 | 44.1 |
+| C2 (pF) | 2.37 to 2.89 | 2.89 | 2.37 | 2.37 | 2.89 |
+| Zero (MHz) | 0.387 to 0.588 | 0.397 | 0.574 | 0.574 | 0.397 |
+| Third pole (MHz) | 6.29 to 9.53 | 6.45 | 9.31 | 9.31 | 6.45 |
+| Verdict | | works | works | works | works |
 
 ## Reference receiver
 
@@ -100,11 +96,11 @@ Cells bias. Bench: `bias_start.sp` in the high mode.
 
 | Figure | tt, slow, fast | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Start, 90 % of the divider current (us) | 0.842 to 0.871 | _0.900_ | 0.843 | _0.893_ | _0.836_ |
-| Core reference (uA) | 53.5 to 58.7 | _33.3_ | _83.8_ | _75.3_ | _43.1_ |
+| Start, 90 % of the divider current (us) | 0.841 to 0.868 | _0.884_ | 0.842 | _0.891_ | _0.835_ |
+| Core reference (uA) | 53.5 to 58.8 | _33.3_ | _83.8_ | _75.3_ | _43.1_ |
 | Divider reference (uA) | 50.5 to 59.5 | _32.7_ | _84.1_ | _77.5_ | _38.9_ |
 | Pump reference (uA) | 24.7 to 34.0 | 25.2 | 30.2 | 30.0 | 28.0 |
-| Power (uW) | 364 to 388 | _235_ | _516_ | _482_ | _305_ |
+| Power (uW) | 355 to 399 | _248_ | _480_ | _452_ | _317_ |
 | Verdict | | works | works | works | works |
 
 ## Detector and pump
@@ -113,12 +109,9 @@ Cells refbuf, pfd, cp, lpf, bias. Bench: `pfd_cp.sp` once, without mismatch.
 
 | Figure | Limit | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Static phase error (ps) | 30 or less | none | **33.0** | 4.7 | 8.6 |
-| Wide flag in lock | never | none | never | never | never |
-| Verdict | | fails | misses | works | works |
-
-At `slow_cold` the block fails: build/runs/slow_cold/crossings/detector_and_pump/pfd_cp.sp (exit 1): DC solution failed - DC solution failed - DC solution failed - Transient solution failed - meas tran qstart find charge at=0.4n failed! meas tran qend find charge at=4.56667n failed! meas tran widepeak max v(wide) from=0.4n to=4.56.
-At `fast_hot` the block misses: Static phase error (ps).
+| Static phase error (ps) | 30 or less | 9.2 | 12.5 | 3.1 | 6.9 |
+| Wide flag in lock | never | never | never | never | never |
+| Verdict | | works | works | works | works |
 
 ## Band overlap
 
@@ -126,8 +119,8 @@ Cells vco_core, coils, bank. Bench: `osc.sp` at codes 15 and 16 over 0.3, 0.6 an
 
 | Figure | Limit | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Overlap of bands 15 and 16, low (% of a step) | 30 or more | 36.2 | 91.6 | 61.9 | 71.2 |
-| Overlap of bands 15 and 16, high (% of a step) | 30 or more | 38.3 | 88.8 | 62.0 | 72.0 |
+| Overlap of bands 15 and 16, low (% of a step) | 30 or more | 135.5 | 272.5 | 205.7 | 199.3 |
+| Overlap of bands 15 and 16, high (% of a step) | 30 or more | 134.6 | 254.1 | 196.6 | 194.9 |
 | Verdict | | works | works | works | works |
 
 ## Run time
@@ -136,12 +129,12 @@ CPU minutes of each bench at each crossing:
 
 | Block | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|
-| Oscillator | 1.8 | 1.2 | 1.4 | 1.5 |
-| Dividers and output buffer | 1.6 | 1.6 | 1.8 | 1.8 |
+| Oscillator | 2.6 | 2.2 | 1.9 | 2.7 |
+| Dividers and output buffer | 1.9 | 2.1 | 1.7 | 1.9 |
 | Pump currents | 0.0 | 0.0 | 0.0 | 0.0 |
 | Loop filter | 0.0 | 0.0 | 0.0 | 0.0 |
-| Reference receiver | 0.5 | 0.4 | 0.5 | 0.5 |
+| Reference receiver | 0.6 | 0.5 | 0.5 | 0.6 |
 | Window monitor | 0.0 | 0.0 | 0.0 | 0.0 |
 | Bias | 0.0 | 0.0 | 0.0 | 0.0 |
-| Detector and pump | 16.7 | 1.2 | 1.2 | 1.1 |
-| Band overlap | 0.9 | 1.0 | 0.9 | 1.1 |
+| Detector and pump | 1.4 | 1.2 | 1.0 | 1.2 |
+| Band overlap | 1.1 | 1.0 | 1.0 | 1.2 |

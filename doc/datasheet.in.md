@@ -221,8 +221,9 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 No release is cut while any of these stands.
 
-- The high mode's settling run at slow deviates from the model by 21.2 % against the 20 % row, while
-  its ten-cycle run reads 8.3 % (model against bank extracted, run ci_590bdb1). The transistors correct
+- The high mode's settling run at slow deviates from the model by 22.8 % against the 20 % row (model
+  against the bank's schematic, the loop bench at slow on commit 6c32499), and by 21.2 % before the dump
+  buffer's pair was lengthened (bank extracted, run ci_590bdb1). The transistors correct
   the settling run's 100 ps step faster than the model, whose pump gain comes from 300 ps pulses at
   pump code 28. At the stored code and for pulses of 25 to 50 ps the pump gives about 1.05 of its forced
   charge against the model's 0.88.
@@ -230,14 +231,13 @@ No release is cut while any of these stands.
   10 dB. That is its own DC gain in moderate inversion, and a multiplier in weak inversion is a redesign
   of the bias block.
 - The calibration counts the pump's forced current, while over a train of detector pulses the pump
-  gives 0.88 (slow) to 0.96 (fast) of it, so the loop runs somewhat under the bandwidth that its gain
+  gives about 0.86 (slow) to 0.95 (fast) of it, so the loop runs somewhat under the bandwidth that its gain
   target aims at (2.44 to 3.13 MHz over the lock window against the target's 3 MHz, within the 2.25 to
   3.75 MHz rows).
-- At the crossing of slow transistors with cold and high R and C, the output buffer gives 274 mVppd in
-  the low mode, against 400, and the detector and pump deck finds no operating point. At the crossing
-  of fast transistors with hot and low supply, the detector and pump give 33.0 ps of static phase error
-  without mismatch, against 30 (schematic, `make crossings` on commit c53aa94). The crossings have not
-  been run on the drawn bank, the stable pump or the stability benches.
+- Every block works at the four crossings of the specification's ranges outside the signoff corners,
+  with 456 mVppd of output swing or more and 12.5 ps of static phase error or less (schematic, `make
+  crossings` on commit 6c32499). That run simulates the bank's schematic rather than its extraction, and
+  the stability benches and the bank's own bench have not been run at the crossings.
 - With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
   the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
   row makes the bank span more than the targets need, so the low-mode target sits near code 4.
