@@ -90,4 +90,11 @@ free filter) falls from 0.922 to 0.902 at tt, 0.879 to 0.858 at slow and 0.958 t
 The stability bench (`signoff sim signoff/pll.toml stability --corner C`) gives the dump buffer's loop
 59.7, 53.4 and 58.3 degrees and 19.5, 23.4 and 15.1 dB at tt, slow and fast, the least being code 20
 at 0.32 V at slow, and the replica loop 74.2, 74.5 and 69.4 degrees and 20.1, 20.7 and 18.9 dB. Both
-meet the project's 45 degrees and 10 dB. The loop bench and the crossings were not run on this pump.
+meet the project's 45 degrees and 10 dB.
+
+The loop bench at slow on 6c32499 (`signoff sim signoff/pll.toml loop --corner slow`, the bank's
+schematic) locks both modes and meets every row it met before, except that the high mode's model
+agreement, already listed, reads 22.8 % against the 21.2 % of the clean-clone run of 590bdb1 (bank
+extracted). The longer pair is slower, so the dump node lags vtune a little more while vtune moves,
+which is the cause of that row's miss (the note on the high mode's model agreement at slow). The
+crossings run of 6c32499 gives 12.5 ps at fast_hot (`doc/crossings.md`).
