@@ -479,28 +479,27 @@ drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 590bdb1 took 81 minutes (4849 s) on this machine's 8 cores, from
-start to verdict. Its noise bench hung in a process pool with no CPU for over an hour and was stopped
-at about 77 minutes, so that run's time is a bound from below on a run whose noise bench finishes (about
-24 CPU minutes more at normal load). The machine counted about 585 CPU minutes over it, of which about 65
-were other runs of ours beside it at the lowest priority. That is over the specification's aim of 30
-minutes and 220 CPU minutes, and a machine with two cores would exceed CI's limit (`ci_time` in
-`signoff/pending`). The run of 1f32193 took 58 minutes and about 423 CPU minutes. The settling runs at
-`trtol=1` take 20 to 30 minutes each instead of 13 to 17, the stability bench adds about 10 CPU minutes,
-the start-up runs are longer, and the bank's holds add devices to every oscillator run.
+`.ci/run` on a clean clone of commit 0991486 took 84 minutes (5018 s) on this machine's 8 cores, from
+start to verdict, and the machine counted about 590 CPU minutes over it with nothing else running. That
+is over the specification's aim of 30 minutes and 220 CPU minutes, and a machine with two cores would
+exceed CI's limit (`ci_time` in `signoff/pending`). The run of 64e49ea took 60 minutes and about 420 CPU
+minutes on the same benches. The same decks took more CPU in this run (the settling runs 1301 to 1657 s
+against 1032 to 1299 s, with the pump's dump pair the only change in them), so part of the rise is the
+machine's, and the cause was not traced further.
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
-the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took about 35
-minutes of wall time with every run competing for a core, and its settling runs 27 to 33 more.
+the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took 39 to 46
+minutes of wall time while the 60 `pfd_cp` samples ran beside them for 43 minutes, and its settling runs
+about 30 more.
 
 | Bench | CPU minutes at tt | slow | fast | Runs |
 |---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 84.9 | 81.2 | 92.2 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 39.4 | 37.5 | 41.8 | 1 a corner |
-| `stability` | 3.3 | 3.3 | 3.3 | 1 a corner |
-| `noise`, at tt alone | stopped (24.0 in the run of 1f32193) | | | 1 |
-| `logic` | 6.5 | | | 1 |
-| `bank_stress`, at fast alone | | | 1.9 | 1 |
+| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 94.7 | 87.2 | 102.6 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 45.3 | 43.2 | 47.9 | 1 a corner |
+| `stability` | 3.5 | 3.4 | 3.7 | 1 a corner |
+| `noise`, at tt alone | 29.1 | | | 1 |
+| `logic` | 13.3 | | | 1 |
+| `bank_stress`, at fast alone | | | 2.3 | 1 |
 | `flow`, `pfd_cp` with 20 samples a corner, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count | | | |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it

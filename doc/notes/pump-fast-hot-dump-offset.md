@@ -95,6 +95,8 @@ meet the project's 45 degrees and 10 dB.
 The loop bench at slow on 6c32499 (`signoff sim signoff/pll.toml loop --corner slow`, the bank's
 schematic) locks both modes and meets every row it met before, except that the high mode's model
 agreement, already listed, reads 22.8 % against the 21.2 % of the clean-clone run of 590bdb1 (bank
-extracted). The longer pair is slower, so the dump node lags vtune a little more while vtune moves,
-which is the cause of that row's miss (the note on the high mode's model agreement at slow). The
+extracted). The clean-clone run of 0991486 gives 23.0 % with the bank extracted. The longer pair has
+less transconductance, so the dump node probably lags vtune a little more while vtune moves, which is
+the cause of that row's miss (the note on the high mode's model agreement at slow). The lag was not
+measured on the new pair. The
 crossings run of 6c32499 gives 12.5 ps at fast_hot (`doc/crossings.md`).
