@@ -261,16 +261,16 @@ def current(target):
     return all(source.stat().st_mtime <= target.stat().st_mtime for source in sources())
 
 
-def load_or_make(workdir):
-    """The corner's whole fit from build/fit/, made again first where it is missing or older
-    than a circuit, bench or code it is made from."""
+def load_or_make(workdir, count=None):
+    """The corner's whole fit from build/fit/, made again first (on count workers where given)
+    where it is missing or older than a circuit, bench or code it is made from."""
     target = path()
     if current(target):
         print(f"oscillator fit from {target}", file=sys.stderr)
         return json.loads(target.read_text())
     print(f"{'stale' if target.exists() else 'no'} fit at {target}, fitting the oscillator first",
           file=sys.stderr)
-    result = fit(workdir)
+    result = fit(workdir, count=count)
     save(result)
     return result
 

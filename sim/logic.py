@@ -1,7 +1,6 @@
 """Logic bench: the self-checking testbench of pll_logic (pll_ctrl on its own clock divider) around the loop model, and its reset test."""
 
 import argparse
-import json
 import os
 import re
 import shutil
@@ -116,15 +115,8 @@ def model_parameters(target):
     workers, copied to target. A whole fit in build/fit that is current is used as it is."""
     from sim import fit, model
     folder = workdir() / "parameters"
-    fitted = fit.path()
-    if fit.current(fitted):
-        result = json.loads(fitted.read_text())
-    else:
-        result = fit.fit(folder / "fit", count=CASE_WORKERS)
-        fit.save(result)
-    jobs = [(name, folder / name) for name in model.BLOCK_BENCHES]
-    runs = spice.parallel(model.bench_job, jobs, count=CASE_WORKERS)
-    benches = model.block_figures(dict(zip(model.BLOCK_BENCHES, runs)))
+    result = fit.load_or_make(folder / "fit", count=CASE_WORKERS)
+    benches = model.block_benches(folder, count=CASE_WORKERS)
     written = model.parameters(folder, result, model.pump_figures_at(folder / "pump"), benches)
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)

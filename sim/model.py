@@ -373,10 +373,11 @@ def block_figures(found):
             "tune": tune_figures(found["tune_up"], found["tune_down"])}
 
 
-def block_benches(folder):
-    """The vtmon and detector figures, the pump's gain and the tune port of the model, side by side."""
+def block_benches(folder, count=len(BLOCK_BENCHES)):
+    """The vtmon and detector figures, the pump's gain and the tune port of the model, on count
+    workers, by default all side by side."""
     folder = Path(folder)
-    runs = spice.parallel(bench_job, [(name, folder / name) for name in BLOCK_BENCHES], count=len(BLOCK_BENCHES))
+    runs = spice.parallel(bench_job, [(name, folder / name) for name in BLOCK_BENCHES], count=count)
     return block_figures(dict(zip(BLOCK_BENCHES, runs)))
 
 

@@ -96,7 +96,7 @@ def test_a_fit_older_than_its_sources_is_made_again(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "sources", lambda: [source])
     monkeypatch.setattr(fit, "path", lambda: target)
     made = []
-    monkeypatch.setattr(fit, "fit", lambda workdir: made.append(workdir) or {"made": len(made)})
+    monkeypatch.setattr(fit, "fit", lambda workdir, count=None: made.append(workdir) or {"made": len(made)})
 
     assert fit.load_or_make(tmp_path / "work") == {"made": 1}
     assert json.loads(target.read_text()) == {"made": 1}
