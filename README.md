@@ -66,10 +66,10 @@ specification's unless it says project, and a value in bold misses its limit.
 | Band overlap between the vtmon thresholds at every carry, low / high (% of a step) | 30 or more (project) | 89.2 / 84.7 | 62.5 / 61.3 | 115.9 / 112.0 | bank extracted | `blocks` |
 | Mode selection, low / high (dB) | 6 or more | 16.6 / 40 | 16.5 / 40 | 16.6 / 40 | bank extracted | `blocks` |
 | Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | bank extracted | `blocks` |
-| Bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.83 / 2.87 | 2.67 / 2.55 | 2.94 / 3.09 | model | `blocks` |
+| Closed-loop −3 dB bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.83 / 2.87 | 2.67 / 2.55 | 2.94 / 3.09 | model | `blocks` |
 | Phase margin there, low / high (deg) | 55 or more | 61.4 / 61.4 | 61.4 / 61.5 | 60.8 / 61.0 | model | `blocks` |
-| Bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.63 to 2.85 | 2.44 to 2.73 | 2.61 to 2.95 | model | `blocks` |
-| Bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.83 to 2.99 | 2.55 to 2.83 | 2.95 to 3.13 | model | `blocks` |
+| Closed-loop −3 dB bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.63 to 2.85 | 2.44 to 2.73 | 2.61 to 2.95 | model | `blocks` |
+| Closed-loop −3 dB bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.83 to 2.99 | 2.55 to 2.83 | 2.95 to 3.13 | model | `blocks` |
 | Worst phase margin over the window, low / high (deg) | 55 or more (project) | 61.3 / 61.4 | 61.4 / 61.3 | 60.2 / 60.9 | model | `blocks` |
 | Pump code that `pll_ctrl` stored, low / high | 20 to 63 | 26 / 24 | 26 / 23 | 27 / 24 | model | `blocks` |
 | Lock time through both mode changes (us) | 10 or less | 2.05 | 1.80 | 2.20 | model | `blocks` |

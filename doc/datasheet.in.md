@@ -9,8 +9,9 @@ Both rates come from one class-B LC oscillator with a dual-mode tank. A secondar
 primary magnetically (k = 0.78) and through a capacitor on each side. A switch across the secondary
 picks the resonance: open for 4.8 GHz and closed for 7.68 GHz. A 5-bit capacitor bank sets the band, and
 the control logic `pll_ctrl` searches for the band, calibrates the pump current against the oscillator's
-gain so that the loop holds the specification's bandwidth of 3 MHz, and detects lock. The loop is type II and third
-order, with a tristate detector, a current-steering pump of 6-bit code and a second-order filter.
+gain so that the loop holds the specification's bandwidth of 3 MHz (closed-loop, −3 dB), and detects
+lock. The loop is type II and third order, with a tristate detector, a current-steering pump of 6-bit
+code and a second-order filter.
 
 The macro consists of the analog level `pll` (`analog/pll.spice`) and the logic `pll_logic`
 (`rtl/pll_logic.sv`), which holds the logic's clock divider and `pll_ctrl` (`rtl/pll_ctrl.sv`). The coils are pi models outside the drawn block, and only the bank with its mode
@@ -109,8 +110,9 @@ at 120 MHz.
 | Acquire | filter released, detector enabled | up to 4 us |
 | Locked | after 256 reference cycles with no `wide` flag and no slip of the running count of reference minus feedback edges | |
 
-CTRL resets to 0x19 (enabled, low mode, stored codes, automatic re-search), so after reset the loop
-acquires the low mode on the mode table's codes without a write. An Acquire that times out starts a
+CTRL resets to 0x19 (enabled, low mode, stored codes, automatic re-search). The mode table's band codes
+do not reach the targets, so after reset the first Acquire fails, and the loop locks the low mode only
+after the automatic search and gain calibration. An Acquire that times out starts a
 search, and the third timeout in a row ends in failure, with calibration done cleared. A calibration
 fails when the search ends at code 0 or 31 still more than one band step off, when the count does not
 rise with vtune, or when the pump code it needs is under 20 or over 63.

@@ -10,8 +10,9 @@ Both rates come from one class-B LC oscillator with a dual-mode tank. A secondar
 primary magnetically (k = 0.78) and through a capacitor on each side. A switch across the secondary
 picks the resonance: open for 4.8 GHz and closed for 7.68 GHz. A 5-bit capacitor bank sets the band, and
 the control logic `pll_ctrl` searches for the band, calibrates the pump current against the oscillator's
-gain so that the loop holds the specification's bandwidth of 3 MHz, and detects lock. The loop is type II and third
-order, with a tristate detector, a current-steering pump of 6-bit code and a second-order filter.
+gain so that the loop holds the specification's bandwidth of 3 MHz (closed-loop, −3 dB), and detects
+lock. The loop is type II and third order, with a tristate detector, a current-steering pump of 6-bit
+code and a second-order filter.
 
 The macro consists of the analog level `pll` (`analog/pll.spice`) and the logic `pll_logic`
 (`rtl/pll_logic.sv`), which holds the logic's clock divider and `pll_ctrl` (`rtl/pll_ctrl.sv`). The coils are pi models outside the drawn block, and only the bank with its mode
@@ -110,8 +111,9 @@ at 120 MHz.
 | Acquire | filter released, detector enabled | up to 4 us |
 | Locked | after 256 reference cycles with no `wide` flag and no slip of the running count of reference minus feedback edges | |
 
-CTRL resets to 0x19 (enabled, low mode, stored codes, automatic re-search), so after reset the loop
-acquires the low mode on the mode table's codes without a write. An Acquire that times out starts a
+CTRL resets to 0x19 (enabled, low mode, stored codes, automatic re-search). The mode table's band codes
+do not reach the targets, so after reset the first Acquire fails, and the loop locks the low mode only
+after the automatic search and gain calibration. An Acquire that times out starts a
 search, and the third timeout in a row ends in failure, with calibration done cleared. A calibration
 fails when the search ends at code 0 or 31 still more than one band step off, when the count does not
 rise with vtune, or when the pump code it needs is under 20 or over 63.
@@ -175,10 +177,10 @@ unless it says project, stretch or repair goal. A cell in bold holds a value tha
 | Band overlap between the vtmon thresholds at every carry, low / high (% of a step) | 30 or more (project) | 89.2 / 84.7 | 62.5 / 61.3 | 115.9 / 112.0 | bank extracted | `blocks`, ci_590bdb1 |
 | Mode selection, low / high (dB) | 6 or more | 16.6 / 40 | 16.5 / 40 | 16.6 / 40 | bank extracted | `blocks`, ci_590bdb1 |
 | Start-up in the wanted mode, low / high | every run | yes / yes | yes / yes | yes / yes | bank extracted | `blocks`, ci_590bdb1 |
-| Bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.83 / 2.87 | 2.67 / 2.55 | 2.94 / 3.09 | model | `blocks`, ci_590bdb1 |
+| Closed-loop −3 dB bandwidth at the calibrated lock point, low / high (MHz) | 2.25 to 3.75 | 2.83 / 2.87 | 2.67 / 2.55 | 2.94 / 3.09 | model | `blocks`, ci_590bdb1 |
 | Phase margin there, low / high (deg) | 55 or more | 61.4 / 61.4 | 61.4 / 61.5 | 60.8 / 61.0 | model | `blocks`, ci_590bdb1 |
-| Bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.63 to 2.85 | 2.44 to 2.73 | 2.61 to 2.95 | model | `blocks`, ci_590bdb1 |
-| Bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.83 to 2.99 | 2.55 to 2.83 | 2.95 to 3.13 | model | `blocks`, ci_590bdb1 |
+| Closed-loop −3 dB bandwidth over the lock window, low (MHz) | 2.25 to 3.75 (project) | 2.63 to 2.85 | 2.44 to 2.73 | 2.61 to 2.95 | model | `blocks`, ci_590bdb1 |
+| Closed-loop −3 dB bandwidth over the lock window, high (MHz) | 2.25 to 3.75 (project) | 2.83 to 2.99 | 2.55 to 2.83 | 2.95 to 3.13 | model | `blocks`, ci_590bdb1 |
 | Worst phase margin over the window, low / high (deg) | 55 or more (project) | 61.3 / 61.4 | 61.4 / 61.3 | 60.2 / 60.9 | model | `blocks`, ci_590bdb1 |
 | Pump code that `pll_ctrl` stored, low / high | 20 to 63 | 26 / 24 | 26 / 23 | 27 / 24 | model | `blocks`, ci_590bdb1 |
 | Lock time through both mode changes (us) | 10 or less | 2.05 | 1.80 | 2.20 | model | `blocks`, ci_590bdb1 |
