@@ -539,3 +539,8 @@ slow was missed (21.2 % against 20), which is listed in ``signoff/pending``.
      - Open. Each block's shortest bench, the stability benches and the bank's benches run again at
        the four crossings.
      - ``signoff/pending`` (``crossings``).
+   * - 47
+     - Slow, -40 C, mismatch: a reference from ideal 30 ps edges gave up to 49.8 ps.
+     - serious
+     - Through ``refbuf``, as ``pll`` wires it: 1.8 to 25.5 ps. Circuit unchanged.
+     - ``static_phase_error_slow_cold``

@@ -53,7 +53,9 @@ other blocks as schematics, except the jitter, which comes from the `noise` benc
 because the noise bench of that run hung in a process pool and was stopped. The benches now spawn their
 workers, and the noise bench reads the converter's slew after the oscillator has settled and lets the
 output buffer's deck through the bias resistors' first singular Newton step
-(`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1. Rows marked model come from the real-number loop
+(`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1. The static phase
+error at -40 C comes from `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20`
+on c60156e, whose circuits are those of the later clean-clone run of 0991486. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_logic` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
@@ -77,6 +79,7 @@ specification's unless it says project, and a value in bold misses its limit.
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks` |
 | Static phase error over 20 mismatch samples (ps) | 30 or less | 3.0 to 22.2 | 6.0 to 24.2 | 2.3 to 18.2 | schematic | `pfd_cp` |
+| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.8 to 25.5 |  | schematic | `pfd_cp_settled` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp` |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop` |
 | `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop` |
@@ -397,6 +400,7 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | `blocks` | command (`python3 -m sim.bench blocks`) | band edges and overlap per mode, mode selection and window ratio, start-up, reference spur, then the model fitted to these benches: bandwidth and phase margin at the calibrated lock point and over the lock window, lock time; divider chain at each mode's target and measured top plus 5 %, output swing and duty |
 | `loop` | command (`python3 -m sim.bench loop`) | its own fit of the target bands and the codes that `pll_ctrl` stores around the model fitted to it, then per mode the settling run with `pll_ctrl` inside it and the ten-cycle transistor run: lock, the logic's lock time and band steps, the settling run's rms, the free-running drift, power, and the model's deviation from both runs |
 | `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
+| `pfd_cp_settled` | deck, 20 mismatch samples at the slow corner at -40 C | static phase error of the detector and pump wired as in `pll`, the reference through `refbuf`, at vtune 0.29 of vdd (the low vtmon threshold), worst of pump codes 28 and 20 after 24 settling cycles, and the settled charge's movement over ten cycles |
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 | `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
 | `noise` | command (`python3 -m sim.noise`), typical corner | integrated jitter of both modes from 10 kHz to 100 MHz and each source's share, an estimate from simulated sensitivities and device noise (Noise budget, above) |
@@ -406,7 +410,7 @@ specification, copied unchanged. Every row or part that is not met or not built 
 Beside the locked rows, the configuration holds the project's own rows: bandwidth and phase margin over
 the whole lock window in both modes, the settling run's rms (3 ps at most) and its tone on vtune (-50 dBc
 or lower), `wide_in_lock` at every corner, a phase margin of 45 degrees and a gain margin of 10 dB for
-every loop inside the blocks at every corner, and the bank's switches at the fast corner (gate oxide 1.32 V at most, forward junction bias
+every loop inside the blocks at every corner, the static phase error at the slow corner at -40 C, and the bank's switches at the fast corner (gate oxide 1.32 V at most, forward junction bias
 0.3 V at most). The oxide rows take gate-source and gate-drain, because a closed switch's gate rises
 above its bulk with an inverted channel under it (doc/notes/bank-switch-stress.md).
 
@@ -500,6 +504,7 @@ about 30 more.
 | `noise`, at tt alone | 29.1 | | | 1 |
 | `logic` | 13.3 | | | 1 |
 | `bank_stress`, at fast alone | | | 2.3 | 1 |
+| `pfd_cp_settled`, 20 samples at slow and -40 C, measured alone on c60156e | | about 135 | | 20 |
 | `flow`, `pfd_cp` with 20 samples a corner, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count | | | |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
