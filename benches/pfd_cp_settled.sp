@@ -63,7 +63,8 @@ XLD ib_c2c ib_c2c 0 0 sg13_lv_nmos w=2u l=1u m=5
 XLE ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u m=5
 
 * The 1 Tohm shunt on every node lets every mismatch sample find its operating point at -40 C,
-* where the default stepping failed on 6 of 21 samples.
+* where the default stepping failed on 6 of 21 samples. reltol=1e-4 stays within 0.7 ps of 3e-5
+* in four samples, where reltol=1e-3 moved the figure by 6 and 330 ps and trtol=20 by up to 4.6 ps.
 .option method=trap reltol=1e-4 itl1=1000 rshunt=1e12
 .control
 set num_threads=1
@@ -98,26 +99,15 @@ foreach code 28 20
     alter vc3 dc = 0
   end
 
-  * filter leakage with the pump idle, returned through the holding source unmetered
+  * pump current, forced up with the detector disabled and vtune held hard; it only places
+  * the bracket, whose own slope gives the gain
   alter rs = 1
-  op
-  let current = i(vam) - i(vs)
-  set leak = "$&current"
-
-  * pump current, forced with the detector disabled and vtune held hard
   alter vfu dc = $vsupply
   op
   let current = i(vam)
-  set iup = "$&current"
-  alter vfu dc = 0
-  alter vfd dc = $vsupply
-  op
-  let current = -i(vam)
-  set idn = "$&current"
-  alter vfd dc = 0
-  alter rs = 1k
-  let current = ($iup + $idn) / 2
   set icp = "$&current"
+  alter vfu dc = 0
+  alter rs = 1k
 
   alter @vfb[pulse] = [ 0 $vsupply 1n 50p 50p $fbwidth $cycle ]
   stop when time = $stop1
@@ -133,7 +123,8 @@ foreach code 28 20
   resume
 
   * charge of a cycle ten before the last at zero skew and of the last, and the skew
-  * estimated to cancel the last
+  * estimated to cancel the last; the filter leaks some 7 pA at -40 C, under a femtosecond of
+  * skew, so the charge is read as it is
   let charge = integ(i(vam))
   let ta = 1e-9 - 0.7e-9 + ($settling - 12) * $cycle
   let tb = ta + $cycle
@@ -143,8 +134,8 @@ foreach code 28 20
   meas tran qb find charge at=$&tb
   meas tran qc find charge at=$&tc
   meas tran qd find charge at=$&td
-  let qearly = qb - qa - $leak * $cycle
-  let qsettled = qd - qc - $leak * $cycle
+  let qearly = qb - qa
+  let qsettled = qd - qc
   let drift = 1e12 * abs(qsettled - qearly) / $icp
   let low = delay - qsettled / $icp - 10e-12
   let high = low + 20e-12
@@ -169,8 +160,8 @@ foreach code 28 20
   meas tran tfa when v(fb)='$vsupply/2' rise=$&rise1
   meas tran trb when v(ref)='$vsupply/2' rise=$&rise2
   meas tran tfc when v(fb)='$vsupply/2' rise=$&rise2
-  let qlow = qb - qa - $leak * $cycle
-  let qhigh = qd - qc - $leak * $cycle
+  let qlow = qb - qa
+  let qhigh = qd - qc
   let skewlow = tfa - tra
   let skewhigh = tfc - trb
   let slope = (qhigh - qlow) / (skewhigh - skewlow)
@@ -178,7 +169,7 @@ foreach code 28 20
   let share = slope / $icp
   set errorps = 1e6
   set errorps = "$&error"
-  echo code $code up_a $iup dn_a $idn leak_a $leak settled_fc $&qsettled drift_ps $&drift share $&share error_ps $&error
+  echo code $code up_a $icp settled_fc $&qsettled drift_ps $&drift share $&share error_ps $&error
   * a case whose measures failed keeps 1e6 and fails the row
   let magnitude = abs($errorps)
   if magnitude > $worst

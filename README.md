@@ -79,7 +79,7 @@ specification's unless it says project, and a value in bold misses its limit.
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks` |
 | Static phase error over 20 mismatch samples (ps) | 30 or less | 3.0 to 22.2 | 6.0 to 24.2 | 2.3 to 18.2 | schematic | `pfd_cp` |
-| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.8 to 25.5 |  | schematic | `pfd_cp_settled` |
+| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.7 to 25.6 |  | schematic | `pfd_cp_settled` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp` |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop` |
 | `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop` |
@@ -504,7 +504,7 @@ about 30 more.
 | `noise`, at tt alone | 29.1 | | | 1 |
 | `logic` | 13.3 | | | 1 |
 | `bank_stress`, at fast alone | | | 2.3 | 1 |
-| `pfd_cp_settled`, 20 samples at slow and -40 C, measured alone on c60156e | | about 135 | | 20 |
+| `pfd_cp_settled`, 20 samples at slow and -40 C, measured alone | | about 100 | | 20 |
 | `flow`, `pfd_cp` with 20 samples a corner, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count | | | |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it

@@ -188,7 +188,7 @@ unless it says project, stretch or repair goal. A cell in bold holds a value tha
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks`, ci_590bdb1 |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks`, ci_590bdb1 |
 | Static phase error over 20 mismatch samples (ps) | 30 or less | 3.0 to 22.2 | 6.0 to 24.2 | 2.3 to 18.2 | schematic | `pfd_cp`, ci_590bdb1 |
-| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.8 to 25.5 |  | schematic | `pfd_cp_settled`, pfd_settled_slow_cold |
+| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.7 to 25.6 |  | schematic | `pfd_cp_settled`, pfd_settled_slow_cold |
 | Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp`, ci_590bdb1 |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop`, ci_590bdb1 |
 | `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop`, ci_590bdb1 |

@@ -75,12 +75,18 @@ back would hold at one corner only, since the up path crosses one more NMOS stag
 
 ## Runs
 The 24-cycle settle gave within 0.6 ps of the 40-cycle one in four samples, and 40 cycles within
-0.02 ps of 100 in one, at slow and cold. A relative tolerance of 1e-3 moved the figure by 13 ps and
-was not used. With an iteration limit of 1000 alone, 6 of 21 samples found no operating point at code 20; with
-the 1 Tohm shunt added, every operating point of 21 samples at both codes was found.
+0.02 ps of 100 in one, at slow and cold. A relative tolerance of 1e-4 gives within 0.7 ps of 3e-5 in
+four samples. A relative tolerance of 1e-3 moved the figure by 13 ps in one run and by 6 and 330 ps in
+two samples at code 28, and a truncation tolerance (trtol) of 20 by up to 4.6 ps, so neither is used.
+With an iteration limit of 1000 alone, 6 of 21 samples found no operating point at code 20; with the
+1 Tohm shunt added, every operating point of 21 samples at both codes was found.
 
 `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20` on the circuits of c60156e
-(schematic) meets the row: the worst case of each sample is 1.8 to 25.5 ps, the largest being sample
-10 (-24.7 ps at code 28 and -25.5 ps at code 20), and the settled charge moved by 1.4 to 3.4 ps worth
-over ten cycles. Each sample took 350 to 440 s of one core, eight at a time, so the row adds about
-135 CPU minutes to CI.
+(schematic) meets the row: the worst case of each sample is 1.7 to 25.6 ps, the largest being sample
+10 (-24.6 ps at code 28 and -25.6 ps at code 20), and the settled charge moved by 1.1 to 3.1 ps worth
+over ten cycles. The 20 samples took 944 s of wall time and about 100 CPU minutes, eight at a time.
+That is with the deck forcing the up current alone, since the bracket's own slope gives the gain, and
+reading the charge without the filter's leakage, some 7 pA at -40 C; with a leakage run and both
+forced currents, the same samples took about 135 CPU minutes and gave figures within 0.5 ps of these.
+In CI the samples share the cores with every other bench from the start, so the bench's time-out is
+150 minutes, as for the other long benches.
