@@ -55,7 +55,7 @@ workers, and the noise bench reads the converter's slew after the oscillator has
 output buffer's deck through the bias resistors' first singular Newton step
 (`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1. The static phase
 error at -40 C comes from `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20`
-on c60156e, whose circuits are those of the later clean-clone run of 0991486. Rows marked model come from the real-number loop
+with the deck of 94b81ad on c60156e, whose circuits are those of the later clean-clone run of 0991486. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_logic` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.

@@ -285,7 +285,7 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The bank, the coils and the oscillator's core have changed since (README, Drawn bank).
 - budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of bc35ed8.
 - fit_590bdb1: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 590bdb1, with the bank's extraction.
-- pfd_settled_slow_cold: `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20` (the slow corner at -40 C) on the circuits of commit c60156e, schematic, 20 mismatch samples with pump codes 28 and 20 each.
+- pfd_settled_slow_cold: `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20` (the slow corner at -40 C) with the deck of commit 94b81ad on the circuits of commit c60156e, schematic, 20 mismatch samples with pump codes 28 and 20 each; the clean-clone run of 94b81ad gave the same worst case.
 
 ## Plots
 

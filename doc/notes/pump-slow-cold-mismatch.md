@@ -81,8 +81,8 @@ two samples at code 28, and a truncation tolerance (trtol) of 20 by up to 4.6 ps
 With an iteration limit of 1000 alone, 6 of 21 samples found no operating point at code 20; with the
 1 Tohm shunt added, every operating point of 21 samples at both codes was found.
 
-`signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20` on the circuits of c60156e
-(schematic) meets the row: the worst case of each sample is 1.7 to 25.6 ps, the largest being sample
+`signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20` with the deck of 94b81ad on
+the circuits of c60156e (schematic) meets the row: the worst case of each sample is 1.7 to 25.6 ps, the largest being sample
 10 (-24.6 ps at code 28 and -25.6 ps at code 20), and the settled charge moved by 1.1 to 3.1 ps worth
 over ten cycles. The 20 samples took 944 s of wall time and about 100 CPU minutes, eight at a time.
 That is with the deck forcing the up current alone, since the bracket's own slope gives the gain, and
