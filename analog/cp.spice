@@ -2,8 +2,8 @@
 .subckt cp up dn c0 c1 c2 c3 c4 c5 iref vtune vdd vss
 
 * switch drives
-* The detector hands over up after two of its five inverters and dn after three, so both
-* paths reach the switch gates through the same five stages, numbered here as in both blocks.
+* up crosses three stages here and dn two. The extra stage widens the up switch's pulse, and the
+* detector's up output rises later than dn by as much.
 * Each dump switch is gated by its own main switch and the signal two stages earlier, so the
 * pair makes before it breaks.
 XMU3P ub up vdd vdd sg13_lv_pmos w=4u l=0.13u

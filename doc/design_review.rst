@@ -540,7 +540,8 @@ slow was missed (21.2 % against 20), which is listed in ``signoff/pending``.
        the four crossings.
      - ``signoff/pending`` (``crossings``).
    * - 47
-     - Slow, -40 C, mismatch: a reference from ideal 30 ps edges gave up to 49.8 ps.
+     - Slow, -40 C, mismatch: up to 49.8 ps.
      - serious
-     - Through ``refbuf``, as ``pll`` wires it: 1.8 to 25.5 ps. Circuit unchanged.
-     - ``static_phase_error_slow_cold``
+     - Fixed. Single-stage flip-flops clocked from the pins drive the pump directly. Spread 9.4 ps
+       (sd), now the pump's; 37 samples give 1.5 to 20.6 ps.
+     - ``pfd_cp_settled``

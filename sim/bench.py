@@ -15,7 +15,7 @@ def oscillator_pump_and_model(folder, measured):
     from sim import fit, model, osc, pump
 
     # At normal priority beside the loop bench's runs these runs waited for a core for over half
-    # an hour, so they take the same raised priority.
+    # an hour, so they are raised too, below the loop bench's chain.
     spice.hurry(10)
     count = max(2, os.cpu_count() // 2)
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -61,9 +61,10 @@ def fitted_loop(folder, measured):
     model's deviation from both runs."""
     from sim import fit, loop, model
 
-    # The fit and the lock runs are the longest chain of the whole sign-off, so they go ahead of
-    # the detector and pump samples that signoff starts at the same time.
-    spice.hurry(10)
+    # The fit, the calibration and the lock runs are the longest chain of the whole sign-off, so
+    # they go ahead of every other bench's runs (raised by 10) and of the detector and pump samples
+    # that signoff starts at the same time.
+    spice.hurry(15)
     fitted, pumped, params, stored = loop.calibrated(folder, max(2, os.cpu_count() // 3))
     fit.save(fitted, folder / "fit.json")
 

@@ -45,7 +45,7 @@ TAIL_DEVICES = ("xmb", "xm0", "xm1", "xm2", "xm3", "xs0", "xs1", "xs2", "xs3", "
 LATCH = "a CML latch regenerates at its balanced point, so .noise finds no operating point at its crossing"
 FLOP = "the flip-flops' crossing is no stable operating point for .noise"
 ESTIMATES = {
-    "detector": {"stages": 8, "capacitance_f": 5e-15, "slew_v_s": 3e10, "nodes": 1, "why": FLOP},
+    "detector": {"stages": 5, "capacitance_f": 5e-15, "slew_v_s": 3e10, "nodes": 1, "why": FLOP},
     "divider_a": {"stages": 2, "capacitance_f": 20e-15, "slew": "vh", "nodes": 2, "why": LATCH},
     "divider_b": {"stages": 2, "capacitance_f": 20e-15, "slew": "vq", "nodes": 2, "why": LATCH},
     "converter": {"stages": 3, "capacitance_f": 5e-15, "slew": "clk4", "nodes": 1,

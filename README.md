@@ -53,9 +53,13 @@ other blocks as schematics, except the jitter, which comes from the `noise` benc
 because the noise bench of that run hung in a process pool and was stopped. The benches now spawn their
 workers, and the noise bench reads the converter's slew after the oscillator has settled and lets the
 output buffer's deck through the bias resistors' first singular Newton step
-(`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1. The static phase
-error at -40 C comes from `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --samples 20`
-with the deck of 94b81ad on c60156e, whose circuits are those of the later clean-clone run of 0991486. Rows marked model come from the real-number loop
+(`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1.
+The detector has changed since: its flip-flops are single-stage and clocked straight from the pins
+(`doc/notes/pump-slow-cold-mismatch.md`), and its wide-pulse flag is built of transistors
+(`doc/notes/pfd-cp-run-time.md`). The three rows of the detector and pump benches come from
+runs of the present detector on commit 0e67763: `signoff sim signoff/pll.toml pfd_cp` at the three
+corners, and `pfd_cp_settled` at the slow corner at -40 C (results file, runs pfd_cp_0e67763 and
+pfd_settled_0e67763). Every other row comes from the earlier detector. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_logic` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
@@ -78,8 +82,8 @@ specification's unless it says project, and a value in bold misses its limit.
 | Reference spur (dBc) | -42 or lower, slow | -69.2 | -63.1 | -67.8 | bank extracted | `blocks` |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks` |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 3.0 to 22.2 | 6.0 to 24.2 | 2.3 to 18.2 | schematic | `pfd_cp` |
-| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.7 to 25.6 |  | schematic | `pfd_cp_settled` |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 2.7 to 16.9 | 2.3 to 20.5 | 2.2 to 15.1 | schematic | `pfd_cp` |
+| Static phase error over 37 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.5 to 20.6 |  | schematic | `pfd_cp_settled` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp` |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop` |
 | `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop` |
@@ -103,10 +107,12 @@ specification's unless it says project, and a value in bold misses its limit.
 | Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | extracted | `flow` |
 | Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 4.33 / 6.65 |  |  | extracted | `flow` |
 
-Two rows miss. The high mode's settling run at slow deviates from the model by 21.2 % against 20, and
-the beta multiplier's loop gain stays 5.3 dB under unity at DC against the project's 10 dB. Both stand
-in `signoff/pending` with their causes as far as they are known, and the low-over-high power ratio
-misses its stretch goal. The model's deviation is the worst of the settling and ten-cycle runs. The
+Two rows miss. The high mode's settling run at slow deviates from the model by 21.2 % against 20,
+and the beta multiplier's loop gain stays 5.3 dB under unity at DC against the project's 10 dB. Both
+stand in `signoff/pending` with their causes as far as they are known, and the low-over-high power
+ratio misses its stretch goal. The static phase error's spread over mismatch samples is now the
+pump's: 9.4 ps (sd) at slow and -40 C and up to 11.0 ps at the slow corner at vtune 0.72 V, where
+the 20 samples reach 20.5 ps against 30. The model's deviation is the worst of the settling and ten-cycle runs. The
 real-number loop (`model/pll_loop.sv`) has three parts of the transistors, each measured by a block
 bench at its corner (`sim.model.block_benches`): the pump's charge over a train of 300 ps pulses into
 the free filter, the oscillator's load on vtune, and the varactors' lag behind a fast vtune step
@@ -257,11 +263,13 @@ the converter read from the oscillator run and 30 V/ns for the CMOS edges elsewh
 
 | Estimated source | Stages | Node capacitance | Edge jitter, high / low (fs rms) |
 |---|---|---|---|
-| Detector and pump switch drivers | 8 | 5 fF | 149 / 149 |
+| Detector and pump switch drivers | 5 | 5 fF | 118 / 118 |
 | Divider A | 2 | 20 fF a side | 141 / 176 |
 | Divider B | 2 | 20 fF a side | 177 / 816 |
 | Converter | 3 | 5 fF | 126 / 148 |
 | Divider by 5 or 8 | 4 | 5 fF | 105 / 105 |
+
+The budget above is of the earlier detector, whose estimate took eight stages (149 fs).
 
 Two effects are left out. The pairs' flicker counts only through the cycle's mean of sensitivity times
 its amplitude, without its conversion through the varactors' dependence on the swing, and the varactor
@@ -400,7 +408,7 @@ specification, copied unchanged. Every row or part that is not met or not built 
 | `blocks` | command (`python3 -m sim.bench blocks`) | band edges and overlap per mode, mode selection and window ratio, start-up, reference spur, then the model fitted to these benches: bandwidth and phase margin at the calibrated lock point and over the lock window, lock time; divider chain at each mode's target and measured top plus 5 %, output swing and duty |
 | `loop` | command (`python3 -m sim.bench loop`) | its own fit of the target bands and the codes that `pll_ctrl` stores around the model fitted to it, then per mode the settling run with `pll_ctrl` inside it and the ten-cycle transistor run: lock, the logic's lock time and band steps, the settling run's rms, the free-running drift, power, and the model's deviation from both runs |
 | `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
-| `pfd_cp_settled` | deck, 20 mismatch samples at the slow corner at -40 C | static phase error of the detector and pump wired as in `pll`, the reference through `refbuf`, at vtune 0.29 of vdd (the low vtmon threshold), worst of pump codes 28 and 20 after 24 settling cycles, and the settled charge's movement over ten cycles |
+| `pfd_cp_settled` | deck, 37 mismatch samples at the slow corner at -40 C | static phase error of the detector and pump wired as in `pll`, the reference through `refbuf`, at vtune 0.29 of vdd (the low vtmon threshold), worst of pump codes 28 and 20 after 24 settling cycles, and the settled charge's movement over ten cycles |
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 | `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
 | `noise` | command (`python3 -m sim.noise`), typical corner | integrated jitter of both modes from 10 kHz to 100 MHz and each source's share, an estimate from simulated sensitivities and device noise (Noise budget, above) |
@@ -483,29 +491,28 @@ drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 0991486 took 84 minutes (5018 s) on this machine's 8 cores, from
-start to verdict, and the machine counted about 590 CPU minutes over it with nothing else running. That
+`.ci/run` on a clean clone of commit c881d9b took 127 minutes (7608 s) on this machine's 8 cores, from
+start to verdict, and the machine counted about 972 CPU minutes over it with nothing else running. That
 is over the specification's aim of 30 minutes and 220 CPU minutes, and a machine with two cores would
-exceed CI's limit (`ci_time` in `signoff/pending`). The run of 64e49ea took 60 minutes and about 420 CPU
-minutes on the same benches. The same decks took more CPU in this run (the settling runs 1301 to 1657 s
-against 1032 to 1299 s, with the pump's dump pair the only change in them), so part of the rise is the
-machine's, and the cause was not traced further.
+exceed CI's limit (`ci_time` in `signoff/pending`).
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
-the cores, and the longest chain is the `loop` bench's. Its fit, benches and calibration took 39 to 46
-minutes of wall time while the 60 `pfd_cp` samples ran beside them for 43 minutes, and its settling runs
-about 30 more.
+the cores, and the faults run after every bench. The `loop` bench's runs are raised above the other
+benches' (`sim/bench.py`), because its fit, calibration and lock runs are the longest chain: in this
+run its settling and ten-cycle runs started 37 to 46 minutes after the start, and its settling runs
+took 49 to 54 minutes of wall time beside the other benches. PSP103's evaluation is about 70 % of a
+settling run's CPU, so a deck's CPU goes with its transistor count; the detector, in every detector
+and pump sample, the model's detector and pump-train benches and every lock run, has 146.
 
 | Bench | CPU minutes at tt | slow | fast | Runs |
 |---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 94.7 | 87.2 | 102.6 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 45.3 | 43.2 | 47.9 | 1 a corner |
-| `stability` | 3.5 | 3.4 | 3.7 | 1 a corner |
-| `noise`, at tt alone | 29.1 | | | 1 |
-| `logic` | 13.3 | | | 1 |
-| `bank_stress`, at fast alone | | | 2.3 | 1 |
-| `pfd_cp_settled`, 20 samples at slow and -40 C, measured alone | | about 100 | | 20 |
-| `flow`, `pfd_cp` with 20 samples a corner, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count | | | |
+| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 114.5 | 114.1 | 122.7 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 71.8 | 68.9 | 76.1 | 1 a corner |
+| `stability` | 6.2 | 6.2 | 6.4 | 1 a corner |
+| `noise`, at tt alone | 44.8 | | | 1 |
+| `logic` | 22.2 | | | 1 |
+| `bank_stress`, at fast alone | | | 3.7 | 1 |
+| `pfd_cp` (60 samples), `pfd_cp_settled` (37 samples at slow and -40 C, about 3.6 CPU minutes each alone), `flow`, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count, about 314 | | | |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
 started). The deck bench `pfd_cp` prints none, so its line is the machine's count less the others. When

@@ -62,3 +62,26 @@ We tried the changes below and did not keep them (tt, code 28, 0.6 V unless name
 | trtol 20 | a quarter less time, figure 4.3 ps against 2.3 ps |
 | KLU, or itl4 of 20 or 50 | no gain beyond the scatter of the load |
 | Fixed source stepping, srcsteps of 3 to 10 | the operating point failed after about 35000 iterations |
+
+## The wide-pulse flag
+Seen: the detector's wide-pulse flag, built of kit cells (and2, dlygate4sd1, or2, a21oi and three
+dfrbp flip-flops), held 190 of the detector's 234 transistors, and the detector is in every deck of
+`pfd_cp`, `pfd_cp_settled`, the model's detector and pump-train benches, the settling runs and the
+ten-cycle runs. In a settling run (tt, low mode, first 8 ns, `perf`) PSP103's evaluation took about
+70 % of the CPU, so each transistor costs about the same on every Newton iteration, whether it
+switches or not.
+
+Fix: the flag is now `pfd_wide`, the same logic in 102 transistors (`analog/pfd.spice`): a NAND of up
+and qdb and of dn and qub, each against itself through two inverters, one OAI gate for the long pulse,
+a flag flip-flop of two static latches with clear, and seen1 and seen2 as transmission-gate
+flip-flops. The input stage has the and2_1's sizes, so up, dn, qub and qdb keep their load. Without
+mismatch the flag's threshold lies within 4.2 % of the kit-cell section's at tt, ss at 125 C and
+-40 C and ff at -40 C and 125 C, and pulse trains and the enable give the same wide sequence (a bench
+of both sections side by side, not committed).
+
+Runs on commit 0e67763 (schematic), each beside the deck with the kit-cell flag:
+- the settling deck at tt, low mode, first 60 ns: 53.1 against 77.0 CPU seconds, vtune within 44 uV;
+- a `pfd_cp_settled` sample at slow and -40 C (sample 1): 214 against 283 CPU seconds.
+- `pfd_cp_settled`'s deck without mismatch at code 20 and vtune 0.33 V: +0.86, +0.06, -2.61, +0.75
+  and -14.62 ps at slow and -40 C, tt, ff at 1.26 V and -40 C, ss at 1.14 V and 125 C, and ff at
+  1.14 V and 125 C, against +1.0, +0.2, -2.6, +1.0 and -14.5 ps with the kit-cell flag.
