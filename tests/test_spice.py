@@ -94,3 +94,47 @@ def test_a_singular_matrix_that_stepping_leaves_fails():
 def test_a_singular_matrix_in_the_transient_fails():
     log = "Warning: singular matrix:  check node a\ndoAnalyses: TRAN:  Timestep too small\n"
     assert len(spice.log_problems(log)) == 2
+
+
+def counted_runs(monkeypatch):
+    calls = []
+    real = spice.measured_run
+
+    def counting(command, folder, env, timeout):
+        calls.append(folder)
+        return real(command, folder, env, timeout)
+
+    monkeypatch.setattr(spice, "measured_run", counting)
+    return calls
+
+
+def test_a_shared_run_is_made_once(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SHARE_ENV, str(tmp_path / "shared"))
+    calls = counted_runs(monkeypatch)
+    first = spice.run(CASES / "divider.sp", tmp_path / "a", params={"vin": 2.0}, share=True)
+    second = spice.run(CASES / "divider.sp", tmp_path / "b", params={"vin": 2.0}, share=True)
+    assert first == second and len(calls) == 1
+    assert (tmp_path / "b" / "ngspice.log").exists()
+    other = spice.run(CASES / "divider.sp", tmp_path / "c", params={"vin": 4.0}, share=True)
+    assert other["vb"] == pytest.approx(1.0, rel=1e-6) and len(calls) == 2
+
+
+def test_a_run_is_not_shared_unless_asked(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SHARE_ENV, str(tmp_path / "shared"))
+    calls = counted_runs(monkeypatch)
+    spice.run(CASES / "divider.sp", tmp_path / "a", params={"vin": 2.0}, share=True)
+    spice.run(CASES / "divider.sp", tmp_path / "b", params={"vin": 2.0})
+    monkeypatch.delenv(spice.SHARE_ENV)
+    spice.run(CASES / "divider.sp", tmp_path / "c", params={"vin": 2.0}, share=True)
+    assert len(calls) == 3
+
+
+def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SHARE_ENV, str(tmp_path / "shared"))
+    calls = counted_runs(monkeypatch)
+    broken = tmp_path / "broken.sp"
+    broken.write_text("broken\n.include header.spice\nX1 a 0 nosuch\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    for name in ("a", "b"):
+        with pytest.raises(spice.SimulationError):
+            spice.run(broken, tmp_path / name, share=True)
+    assert len(calls) == 2 and not list((tmp_path / "shared").glob("*/"))

@@ -33,7 +33,7 @@ window. The divider, converter and buffer currents drop to about half in the low
 
 ```
 make loop      # makes .venv from requirements.txt where none exists, then locks the high mode at tt
-make check     # the tests, then the whole sign-off as CI runs it
+make check     # the tests beside the whole sign-off, as CI runs them
 ```
 
 `make loop` fits the oscillator's target bands, runs `pll_ctrl` around the model fitted to them for
@@ -299,7 +299,7 @@ draws it the same way from `build/runs/tt/noise/budget_hi.json`).
 | `make budget` | Runs the noise budget at the typical corner (`python3 -m sim.noise`), prints the integrated jitter of both modes and each source's share, and draws `doc/plots/phase_noise_hi.png` from the same run. It fits the target bands and takes the codes that `pll_ctrl` stores, as the `loop` bench does. |
 | `make datasheet` | Writes `doc/datasheet.md` from `doc/datasheet.in.md` and the figures in `doc/results.toml` (`sim/datasheet.py`), each figure labelled model, schematic or extracted with its run. A figure without its label or run fails. |
 | `make crossings` | Runs each block's shortest bench once, on one worker, at the four crossings of `sim/crossings.toml` (slow and cold, fast and hot at low supply, and each transistor corner with the other corner's R, C and coil Q), and the benches without a limit also at tt, slow and fast, and writes `doc/crossings.md`. It exits non-zero where a block misses a limit or a bench stops. `CORNER` may name a crossing for the other targets too. |
-| `make check` | The project's tests, then `signoff run` on every configuration in `signoff/`, then the pending list. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS, and makes `build/bank/bank.spice`, the bank's extraction with each transistor's parallel fingers merged into one instance (`layout/merge_parallel.py`), which `signoff/pll.toml` simulates. |
+| `make check` | The project's tests (`make test`, logged in `build/tests.log`) beside `signoff run` on every configuration in `signoff/`, then the tests' log and the pending list; either failing fails it. CI runs this through `.ci/run`. The `signoff` target draws the bank first, because `signoff/bank.toml` reads its GDS, and makes `build/bank/bank.spice`, the bank's extraction with each transistor's parallel fingers merged into one instance (`layout/merge_parallel.py`), which `signoff/pll.toml` simulates. |
 
 `make loop FULL=1` has not completed for either mode. The ten-cycle runs put its 2.2 us at roughly 8 hours
 (low mode) and 12 hours (high mode) of one core.
