@@ -194,12 +194,17 @@ def run(deck, folder, params=None, levels=(), may_fail=(), timeout=HANG_S, share
 SHARE_ENV = "SIM_SHARED_RUNS"
 
 
+# A comment line of SPICE: an asterisk and a blank, or an asterisk alone. signoff heads each
+# bench's netlist with one that names the bench.
+COMMENT_LINE = re.compile(rb"^\*(?:[ \t][^\n]*)?(?:\n|\Z)", re.MULTILINE)
+
+
 def run_key(folder, may_fail=()):
-    """Digest of every file in a prepared run folder (the deck, header, cells and parameters) and
-    of the log lines that the run lets through."""
+    """Digest of every file in a prepared run folder (the deck, header, cells and parameters),
+    less its comment lines, and of the log lines that the run lets through."""
     digest = hashlib.sha256(repr(sorted(may_fail)).encode())
     for path in sorted(Path(folder).iterdir()):
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+        digest.update(path.name.encode() + b"\0" + COMMENT_LINE.sub(b"", path.read_bytes()) + b"\0")
     return digest.hexdigest()
 
 

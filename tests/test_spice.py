@@ -138,3 +138,16 @@ def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
         with pytest.raises(spice.SimulationError):
             spice.run(broken, tmp_path / name, share=True)
     assert len(calls) == 2 and not list((tmp_path / "shared").glob("*/"))
+
+
+def test_runs_that_differ_in_comments_alone_are_one(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.SHARE_ENV, str(tmp_path / "shared"))
+    calls = counted_runs(monkeypatch)
+    keys = []
+    for name, note in (("a", "* The cells of bench blocks\n"), ("b", "* The cells of bench loop\n*\n")):
+        folder = spice.prepare(tmp_path / name, {"vin": 2.0})
+        (folder / "cells.spice").write_text(note + "r9 x 0 1k\n")
+        keys.append(spice.run_key(folder))
+    (tmp_path / "a" / "cells.spice").write_text("*# a control line\nr9 x 0 1k\n")
+    assert keys[0] == keys[1] != spice.run_key(tmp_path / "a")
+    assert calls == []
