@@ -422,6 +422,13 @@ every loop inside the blocks at every corner, the static phase error at the slow
 0.3 V at most). The oxide rows take gate-source and gate-drain, because a closed switch's gate rises
 above its bulk with an inverted channel under it (doc/notes/bank-switch-stress.md).
 
+The `blocks` and `loop` benches both fit the target bands and run the model's block benches and the
+pump's filter and current benches at each corner, and `noise` runs the `loop` bench's calibration at
+tt. Such a run is made once a sign-off: the first bench to reach it makes it, and the others wait for
+it and copy its folder (`sim.spice.shared`, in the folder that the Makefile names in
+`SIM_SHARED_RUNS`). A run is known by the digest of its deck, header, cells and parameters, so a
+changed circuit or corner is a new run.
+
 Five planted faults are configured, each a patch applied to a copy whose first lines say it is a
 deliberate test bug.
 

@@ -11,7 +11,7 @@ The signoff corners pair slow transistors with hot, low supply and high R and C,
 | `slow_low_rc` | ss | 1.14 | 125 | bcs | 12 |
 | `fast_high_rc` | ff | 1.26 | -40 | wcs | 10 |
 
-Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit 6c32499 on one worker, which took 30 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
+Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit 00d4eb9 on one worker, which took 35 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
 
 ## Oscillator
 
@@ -74,9 +74,9 @@ Cells refbuf. Bench: `refbuf.sp`.
 
 | Figure | tt, slow, fast | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Duty cycle (%) | 53.8 to 54.4 | 53.9 | _54.5_ | 54.2 | 53.9 |
-| Delay (ps) | 292 to 611 | 599 | 390 | 587 | 314 |
-| Power (uW) | 18.9 to 31.7 | _17.2_ | 26.4 | 19.0 | 31.3 |
+| Duty cycle (%) | 53.8 to 54.4 | 53.9 | _54.5_ | 54.3 | 54.0 |
+| Delay (ps) | 300 to 627 | 614 | 401 | 604 | 322 |
+| Power (uW) | 21.4 to 35.0 | _19.6_ | 29.1 | 21.5 | 34.6 |
 | Verdict | | works | works | works | works |
 
 ## Window monitor
@@ -109,7 +109,7 @@ Cells refbuf, pfd, cp, lpf, bias. Bench: `pfd_cp.sp` once, without mismatch.
 
 | Figure | Limit | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Static phase error (ps) | 30 or less | 9.2 | 12.5 | 3.1 | 6.9 |
+| Static phase error (ps) | 30 or less | 10.5 | 14.1 | 6.1 | 5.4 |
 | Wide flag in lock | never | never | never | never | never |
 | Verdict | | works | works | works | works |
 
@@ -129,12 +129,12 @@ CPU minutes of each bench at each crossing:
 
 | Block | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|
-| Oscillator | 2.6 | 2.2 | 1.9 | 2.7 |
-| Dividers and output buffer | 1.9 | 2.1 | 1.7 | 1.9 |
-| Pump currents | 0.0 | 0.0 | 0.0 | 0.0 |
+| Oscillator | 3.0 | 2.4 | 2.6 | 3.5 |
+| Dividers and output buffer | 2.6 | 2.1 | 2.2 | 2.2 |
+| Pump currents | 0.1 | 0.0 | 0.0 | 0.1 |
 | Loop filter | 0.0 | 0.0 | 0.0 | 0.0 |
-| Reference receiver | 0.6 | 0.5 | 0.5 | 0.6 |
+| Reference receiver | 0.4 | 0.3 | 0.4 | 0.4 |
 | Window monitor | 0.0 | 0.0 | 0.0 | 0.0 |
-| Bias | 0.0 | 0.0 | 0.0 | 0.0 |
-| Detector and pump | 1.4 | 1.2 | 1.0 | 1.2 |
-| Band overlap | 1.1 | 1.0 | 1.0 | 1.2 |
+| Bias | 0.1 | 0.1 | 0.1 | 0.0 |
+| Detector and pump | 1.5 | 0.9 | 1.2 | 1.3 |
+| Band overlap | 1.6 | 1.6 | 1.5 | 1.4 |
