@@ -57,9 +57,9 @@ output buffer's deck through the bias resistors' first singular Newton step
 The detector has changed since: its flip-flops are single-stage and clocked straight from the pins
 (`doc/notes/pump-slow-cold-mismatch.md`), and its wide-pulse flag is built of transistors
 (`doc/notes/pfd-cp-run-time.md`). The three rows of the detector and pump benches come from
-runs of the present detector on commit 0e67763: `signoff sim signoff/pll.toml pfd_cp` at the three
-corners, and `pfd_cp_settled` at the slow corner at -40 C (results file, runs pfd_cp_0e67763 and
-pfd_settled_0e67763). Every other row comes from the earlier detector. Rows marked model come from the real-number loop
+runs of the present detector, on the circuits that commit 99d6fb3 holds: `signoff sim signoff/pll.toml pfd_cp` at the three
+corners, and `pfd_cp_settled` at the slow corner at -40 C (results file, runs pfd_cp_99d6fb3 and
+pfd_settled_99d6fb3). Every other row comes from the earlier detector. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_logic` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
@@ -498,35 +498,36 @@ drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit c881d9b took 127 minutes (7608 s) on this machine's 8 cores, from
-start to verdict, and the machine counted about 972 CPU minutes over it with nothing else running. That
-is over the specification's aim of 30 minutes and 220 CPU minutes, and a machine with two cores would
-exceed CI's limit (`ci_time` in `signoff/pending`).
+`.ci/run` on a clean clone of commit f31d8b7 took 80 minutes (4792 s) on this machine's 8 cores, from
+start to verdict, and the machine counted about 622 CPU minutes over it with nothing else running.
+That is under CI's limit of 120 minutes, but over the specification's aim of 30 minutes and 220 CPU
+minutes (`ci_time` in `signoff/pending`). A clean-clone run of the same code as 99d6fb3, before the
+benches shared their runs and with the tests before the sign-off, took 127 minutes and about 972 CPU
+minutes (`doc/notes/ci-time-limit.md`).
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
-the cores, and the faults run after every bench. The `loop` bench's runs are raised above the other
-benches' (`sim/bench.py`), because its fit, calibration and lock runs are the longest chain: in this
-run its settling and ten-cycle runs started 37 to 46 minutes after the start, and its settling runs
-took 49 to 54 minutes of wall time beside the other benches. PSP103's evaluation is about 70 % of a
-settling run's CPU, so a deck's CPU goes with its transistor count; the detector, in every detector
-and pump sample, the model's detector and pump-train benches and every lock run, has 146.
+the cores, and the faults run after every bench (267 s here). The tests run beside the sign-off
+(`make check`). The `blocks`, `loop` and `noise` benches make a run that more than one of them needs
+only once (Sign-off, above). The `loop` bench's runs are raised above the other benches' (`sim/bench.py`),
+because its fit, calibration and lock runs are the longest chain: in this run its settling and ten-cycle
+runs started 22 to 27 minutes after the start and the settling runs ended 60 to 63 minutes after it.
+The 37 `pfd_cp_settled` samples, at normal priority, ran last.
 
 | Bench | CPU minutes at tt | slow | fast | Runs |
 |---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 114.5 | 114.1 | 122.7 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer | 71.8 | 68.9 | 76.1 | 1 a corner |
-| `stability` | 6.2 | 6.2 | 6.4 | 1 a corner |
-| `noise`, at tt alone | 44.8 | | | 1 |
-| `logic` | 22.2 | | | 1 |
-| `bank_stress`, at fast alone | | | 3.7 | 1 |
-| `pfd_cp` (60 samples), `pfd_cp_settled` (37 samples at slow and -40 C, about 3.6 CPU minutes each alone), `flow`, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count, about 314 | | | |
+| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 79.0 | 83.4 | 90.9 | 1 a corner |
+| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer; the runs that `loop` made first are copied | 29.1 | 28.5 | 32.8 | 1 a corner |
+| `stability` | 4.3 | 4.2 | 4.5 | 1 a corner |
+| `noise`, at tt alone; the calibration is copied from `loop` | 15.3 | | | 1 |
+| `logic` | 14.1 | | | 1 |
+| `bank_stress`, at fast alone | | | 2.8 | 1 |
+| `pfd_cp` (60 samples), `pfd_cp_settled` (37 samples at slow and -40 C), `flow`, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count, about 233 | | | |
 
 The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
-started). The deck bench `pfd_cp` prints none, so its line is the machine's count less the others. When
-the `loop` bench ran at tt beside the same bench at fast and nothing else (`python3 -m sim.bench loop`
-with `CORNER` set, on the schematic bank), it took 24 minutes of wall time and 61 CPU minutes: about 15 minutes
-for each settling run and 6.2 and 9.4 minutes for the low and high ten-cycle runs. The settling runs are
-the lever that is left. A grid of breakpoints around
+started). The deck benches print none, so their line is the machine's count less the others. Alone at
+tt (`signoff sim signoff/pll.toml loop --corner tt`, beside one other bench), the `loop` bench took 72
+CPU minutes: 33 for the two settling runs, 20 for the two ten-cycle runs and 17 for the fit and the
+block benches. The settling runs are the lever that is left. A grid of breakpoints around
 the compared edges with a looser step passed the half-step check at fast for about 12 minutes a run
 but not at slow, where the pump pulses run past the grid (`doc/notes/settle-half-step.md`).
 

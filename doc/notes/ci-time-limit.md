@@ -1,9 +1,9 @@
 # CI past its time limit
 
 ## Seen
-CI's runs of three commits in a row (the detector of 0e67763 among them) did not end within its
-120 minutes. The run of ec9747c was printing its last checks when it stopped. A clean-clone
-`.ci/run` of c881d9b here took 127 minutes on 8 cores and the machine counted about 972 CPU
+CI's runs of the circuits, benches and code that commit 99d6fb3 holds did not end within its 120
+minutes, three times; the last was printing its last checks when it stopped. A clean-clone
+`.ci/run` of the same here took 127 minutes on 8 cores and the machine counted about 972 CPU
 minutes. CI's own run of 9c659e4 had passed in 5257 s, where the run of 94b81ad here took 127
 minutes too, so CI's machine is not always faster than this one.
 
@@ -52,3 +52,12 @@ idle and 12 cycles at zero skew before its bracket. In samples 1 to 8 its figure
 80 ps' worth over those 12 cycles, where it moves by 1.2 to 2.9 ps after 24 cycles from the
 operating point. The pump takes tens of cycles to settle after a code step too, so the deck keeps
 one transient per code.
+
+## Result
+A clean-clone `.ci/run` of commit f31d8b7 took 80 minutes (4792 s) on 8 cores with nothing else
+running, against 127 minutes before, and the machine counted about 622 CPU minutes against 972. The
+`blocks` bench took 29 to 33 CPU minutes a corner against 69 to 76, and `noise` 15 against 45. The
+loop bench's lock runs started 22 to 27 minutes after the start, against 37 to 46. The fits, model
+parameter files and placing runs of the `loop` bench at tt, slow and fast are byte for byte those of
+a run of 00d4eb9, in which no run was shared. The sign-off's verdict and rows are those of the run
+before: 62 of 64 rows met, with the two listed in `signoff/pending`, and the faults caught.

@@ -79,7 +79,7 @@ mismatch the flag's threshold lies within 4.2 % of the kit-cell section's at tt,
 -40 C and ff at -40 C and 125 C, and pulse trains and the enable give the same wide sequence (a bench
 of both sections side by side, not committed).
 
-Runs on commit 0e67763 (schematic), each beside the deck with the kit-cell flag:
+Runs on the circuits that commit 99d6fb3 holds (schematic), each beside the deck with the kit-cell flag:
 - the settling deck at tt, low mode, first 60 ns: 53.1 against 77.0 CPU seconds, vtune within 44 uV;
 - a `pfd_cp_settled` sample at slow and -40 C (sample 1): 214 against 283 CPU seconds.
 - `pfd_cp_settled`'s deck without mismatch at code 20 and vtune 0.33 V: +0.86, +0.06, -2.61, +0.75

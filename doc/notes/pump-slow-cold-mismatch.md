@@ -136,14 +136,15 @@ two samples at code 28, and a truncation tolerance (trtol) of 20 by up to 4.6 ps
 With an iteration limit of 1000 alone, 6 of 21 samples found no operating point at code 20; with the
 1 Tohm shunt added, every operating point of 21 samples at both codes was found.
 
-With the present detector (commit 0e67763, whose wide-pulse flag is built of transistors),
+With the present detector (the circuits that commit 99d6fb3 holds, whose wide-pulse flag is built of
+transistors),
 `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --at temp=-40` gives 1.5 to 20.6 ps over
 the 37 samples, the largest being sample 5 (+20.6 ps at code 20, +17.9 ps at code 28); at code 20
 their mean is +1.7 ps and their spread 9.4 ps (sd). `pfd_cp` with 20 samples a corner gives 2.7 to
 16.9 ps at tt, 2.3 to 20.5 ps at slow and 2.2 to 15.1 ps at fast. At the slow corner (125 C) the
 spread at vtune 0.72 V is 10.1 ps at code 28 and 11.0 ps at code 20, the largest of any corner; the
 pump sets that spread too. The flag's transistors come before the pump's in netlist order, so these
-samples draw other pump devices than the runs of commit 5fa65de, whose kit-cell flag gave 0.5 to
+samples draw other pump devices than the runs of the same flip-flops with the kit-cell flag, which gave 0.5 to
 23.1 ps (samples 1 to 5 from signoff, 6 to 37 from the deck it wrote for sample 1, with the seed
 set) and 2.0 to 28.8 ps at slow in `pfd_cp`.
 
