@@ -107,20 +107,15 @@ datasheet: $(ENV)
 test: $(ENV)
 	$(WITH_ENV) $(PYTHON) -m pytest -q tests
 
-# signoff/bank.toml reads the drawn GDS, so the signoff target draws it first. The runs that the
-# blocks and loop benches share (sim.spice.shared) are kept for one sign-off only.
-SHARED_RUNS := build/shared_runs
+# signoff/bank.toml reads the drawn GDS, so the signoff target draws it first.
 signoff: build/bank/bank.gds build/bank/bank.spice | $(ENV)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@rm -rf $(SHARED_RUNS)
-	@for config in $(CONFIGS); do \
-		$(WITH_ENV) SIM_SHARED_RUNS="$(abspath $(SHARED_RUNS))" signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
-	done
+	@for config in $(CONFIGS); do $(WITH_ENV) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # The tests run beside the sign-off, which takes some twenty times longer; their log is printed
 # when both have ended, and either one failing fails the target.
 check: build/bank/bank.gds build/bank/bank.spice | $(ENV)
-	@$(WITH_ENV) $(PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
+	@$(MAKE) --no-print-directory test > build/tests.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff; signed=$$?; \
 	wait $$tests; tested=$$?; \
 	echo "tests (make test):"; cat build/tests.log; \

@@ -18,18 +18,15 @@ def oscillator_pump_and_model(folder, measured):
     # an hour, so they are raised too, below the loop bench's chain.
     spice.hurry(10)
     count = max(2, os.cpu_count() // 2)
-    runs = osc.measure(folder / "oscillator", osc.all_jobs(), count=count)
-    fitted = fit.fit(folder / "fit", coarse=runs, count=count)
-    found = osc.figures(folder / "oscillator", runs)
-    gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
-    if not gains:
-        raise spice.SimulationError("the oscillator figures hold no band gain")
-    found["spur_kvco_hz_v"] = max(gains)
-    # The model's block benches and the pump's filter and current runs are the loop bench's too,
-    # which starts them at once, at its higher priority; asked for after the oscillator's runs,
-    # they are copied from the loop bench's where it shares them (sim.spice.shared).
     with ThreadPoolExecutor(max_workers=1) as pool:
         benches = pool.submit(model.block_benches, folder / "model")
+        runs = osc.measure(folder / "oscillator", osc.all_jobs(), count=count)
+        fitted = fit.fit(folder / "fit", coarse=runs, count=count)
+        found = osc.figures(folder / "oscillator", runs)
+        gains = [value for key, value in found.items() if key.endswith("_kvco_hz_v")]
+        if not gains:
+            raise spice.SimulationError("the oscillator figures hold no band gain")
+        found["spur_kvco_hz_v"] = max(gains)
         pumped = pump.figures(folder / "pump", kvco_hz_per_v=max(gains))
         found.update(pumped)
         benches = benches.result()
@@ -65,8 +62,8 @@ def fitted_loop(folder, measured):
     from sim import fit, loop, model
 
     # The fit, the calibration and the lock runs are the longest chain of the whole sign-off, so
-    # they go ahead of the other benches' runs (raised by 10, but the noise budget's, which shares
-    # the calibration at tt) and of the detector and pump samples that signoff starts at once.
+    # they go ahead of every other bench's runs (raised by 10) and of the detector and pump samples
+    # that signoff starts at the same time.
     spice.hurry(15)
     fitted, pumped, params, stored = loop.calibrated(folder, max(2, os.cpu_count() // 3))
     fit.save(fitted, folder / "fit.json")

@@ -194,7 +194,7 @@ STEPPING = ("gmin stepping failed",)
 
 def vtmon_figures(folder, may_fail=()):
     """vtmon thresholds and the vmid level from a DC sweep of the comparators."""
-    found = spice.run("vtmon_dc.sp", Path(folder), may_fail=may_fail, share=True)
+    found = spice.run("vtmon_dc.sp", Path(folder), may_fail=may_fail)
     names = ("vtmon_lo_v", "vtmon_hi_v", "vmid_v")
     missing = [name for name in names if name not in found]
     if missing:
@@ -206,7 +206,7 @@ def vtmon_figures(folder, may_fail=()):
 
 def detector_figures(folder):
     """Reset overlap at zero skew, and the wide threshold."""
-    found = spice.run("pfd_timing.sp", Path(folder), may_fail=STEPPING, share=True)
+    found = spice.run("pfd_timing.sp", Path(folder), may_fail=STEPPING)
     names = ("pfd_reset_s", "wide_quiet_s", "wide_raised_s")
     missing = [name for name in names if name not in found]
     if missing:
@@ -274,8 +274,7 @@ def tune_step(folder, sign):
     params = dict(osc.codes(TUNE_MODE, plan.band), vtune=TUNE_START_V, dv=sign * TUNE_STEP_V,
                   tat=TUNE_STEP_AT_S, tstop=TUNE_STEP_AT_S + TUNE_AFTER_S, tstep=plan.max_step_s,
                   kick=1, swing=plan.kick_swing)
-    spice.run("tune_step.sp", Path(folder), params=params, levels=("vco", "osc_div"), may_fail=STEPPING,
-              share=True)
+    spice.run("tune_step.sp", Path(folder), params=params, levels=("vco", "osc_div"), may_fail=STEPPING)
     time, columns = spice.read_wrdata(Path(folder) / "tune_step.dat")
     if len(columns) < 2:
         raise ModelError(f"{folder}: the tune step bench wrote {len(columns)} signals")

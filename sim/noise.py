@@ -516,9 +516,8 @@ def figures(folder):
 
 
 def main():
-    # The budget starts with the loop bench's calibration at tt, whose runs the two share
-    # (sim.spice.shared), so it takes the loop bench's priority.
-    spice.hurry(15)
+    # the loop runs' raised priority, so the budget does not wait behind them for a core
+    spice.hurry(10)
     # The jitter rows are at the typical corner alone, and signoff accepts a bench that prints
     # nothing at a corner that no row reads.
     if os.environ.get("SIGNOFF_CORNER") and spice.corner_name() != "tt":

@@ -77,7 +77,7 @@ def run_job(job):
     """Run one bench in its own folder; a tank run returns its impedance as well."""
     folder = Path(job["folder"]) / job["name"]
     figures = spice.run(job["deck"], folder, params=job["params"], levels=("vco", "osc_div"),
-                         may_fail=STEPPING, share=True)
+                         may_fail=STEPPING)
     if job["deck"] == "tank_z.sp":
         data = np.loadtxt(folder / "tank_z.dat", ndmin=2)
         if data.shape[0] < 100 or data.shape[1] < 4:

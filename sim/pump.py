@@ -101,7 +101,7 @@ def spur_dbc(workdir, kvco_hz_per_v):
 def currents(workdir):
     """Up and down currents in uA at each tune voltage, from the pump bench."""
     found = spice.run("pump_currents.sp", Path(workdir), params=bits(PUMP_NOMINAL, 6, "c"),
-                      may_fail=STEPPING, share=True)
+                      may_fail=STEPPING)
     table = {}
     for tune in TUNE_MV:
         keys = (f"up_{tune // 10}", f"dn_{tune // 10}")
@@ -116,7 +116,7 @@ FILTER_FIGURES = ("filter_r_kohm", "filter_c1_pf", "filter_c2_pf", "filter_zero_
 
 def filter_figures(workdir):
     """Filter R, C1, C2, zero and third pole, and the hold path resistance."""
-    found = spice.run("pump_filter.sp", Path(workdir), may_fail=STEPPING, share=True)
+    found = spice.run("pump_filter.sp", Path(workdir), may_fail=STEPPING)
     missing = [name for name in FILTER_FIGURES if name not in found]
     if missing:
         raise spice.SimulationError(f"filter bench printed no {', '.join(missing)}")
@@ -181,7 +181,7 @@ def charge_hold(folder, code, vtune, hold, free=False):
     vdd = spice.corner()["vdd"]
     found = spice.run("pump_charge.sp", Path(folder),
                       params=dict(vs=vtune, hold=hold, free=int(bool(free)), **bits(code, 6, "c")),
-                      may_fail=STEPPING, share=True)
+                      may_fail=STEPPING)
     if not (found.get("up_current", 0) > 0 and found.get("dn_current", 0) > 0):
         raise spice.SimulationError(f"{folder}: the charge bench printed no forced currents")
     time, columns = spice.read_wrdata(Path(folder) / "pump_charge.dat")

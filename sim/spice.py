@@ -1,8 +1,5 @@
 """Run ngspice benches at a corner, inside or outside signoff."""
 
-import fcntl
-import hashlib
-import json
 import math
 import multiprocessing
 import os
@@ -171,71 +168,16 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, folder, params=None, levels=(), may_fail=(), timeout=HANG_S, share=False):
+def run(deck, folder, params=None, levels=(), may_fail=(), timeout=HANG_S):
     """Run one bench deck in its own folder and return the figures it printed.
 
-    The deck is a file of benches/ (or a path), copied beside the header it includes. With share,
-    a deck that reads no file but those of its folder is run once for all the benches that
-    SHARE_ENV names a folder for (see shared)."""
+    The deck is a file of benches/ (or a path), copied beside the header it includes."""
     folder = prepare(folder, params, levels)
     source = Path(deck)
     if not source.is_absolute():
         source = ROOT / "benches" / deck
     target = folder / source.name
     shutil.copy(source, target)
-    if share and os.environ.get(SHARE_ENV):
-        return shared(folder, may_fail, lambda: _run_prepared(target, folder, may_fail, timeout))
-    return _run_prepared(target, folder, may_fail, timeout)
-
-
-# The blocks and loop benches both measure the target bands, the model's block benches and the
-# pump at each corner, from the same decks. Where this variable names a folder, the first bench to
-# reach such a run makes it and the other copies its folder.
-SHARE_ENV = "SIM_SHARED_RUNS"
-
-
-# A comment line of SPICE: an asterisk and a blank, or an asterisk alone. signoff heads each
-# bench's netlist with one that names the bench.
-COMMENT_LINE = re.compile(rb"^\*(?:[ \t][^\n]*)?(?:\n|\Z)", re.MULTILINE)
-
-
-def run_key(folder, may_fail=()):
-    """Digest of every file in a prepared run folder (the deck, header, cells and parameters),
-    less its comment lines, and of the log lines that the run lets through."""
-    digest = hashlib.sha256(repr(sorted(may_fail)).encode())
-    for path in sorted(Path(folder).iterdir()):
-        digest.update(path.name.encode() + b"\0" + COMMENT_LINE.sub(b"", path.read_bytes()) + b"\0")
-    return digest.hexdigest()
-
-
-def shared(folder, may_fail, make):
-    """The figures of a prepared run, made by make() in folder unless a run of the same files is
-    stored under SHARE_ENV's folder, whose files are then copied into folder. A run in progress
-    elsewhere is waited for; a run that failed stores nothing, so each bench then runs it itself."""
-    store = Path(os.environ[SHARE_ENV])
-    store.mkdir(parents=True, exist_ok=True)
-    key = run_key(folder, may_fail)
-    entry = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / FIGURES_FILE).exists():
-            for path in entry.iterdir():
-                if path.name != FIGURES_FILE:
-                    shutil.copy(path, folder / path.name)
-            return json.loads((entry / FIGURES_FILE).read_text())
-        figures = make()
-        staged = store / f"{key}.{os.getpid()}"
-        shutil.rmtree(staged, ignore_errors=True)
-        shutil.copytree(folder, staged)
-        (staged / FIGURES_FILE).write_text(json.dumps(figures))
-        staged.rename(entry)
-        return figures
-
-
-FIGURES_FILE = "shared_figures.json"
-
-
-def _run_prepared(target, folder, may_fail, timeout):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     returncode, stdout, log = measured_run(["ngspice", "-b", target.name], folder, env, timeout)
     problems = log_problems(log, may_fail)
