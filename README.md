@@ -422,13 +422,6 @@ every loop inside the blocks at every corner, the static phase error at the slow
 0.3 V at most). The oxide rows take gate-source and gate-drain, because a closed switch's gate rises
 above its bulk with an inverted channel under it (doc/notes/bank-switch-stress.md).
 
-The `blocks` and `loop` benches both fit the target bands and run the model's block benches and the
-pump's filter and current benches at each corner, and `noise` runs the `loop` bench's calibration at
-tt. Such a run is made once a sign-off: the first bench to reach it makes it, and the others wait for
-it and copy its folder (`sim.spice.shared`, in the folder that the Makefile names in
-`SIM_SHARED_RUNS`). A run is known by the digest of its deck, header, cells and parameters, so a
-changed circuit or corner is a new run.
-
 Five planted faults are configured, each a patch applied to a copy whose first lines say it is a
 deliberate test bug.
 
@@ -498,38 +491,26 @@ drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit f31d8b7 took 80 minutes (4792 s) on this machine's 8 cores, from
-start to verdict, and the machine counted about 622 CPU minutes over it with nothing else running.
-That is under CI's limit of 120 minutes, but over the specification's aim of 30 minutes and 220 CPU
-minutes (`ci_time` in `signoff/pending`). A clean-clone run of the same code as 99d6fb3, before the
-benches shared their runs and with the tests before the sign-off, took 127 minutes and about 972 CPU
-minutes (`doc/notes/ci-time-limit.md`).
+The present code, where each bench makes every run it reads, has no finished clean-clone run yet. A
+clean-clone `.ci/run` of 5c0e154, started on 8 cores with nothing else running, had its `loop` bench's
+lock runs start 28 to 33 minutes after the start and was still in its settling runs and in the 37
+`pfd_cp_settled` samples 57 minutes after it. The same code with the tests before the sign-off took
+127 minutes and about 972 CPU minutes in a clean-clone run of the code of 99d6fb3. That is over the
+specification's aim of 30 minutes and 220 CPU minutes, and close to CI's limit of 120 minutes
+(`ci_time` in `signoff/pending`).
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
-the cores, and the faults run after every bench (267 s here). The tests run beside the sign-off
-(`make check`). The `blocks`, `loop` and `noise` benches make a run that more than one of them needs
-only once (Sign-off, above). The `loop` bench's runs are raised above the other benches' (`sim/bench.py`),
-because its fit, calibration and lock runs are the longest chain: in this run its settling and ten-cycle
-runs started 22 to 27 minutes after the start and the settling runs ended 60 to 63 minutes after it.
-The 37 `pfd_cp_settled` samples, at normal priority, ran last.
-
-| Bench | CPU minutes at tt | slow | fast | Runs |
-|---|---|---|---|---|
-| `loop`: target fit, filter, pump, vtmon, detector, pump-train and tune-step benches, `pll_ctrl`'s calibration around the model, two settling and two ten-cycle runs, deviation | 79.0 | 83.4 | 90.9 | 1 a corner |
-| `blocks`: band runs and whole fit, start-up, tank, spur, every carry at the vtmon thresholds, the model's block benches, model with `pll_ctrl`, dividers and buffer; the runs that `loop` made first are copied | 29.1 | 28.5 | 32.8 | 1 a corner |
-| `stability` | 4.3 | 4.2 | 4.5 | 1 a corner |
-| `noise`, at tt alone; the calibration is copied from `loop` | 15.3 | | | 1 |
-| `logic` | 14.1 | | | 1 |
-| `bank_stress`, at fast alone | | | 2.8 | 1 |
-| `pfd_cp` (60 samples), `pfd_cp_settled` (37 samples at slow and -40 C), `flow`, the faults, the tests and `signoff/bank.toml` | the rest of the machine's count, about 233 | | | |
-
-The figures are the `cpu_s` that each command bench prints (its own time and that of every run it
-started). The deck benches print none, so their line is the machine's count less the others. Alone at
-tt (`signoff sim signoff/pll.toml loop --corner tt`, beside one other bench), the `loop` bench took 72
-CPU minutes: 33 for the two settling runs, 20 for the two ten-cycle runs and 17 for the fit and the
-block benches. The settling runs are the lever that is left. A grid of breakpoints around
-the compared edges with a looser step passed the half-step check at fast for about 12 minutes a run
-but not at slow, where the pump pulses run past the grid (`doc/notes/settle-half-step.md`).
+the cores, and the faults run after every bench. The tests run beside the sign-off (`make check`). The
+`loop` bench's runs are raised above the other benches' (`sim/bench.py`), because its fit, calibration
+and lock runs are the longest chain. Each bench makes every run it reads: at each corner `blocks` and
+`loop` both fit the target bands and run the model's block benches and the pump, and `noise` runs the
+`loop` bench's calibration again at tt. Alone at tt (`signoff sim signoff/pll.toml BENCH --corner tt`,
+beside one other bench) `blocks` took 42.9 CPU minutes, of which 17 were such runs, `noise` 25.0, of
+which 18, and `loop` 71.9: 33 for the two settling runs, 20 for the two ten-cycle runs and 17 for the
+fit and the block benches (`doc/notes/ci-time-limit.md`). The settling runs are the lever that is left
+within one bench. A grid of breakpoints around the compared edges with a looser step passed the
+half-step check at fast for about 12 minutes a run but not at slow, where the pump pulses run past
+the grid (`doc/notes/settle-half-step.md`).
 
 ## Layout of the repository
 

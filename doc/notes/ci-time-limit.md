@@ -30,20 +30,24 @@ seconds a run; with `chrt -b 0` (SCHED_BATCH) the 16 copies took 17.2. So 128 ru
 about a fifth more than 16, and the scheduling class does not change that much.
 
 ## Fix
-- `sim/spice.py`: a run asked for with `share=True` is made once for the whole sign-off. Its key is
-  the digest of the files of its prepared folder (deck, header, cells, parameters) and of the log
-  lines it lets through. The first bench to reach it takes a file lock, makes it and stores the
-  folder; a bench that asks while it runs waits on the lock and copies it. A failed run stores
-  nothing. The Makefile's `signoff` target names a fresh folder for this in `SIM_SHARED_RUNS`.
-- The oscillator runs, the model's block benches and the pump's filter and current runs share.
-  `blocks` asks for the block benches and the pump after its oscillator runs, so `loop`, at its
-  higher priority, has started them; `noise` takes the `loop` bench's priority.
-- `make check` runs the tests beside the sign-off and prints their log at the end.
+- `make check` runs the tests beside the sign-off and prints their log at the end, which takes the
+  6.5 minutes that the tests ran alone off the wall time.
+- The `loop` bench's runs are raised above the other benches' (`sim/bench.py`), so its lock runs
+  start earlier.
 
-Two processes that asked for the detector bench at tt at once ran it once: the second waited, took
-0.9 CPU seconds and printed the same figures.
+The runs that two benches repeat are still made by each bench. The project's notes on signoff hold
+that benches share no results and write no cache, so no run is kept for another bench to read.
 
 ## Tried and dropped
+Each run that more than one bench needs, made once for the whole sign-off: `sim.spice.run` kept a
+run's folder under `build/shared_runs`, keyed by the digest of its deck, header, cells and
+parameters, behind a file lock, and a bench that asked for the same run copied it. A clean-clone
+`.ci/run` of commit f31d8b7 with it took 80 minutes (4792 s) and about 622 CPU minutes, against
+127 minutes and 972 before: `blocks` took 29 to 33 CPU minutes a corner against 69 to 76, and
+`noise` 15 against 45, and the fits, model parameter files and placing runs of the `loop` bench
+were byte for byte those of a run without it. It was taken out (5c0e154), because benches must
+share no results and write no cache above their own run folders.
+
 The 37 samples of `pfd_cp_settled` are about a fifth of the sign-off's CPU time, and in each
 sample two thirds of each code's run is its 24 settling cycles from the operating point. Code 20
 was run after code 28's last cycle in the same transient, with bit 3 falling while the pump is
@@ -54,10 +58,7 @@ operating point. The pump takes tens of cycles to settle after a code step too, 
 one transient per code.
 
 ## Result
-A clean-clone `.ci/run` of commit f31d8b7 took 80 minutes (4792 s) on 8 cores with nothing else
-running, against 127 minutes before, and the machine counted about 622 CPU minutes against 972. The
-`blocks` bench took 29 to 33 CPU minutes a corner against 69 to 76, and `noise` 15 against 45. The
-loop bench's lock runs started 22 to 27 minutes after the start, against 37 to 46. The fits, model
-parameter files and placing runs of the `loop` bench at tt, slow and fast are byte for byte those of
-a run of 00d4eb9, in which no run was shared. The sign-off's verdict and rows are those of the run
-before: 62 of 64 rows met, with the two listed in `signoff/pending`, and the faults caught.
+A clean-clone `.ci/run` of 5c0e154, with the tests beside the sign-off and no runs shared, had
+its `loop` bench's lock runs start 28 to 33 minutes after the start and was still running 57
+minutes after it; its time is not recorded here. The run of the same code with the tests before
+the sign-off took 127 minutes.
