@@ -152,12 +152,12 @@ XMB1 ba1 ld bt1 vss sg13_lv_nmos w=32u l=2u ng=8 $ large pair, weak inversion, s
 XMB2 bo1 lt bt1 vss sg13_lv_nmos w=32u l=2u ng=8
 XMB3 ba1 ba1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ long load, ba1 near bo1 for a small offset
 XMB4 bo1 ba1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-XMBT2 bt2 vbo vdd vdd sg13_lv_pmos w=4u l=2u m=1 $ one unit tail
-XMB5 bb1 dump bt2 vdd sg13_lv_pmos w=8u l=4u ng=2 $ long pair, bt2 high enough for XMB6 at fast, hot and low vtune
-XMB6 bo1 vtune bt2 vdd sg13_lv_pmos w=8u l=4u ng=2 $ 32 um2 a device for matching
-XMB7 bb1 bb1 vss vss sg13_lv_nmos w=6u l=16u $ long load, wide so the offset stays small with bo1 low at slow
-XMB8 bo1 bb1 vss vss sg13_lv_nmos w=6u l=16u
-XMB9 dump bo1 vdd vdd sg13_lv_pmos w=12u l=0.26u ng=4 $ bo1 about 0.1 V below bt2 at fast and low vtune, so the PMOS pair stays saturated
+XMBT2 bt2 vbo vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ two units, so bt2 sits high enough for XMB6 at fast, hot, 1.26 V and low vtune
+XMB5 bb1 dump bt2 vdd sg13_lv_pmos w=6u l=6u ng=2 $ long pair, raises bt2 with the tail
+XMB6 bo1 vtune bt2 vdd sg13_lv_pmos w=6u l=6u ng=2 $ 36 um2 a device for matching
+XMB7 bb1 bb1 vss vss sg13_lv_nmos w=3u l=16u $ narrow long load, bb1 near bo1 so the mirror's drains match
+XMB8 bo1 bb1 vss vss sg13_lv_nmos w=3u l=16u
+XMB9 dump bo1 vdd vdd sg13_lv_pmos w=12u l=0.26u ng=4 $ bo1 0.33 V below bt2 at fast, 125 C and 0.29 of vdd, so XMB6 stays saturated
 XMB10 dump iref vss vss sg13_lv_nmos w=2u l=2u m=1 $ one unit sink
 
 * dump sink, a half-size copy of the down sources (bit 0 full size)
@@ -175,7 +175,7 @@ XMBW2 ds2 c2 vss vss sg13_lv_nmos w=2u l=0.13u m=2
 XMBW3 ds3 c3 vss vss sg13_lv_nmos w=2u l=0.13u m=4
 XMBW4 ds4 c4 vss vss sg13_lv_nmos w=2u l=0.13u m=8
 XMBW5 ds5 c5 vss vss sg13_lv_nmos w=2u l=0.13u m=16
-XMBC bo1 bz cap_cmim w=20u l=20u $ 0.6 pF Miller
+XMBC bo1 bz cap_cmim w=24u l=24u $ 0.86 pF Miller, for the PMOS pair's two-unit tail
 * The zero sits near the loop's unity frequency against the lag of the pairs' mirrors, which left
 * the loop 25 degrees of margin at fast with 2 kohm.
 XMBR bz dump vss rppd w=1u l=60.8u b=0 $ about 16 kohm, zero near 17 MHz
