@@ -50,7 +50,7 @@ First review
      - serious
      - Budget with the real overlap, a replica loop that equalises up and down current at vtune, and the
        pump checked at vtune 0.35, 0.6 and 0.85 V.
-     - ``pfd_cp`` with 20 mismatch samples at every corner.
+     - ``pfd_cp`` with 20 mismatch samples at the tt, slow and fast corners.
    * - 5
      - A count within one of 64 passes any error under 1.6 %, so a railed loop reads locked and the
        lock-time figure measures only the detector's schedule.
@@ -542,6 +542,12 @@ slow was missed (21.2 % against 20), which is listed in ``signoff/pending``.
    * - 47
      - Slow, -40 C, mismatch: up to 49.8 ps.
      - serious
-     - Fixed. Single-stage flip-flops clocked from the pins drive the pump directly. Spread 9.4 ps
-       (sd), now the pump's; 37 samples give 1.5 to 20.6 ps.
+     - Fixed. Single-stage flip-flops clocked from the pins drive the pump directly. The spread is
+       now the pump's; 20 samples give 0.7 to 24.0 ps.
      - ``pfd_cp_settled``
+   * - 48
+     - Fast, 1.26 V, 125 C, code 20, mismatch: -33.0 ps; dump node 12 mV above vtune.
+     - serious
+     - Fixed. Two-unit PMOS tail, 6u/6u pair, 3u/16u load, 0.86 pF Miller; 20 samples give 2.8 to
+       19.6 ps.
+     - ``pfd_cp_settled`` at 125 C

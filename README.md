@@ -56,10 +56,12 @@ output buffer's deck through the bias resistors' first singular Newton step
 (`doc/notes/noise-bench-pool-hang.md`). The design of the two commits is the same as that of 590bdb1.
 The detector has changed since: its flip-flops are single-stage and clocked straight from the pins
 (`doc/notes/pump-slow-cold-mismatch.md`), and its wide-pulse flag is built of transistors
-(`doc/notes/pfd-cp-run-time.md`). The three rows of the detector and pump benches come from
-runs of the present detector, on the circuits that commit 99d6fb3 holds: `signoff sim signoff/pll.toml pfd_cp` at the three
-corners, and `pfd_cp_settled` at the slow corner at -40 C (results file, runs pfd_cp_99d6fb3 and
-pfd_settled_99d6fb3). Every other row comes from the earlier detector. Rows marked model come from the real-number loop
+(`doc/notes/pfd-cp-run-time.md`), and the pump's dump buffer has a two-unit PMOS tail
+(`doc/notes/pump-fast-hot-high-supply-dump-offset.md`). The four rows of the detector and pump
+benches and the row of the loops inside the blocks come from runs on the circuits of commit 58cedaa:
+`signoff sim signoff/pll.toml pfd_cp` and `stability` at the three corners, and `pfd_cp_settled` at
+the slow corner at -40 C and the fast corner at 125 C (results file, runs pfd_cp_58cedaa,
+pfd_settled_58cedaa and stability_58cedaa). Every other row comes from the earlier detector and pump. Rows marked model come from the real-number loop
 and the loop equations, fitted to block benches of the same bench at the same corner. The logic's rows
 are of the routed layout of `pll_logic` with parasitics extracted by OpenRCX. A limit is the
 specification's unless it says project, and a value in bold misses its limit.
@@ -82,8 +84,9 @@ specification's unless it says project, and a value in bold misses its limit.
 | Reference spur (dBc) | -42 or lower, slow | -69.2 | -63.1 | -67.8 | bank extracted | `blocks` |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks` |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks` |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 2.7 to 16.9 | 2.3 to 20.5 | 2.2 to 15.1 | schematic | `pfd_cp` |
-| Static phase error over 37 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.5 to 20.6 |  | schematic | `pfd_cp_settled` |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 2.7 to 16.3 | 5.0 to 24.1 | 1.3 to 14.4 | schematic | `pfd_cp` |
+| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 0.7 to 24.0 |  | schematic | `pfd_cp_settled` |
+| Static phase error over 20 mismatch samples at 125 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  |  | 2.8 to 19.6 | schematic | `pfd_cp_settled` |
 | Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp` |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop` |
 | `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop` |
@@ -95,7 +98,7 @@ specification's unless it says project, and a value in bold misses its limit.
 | Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 9.0 / 13.9 | 12.4 / 20.0 | bank extracted | `loop` |
 | Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.62** | bank extracted | `loop` |
 | Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop` |
-| Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability` |
+| Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 19.3 | 56.3 / 20.7 | 56.2 / 15.3 | schematic | `stability` |
 | Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability` |
 | Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.85 |  |  | bank extracted | `noise` |
 | Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress` |
@@ -107,12 +110,14 @@ specification's unless it says project, and a value in bold misses its limit.
 | Worst setup / hold slack, fast Liberty corner (ns) | 0 or more | 1.302 / 0.096 |  |  | extracted | `flow` |
 | Power at the slow / fast Liberty corner, the timer's default activity (mW) |  | 4.33 / 6.65 |  |  | extracted | `flow` |
 
-Two rows miss. The high mode's settling run at slow deviates from the model by 21.2 % against 20,
-and the beta multiplier's loop gain stays 5.3 dB under unity at DC against the project's 10 dB. Both
-stand in `signoff/pending` with their causes as far as they are known, and the low-over-high power
-ratio misses its stretch goal. The static phase error's spread over mismatch samples is now the
-pump's: 9.4 ps (sd) at slow and -40 C and up to 11.0 ps at the slow corner at vtune 0.72 V, where
-the 20 samples reach 20.5 ps against 30. The model's deviation is the worst of the settling and ten-cycle runs. The
+Two rows miss. The high mode's settling run at slow deviates from the model by 21.2 % against 20 in
+the table's run and by 20.2 % in the `loop` bench at slow on the circuits of 58cedaa (bank
+extracted), and the beta multiplier's loop gain stays 5.3 dB under unity at DC against the project's
+10 dB. Both stand in `signoff/pending` with their causes as far as they are known, and the
+low-over-high power ratio misses its stretch goal. The static phase error's spread over mismatch
+samples is the pump's: at code 20 it is 10.3 ps (sd) at slow and -40 C, 9.5 ps at fast and 125 C,
+and up to 10.9 ps at the slow corner at vtune 0.72 V. The largest mean of any case is -8.6 ps, at
+the slow corner at vtune 0.32 V and code 20, where the 20 samples reach 24.1 ps against 30. The model's deviation is the worst of the settling and ten-cycle runs. The
 real-number loop (`model/pll_loop.sv`) has three parts of the transistors, each measured by a block
 bench at its corner (`sim.model.block_benches`): the pump's charge over a train of 300 ps pulses into
 the free filter, the oscillator's load on vtune, and the varactors' lag behind a fast vtune step
@@ -407,8 +412,8 @@ specification, copied unchanged. Every row or part that is not met or not built 
 |---|---|---|
 | `blocks` | command (`python3 -m sim.bench blocks`) | band edges and overlap per mode, mode selection and window ratio, start-up, reference spur, then the model fitted to these benches: bandwidth and phase margin at the calibrated lock point and over the lock window, lock time; divider chain at each mode's target and measured top plus 5 %, output swing and duty |
 | `loop` | command (`python3 -m sim.bench loop`) | its own fit of the target bands and the codes that `pll_ctrl` stores around the model fitted to it, then per mode the settling run with `pll_ctrl` inside it and the ten-cycle transistor run: lock, the logic's lock time and band steps, the settling run's rms, the free-running drift, power, and the model's deviation from both runs |
-| `pfd_cp` | deck, 20 mismatch samples at every corner | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
-| `pfd_cp_settled` | deck, 37 mismatch samples at the slow corner at -40 C | static phase error of the detector and pump wired as in `pll`, the reference through `refbuf`, at vtune 0.29 of vdd (the low vtmon threshold), worst of pump codes 28 and 20 after 24 settling cycles, and the settled charge's movement over ten cycles |
+| `pfd_cp` | deck, 20 mismatch samples at the tt, slow and fast corners | static phase error, worst of vtune 0.32, 0.6 and 0.72 V (the vtmon window at every corner) and of pump codes 28 and 20; `wide_in_lock` |
+| `pfd_cp_settled` | deck, 20 mismatch samples at the slow corner at -40 C and 20 at the fast corner at 125 C | static phase error of the detector and pump wired as in `pll`, the reference through `refbuf`, at vtune 0.29 of vdd (the low vtmon threshold), worst of pump codes 28 and 20 after 24 settling cycles, and the settled charge's movement over ten cycles |
 | `logic` | command (`python3 -m sim.logic`), no corners | failures of the self-checking bench, unknown outputs after reset |
 | `flow` | command (`python3 -m sim.flow`), no corners | routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners, and without limits the cell area and power |
 | `noise` | command (`python3 -m sim.noise`), typical corner | integrated jitter of both modes from 10 kHz to 100 MHz and each source's share, an estimate from simulated sensitivities and device noise (Noise budget, above) |
@@ -418,7 +423,7 @@ specification, copied unchanged. Every row or part that is not met or not built 
 Beside the locked rows, the configuration holds the project's own rows: bandwidth and phase margin over
 the whole lock window in both modes, the settling run's rms (3 ps at most) and its tone on vtune (-50 dBc
 or lower), `wide_in_lock` at every corner, a phase margin of 45 degrees and a gain margin of 10 dB for
-every loop inside the blocks at every corner, the static phase error at the slow corner at -40 C, and the bank's switches at the fast corner (gate oxide 1.32 V at most, forward junction bias
+every loop inside the blocks at every corner, the static phase error at the slow corner at -40 C and at the fast corner at 125 C, and the bank's switches at the fast corner (gate oxide 1.32 V at most, forward junction bias
 0.3 V at most). The oxide rows take gate-source and gate-drain, because a closed switch's gate rises
 above its bulk with an inverted channel under it (doc/notes/bank-switch-stress.md).
 

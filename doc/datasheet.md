@@ -187,9 +187,10 @@ unless it says project, stretch or repair goal. A cell in bold holds a value tha
 | Reference spur (dBc) | -42 or lower, slow | -69.2 | -63.1 | -67.8 | bank extracted | `blocks`, ci_590bdb1 |
 | Output swing, worse mode (mVppd) | 400 or more | 460 | 489 | 450 | bank extracted | `blocks`, ci_590bdb1 |
 | Output duty error, worse mode (%) | 3 or less | 0.17 | 0.37 | 0.07 | bank extracted | `blocks`, ci_590bdb1 |
-| Static phase error over 20 mismatch samples (ps) | 30 or less | 2.7 to 16.9 | 2.3 to 20.5 | 2.2 to 15.1 | schematic | `pfd_cp`, pfd_cp_99d6fb3 |
-| Static phase error over 37 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 1.5 to 20.6 |  | schematic | `pfd_cp_settled`, pfd_settled_99d6fb3 |
-| Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp`, pfd_cp_99d6fb3 |
+| Static phase error over 20 mismatch samples (ps) | 30 or less | 2.7 to 16.3 | 5.0 to 24.1 | 1.3 to 14.4 | schematic | `pfd_cp`, pfd_cp_58cedaa |
+| Static phase error over 20 mismatch samples at -40 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  | 0.7 to 24.0 |  | schematic | `pfd_cp_settled`, pfd_settled_58cedaa |
+| Static phase error over 20 mismatch samples at 125 C, low vtmon threshold, reference through the receiver (ps) | 30 or less |  |  | 2.8 to 19.6 | schematic | `pfd_cp_settled`, pfd_settled_58cedaa |
+| Wide flag in lock, over the samples | never (project) | never | never | never | schematic | `pfd_cp`, pfd_cp_58cedaa |
 | Lock, low / high, two-run form | locked | yes / yes | yes / yes | yes / yes | bank extracted | `loop`, ci_590bdb1 |
 | `locked` of `pll_ctrl` rose in the settling run, low / high (us) |  | 1.10 / 1.10 | 1.10 / 1.10 | 1.10 / 1.10 | bank extracted | `loop`, ci_590bdb1 |
 | Settling run's rms over the judged window, low / high (ps) | 3 or less (project) | 0.17 / 0.19 | 0.49 / 0.46 | 0.15 / 0.21 | bank extracted | `loop`, ci_590bdb1 |
@@ -200,7 +201,7 @@ unless it says project, stretch or repair goal. A cell in bold holds a value tha
 | Power of the whole loop, low / high (mW) | 36 or less at tt | 10.3 / 16.4 | 9.0 / 13.9 | 12.4 / 20.0 | bank extracted | `loop`, ci_590bdb1 |
 | Low over high power | 0.60 or less (stretch) | **0.63** | **0.64** | **0.62** | bank extracted | `loop`, ci_590bdb1 |
 | Model against transistors, low / high (%) | 20 or less | 11.9 / 12.7 | **12.3 / 21.2** | 3.5 / 7.8 | model | `loop`, ci_590bdb1 |
-| Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 20.0 | 58.0 / 20.7 | 56.1 / 16.7 | schematic | `stability`, ci_590bdb1 |
+| Least phase margin / gain margin of the pump's, vmid's and the bias reference's loops (deg / dB) | 45 / 10 or more (project) | 58.4 / 19.3 | 56.3 / 20.7 | 56.2 / 15.3 | schematic | `stability`, stability_58cedaa |
 | Beta multiplier's positive loop gain under unity at DC (dB) | 10 or more (project) | **5.57** | **5.31** | **5.76** | schematic | `stability`, ci_590bdb1 |
 | Integrated jitter, high mode, 10 kHz to 100 MHz (ps rms), estimated from .noise and the impulse sensitivity function | 1.5 or less | 0.85 |  |  | bank extracted | `noise`, noise_42fb069 |
 | Mode switch / bit 4 switch, largest gate-source or gate-drain (V) | 1.32 or less, fast (project) |  |  | 1.27 / 1.28 | bank extracted | `bank_stress`, ci_590bdb1 |
@@ -285,8 +286,9 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 - settle_tt_lo: A single settling run at tt in the low mode, 2.2 us at a maximum step of 25 ps (`sim.loop.settle`), recorded at commit 3fc2698 in the design note on the fast high-mode settling step. The bank, the coils and the oscillator's core have changed since (README, Drawn bank).
 - budget: `python3 -m model.noise_plot` on the `noise` bench's budget at tt in the clean-clone run of bc35ed8.
 - fit_590bdb1: `sim.fit.plot` on the fit that the `blocks` bench made at tt in the clean-clone run of 590bdb1, with the bank's extraction.
-- pfd_cp_99d6fb3: `signoff sim signoff/pll.toml pfd_cp --corner tt,slow,fast` on the circuits that commit 99d6fb3 holds, 20 mismatch samples a corner, schematic.
-- pfd_settled_99d6fb3: `signoff sim signoff/pll.toml pfd_cp_settled --corner slow --at temp=-40` on the circuits that commit 99d6fb3 holds, 37 mismatch samples, pump codes 28 and 20 each, schematic.
+- pfd_cp_58cedaa: `signoff sim signoff/pll.toml pfd_cp --corner C --samples 20` at tt, slow and fast on the circuits of commit 58cedaa, 20 mismatch samples a corner, schematic.
+- pfd_settled_58cedaa: `signoff sim signoff/pll.toml pfd_cp_settled --samples 20`, with `--corner slow --at temp=-40` and with `--corner fast --at temp=125`, on the circuits of commit 58cedaa, 20 mismatch samples each, pump codes 28 and 20 each, schematic.
+- stability_58cedaa: `signoff sim signoff/pll.toml stability --corner C` at tt, slow and fast on the circuits of commit 58cedaa, schematic.
 
 ## Plots
 
