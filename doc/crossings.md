@@ -11,7 +11,7 @@ The signoff corners pair slow transistors with hot, low supply and high R and C,
 | `slow_low_rc` | ss | 1.14 | 125 | bcs | 12 |
 | `fast_high_rc` | ff | 1.26 | -40 | wcs | 10 |
 
-Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit 00d4eb9 on one worker, which took 35 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
+Every figure is from the schematic, simulated in ngspice by one run of `make crossings` on commit 58cedaa with uncommitted changes on one worker, which took 29 CPU minutes. A figure in bold misses its limit. Blocks without a limit are compared with the same bench at the signoff corners in the same run, and a figure outside that range is in italics. The limits are the specification's unless they say project.
 
 ## Oscillator
 
@@ -109,7 +109,7 @@ Cells refbuf, pfd, cp, lpf, bias. Bench: `pfd_cp.sp` once, without mismatch.
 
 | Figure | Limit | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|---|
-| Static phase error (ps) | 30 or less | 10.5 | 14.1 | 6.1 | 5.4 |
+| Static phase error (ps) | 30 or less | 10.8 | 5.3 | 3.1 | 4.2 |
 | Wide flag in lock | never | never | never | never | never |
 | Verdict | | works | works | works | works |
 
@@ -129,12 +129,12 @@ CPU minutes of each bench at each crossing:
 
 | Block | `slow_cold` | `fast_hot` | `slow_low_rc` | `fast_high_rc` |
 |---|---|---|---|---|
-| Oscillator | 3.0 | 2.4 | 2.6 | 3.5 |
-| Dividers and output buffer | 2.6 | 2.1 | 2.2 | 2.2 |
-| Pump currents | 0.1 | 0.0 | 0.0 | 0.1 |
+| Oscillator | 2.7 | 2.2 | 2.2 | 3.0 |
+| Dividers and output buffer | 2.0 | 2.0 | 2.1 | 2.1 |
+| Pump currents | 0.0 | 0.0 | 0.0 | 0.0 |
 | Loop filter | 0.0 | 0.0 | 0.0 | 0.0 |
-| Reference receiver | 0.4 | 0.3 | 0.4 | 0.4 |
+| Reference receiver | 0.3 | 0.2 | 0.3 | 0.2 |
 | Window monitor | 0.0 | 0.0 | 0.0 | 0.0 |
-| Bias | 0.1 | 0.1 | 0.1 | 0.0 |
-| Detector and pump | 1.5 | 0.9 | 1.2 | 1.3 |
-| Band overlap | 1.6 | 1.6 | 1.5 | 1.4 |
+| Bias | 0.0 | 0.0 | 0.0 | 0.0 |
+| Detector and pump | 1.2 | 0.8 | 0.6 | 0.8 |
+| Band overlap | 1.2 | 1.3 | 1.4 | 1.2 |

@@ -237,8 +237,8 @@ No release is cut while any of these stands.
   target aims at (2.44 to 3.13 MHz over the lock window against the target's 3 MHz, within the 2.25 to
   3.75 MHz rows).
 - Every block works at the four crossings of the specification's ranges outside the signoff corners,
-  with 456 mVppd of output swing or more and 14.1 ps of static phase error or less (schematic, `make
-  crossings` on commit 00d4eb9, without mismatch). That run simulates the bank's schematic rather than its extraction, and
+  with 456 mVppd of output swing or more and 10.8 ps of static phase error or less (schematic, `make
+  crossings` on the circuits of commit 58cedaa, without mismatch). That run simulates the bank's schematic rather than its extraction, and
   the stability benches and the bank's own bench have not been run at the crossings.
 - With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
   the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
