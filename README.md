@@ -496,26 +496,27 @@ drawing's history is in `doc/notes/bank-extracted-capacitance-ratio.md`.
 
 ### CI time
 
-The present code, where each bench makes every run it reads, has no finished clean-clone run yet. A
-clean-clone `.ci/run` of 5c0e154, started on 8 cores with nothing else running, had its `loop` bench's
-lock runs start 28 to 33 minutes after the start and was still in its settling runs and in the 37
-`pfd_cp_settled` samples 57 minutes after it. The same code with the tests before the sign-off took
-127 minutes and about 972 CPU minutes in a clean-clone run of the code of 99d6fb3. That is over the
-specification's aim of 30 minutes and 220 CPU minutes, and close to CI's limit of 120 minutes
-(`ci_time` in `signoff/pending`).
+A clean-clone `.ci/run` of commit 147404c, on 8 cores with nothing else running, took 73 minutes
+(4366 s), and the machine counted about 565 CPU minutes. It ended `SIGNOFF PASS` for the bank and
+`SIGNOFF OPEN` for the loop, with the two rows of `signoff/pending` missed and the 368 tests passed.
+CI's own run of 5a287c4, the same benches with 37 `pfd_cp_settled` samples at slow and -40 C and
+none at fast and 125 C, passed in 4280 s. That is inside CI's limit of 120 minutes, but over the
+specification's aim of 30 minutes and 220 CPU minutes, and a machine half as fast as this one would
+not end within the limit (`ci_time` in `signoff/pending`).
 
 signoff starts every bench, corner and sample at once, so the wall time is close to the CPU time over
 the cores, and the faults run after every bench. The tests run beside the sign-off (`make check`). The
 `loop` bench's runs are raised above the other benches' (`sim/bench.py`), because its fit, calibration
 and lock runs are the longest chain. Each bench makes every run it reads: at each corner `blocks` and
 `loop` both fit the target bands and run the model's block benches and the pump, and `noise` runs the
-`loop` bench's calibration again at tt. Alone at tt (`signoff sim signoff/pll.toml BENCH --corner tt`,
-beside one other bench) `blocks` took 42.9 CPU minutes, of which 17 were such runs, `noise` 25.0, of
-which 18, and `loop` 71.9: 33 for the two settling runs, 20 for the two ten-cycle runs and 17 for the
-fit and the block benches (`doc/notes/ci-time-limit.md`). The settling runs are the lever that is left
-within one bench. A grid of breakpoints around the compared edges with a looser step passed the
-half-step check at fast for about 12 minutes a run but not at slow, where the pump pulses run past
-the grid (`doc/notes/settle-half-step.md`).
+`loop` bench's calibration again at tt. In the run of 147404c, by each bench's own count, `loop` took
+211 CPU minutes over its three corners, `blocks` 123, `noise` 26, `logic` 11 and `stability` 10. One
+`pfd_cp_settled` sample alone took 171 CPU seconds at slow and -40 C and 144 at fast and 125 C, so its
+40 samples take about 105 CPU minutes, as the 37 at slow and -40 C did before
+(`doc/notes/ci-time-limit.md`). The settling runs are the lever that is left within one bench. A grid
+of breakpoints around the compared edges with a looser step passed the half-step check at fast for
+about 12 minutes a run but not at slow, where the pump pulses run past the grid
+(`doc/notes/settle-half-step.md`).
 
 ## Layout of the repository
 

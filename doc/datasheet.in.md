@@ -223,9 +223,9 @@ layout and no size figure, so the sum above covers the bank and the logic's cell
 
 No release is cut while any of these stands.
 
-- The high mode's settling run at slow deviates from the model by 23.0 % against the 20 % row (model
-  against bank extracted, the clean-clone run of commit 0991486), and by 21.2 % before the dump
-  buffer's pair was lengthened (run ci_590bdb1). The transistors correct
+- The high mode's settling run at slow deviates from the model by 20.24 % against the 20 % row (model
+  against bank extracted, the clean-clone run of commit 147404c), and by 21.2 % in run ci_590bdb1,
+  with the dump buffer of that commit. The transistors correct
   the settling run's 100 ps step faster than the model, whose pump gain comes from 300 ps pulses at
   pump code 28. At the stored code and for pulses of 25 to 50 ps the pump gives about 1.05 of its forced
   charge against the model's 0.88.
@@ -243,5 +243,6 @@ No release is cut while any of these stands.
 - With the drawn bank the low mode's top, at code 0 and vtune 0.9 V, stands 1.3 % over the 4.90 GHz that
   the range row needs at the fast corner (4.965 GHz), and the coils carry no capacitance yet. The ratio
   row makes the bank span more than the targets need, so the low-mode target sits near code 4.
-- CI took 84 minutes and about 590 CPU minutes on 8 cores in the clean-clone run of 0991486, against
-  the specification's aim of 30 minutes.
+- CI took 73 minutes and about 565 CPU minutes on 8 cores in the clean-clone run of 147404c, against
+  the specification's aim of 30 minutes; a machine half as fast would not end within CI's limit of
+  120 minutes.

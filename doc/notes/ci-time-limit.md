@@ -34,6 +34,11 @@ about a fifth more than 16, and the scheduling class does not change that much.
   6.5 minutes that the tests ran alone off the wall time.
 - The `loop` bench's runs are raised above the other benches' (`sim/bench.py`), so its lock runs
   start earlier.
+- `pfd_cp_settled` at slow and -40 C draws the 20 samples of the locked static phase error row
+  instead of 37. That pays for the 20 samples at fast and 125 C that the static phase error there
+  needs: one sample alone took 171 CPU seconds at slow and -40 C and 144 at fast and 125 C
+  (`/usr/bin/time` on `signoff sim ... pfd_cp_settled --samples 0`, on 58cedaa), so the 40 samples
+  cost about what the 37 did.
 
 The runs that two benches repeat are still made by each bench. The project's notes on signoff hold
 that benches share no results and write no cache, so no run is kept for another bench to read.
@@ -58,7 +63,15 @@ operating point. The pump takes tens of cycles to settle after a code step too, 
 one transient per code.
 
 ## Result
-A clean-clone `.ci/run` of 5c0e154, with the tests beside the sign-off and no runs shared, had
-its `loop` bench's lock runs start 28 to 33 minutes after the start and was still running 57
-minutes after it; its time is not recorded here. The run of the same code with the tests before
-the sign-off took 127 minutes.
+A clean-clone `.ci/run` of 147404c, with the tests beside the sign-off, no runs shared and 40
+`pfd_cp_settled` samples, took 73 minutes (4366 s) on 8 cores with nothing else running, and the
+machine counted about 565 CPU minutes (`/usr/bin/time` around `.ci/run`). By each bench's own count
+`loop` took 211 CPU minutes over its three corners, `blocks` 123, `noise` 26, `logic` 11 and
+`stability` 10. The `loop` bench's ten-cycle runs ended 17 to 25 minutes after they started, and
+the `pfd_cp_settled` samples, the lowest in priority, had made little progress before the `loop`
+runs ended about 60 minutes in. CI's own run of 5a287c4 passed in 4280 s.
+
+The clean-clone run of 99d6fb3's code, 127 minutes and 972 CPU minutes, had its tests before the
+sign-off, 37 samples at slow and -40 C and the dump buffer before 58cedaa; the benches are otherwise the same, and the
+rest of the difference to this run was not traced. The run is within CI's limit of 120 minutes, but
+a machine half as fast would not finish, and it stays over the specification's aim of 30 minutes.
