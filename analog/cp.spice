@@ -178,5 +178,5 @@ XMBW5 ds5 c5 vss vss sg13_lv_nmos w=2u l=0.13u m=16
 XMBC bo1 bz cap_cmim w=24u l=24u $ 0.86 pF Miller, for the PMOS pair's two-unit tail
 * The zero sits near the loop's unity frequency against the lag of the pairs' mirrors, which left
 * the loop 25 degrees of margin at fast with 2 kohm.
-XMBR bz dump vss rppd w=1u l=60.8u b=0 $ about 16 kohm, zero near 17 MHz
+XMBR bz dump vss rppd w=1u l=60.8u b=0 $ about 16 kohm, zero near 12 MHz with the 0.86 pF
 .ends cp
